@@ -1,0 +1,206 @@
+# Edge times, periods, phase error and settling of simulated waveforms
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_waveforms(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not names or not rows:
+        raise MeasureError(f"{path} holds no waveform")
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} has rows of unequal length")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def _checked(time, value):
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value must be vectors of one length")
+    if len(time) < 2:
+        raise MeasureError("a waveform needs two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+def edge_times(time, value, level, rising=True):
+    """Times at which the waveform crosses level, interpolated linearly between points."""
+    time, value = _checked(time, value)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasureError("periods need two edges or more")
+    result = np.diff(edges)
+    if np.any(result <= 0):
+        raise MeasureError("edges must rise strictly")
+    return result
+
+
+def frequency(edges):
+    """Mean frequency over the whole span of the edges."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasureError("a frequency needs two edges or more")
+    span = edges[-1] - edges[0]
+    if span <= 0:
+        raise MeasureError("edges must rise")
+    return (len(edges) - 1) / span
+
+
+def counts_between(fast, slow):
+    """Number of fast edges in each interval between successive slow edges."""
+    fast, slow = np.asarray(fast, dtype=float), np.asarray(slow, dtype=float)
+    periods(slow)
+    if len(fast) == 0 or fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise MeasureError("the fast edges must span the slow ones")
+    position = np.searchsorted(fast, slow)
+    return np.diff(position)
+
+
+def centred(slow, fast):
+    """Slow edges moved by one common offset to midway between fast edges, so that a count between them
+    does not depend on a fast edge that nearly coincides with a slow one."""
+    slow, fast = np.asarray(slow, dtype=float), np.asarray(fast, dtype=float)
+    period = float(np.median(periods(fast)))
+    index = np.searchsorted(fast, slow) - 1
+    if len(slow) == 0 or np.any(index < 0):
+        raise MeasureError("every slow edge needs a fast edge before it")
+    lag = float(np.median(slow - fast[index]))
+    return slow - lag + period / 2
+
+
+def phase_errors(reference, feedback):
+    """For each reference edge, the nearest feedback edge minus it (positive: feedback late)."""
+    reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
+    if len(reference) == 0 or len(feedback) == 0:
+        raise MeasureError("phase error needs reference and feedback edges")
+    if np.any(np.diff(feedback) <= 0) or np.any(np.diff(reference) <= 0):
+        raise MeasureError("edges must rise strictly")
+    index = np.searchsorted(feedback, reference)
+    late = feedback[np.minimum(index, len(feedback) - 1)] - reference
+    early = feedback[np.maximum(index - 1, 0)] - reference
+    return np.where(np.abs(early) < np.abs(late), early, late)
+
+
+def settling_time(times, errors, tolerance, start=0.0):
+    """First time after which every error stays within tolerance, or None if the last one is outside."""
+    times, errors = _checked(times, errors)
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    if len(outside) == 0:
+        return max(times[0] - start, 0.0)
+    last = outside[-1]
+    if last == len(times) - 1:
+        return None
+    return times[last + 1] - start
+
+
+def window_mean_magnitude(times, errors, begin, end):
+    times, errors = _checked(times, errors)
+    inside = (times >= begin) & (times <= end)
+    if inside.sum() < 2:
+        raise MeasureError("the window holds fewer than two samples")
+    return float(np.mean(np.abs(errors[inside])))
+
+
+def worst(values, largest=True):
+    """The largest (or smallest) of a sweep, with its index."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise MeasureError("a sweep needs one value or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a sweep holds a value that is not finite")
+    index = int(np.argmax(values) if largest else np.argmin(values))
+    return float(values[index]), index
+
+
+def crossing(xs, ys, target):
+    """The x at which a monotonic table of points reaches target, by linear interpolation."""
+    xs, ys = np.asarray(xs, dtype=float), np.asarray(ys, dtype=float)
+    if len(xs) < 2 or xs.shape != ys.shape:
+        raise MeasureError("a crossing needs two points or more")
+    steps = np.diff(ys)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the table is not monotonic")
+    order = np.argsort(ys)
+    xs, ys = xs[order], ys[order]
+    if not ys[0] <= target <= ys[-1]:
+        raise MeasureError(f"{target:g} lies outside {ys[0]:g} to {ys[-1]:g}")
+    return float(np.interp(target, ys, xs))
+
+
+def band_search(measure, target, bits=4, descending=True):
+    """Successive approximation of a band code whose frequency meets target, then the closer neighbour.
+
+    measure(code) returns the frequency of a code. A rising code lowers the frequency when descending.
+    """
+    seen = {}
+
+    def frequency_of(code):
+        if code not in seen:
+            value = measure(code)
+            if not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"band {code} gave no frequency")
+            seen[code] = value
+        return seen[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if (frequency_of(trial) >= target) == descending:
+            code = trial
+    neighbour = code + 1
+    if neighbour < (1 << bits):
+        if abs(frequency_of(neighbour) - target) < abs(frequency_of(code) - target):
+            code = neighbour
+    return code, seen
+
+
+def chain_delay(stages):
+    """Delay through a chain of stages, from each stage's last output edge back to the input edge before it.
+
+    stages lists the edge times of the input and then of each stage's output. This holds while every stage
+    is faster than its input period.
+    """
+    if len(stages) < 2:
+        raise MeasureError("a chain needs an input and one stage or more")
+    total = 0.0
+    for source, edges in zip(stages, stages[1:]):
+        source, edges = np.asarray(source, dtype=float), np.asarray(edges, dtype=float)
+        if len(edges) == 0:
+            raise MeasureError("a stage gave no edge")
+        before = source[source < edges[-1]]
+        if len(before) == 0:
+            raise MeasureError("a stage has no input edge before its output edge")
+        total += edges[-1] - before[-1]
+    return float(total)

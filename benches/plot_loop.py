@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# Lock transient plot from a loop bench run folder
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def read(path):
+    if not path.exists():
+        raise SystemExit(f"{path} is missing; run the loop bench first")
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    if table.size == 0:
+        raise SystemExit(f"{path} holds no rows")
+    return table
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="run folder of the loop bench")
+    parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parents[1] / "doc/plots/lock_transient.png")
+    options = parser.parse_args()
+
+    settling = read(options.run / "settling.csv")
+    cycles = read(options.run / "cycles.csv")
+
+    figure, (error, tuning, twin) = plt.subplots(3, 1, figsize=(6.4, 6.4), constrained_layout=True)
+    error.plot(settling["time_us"], settling["phase_error_ps"], lw=0.8)
+    error.axhspan(-50, 50, color="0.9")
+    error.set_ylim(-1200, 1200)
+    error.set_ylabel("phase error (ps)")
+    error.set_title("Settling run (behavioural oscillator and dividers)", fontsize=9)
+
+    tuning.plot(settling["time_us"], settling["vtune_v"], lw=0.8)
+    tuning.set_xlabel("time (us)")
+    tuning.set_ylabel("vtune (V)")
+
+    twin.plot(cycles["edge"], cycles["difference_ps"], "o-", ms=3)
+    twin.axhline(0, color="0.6", lw=0.6)
+    twin.set_xlabel("reference edge after the 100 ps step")
+    twin.set_ylabel("twin difference (ps)")
+    twin.set_title("Ten-cycle run (transistors)", fontsize=9)
+
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(options.out, dpi=80)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,91 @@
+* Charge pump up/down mismatch and stack headroom over the tuning window
+
+.param upon=1
+.param rsource=1k
+.param ibias_ua=20
+.param enon=1
+
+* Supply and bias
+Vvdd vdd 0 {vdd}
+Ibias vdd ibias {ibias_ua*1u}
+
+* Switch drive through a gate-driver impedance
+Vup upsrc 0 {upon*vdd}
+Vupb upbsrc 0 {(1-upon)*vdd}
+Vdn dnsrc 0 {(1-upon)*vdd}
+Vdnb dnbsrc 0 {upon*vdd}
+Ven ensrc 0 {enon*vdd}
+Rup upsrc up {rsource}
+Rupb upbsrc upb {rsource}
+Rdn dnsrc dn {rsource}
+Rdnb dnbsrc dnb {rsource}
+Ren ensrc en {rsource}
+
+* Output held at the tuning voltage
+Vout out 0 0.9
+
+Xdut up upb dn dnb en out ibias vdd 0 charge_pump
+
+.control
+save all
++ @m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmpco.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpco.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmpswo.msky130_fd_pr__pfet_01v8[vds]
+
+* Up current
+dc vout 0.5 1.3 0.02
+let iup = i(vout)
+let mup_source = abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat])
+let mup_cascode = abs(@m.xdut.xmpco.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpco.msky130_fd_pr__pfet_01v8[vdsat])
+let dup_switch = abs(@m.xdut.xmpswo.msky130_fd_pr__pfet_01v8[vds])
+
+* Down current
+alterparam upon=0
+reset
+save all
++ @m.xdut.xmns.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmns.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmnco.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnco.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmnswo.msky130_fd_pr__nfet_01v8[vds]
+dc vout 0.5 1.3 0.02
+let idn = -i(vout)
+let mdn_source = abs(@m.xdut.xmns.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmns.msky130_fd_pr__nfet_01v8[vdsat])
+let mdn_cascode = abs(@m.xdut.xmnco.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnco.msky130_fd_pr__nfet_01v8[vdsat])
+let ddn_switch = abs(@m.xdut.xmnswo.msky130_fd_pr__nfet_01v8[vds])
+
+* Disabled, with up asserted
+alterparam upon=1
+alterparam enon=0
+reset
+dc vout 0.5 1.3 0.02
+let ioff = abs(i(vout))
+
+* Figures
+let iupv = dc1.iup
+let idnv = dc2.idn
+let mismatch = 200 * abs(iupv - idnv) / (iupv + idnv)
+let worst = vecmax(mismatch)
+let upmin = 1e6 * vecmin(iupv)
+let dnmin = 1e6 * vecmin(idnv)
+let m1 = 1000 * vecmin(dc1.mup_source)
+let m2 = 1000 * vecmin(dc1.mup_cascode)
+let m3 = 1000 * vecmin(dc2.mdn_source)
+let m4 = 1000 * vecmin(dc2.mdn_cascode)
+* switch drops where each stack is tightest, up at 1.3 V and down at 0.5 V
+let d1 = 1000 * dc1.dup_switch[length(dc1.dup_switch) - 1]
+let d2 = 1000 * dc2.ddn_switch[0]
+let leak = 1e9 * vecmax(ioff)
+echo "mismatch_pct = $&worst"
+echo "up_current_min_ua = $&upmin"
+echo "down_current_min_ua = $&dnmin"
+echo "margin_up_source_mv = $&m1"
+echo "margin_up_cascode_mv = $&m2"
+echo "margin_down_source_mv = $&m3"
+echo "margin_down_cascode_mv = $&m4"
+echo "drop_up_switch_mv = $&d1"
+echo "drop_down_switch_mv = $&d2"
+echo "off_current_na = $&leak"
+print mismatch dc1.mup_source dc1.mup_cascode dc1.dup_switch
+print dc2.mdn_source dc2.mdn_cascode dc2.ddn_switch
+.endc
+
+.end

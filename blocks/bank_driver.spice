@@ -1,0 +1,226 @@
+* bank_driver
+.subckt bank_driver band0 band1 band2 band3 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 ibias vdd vss
+
+* bias
+* 20 uA reference and a PMOS copy for the pull-up sources
+X_bias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+X_bias_mirror bias_p ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+X_bias_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* low level of the lines
+* The lines that switch a unit on stop near 0.7 V, not at vss, so that the tank's peak
+* near vdd + 0.55 V stays within the 1.95 V rating of the unit's gate oxide.
+* LVT diode, sinks and pull-down switches keep the sinks' current at 1.71 V and -40 C
+X_level_source bias_low bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+X_level_mirror bias_low bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* 8 um at L = 0.5 puts the level near 0.7 V with 20 uA
+X_level low low vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* thermometer decoder
+* Line b(i) goes to vdd (unit off) for every code above i, so frequency rises with the code.
+* Minimum gates, since the code changes at most once in 60 us.
+* low bits
+X_low_nor_pa low_nor_mid band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_low_nor_pb low_nor_out band1 low_nor_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_low_nor_na low_nor_out band0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_low_nor_nb low_nor_out band1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_low_or_p low_or low_nor_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_low_or_n low_or low_nor_out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_low_nand_pa low_nand_out band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_low_nand_pb low_nand_out band1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_low_nand_na low_nand_out band0 low_nand_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_low_nand_nb low_nand_mid band1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_low_and_p low_and low_nand_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_low_and_n low_and low_nand_out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three-bit code at least 1 to 7
+X_three1_gate_pa three1_gate_mid band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_three1_gate_pb three1_bar low_or three1_gate_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_three1_gate_na three1_bar band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three1_gate_nb three1_bar low_or vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three1_p three1 three1_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three1_n three1 three1_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three2_gate_pa three2_gate_mid band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_three2_gate_pb three2_bar band1 three2_gate_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_three2_gate_na three2_bar band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three2_gate_nb three2_bar band1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three2_p three2 three2_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three2_n three2 three2_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three3_gate_pa three3_gate_mid band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_three3_gate_pb three3_bar low_and three3_gate_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_three3_gate_na three3_bar band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three3_gate_nb three3_bar low_and vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three3_p three3 three3_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three3_n three3 three3_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three5_gate_pa three5_bar band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three5_gate_pb three5_bar low_or vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three5_gate_na three5_bar band2 three5_gate_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three5_gate_nb three5_gate_mid low_or vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three5_p three5 three5_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three5_n three5 three5_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three6_gate_pa three6_bar band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three6_gate_pb three6_bar band1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three6_gate_na three6_bar band2 three6_gate_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three6_gate_nb three6_gate_mid band1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three6_p three6 three6_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three6_n three6 three6_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_three7_gate_pa three7_bar band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three7_gate_pb three7_bar low_and vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three7_gate_na three7_bar band2 three7_gate_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three7_gate_nb three7_gate_mid low_and vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three7_p three7 three7_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_three7_n three7 three7_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* line commands, low for a line at vdd
+X_command0_pa command0_mid band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command0_pb command0 three1 command0_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command0_na command0 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command0_nb command0 three1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command1_pa command1_mid band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command1_pb command1 three2 command1_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command1_na command1 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command1_nb command1 three2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command2_pa command2_mid band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command2_pb command2 three3 command2_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command2_na command2 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command2_nb command2 three3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command3_pa command3_mid band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command3_pb command3 band2 command3_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command3_na command3 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command3_nb command3 band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command4_pa command4_mid band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command4_pb command4 three5 command4_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command4_na command4 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command4_nb command4 three5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command5_pa command5_mid band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command5_pb command5 three6 command5_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command5_na command5 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command5_nb command5 three6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command6_pa command6_mid band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command6_pb command6 three7 command6_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X_command6_na command6 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command6_nb command6 three7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command7_p command7 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command7_n command7 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_command8_pa command8 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command8_pb command8 three1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command8_na command8 band3 command8_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command8_nb command8_mid three1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command9_pa command9 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command9_pb command9 three2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command9_na command9 band3 command9_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command9_nb command9_mid three2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command10_pa command10 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command10_pb command10 three3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command10_na command10 band3 command10_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command10_nb command10_mid three3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command11_pa command11 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command11_pb command11 band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command11_na command11 band3 command11_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command11_nb command11_mid band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command12_pa command12 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command12_pb command12 three5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command12_na command12 band3 command12_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command12_nb command12_mid three5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command13_pa command13 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command13_pb command13 three6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command13_na command13 band3 command13_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command13_nb command13_mid three6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command14_pa command14 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command14_pb command14 three7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command14_na command14 band3 command14_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_command14_nb command14_mid three7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slew-limited line drivers
+* about 0.2 uA each way into 1.8 pF and the units, 1.1 V in about 10 us
+X_up_source0 up0 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch0 b0 command0 up0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch0 b0 command0 down0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink0 down0 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap0 b0 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source1 up1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch1 b1 command1 up1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch1 b1 command1 down1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink1 down1 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap1 b1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source2 up2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch2 b2 command2 up2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch2 b2 command2 down2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink2 down2 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap2 b2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source3 up3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch3 b3 command3 up3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch3 b3 command3 down3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink3 down3 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap3 b3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source4 up4 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch4 b4 command4 up4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch4 b4 command4 down4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink4 down4 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap4 b4 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source5 up5 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch5 b5 command5 up5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch5 b5 command5 down5 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink5 down5 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap5 b5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source6 up6 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch6 b6 command6 up6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch6 b6 command6 down6 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink6 down6 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap6 b6 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source7 up7 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch7 b7 command7 up7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch7 b7 command7 down7 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink7 down7 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap7 b7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source8 up8 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch8 b8 command8 up8 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch8 b8 command8 down8 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink8 down8 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap8 b8 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source9 up9 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch9 b9 command9 up9 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch9 b9 command9 down9 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink9 down9 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap9 b9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source10 up10 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch10 b10 command10 up10 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch10 b10 command10 down10 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink10 down10 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap10 b10 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source11 up11 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch11 b11 command11 up11 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch11 b11 command11 down11 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink11 down11 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap11 b11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source12 up12 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch12 b12 command12 up12 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch12 b12 command12 down12 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink12 down12 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap12 b12 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source13 up13 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch13 b13 command13 up13 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch13 b13 command13 down13 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink13 down13 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap13 b13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_up_source14 up14 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_up_switch14 b14 command14 up14 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_down_switch14 b14 command14 down14 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_down_sink14 down14 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_line_cap14 b14 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wiring to the tank
+Cw_b0 b0 vss 10f
+Cw_b1 b1 vss 10f
+Cw_b2 b2 vss 10f
+Cw_b3 b3 vss 10f
+Cw_b4 b4 vss 10f
+Cw_b5 b5 vss 10f
+Cw_b6 b6 vss 10f
+Cw_b7 b7 vss 10f
+Cw_b8 b8 vss 10f
+Cw_b9 b9 vss 10f
+Cw_b10 b10 vss 10f
+Cw_b11 b11 vss 10f
+Cw_b12 b12 vss 10f
+Cw_b13 b13 vss 10f
+Cw_b14 b14 vss 10f
+.ends bank_driver

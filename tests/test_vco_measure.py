@@ -1,0 +1,170 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import vco  # noqa: E402
+
+
+def sine(freq, stop=4e-9, step=4e-12, phase=0.3, offset=0.0, size=0.6):
+    time = np.arange(0, stop, step)
+    return time, offset + size * np.sin(2 * np.pi * freq * time + phase)
+
+
+# frequency and crossings
+
+def test_frequency_of_a_sine():
+    time, signal = sine(4.8e9)
+    assert vco.frequency(time, signal, 1e-9) == pytest.approx(4.8e9, rel=1e-3)
+
+
+def test_frequency_tells_half_from_double():
+    time, signal = sine(2.4e9)
+    assert vco.frequency(time, signal, 0) == pytest.approx(2.4e9, rel=1e-3)
+
+
+def test_crossings_are_rising_only():
+    time = np.linspace(0, 1, 1001)
+    edges = vco.rising_crossings(time, np.sin(2 * np.pi * 3 * time + 0.1))
+    assert edges.size == 3
+    assert np.allclose(np.diff(edges), 1 / 3, atol=1e-4)
+    assert edges[0] == pytest.approx((1 - 0.1 / (2 * np.pi)) / 3, abs=1e-4)
+
+
+def test_crossing_level():
+    time = np.linspace(0, 1, 101)
+    assert vco.rising_crossings(time, time, 0.25)[0] == pytest.approx(0.25)
+
+
+def test_frequency_needs_enough_cycles():
+    time, signal = sine(4.8e9, stop=0.5e-9)
+    with pytest.raises(vco.MeasureError):
+        vco.frequency(time, signal, 0)
+
+
+def test_garbled_waveform_raises():
+    time, signal = sine(4.8e9)
+    signal[100] = np.nan
+    with pytest.raises(vco.MeasureError):
+        vco.frequency(time, signal, 0)
+    with pytest.raises(vco.MeasureError):
+        vco.frequency(time[::-1], signal, 0)
+    with pytest.raises(vco.MeasureError):
+        vco.frequency(time[:-1], signal, 0)
+
+
+def test_amplitude_is_half_the_peak_to_peak():
+    time, signal = sine(4.8e9, offset=1.8, size=0.55)
+    assert vco.amplitude(time, signal, 1e-9) == pytest.approx(0.55, rel=1e-3)
+
+
+# band curves
+
+def test_slope_sign_and_size():
+    vtune = np.array([0.5, 0.6, 0.7, 0.8, 0.9])
+    assert vco.slope(vtune, 4000 + 250 * vtune, 0.7) == pytest.approx(250)
+    assert vco.slope(vtune, 4000 - 250 * vtune, 0.7) == pytest.approx(-250)
+    with pytest.raises(vco.MeasureError):
+        vco.slope(vtune, 4000 + 250 * vtune, 0.85)
+    with pytest.raises(vco.MeasureError):
+        vco.slope(vtune[::-1], 4000 + 250 * vtune, 0.7)
+
+
+def band(centre, gain=250.0):
+    vtune = np.linspace(0.5, 1.3, 9)
+    return vtune, centre + gain * (vtune - 0.9)
+
+
+def test_overlap_share_in_either_order():
+    # each band spans 200 MHz, steps of 100 and 150 MHz overlap by 100% and 33%
+    curves = [band(4700), band(4800), band(4950)]
+    assert vco.overlaps(curves) == pytest.approx([100, 100 * 50 / 150])
+    assert min(vco.overlaps(curves[::-1])) == pytest.approx(100 * 50 / 150)
+
+
+def test_overlap_negative_for_a_gap():
+    assert vco.overlaps([band(4700), band(5000)])[0] == pytest.approx(-100 / 3)
+
+
+def test_overlap_needs_two_distinct_bands():
+    with pytest.raises(vco.MeasureError):
+        vco.overlaps([band(4800)])
+    with pytest.raises(vco.MeasureError):
+        vco.overlaps([band(4800), band(4800)])
+
+
+def test_lock_band_picks_the_nearest_to_the_preset():
+    curves = [band(4700), band(4800), band(4900)]
+    assert vco.lock_band(curves, 4800, 0.95) == 1
+    assert vco.lock_band(curves[::-1], 4800, 0.95) == 1
+    assert vco.lock_band(curves, 4760, 1.3) == 0
+    assert vco.lock_band(curves, 4760, 0.5) == 1
+    with pytest.raises(vco.MeasureError):
+        vco.lock_band(curves, 6000, 0.95)
+
+
+# line step
+
+def ramp(rising, low=0.7, high=1.8, start=2e-6, full=10e-6):
+    time = np.linspace(0, 30e-6, 3001)
+    share = np.clip((time - start) / full, 0, 1)
+    return time, (low + share * (high - low)) if rising else (high - share * (high - low))
+
+
+def test_full_swing_time_of_a_ramp_both_ways():
+    for rising in (True, False):
+        time, line = ramp(rising)
+        assert vco.full_swing_time(time, line, 0, 0.7, 1.8) == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_full_swing_time_tells_slow_from_fast():
+    time, line = ramp(True, full=5e-6)
+    assert vco.full_swing_time(time, line, 0, 0.7, 1.8) == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_unfinished_step_raises():
+    time, line = ramp(True, full=60e-6)
+    with pytest.raises(vco.MeasureError):
+        vco.full_swing_time(time, line, 0, 0.7, 1.8)
+    with pytest.raises(vco.MeasureError):
+        vco.full_swing_time(time, line, 0, 1.8, 0.7)
+
+
+# stress and files
+
+def test_unit_stress_counts_on_and_off_units():
+    outp = np.array([1.3, 2.3])
+    outn = np.array([2.3, 1.3])
+    assert vco.unit_stress(outp, outn, 0.7, 1.8, True, False) == pytest.approx(1.6)
+    assert vco.unit_stress(outp, outn, 0.7, 1.8, False, True) == pytest.approx(0.5)
+    assert vco.unit_stress(outp, outn, 0.0, 1.8, True, True) == pytest.approx(2.3)
+
+
+def test_read_columns_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(vco.MeasureError):
+        vco.read_columns(tmp_path / "absent.txt", 4)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(outp)\n" + "1 2 3\n" * 20)
+    with pytest.raises(vco.MeasureError):
+        vco.read_columns(garbled, 4)
+    text = tmp_path / "text.txt"
+    text.write_text("time v(outp)\n" + "1 x\n" * 20)
+    with pytest.raises(vco.MeasureError):
+        vco.read_columns(text, 2)
+
+
+# start-up
+
+def test_held_oscillation_starts_and_a_decaying_one_does_not():
+    time = np.arange(0, 40e-9, 8e-12)
+    carrier = np.sin(2 * np.pi * 4.8e9 * time)
+    growing = 0.01 * np.minimum(np.exp(time / 4e-9), 50) * carrier
+    decaying = 0.5 * np.exp(-time / 8e-9) * carrier
+    middle, late = (20e-9, 25e-9), (35e-9, 40e-9)
+    assert vco.starts(time, growing, middle, late)
+    assert not vco.starts(time, decaying, middle, late)
+    assert not vco.starts(time, 0.02 * carrier, middle, late)
+    with pytest.raises(vco.MeasureError):
+        vco.starts(time, growing, middle, (50e-9, 60e-9))
