@@ -31,15 +31,17 @@ build/model/%.osdi: model/%.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# Main job: the oscillator bench and the loop at typical, with their plots
+# Main job: the oscillator bench at every corner and the loop at tt, with their plots
+LOCK := build/lock
+
 lock: model
-	signoff sim signoff/rumelo.toml vco --corner tt
-	signoff sim signoff/rumelo.toml loop --corner tt
+	signoff sim signoff/rumelo.toml vco --corner tt,ss_hot,ff_cold --out $(LOCK)/vco
+	signoff sim signoff/rumelo.toml loop --corner tt --out $(LOCK)/loop
 	$(MAKE) plots
 
 plots: deps
-	python3 benches/plot_vco.py build/signoff/rumelo.sim.vco doc/plots/tuning_curves.png
-	python3 benches/plot_loop.py build/signoff/rumelo.sim.loop doc/plots/lock_transient.png
+	python3 benches/plot_vco.py $(LOCK)/vco/spec/vco/tt $(LOCK)/vco/spec/vco/ss_hot $(LOCK)/vco/spec/vco/ff_cold --output doc/plots/tuning_curves.png
+	python3 benches/plot_loop.py $(LOCK)/loop/spec/loop/tt doc/plots/lock_transient.png
 
 # Tests: unit tests, then sign-off of every configuration
 test: pytest signoff

@@ -68,7 +68,7 @@ class Bench:
 
     def deck(self, title, body, control, osdi=()):
         loads = "".join(f"pre_osdi {path}\n" for path in osdi)
-        return (f"* {title}\n.include \"{self.header}\"\n{self.cells}\n{body}\n.option klu bypass=1\n"
+        return (f"* {title}\n.include \"{self.header}\"\n{self.cells}\n{body}\n.option klu\n"
                 f".control\n{loads}set wr_singlescale\nset wr_vecnames\noption numdgt=12\n{control}\n.endc\n.end\n")
 
     def simulate(self, name, text):
@@ -327,7 +327,7 @@ def ten_cycles(bench, code, guess, slope, warm=3e-9, window=4.5e-9):
     idle = [1e-9 + k * PERIOD for k in range(int((stop - 1.5e-9) / PERIOD) + 1)]
     tried = []
 
-    def free(vtune):
+    def free(vtune, stop=stop):
         table = top_run(bench, f"prerun{len(tried)}", code, vtune, idle, 0, stop)
         edges = measure.edge_times(table["time"], table["tank"], 0.0)
         frequency = measure.frequency(edges[edges > warm])
@@ -348,9 +348,14 @@ def ten_cycles(bench, code, guess, slope, warm=3e-9, window=4.5e-9):
         free(min(max(tried[-1][0] + (TARGET - tried[-1][1]) / gain, 0.3), 1.6))
     vtune, frequency, table = min(tried, key=lambda item: abs(item[1] - TARGET))
 
-    # Feedback edges after the pre-run are extrapolated from its last one and its frequency.
+    # Feedback edges after the pre-run are extrapolated from its last one and its frequency. A slow
+    # divider may give no edge in a short pre-run, which is then repeated one reference period longer.
     half = bench.vdd / 2
     feedback = measure.edge_times(table["time"], table["fb"], half)
+    if len(feedback) == 0:
+        free(vtune, stop + PERIOD)
+        vtune, frequency, table = tried[-1]
+        feedback = measure.edge_times(table["time"], table["fb"], half)
     if len(feedback) == 0:
         raise measure.MeasureError("the pre-run gave no feedback edge")
     buffered = measure.edge_times(table["time"], table["refin"], half)
@@ -404,7 +409,7 @@ def ten_cycles(bench, code, guess, slope, warm=3e-9, window=4.5e-9):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--oscillator", default="blocks/oscillator.spice", help="the oscillator level")
-    parser.add_argument("--model", default="model", help="folder of the compiled Verilog-A models")
+    parser.add_argument("--model", default="build/model", help="folder of the compiled Verilog-A models")
     parser.add_argument("--settle-us", type=float, default=6.0)
     parser.add_argument("--settle-long-us", type=float, default=8.0)
     options = parser.parse_args()

@@ -21,12 +21,15 @@ def read(path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", type=Path, help="run folder of the loop bench")
-    parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parents[1] / "doc/plots/lock_transient.png")
+    parser.add_argument("run", type=Path, help="run folder of the loop bench, or the folder of its signoff sim")
+    parser.add_argument("out", type=Path, nargs="?", default=Path(__file__).resolve().parents[1] / "doc/plots/lock_transient.png")
     options = parser.parse_args()
 
-    settling = read(options.run / "settling.csv")
-    cycles = read(options.run / "cycles.csv")
+    run = options.run
+    if not (run / "settling.csv").exists() and (run / "spec/loop/tt").is_dir():
+        run = run / "spec/loop/tt"
+    settling = read(run / "settling.csv")
+    cycles = read(run / "cycles.csv")
 
     figure, (error, tuning, twin) = plt.subplots(3, 1, figsize=(6.4, 6.4), constrained_layout=True)
     error.plot(settling["time_us"], settling["phase_error_ps"], lw=0.8)
@@ -45,6 +48,7 @@ def main():
     twin.set_ylabel("twin difference (ps)")
     twin.set_title("Ten-cycle run (transistors)", fontsize=9)
 
+    figure.suptitle(f"Lock at {run.name}, loop bench on the schematic (make lock)", fontsize=10)
     options.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.out, dpi=80)
 

@@ -40,6 +40,7 @@ def main():
         axis.tick_params(labelsize=7)
         axis.grid(linewidth=0.3)
     axes[0][0].set_ylabel("frequency (GHz)", fontsize=8)
+    figure.suptitle("Band curves, vco bench on the schematic (make lock)", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=70)
 

@@ -2,4 +2,4 @@
 
 The whole loop on transistors is about 660 devices and 2900 circuit equations. With ngspice's default sparse solver a 1 ps step cost about 7.5 ms at tt (three Newton iterations a step), so the two ten-cycle runs alone, 70 ns each, took over 15 minutes and the bench as first written ran past its 20 minute budget.
 
-We now set `.option klu bypass=1` in every deck of the loop bench. On a 1.5 ns slice of the pre-run the transient went from 11.5 s to 6.2 s with the same 1517 time points and the same iteration count within 1%. The pre-runs were also cut to 7.5 ns (3 ns of start-up and 4.5 ns of frequency measurement, enough for one divider edge), and feedback edges after a pre-run are extrapolated from its last edge and its measured frequency, so that no pre-run has to wait for a second divider edge.
+We now set `.option klu` in every deck of the loop bench. On a 1.5 ns slice of the pre-run the transient went from 11.5 s to 7.1 s with the same 1517 time points and the same iteration count. Device bypass (`bypass=1`) saved another 13%, but at ff_cold it left an operating point that needed gmin stepping with 1.4 mA flowing from a forced vtune into a tank that draws 1.4 pA without it, so bypass is not used. The pre-runs were also cut to 7.5 ns (3 ns of start-up and 4.5 ns of frequency measurement, enough for one divider edge), and feedback edges after a pre-run are extrapolated from its last edge and its measured frequency, so that no pre-run has to wait for a second divider edge.

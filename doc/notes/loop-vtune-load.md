@@ -1,5 +1,5 @@
-# Loop: the oscillator's load on vtune
+# Loop: device bypass and the oscillator's load on vtune
 
-The settling run first held a static phase error of about 15 ps at tt, while in the ten-cycle transistor runs the error of the run without a step walked from 0 to 394 ps over ten cycles and vtune sagged from 0.94 V to 0.85 V. The behavioural oscillator drew no current from vtune, but the oscillating transistor tank does. The curve runs, with vtune set by a source, show a mean of 7.5 to 10.8 uA into the tank over 0.5 to 1.3 V at tt in band 5, taken over whole oscillator periods. In lock the pump must replace that charge with an up pulse of about 0.6 ns in every reference cycle. The sag in the pre-runs agrees with it, since 10.7 uA through the 12.7 kOhm filter resistor drops 136 mV with a time constant of about 13 ns.
+With `.option bypass=1` in the loop bench's decks, the curve runs showed the oscillating tank drawing 7.5 to 10.8 uA from a forced vtune at tt, and the ten-cycle runs agreed with that, since vtune sagged by about the drop of such a current across the filter resistor. At ff_cold the same option left an operating point, reached only by gmin stepping, in which a forced vtune of 0.5 V fed 1.4 mA into the tank, and the oscillator then ran with a 3 V swing a side. Both come from ngspice skipping device evaluations whose terminal voltages moved little. Without bypass the tank draws 1.4 pA at that operating point and 0.05 to 0.3 uA while it oscillates at tt.
 
-The bench now measures this current at each point of the band curve, and the behavioural oscillator carries it as a fitted load (ileak0 + ileak1 d), so the settling run shows the same static error as the transistors. With that load the settling run at tt holds 580 ps, and the rows lock_typical_settling and lock_typical_error are not met. A single tuning device with its gate swung from 1.0 to 2.6 V at 4.8 GHz draws only about 1.5 uA, so the source of the rest in the tank is not yet found.
+Bypass is no longer set. The bench still measures the mean current that the oscillating tank draws from vtune over whole periods at each point of the band curve, and the behavioural oscillator carries it as a fitted load (ileak0 + ileak1 d), so that the settling run sees the same charge loss as the transistors.
