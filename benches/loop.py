@@ -315,13 +315,14 @@ def idle_detector(bench, code, vtune, reference, stop, names):
     return {name: float(table[f"v({name})"][k]) for name in names}, bool(refin[k] > half)
 
 
-def ten_cycles(bench, code, guess, slope, warm=3e-9, window=4.5e-9):
+def ten_cycles(bench, code, guess, slope, warm=3e-9, window=4.5e-9, offset=0.0):
     """Free-running pre-runs that set vtune for 4.8 GHz, then the twin runs with and without a phase step.
 
     The pre-runs hold the pump off. The twin runs keep it on from the operating point, so that the
     settling of its enable is not part of the ten cycles, and their reference edges start with the
     first feedback edge that the pre-run shows. Because the divider can come out of an operating
     point in another state when the pump is on, the twin runs start it from the pre-run's state.
+    A non-zero offset repeats the twin runs with vtune that far from the pre-run's value.
     """
     stop = warm + window
     idle = [1e-9 + k * PERIOD for k in range(int((stop - 1.5e-9) / PERIOD) + 1)]
@@ -381,6 +382,9 @@ def ten_cycles(bench, code, guess, slope, warm=3e-9, window=4.5e-9):
     runs = {}
     for name, edges in (("cycles", aligned), ("cycles_step", stepped)):
         runs[name] = top_run(bench, name, code, vtune, edges, 1, stop, state=state, high=reference_high)
+    if offset:
+        for name, edges in (("cycles_offset", aligned), ("cycles_offset_step", stepped)):
+            runs[name] = top_run(bench, name, code, vtune + offset, edges, 1, stop, state=state, high=reference_high)
 
     errors, counts, power = {}, None, None
     for name, table in runs.items():
@@ -402,8 +406,19 @@ def ten_cycles(bench, code, guess, slope, warm=3e-9, window=4.5e-9):
                delimiter=",", header="edge,error_ps,error_step_ps,difference_ps", comments="", fmt="%.6g")
     for name in list(runs) + [f"prerun{k}" for k in range(len(tried))]:
         (bench.folder / f"{name}_wave.txt").unlink(missing_ok=True)
-    return {"vtune": vtune, "frequency": frequency, "counts": counts, "ratio": difference[9] / difference[0],
-            "first": difference[0], "tenth": difference[9], "power": power, "buffer_delay": buffer_delay}
+    result = {"vtune": vtune, "frequency": frequency, "counts": counts, "ratio": difference[9] / difference[0],
+              "first": difference[0], "tenth": difference[9], "power": power, "buffer_delay": buffer_delay}
+
+    # The correction at an edge is the step less the twin difference there, so the move of the
+    # difference over the ten edges, against the step that the first edge shows, is the move of the correction.
+    if offset:
+        moved = errors["cycles_offset_step"] - errors["cycles_offset"]
+        np.savetxt(bench.folder / "cycles_offset.csv",
+                   np.column_stack([np.arange(11), difference * 1e12, moved * 1e12]),
+                   delimiter=",", header="edge,difference_ps,difference_offset_ps", comments="", fmt="%.6g")
+        result["shift"], result["shift_edge"] = measure.twin_shift(difference[:10], moved[:10])
+        result["offset_ratio"] = moved[9] / moved[0]
+    return result
 
 
 def main():
@@ -412,6 +427,8 @@ def main():
     parser.add_argument("--model", default="build/model", help="folder of the compiled Verilog-A models")
     parser.add_argument("--settle-us", type=float, default=6.0)
     parser.add_argument("--settle-long-us", type=float, default=8.0)
+    parser.add_argument("--preset-offset-mv", type=float, default=0.0, help="repeat the twin runs with vtune this far off")
+    parser.add_argument("--cycles-only", action="store_true", help="skip the settling run")
     options = parser.parse_args()
 
     bench = Bench(options.oscillator, options.model)
@@ -488,7 +505,7 @@ def main():
             guess = preset
         offset = guess - fit["vcentre"]
         slope = fit["k1"] + offset * (2 * fit["k2"] + 3 * offset * fit["k3"])
-        result = ten_cycles(bench, code, guess, slope)
+        result = ten_cycles(bench, code, guess, slope, offset=options.preset_offset_mv * 1e-3)
         note(f"ten cycles: {result}")
         for count in result["counts"]:
             figure("cycles_count", count)
@@ -498,9 +515,13 @@ def main():
         figure("cycles_vtune_v", result["vtune"])
         figure("cycles_offset_mhz", (result["frequency"] - TARGET) / 1e6)
         figure("cycles_power_mw", result["power"] * 1e3)
+        if options.preset_offset_mv:
+            figure("twin_offset_shift_pct", result["shift"])
+            figure("twin_ratio_nominal", result["ratio"])
+            figure("twin_ratio_offset", result["offset_ratio"])
 
     # A run whose waveform can't be measured leaves its rows unmeasured; a failed simulation stops the bench.
-    for part in (settling, cycles):
+    for part in (cycles,) if options.cycles_only else (settling, cycles):
         try:
             part()
         except measure.MeasureError as error:

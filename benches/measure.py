@@ -204,3 +204,15 @@ def chain_delay(stages):
             raise MeasureError("a stage has no input edge before its output edge")
         total += edges[-1] - before[-1]
     return float(total)
+
+
+def twin_shift(nominal, shifted):
+    """Largest move of a twin difference between two runs, in percent of the nominal first edge, with its index."""
+    nominal, shifted = np.asarray(nominal, dtype=float), np.asarray(shifted, dtype=float)
+    if nominal.ndim != 1 or len(nominal) == 0 or nominal.shape != shifted.shape:
+        raise MeasureError("the twin differences must be vectors of one length")
+    if not (np.all(np.isfinite(nominal)) and np.all(np.isfinite(shifted))):
+        raise MeasureError("a twin difference holds a value that is not finite")
+    if nominal[0] == 0:
+        raise MeasureError("the nominal twin difference is zero at the first edge")
+    return worst(100 * np.abs(shifted - nominal) / abs(nominal[0]))

@@ -234,3 +234,42 @@ def test_centred_count_keeps_a_real_miscount():
 def test_centred_needs_an_earlier_fast_edge():
     with pytest.raises(measure.MeasureError):
         measure.centred([0.5e-9, 2e-9], np.arange(1e-9, 3e-9, 0.2e-9))
+
+
+# twin difference moved by an offset
+
+def test_twin_shift_known_answer():
+    nominal = np.array([-100e-12, -90e-12, -70e-12, -40e-12])
+    shifted = nominal + np.array([0.5e-12, -3e-12, 1e-12, 2e-12])
+    assert measure.twin_shift(nominal, shifted) == pytest.approx((3.0, 1))
+
+
+def test_twin_shift_takes_the_move_not_the_magnitudes():
+    nominal = np.array([-100e-12, -5e-12])
+    shifted = np.array([-100e-12, 5e-12])
+    assert measure.twin_shift(nominal, shifted) == pytest.approx((10.0, 1))
+    assert measure.twin_shift(-nominal, -shifted) == pytest.approx((10.0, 1))
+
+
+def test_twin_shift_picks_the_worst_in_either_order():
+    nominal = np.array([-100e-12, -80e-12, -60e-12, -40e-12])
+    early = nominal + np.array([0, 4e-12, 1e-12, 0])
+    late = nominal + np.array([0, 1e-12, 0, -4e-12])
+    assert measure.twin_shift(nominal, early) == pytest.approx((4.0, 1))
+    assert measure.twin_shift(nominal, late) == pytest.approx((4.0, 3))
+    assert measure.twin_shift(early, nominal)[0] == pytest.approx(4.0)
+
+
+def test_twin_shift_garbled_input_raises():
+    with pytest.raises(measure.MeasureError):
+        measure.twin_shift([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.twin_shift([-100e-12, -90e-12], [-100e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.twin_shift([-100e-12, np.nan], [-100e-12, -90e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.twin_shift([-100e-12, -90e-12], [np.nan, -90e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.twin_shift([0.0, -90e-12], [-1e-12, -90e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.twin_shift([[-100e-12, -90e-12]], [[-100e-12, -90e-12]])
