@@ -51,7 +51,7 @@ The architecture was read by people who had no part in it, working concrete case
      - In the ten-cycle run a 1 MHz oscillator offset moves the feedback edge by 14 ps, 28 % of the correction, so the model comparison would fail a sound design.
      - serious
      - Twin runs on one netlist with and without the phase step, the correction taken as their difference, and the start set by a free-running pre-run to within 0.2 MHz.
-     - loop bench (cycles_error_ratio); model comparison (pending)
+     - loop bench (cycles_error_ratio); loop_offset bench row twin_offset_shift (5 mV off the pre-run's vtune moves the correction by 3.3 % at tt); model comparison (pending)
    * - 9
      - A bank line slewed in 1 us still leaves a 0.3 ns detector error, and a lock point at the window centre lands no step in the drift run, so its rows pass vacuously.
      - minor

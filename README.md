@@ -26,7 +26,7 @@ All figures below come from the schematic, with estimated wire loads, at the cor
 | Twin difference at the tenth reference edge over the first | 0.13 (-100 ps to -13 ps) | 0 to 0.9 | ten-cycle run |
 | Supply power in lock | 12.7 mW | at most 36 mW | ten-cycle run |
 
-The same loop bench at ss_hot and ff_cold settles in 2.83 and 0.39 us with 20.8 and 16.0 ps held, and counts 32 in every cycle. Its twin ratio is 0.29 at ss_hot and -0.03 at ff_cold, where the correction overshoots zero just before the tenth edge, so the every-corner row lock_sign is not met yet.
+The same loop bench at ss_hot and ff_cold settles in 2.83 and 0.39 us with 20.8 and 16.0 ps held, and counts 32 in every cycle. Its twin ratio is 0.29 at ss_hot and -0.03 at ff_cold, where the correction overshoots zero just before the tenth edge, so the every-corner row lock_sign is not met yet. A second run of the twins with vtune 5 mV off the pre-run's value (loop_offset bench, tt) moves the correction by 3.3 % of the step, within the 5 % that keeps the comparison with the model meaningful.
 
 | Block figure | Worst of tt, ss_hot, ff_cold | Specification | Run |
 |---|---|---|---|
@@ -56,7 +56,7 @@ make lock    # the oscillator bench at every corner and the loop at tt, with doc
 make test    # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make lock` takes about 30 minutes on one core for the loop and a few minutes for the oscillator bench. While designing, one bench at one corner is run with `signoff sim signoff/rumelo.toml BENCH --corner tt`; its runs land in `build/signoff/rumelo.sim.BENCH/`.
+`make lock` took 18 minutes on a clean clone, six for the oscillator bench at three corners side by side and twelve for the loop at tt on one core. `signoff sim` reports the rows that stay open (model_agreement is not measured yet), and the job succeeds once both plots are written. While designing, one bench at one corner is run with `signoff sim signoff/rumelo.toml BENCH --corner tt`; its runs land in `build/signoff/rumelo.sim.BENCH/`.
 
 ## Design notes
 
