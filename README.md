@@ -56,7 +56,7 @@ make lock    # the oscillator bench at every corner and the loop at tt, with doc
 make test    # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make lock` took 18 minutes on a clean clone, six for the oscillator bench at three corners side by side and twelve for the loop at tt on one core. `signoff sim` reports the rows that stay open (model_agreement is not measured yet), and the job succeeds once both plots are written. While designing, one bench at one corner is run with `signoff sim signoff/rumelo.toml BENCH --corner tt`; its runs land in `build/signoff/rumelo.sim.BENCH/`.
+`make lock` took 16 minutes on a clean clone with an empty HOME, about six for the oscillator bench at three corners side by side and ten for the loop at tt on one core. `signoff sim` reports the rows that stay open (model_agreement is not measured yet), and the job succeeds once both plots are written. While designing, one bench at one corner is run with `signoff sim signoff/rumelo.toml BENCH --corner tt`; its runs land in `build/signoff/rumelo.sim.BENCH/`.
 
 ## Design notes
 
