@@ -321,6 +321,11 @@ def main():
     table = {}
     for name in runs:
         time, outp, outn, tail = read_columns(folder / f"{name}.txt", 4)
+        # A tank that can't sustain still rings at its own frequency after the kick, so each point
+        # must hold its swing to the end of the run before its frequency counts.
+        finish = STOP_NS * 1e-9
+        if not starts(time, outp - outn, (start, (start + finish) / 2), ((start + finish) / 2, finish)):
+            raise MeasureError(f"{name}: the oscillation decays, so the tank does not sustain there")
         table[name] = (frequency(time, outp - outn, start) / 1e6, amplitude(time, outp - outn, start))
         window = time >= start
         if name.startswith("band"):
