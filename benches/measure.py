@@ -216,3 +216,74 @@ def twin_shift(nominal, shifted):
     if nominal[0] == 0:
         raise MeasureError("the nominal twin difference is zero at the first edge")
     return worst(100 * np.abs(shifted - nominal) / abs(nominal[0]))
+
+
+# gains of the blocks
+
+def local_gains(vtune, freq, low=0.7, high=1.2):
+    """Least and greatest slope between neighbouring points of a band curve that lie within low to high."""
+    vtune, freq = _checked(vtune, freq)
+    inside = (vtune >= low - 1e-9) & (vtune <= high + 1e-9)
+    if inside.sum() < 3 or vtune[inside][0] > low + 1e-9 or vtune[inside][-1] < high - 1e-9:
+        raise MeasureError(f"the curve needs three points or more spanning {low} to {high} V")
+    slopes = np.diff(freq[inside]) / np.diff(vtune[inside])
+    return float(slopes.min()), float(slopes.max())
+
+
+def gain_at(vtune, freq, at, half=0.05):
+    """Slope of a band curve over at - half to at + half, from the curve interpolated linearly."""
+    vtune, freq = _checked(vtune, freq)
+    if half <= 0 or at - half < vtune[0] - 1e-9 or at + half > vtune[-1] + 1e-9:
+        raise MeasureError(f"{at} V +- {half} V lies outside the curve")
+    return float((np.interp(at + half, vtune, freq) - np.interp(at - half, vtune, freq)) / (2 * half))
+
+
+def detector_gain(lags, charges):
+    """Charge per reference cycle per second of phase error (amperes): the least-squares slope of the
+    net charge that the pump delivers against the lag of the feedback edge."""
+    lags, charges = np.asarray(lags, dtype=float), np.asarray(charges, dtype=float)
+    if lags.ndim != 1 or lags.shape != charges.shape or len(lags) < 2:
+        raise MeasureError("a detector gain needs two lags or more, with one charge each")
+    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a lag or a charge is not finite")
+    if np.ptp(lags) <= 0:
+        raise MeasureError("the lags must differ")
+    return float(np.polyfit(lags, charges, 1)[0])
+
+
+def tone_amplitude(time, signal, frequency):
+    """Peak amplitude of the component at frequency, over the whole periods that the record holds."""
+    time, signal = _checked(time, signal)
+    if frequency <= 0:
+        raise MeasureError("the frequency must be positive")
+    whole = math.floor((time[-1] - time[0]) * frequency + 1e-9)
+    if whole < 1:
+        raise MeasureError("the record is shorter than one period")
+    end = time[0] + whole / frequency
+    grid = np.linspace(time[0], end, 64 * whole, endpoint=False)
+    value = np.interp(grid, time, signal)
+    phasor = 2 * np.mean(value * np.exp(-2j * np.pi * frequency * (grid - time[0])))
+    return float(abs(phasor))
+
+
+def spur_dbc(kvco, amplitude, reference):
+    """Narrowband FM sideband of a tone of amplitude (V) on vtune at the reference frequency, dBc."""
+    if kvco <= 0 or amplitude <= 0 or reference <= 0:
+        raise MeasureError("the gain, ripple and reference must be positive")
+    return float(20 * math.log10(kvco * amplitude / (2 * reference)))
+
+
+def correction_error_pct(model, transistors):
+    """Largest difference of the model's correction from the transistors' over the edges, in percent of the
+    transistors' correction at the last edge. Each input is a twin difference (stepped run less nominal)
+    at successive reference edges, from the edge of the step on, and the correction at an edge is the move
+    of the difference since the first edge."""
+    model, transistors = np.asarray(model, dtype=float), np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or model.shape != transistors.shape or len(model) < 2:
+        raise MeasureError("the twin differences must be vectors of one length, two edges or more")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise MeasureError("a twin difference is not finite")
+    ours, theirs = model - model[0], transistors - transistors[0]
+    if theirs[-1] == 0:
+        raise MeasureError("the transistors show no correction at the last edge")
+    return worst(100 * np.abs(ours - theirs) / abs(theirs[-1]))
