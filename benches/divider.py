@@ -13,10 +13,10 @@ from measure import MeasureError, edge_times, read_waveforms, worst  # noqa: E40
 NOMINAL_GHZ = 4.8
 RATIO = 32
 
-# Highest band of each corner from the oscillator bench, in GHz. The top-band run
-# drives the chain 10% above it, so this table must follow that bench.
-TOP_BAND_GHZ = {"tt": 5.58, "ss_hot": 5.57, "ff_cold": 5.55}
-TOP_MARGIN = 1.1
+# One test frequency for every corner, 11% above the highest band that the oscillator has
+# shown anywhere (5.93 GHz at ff_cold). It is fixed here rather than read from that
+# bench, so the oscillator can move without this bench following it.
+TEST_GHZ = 6.6
 
 # Tank seen from the buffers: centre tap at vdd, 0.4 V peak a side (the least that the
 # oscillator bench shows near 4.8 GHz), and half the differential parallel resistance
@@ -27,14 +27,22 @@ TANK_SOURCE_OHM = 300
 SETTLE_NS = 8.0
 TOGGLE_CYCLES = 60
 TOGGLE_START = 20
-TOGGLE_STEP_GHZ = 0.25
-TOGGLE_STEPS = 16
 OUTPUT_PERIODS = 4
+
+# first-stage search
+SEARCH_HIGH_GHZ = 12.0
+SEARCH_STEPS = 8
 
 SENSES = {"bufp": "inp", "bufn": "inn", "cmlp": "inp", "cmln": "inn"}
 CHAIN = ["vin", "clk", "q1", "q2", "q3", "fb"]
 BLOCKS = {"vco_buf": "vdd_buf", "cml_out": "vdd_cml", "tspc1": "vdd_div1", "tspc2": "vdd_div2",
           "tspc3": "vdd_div3", "div4": "vdd_div4"}
+
+# The bias block runs from its own supply, so that its current stays out of the blocks'
+# power figures. Outputs that no block here uses go into mirror inputs like their users'.
+BIAS = "\n".join(["Xbias vdd_bias 0 ib_tail ibias_buf ibias_cml ib_pump ib_mon ib_bank bias"]
+                 + [f"XUser_{name} ib_{name} ib_{name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+                    for name in ("tail", "pump", "mon", "bank")])
 
 
 def deck(header, netlist, vdd, ghz, stop_ns, step_ps, waves):
@@ -49,9 +57,9 @@ def deck(header, netlist, vdd, ghz, stop_ns, step_ps, waves):
 {supplies}
 Vload vdd_load 0 {vdd}
 
-* bias currents as the bias block sources them
-Ibuf vdd_load ibias_buf 20u
-Icml vdd_load ibias_cml 20u
+* bias block
+Vbias vdd_bias 0 {vdd}
+{BIAS}
 
 * tank stand-in
 Vtankp tankp 0 sin({vdd} {TANK_PEAK_V} {ghz}g)
@@ -90,7 +98,7 @@ Cadcn adcn 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 tran {step_ps}p {stop_ns}n 0 {step_ps}p
 wrdata {waves} {probes}
 .endc
@@ -104,12 +112,13 @@ def first_stage_deck(header, netlist, vdd, ghz, stop_ns, step_ps, waves):
 .include {netlist}
 
 Vdd vdd 0 {vdd}
-Ibuf vdd ibias 20u
+Vbias vdd_bias 0 {vdd}
+{BIAS}
 Vtankp tankp 0 sin({vdd} {TANK_PEAK_V} {ghz}g)
 Vtankn tankn 0 sin({vdd} {-TANK_PEAK_V} {ghz}g)
 Rtankp tankp inp {TANK_SOURCE_OHM}
 Rtankn tankn inn {TANK_SOURCE_OHM}
-Xbuf inp inn clk ibias vdd 0 vco_buf
+Xbuf inp inn clk ibias_buf vdd 0 vco_buf
 Xdiv1 clk q1 qb1 vdd 0 tspc_div2
 Xdiv2 q1 q2 qb2 vdd 0 tspc_div2
 
@@ -117,7 +126,7 @@ Xdiv2 q1 q2 qb2 vdd 0 tspc_div2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 tran {step_ps}p {stop_ns}n 0 {step_ps}p
 wrdata {waves} v(inp) v(inn) v(clk) v(q1)
 .endc
@@ -253,15 +262,25 @@ def first_stage_divides(data, vdd):
     return bool(np.all(np.abs(interval_ratios(inputs, outputs) - 2) < 0.25))
 
 
-def highest_toggle_ghz(divides, start_ghz, step_ghz, steps):
-    """The highest frequency of an upward scan up to which every step divides, or None if the start fails."""
-    highest = None
-    for k in range(steps):
-        ghz = start_ghz + k * step_ghz
-        if not divides(ghz):
-            return highest
-        highest = ghz
-    return highest
+def highest_dividing_ghz(divides, low_ghz, high_ghz, steps):
+    """Bisection for the highest frequency that still divides, or None if low_ghz fails.
+
+    It returns high_ghz when that divides too, and otherwise a frequency that divides and lies
+    within (high_ghz - low_ghz) / 2**steps of the first failure.
+    """
+    if not low_ghz < high_ghz:
+        raise MeasureError("the search needs a low frequency under the high one")
+    if not divides(low_ghz):
+        return None
+    if divides(high_ghz):
+        return high_ghz
+    for _ in range(steps):
+        middle = (low_ghz + high_ghz) / 2
+        if divides(middle):
+            low_ghz = middle
+        else:
+            high_ghz = middle
+    return low_ghz
 
 
 def ratio_figure(ratios, target=RATIO):
@@ -274,8 +293,7 @@ def ratio_figure(ratios, target=RATIO):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-    top_ghz = TOP_BAND_GHZ[corner] * TOP_MARGIN
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
     data = run(folder, header, netlist, vdd, NOMINAL_GHZ, "nominal")
     edges, settled = chain_edges(data, vdd)
@@ -294,9 +312,9 @@ def main():
              for side, node in SENSES.items()}
     power = {block: mean_power_mw(time, data[f"i(v{node})"], vdd, settled[0], settled[-1]) for block, node in BLOCKS.items()}
 
-    # A chain that fails at the top band may give too few output edges for a ratio. It is
-    # then given a ratio of 0, which fails its row, rather than stopping the bench.
-    top = run(folder, header, netlist, vdd, top_ghz, "top")
+    # A chain that fails at the test frequency may give too few output edges for a ratio.
+    # It is then given a ratio of 0, which fails its row, rather than stopping the bench.
+    top = run(folder, header, netlist, vdd, TEST_GHZ, "top")
     top_edges, top_settled = chain_edges(top, vdd, needed=0)
     top_ratio = top_first = 0.0
     if len(top_settled) >= 2:
@@ -306,15 +324,16 @@ def main():
             top_first = ratio_figure(interval_ratios(top_edges["vin"], first), 2)
 
     def divides(ghz):
-        return first_stage_divides(run(folder, header, netlist, vdd, ghz, f"toggle_{ghz:.2f}", first_stage=True), vdd)
+        return first_stage_divides(run(folder, header, netlist, vdd, ghz, f"toggle_{ghz:.3f}", first_stage=True), vdd)
 
-    toggle = highest_toggle_ghz(divides, top_ghz, TOGGLE_STEP_GHZ, TOGGLE_STEPS)
+    # A first stage that fails at the test frequency is given 0, which the crossings record shows.
+    highest = highest_dividing_ghz(divides, TEST_GHZ, SEARCH_HIGH_GHZ, SEARCH_STEPS)
 
     print(f"ratio = {ratio:.1f}")
     print(f"top_ratio = {top_ratio:.1f}")
     print(f"top_first_ratio = {top_first:.2f}")
-    print(f"top_test_ghz = {top_ghz:.3f}")
-    print(f"max_toggle_ghz = {toggle if toggle is not None else 0:.2f}")
+    print(f"test_mhz = {TEST_GHZ * 1e3:.0f}")
+    print(f"first_stage_max_mhz = {(highest or 0) * 1e3:.0f}")
     print(f"delay_ps = {delays.mean() * 1e12:.2f}")
     print(f"delay_spread_ps = {np.ptp(delays) * 1e12:.3f}")
     for stage, values in stages.items():

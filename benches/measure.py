@@ -125,12 +125,21 @@ def settling_time(times, errors, tolerance, start=0.0):
     return times[last + 1] - start
 
 
-def window_mean_magnitude(times, errors, begin, end):
+def _window(times, errors, begin, end):
     times, errors = _checked(times, errors)
     inside = (times >= begin) & (times <= end)
     if inside.sum() < 2:
         raise MeasureError("the window holds fewer than two samples")
-    return float(np.mean(np.abs(errors[inside])))
+    return errors[inside]
+
+
+def window_mean_magnitude(times, errors, begin, end):
+    return float(np.mean(np.abs(_window(times, errors, begin, end))))
+
+
+def window_mean(times, errors, begin, end):
+    """Signed mean of the errors from begin to end."""
+    return float(np.mean(_window(times, errors, begin, end)))
 
 
 def worst(values, largest=True):

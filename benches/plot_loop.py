@@ -42,11 +42,15 @@ def main():
     tuning.set_xlabel("time (us)")
     tuning.set_ylabel("vtune (V)")
 
-    twin.plot(cycles["edge"], cycles["difference_ps"], "o-", ms=3)
+    twin.plot(cycles["edge"], cycles["difference_ps"], "o-", ms=3, label="transistors")
+    if (run / "model_twins.csv").exists():
+        model = read(run / "model_twins.csv")
+        twin.plot(model["edge"], model["model_ps"], "s--", ms=3, label="model")
+        twin.legend(fontsize=8)
     twin.axhline(0, color="0.6", lw=0.6)
     twin.set_xlabel("reference edge after the 100 ps step")
     twin.set_ylabel("twin difference (ps)")
-    twin.set_title("Ten-cycle run (transistors)", fontsize=9)
+    twin.set_title("Ten-cycle twins (transistors) and the fitted model", fontsize=9)
 
     figure.suptitle(f"Lock at {run.name}, loop bench on the schematic (make lock)", fontsize=10)
     options.out.parent.mkdir(parents=True, exist_ok=True)

@@ -2,12 +2,16 @@
 
 .param upon=1
 .param rsource=1k
-.param ibias_ua=20
 .param enon=1
 
 * Supply and bias
 Vvdd vdd 0 {vdd}
-Ibias vdd ibias {ibias_ua*1u}
+Xbias vdd 0 ib_tail ib_buf ib_cml ibias ib_mon ib_bank bias
+XMtail ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbank ib_bank ib_bank 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Switch drive through a gate-driver impedance
 Vup upsrc 0 {upon*vdd}
@@ -59,6 +63,14 @@ reset
 dc vout 0.5 1.3 0.02
 let ioff = abs(i(vout))
 
+* Floor with dn held on, where the clamp's current meets the down current
+alterparam upon=0
+alterparam enon=1
+reset
+dc vout 0.3 0.6 0.002
+meas dc floor_v when i(vout)=0
+setplot dc3
+
 * Figures
 let iupv = dc1.iup
 let idnv = dc2.idn
@@ -73,7 +85,7 @@ let m4 = 1000 * vecmin(dc2.mdn_cascode)
 * switch drops where each stack is tightest, up at 1.3 V and down at 0.5 V
 let d1 = 1000 * dc1.dup_switch[length(dc1.dup_switch) - 1]
 let d2 = 1000 * dc2.ddn_switch[0]
-let leak = 1e9 * vecmax(ioff)
+let leak = 1e9 * vecmax(dc3.ioff)
 echo "mismatch_pct = $&worst"
 echo "up_current_min_ua = $&upmin"
 echo "down_current_min_ua = $&dnmin"

@@ -15,6 +15,9 @@ X_level_source bias_low bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2
 X_level_mirror bias_low bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * 8 um at L = 0.5 puts the level near 0.7 V with 20 uA
 X_level low low vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The on level tunes the tank as vtune does, so it is held by 3.6 pF against supply and substrate noise
+X_level_hold1 low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_level_hold2 low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * thermometer decoder
 * Line b(i) goes to vdd (unit off) for every code above i, so frequency rises with the code.
@@ -206,6 +209,98 @@ X_up_switch14 b14 command14 up14 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 
 X_down_switch14 b14 command14 down14 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink14 down14 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap14 b14 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wiring inside the driver
+* The bias lines run past all fifteen drivers.
+Cw_ibias ibias vss 10f
+Cw_bias_p bias_p vss 20f
+Cw_bias_low bias_low vss 20f
+Cw_low low vss 20f
+* decoder, whose three-bit outputs reach several line commands
+Cw_low_nor_mid low_nor_mid vss 2f
+Cw_low_nor_out low_nor_out vss 2f
+Cw_low_or low_or vss 5f
+Cw_low_nand_out low_nand_out vss 2f
+Cw_low_nand_mid low_nand_mid vss 2f
+Cw_low_and low_and vss 5f
+Cw_three1_gate_mid three1_gate_mid vss 2f
+Cw_three1_bar three1_bar vss 2f
+Cw_three1 three1 vss 5f
+Cw_three2_gate_mid three2_gate_mid vss 2f
+Cw_three2_bar three2_bar vss 2f
+Cw_three2 three2 vss 5f
+Cw_three3_gate_mid three3_gate_mid vss 2f
+Cw_three3_bar three3_bar vss 2f
+Cw_three3 three3 vss 5f
+Cw_three5_bar three5_bar vss 2f
+Cw_three5_gate_mid three5_gate_mid vss 2f
+Cw_three5 three5 vss 5f
+Cw_three6_bar three6_bar vss 2f
+Cw_three6_gate_mid three6_gate_mid vss 2f
+Cw_three6 three6 vss 5f
+Cw_three7_bar three7_bar vss 2f
+Cw_three7_gate_mid three7_gate_mid vss 2f
+Cw_three7 three7 vss 5f
+* line commands and the sources and sinks of each line
+Cw_command0_mid command0_mid vss 2f
+Cw_command0 command0 vss 2f
+Cw_command1_mid command1_mid vss 2f
+Cw_command1 command1 vss 2f
+Cw_command2_mid command2_mid vss 2f
+Cw_command2 command2 vss 2f
+Cw_command3_mid command3_mid vss 2f
+Cw_command3 command3 vss 2f
+Cw_command4_mid command4_mid vss 2f
+Cw_command4 command4 vss 2f
+Cw_command5_mid command5_mid vss 2f
+Cw_command5 command5 vss 2f
+Cw_command6_mid command6_mid vss 2f
+Cw_command6 command6 vss 2f
+Cw_command7 command7 vss 2f
+Cw_command8_mid command8_mid vss 2f
+Cw_command8 command8 vss 2f
+Cw_command9_mid command9_mid vss 2f
+Cw_command9 command9 vss 2f
+Cw_command10_mid command10_mid vss 2f
+Cw_command10 command10 vss 2f
+Cw_command11_mid command11_mid vss 2f
+Cw_command11 command11 vss 2f
+Cw_command12_mid command12_mid vss 2f
+Cw_command12 command12 vss 2f
+Cw_command13_mid command13_mid vss 2f
+Cw_command13 command13 vss 2f
+Cw_command14_mid command14_mid vss 2f
+Cw_command14 command14 vss 2f
+Cw_up0 up0 vss 1f
+Cw_down0 down0 vss 1f
+Cw_up1 up1 vss 1f
+Cw_down1 down1 vss 1f
+Cw_up2 up2 vss 1f
+Cw_down2 down2 vss 1f
+Cw_up3 up3 vss 1f
+Cw_down3 down3 vss 1f
+Cw_up4 up4 vss 1f
+Cw_down4 down4 vss 1f
+Cw_up5 up5 vss 1f
+Cw_down5 down5 vss 1f
+Cw_up6 up6 vss 1f
+Cw_down6 down6 vss 1f
+Cw_up7 up7 vss 1f
+Cw_down7 down7 vss 1f
+Cw_up8 up8 vss 1f
+Cw_down8 down8 vss 1f
+Cw_up9 up9 vss 1f
+Cw_down9 down9 vss 1f
+Cw_up10 up10 vss 1f
+Cw_down10 down10 vss 1f
+Cw_up11 up11 vss 1f
+Cw_down11 down11 vss 1f
+Cw_up12 up12 vss 1f
+Cw_down12 down12 vss 1f
+Cw_up13 up13 vss 1f
+Cw_down13 down13 vss 1f
+Cw_up14 up14 vss 1f
+Cw_down14 down14 vss 1f
 
 * wiring to the tank
 Cw_b0 b0 vss 10f

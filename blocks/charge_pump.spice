@@ -2,9 +2,9 @@
 .subckt charge_pump up upb dn dnb en out ibias vdd vss
 
 * Bias input
-* I*R puts the cascode gates about 0.3 V above the mirror gates, so no bias loop needs starting
-XRN ibias vnm vss sky130_fd_pr__res_high_po w=0.35 l=14
-XMNCI vnm ibias nis vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* I*R puts the cascode gates about 0.38 V above the mirror gates, so no bias loop needs starting
+XRN ibias vnm vss sky130_fd_pr__res_high_po w=0.35 l=18
+XMNCI vnm ibias nis vss sky130_fd_pr__nfet_01v8 L=0.25 W=6.67 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
 * always-on copy of a steering switch at the same current density, so the mirror drains match
 XMNRI nis vdd nin vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 of the 12 mirror fingers, 1 uA/um at gm/ID 13
@@ -17,19 +17,27 @@ XMNS nsrc vnm vss vss sky130_fd_pr__nfet_01v8 L=2.5 W=120 nf=12 ad=17.4 as=20.3 
 * changes path and the charge it holds is not shared with the output.
 XMNSWO nso dn nsrc vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 XMNSWD nsd dnb nsrc vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-* Every NMOS cascode runs at 2 uA/um, so all mirror drains sit at one voltage. L = 1 um balances
-* the charge that the up and down cascodes release at each switch event.
-XMNCO out ibias nso vss sky130_fd_pr__nfet_01v8 L=1 W=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-XMNCD dump ibias nsd vss sky130_fd_pr__nfet_01v8 L=1 W=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* Every NMOS cascode runs at 3 uA/um, so all mirror drains sit at one voltage. The output and
+* dump cascodes must match, because a threshold step between them moves the point where the
+* switches steer: at half this width one sample of ten gave 27 ps of static phase error. They
+* stay short, since the charge on their sources sets the detector gain (19% low at ss_hot with
+* 0.5 um cascodes of the same W/L).
+XMNCO out ngate nso vss sky130_fd_pr__nfet_01v8 L=0.25 W=40 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNCD dump ibias nsd vss sky130_fd_pr__nfet_01v8 L=0.25 W=40 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Keeper. It holds about 2.7 uA in the output cascode while the switch is off, so the cascode's
+* source never floats into cut-off and the charge it stores at each pulse returns within the cycle.
+* Its current flows into vtune all the time, so it is long and large: at L = 2.5 um its mismatch
+* alone spread the static phase error by about 9 ps rms.
+XMNK nso vnm vss vss sky130_fd_pr__nfet_01v8 L=10 W=8.4 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 * Up mirror input
 * half of the down source, 150 um2
 XMNC ncopy vnm vss vss sky130_fd_pr__nfet_01v8 L=2.5 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XMNRC ncs vdd ncopy vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMNCC vcp ibias ncs vss sky130_fd_pr__nfet_01v8 L=1 W=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-* only 0.15 V of offset at 60 uA, since the up stack has 0.41 V at 1.3 V out and ss_hot
-XRP vpm vcp vss sky130_fd_pr__res_high_po w=0.35 l=1.6
-XMPCD vpm vcp pds vdd sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XMNCC vcp ibias ncs vss sky130_fd_pr__nfet_01v8 L=0.25 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* only about 0.12 V of offset at 60 uA, since the up stack has 0.41 V at 1.3 V out and ss_hot
+XRP vpm vcp vss sky130_fd_pr__res_high_po w=0.35 l=1.3
+XMPCD vpm vcp pds vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMPRD pds vss pdio vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * 440 um2 at 0.27 uA/um, gm/ID 13
 XMPD pdio vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=220 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96
@@ -39,16 +47,30 @@ XMPD pdio vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=220 nf=22 ad=31.9 as=34.8 pd
 XMPS psrc vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=440 nf=44 ad=63.8 as=66.7 pd=452.76 ps=473.34
 XMPSWO pso upb psrc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 XMPSWD psd up psrc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-* wide for a low Vdsat at the top of the tuning window
-XMPCO out vcp pso vdd sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-XMPCD2 dump vcp psd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* 0.75 uA/um for a low Vdsat at the top of the tuning window
+XMPCO out pgate pso vdd sky130_fd_pr__pfet_01v8 L=0.25 W=160 nf=16 ad=11.6 as=13.05 pd=81.16 ps=91.74
+XMPCD2 dump vcp psd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=160 nf=16 ad=11.6 as=13.05 pd=81.16 ps=91.74
+* Up keeper. It gives about 0.1 uA more than XMNK, which moves the null by about -6 ps and
+* centres it over the corners against the offset of the steering edges.
+XMPK pso vpm vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=51 nf=2 ad=7.395 as=14.79 pd=51.58 ps=103.16
+* Half-size dummies on the cascode sources, driven from the opposite phase, take up the channel
+* charge that the output switches release as they open.
+XMPDU pso up pso vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNDU nso dnb nso vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Dump node
-* 40 kOhm halves hold the dump near mid-supply
-XRDH vdd dump vss sky130_fd_pr__res_high_po w=0.35 l=40
-XRDL dump vss vss sky130_fd_pr__res_high_po w=0.35 l=40
-* 0.2 pF, small enough that the dump settles in 4 ns after start-up
+* Two source followers hold the dump close to out. The steering switches then see the same
+* cascode source levels on both paths at every tuning voltage. With the dump held at mid-supply
+* by a divider, the null moved by 38 ps over 0.7 to 1.2 V.
+XMDP follow vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XMDI vss out follow follow sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDO vdd follow dump vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDS dump vnm vss vss sky130_fd_pr__nfet_01v8 L=2.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.2 pF takes up the steered current while the followers slew
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* keepers of the dump cascodes, matched to XMNK
+XMNK2 nsd vnm vss vss sky130_fd_pr__nfet_01v8 L=10 W=8.4 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMPK2 psd vpm vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=49 nf=2 ad=7.105 as=14.21 pd=49.58 ps=99.16
 
 * Enable
 XMPE enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,9 +79,61 @@ XMNE enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 
 XMNOFF ibias enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPOFF vpm en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Bias ready
+* A copy of the up source races a copy of the down source of about half its current. The up
+* mirror's gate is the last node to settle after en rises, so ready follows it.
+XMRP rsense vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN rsense vnm vss vss sky130_fd_pr__nfet_01v8 L=5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRE rsense enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRIP readyb rsense vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRIN readyb rsense vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRBP ready readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRBN ready readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Output cascode gates
+* Until ready both output cascodes are cut off, so the switches can only steer into the dump.
+XMGNN ngate ready ibias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNP ngate readyb ibias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNOFF ngate readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMGPN pgate ready vcp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGPP pgate readyb vcp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGPOFF pgate ready vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold the cascode gates against the switch edges, since the pass gates add a few kOhm
+XCGN ngate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCGP pgate vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* Output floor
+* An amplifier compares out with 0.45 V and drives an NMOS follower from vdd, which sources what
+* the down side sinks below the floor. The reference is a copy of the pump current through
+* res_high_po of the filter resistor's width, so it holds over corners as Icp*R does.
+XMFR floorref vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=36 nf=5 ad=3.132 as=4.176 pd=36.58 ps=46.16
+XRF1 floorref rf1 vss sky130_fd_pr__res_high_po w=1.41 l=45
+XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po w=1.41 l=45
+XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=1.41 l=45
+XRF4 rf3 vss vss sky130_fd_pr__res_high_po w=1.41 l=45
+* 2.2 uA tail
+XMFT ftail vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA fdiode floorref ftail vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFB fgate out ftail vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFD fdiode fdiode vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFM fgate fdiode vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The amplifier's output is the loop's one slow pole. Without this 0.1 pF a kick on out rang at
+* about 50 MHz, since the mirror and tail nodes add delay near the follower's own pole.
+XCF fgate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* follower held off until ready
+XMFOFF fgate readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* A follower rather than a switch from vdd. The PMOS clamp driven through inverters, with the
+* filter and tank on out, cycled with a 20 ns period and took vtune down to 0.13 V.
+XMFC vdd fgate out vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
 * Wire loads
 Cw_out out vss 15f
 Cw_vpm vpm vdd 20f
 Cw_vnm vnm vss 10f
+Cw_follow follow vss 2f
+Cw_floorref floorref vss 2f
+Cw_fgate fgate vss 2f
+Cw_rsense rsense vss 1f
+Cw_ready ready vss 3f
 
 .ends charge_pump

@@ -16,4 +16,11 @@ XRP vdd outp vss sky130_fd_pr__res_high_po w=4 l=0.95
 XRN vdd outn vss sky130_fd_pr__res_high_po w=4 l=0.95
 Cw_outp outp vss 5f
 Cw_outn outn vss 5f
+
+* wire loads
+* The tail strap spans the 30 fingers of the tail device and the input pair.
+Cw_inp inp vss 2f
+Cw_inn inn vss 2f
+Cw_tail tail vss 6f
+Cw_ibias ibias vss 10f
 .ends cml_out

@@ -10,4 +10,9 @@ XF2 clk first vss vss vdd vdd second back sky130_fd_sc_hd__dfxbp_1
 XB1 second vss vss vdd vdd out sky130_fd_sc_hd__buf_4
 * sharp edges into the detector's NAND inputs, the logic's clock and about 10 fF of route
 Cw_out out vss 10f
+
+* wire loads between the flops
+Cw_back back vss 1.5f
+Cw_first first vss 1f
+Cw_second second vss 1f
 .ends div4

@@ -1,12 +1,13 @@
 * loop_filter: second-order passive filter on vtune
 .subckt loop_filter vtune vss
 
-* zero resistor, 12.7 kOhm in four folds
+* zero resistor, 15.9 kOhm in five folds
 * w 1.41, which the pump bias resistor must share for Icp*R to track
 xr1 vtune r1 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
-xr4 r3 zero vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+xr4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+xr5 r4 zero vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 
 * integrating capacitor, 37 pF as 21 plates of 29.55 um
 * Every plate has its met3 bottom plate (c1) on vss, so its substrate
@@ -33,10 +34,10 @@ xc1_19 zero vss sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55
 xc1_20 zero vss sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55
 xc1_21 zero vss sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55
 
-* ripple capacitor, 0.9 pF
-* C1/(C2 + vtune loads) >= 30 with the tuning pair's 0.2 pF and about 0.1 pF
-* of pump, preset, monitor and wiring, so C2 sits under the nominal 1.0 pF
-xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05
+* ripple capacitor, 0.58 pF
+* The oscillating tank and the pump add up to 0.5 pF on vtune, so the plate
+* is kept this small to hold C1/(C2 + vtune loads) at 30 or more at ff_cold.
+xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * wiring
 Cw_vtune vtune vss 20f

@@ -15,7 +15,7 @@ Xdiv4 div8 fb vdd vss div4
 Cw_fb fb vss 10f
 
 * detector, pump and filter
-Xref ref vss vss vdd vdd refin sky130_fd_sc_hd__buf_2
+Xref ref vss vss vdd vdd refin sky130_fd_sc_hd__buf_4
 Xpfd refin fb up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb en vtune ib_pump vdd vss charge_pump
 Xfilter vtune vss loop_filter

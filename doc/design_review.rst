@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read by people who had no part in it, working concrete cases by hand and in small loop models. A second reading of the architecture added cases 10 to 12. Three departures from the architecture came out of the first oscillator benches and are listed at the end. They have not yet had a review of their own, which stands in the pending list. Each case below failed the architecture as first written; the fix is now part of the design. Where the test that covers a case is not built yet, the case stands in the pending list of the sign-off.
+Each reading of the architecture hunted one kind of failure and worked concrete cases by hand and in small loop models, from the specification, the locked limits and the architecture alone. A second reading of the architecture added cases 10 to 12. Three departures from the architecture came out of the first oscillator benches and are listed after the first table. Each case below failed the architecture as first written, and the fix is now part of the design. Where the test that covers a case is not built yet, the case stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,83 @@ Departures from the architecture found in the oscillator benches:
    * - At 3 mA of tail current each side swings 0.79 V and peaks at 2.51 V.
      - Tail current of 2.2 mA.
      - vco bench rows oscillator_startup and the gate-stress rows
+
+Review of the first loop
+------------------------
+
+The first loop as built was read again in three parts (the oscillator and feedback path; the detector, pump, filter, bias, preset and monitor; the loop bench and its method), from its netlists, benches, measurement code and the CI run of that build, with five short ngspice runs at tt for the open questions. The cases below came out of it. Figures in the last column are from the schematic, in the runs that the column names, at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The loop's gain was 2 to 2.7 times the plan. Near lock the detector and pump moved 193 to 309 uA of charge per unit of phase against a DC current of 120 uA, because the reset had no added delay, the switch drive was skewed on purpose and the output cascodes' sources floated while their switches were off. The oscillator's gain where the loop locks was 340 to 360 MHz/V. The crossover was 4.5 to 5 MHz at tt and the ten-cycle correction overshot at ff_cold.
+     - blocker
+     - A reset delay of about 0.4 ns made of three long-channel inverters and a driver, matched complementary switch drive, keepers that hold each output cascode on, and dummy switches. The tuning pairs were resized for a flatter gain, and the loop is designed from the measured detector gain and oscillator gains.
+     - pfd_pump row detector_gain_error (gain over +-20 and +-100 ps against the DC current the same bench measures); vco row gain_flatness; model rows bandwidth and phase_margin; loop rows lock_sign and model_agreement
+   * - 14
+     - Static phase error was set by detector timing, not pump mismatch. One ss_hot seed gave 35.3 ps from a systematic offset that moved 14 ps between corners and the spread of small output stages and kit buffers.
+     - serious
+     - Output stages four times wider at the same ratios, flip-flops twice as wide, a sky130_fd_sc_hd__buf_4 on the reference, the feedback driven in the bench as in the top level, and the null centred over the corners by the keepers' balance.
+     - pfd_pump row static_phase_error at ten seeds and three corners
+   * - 15
+     - The oscillator bench fed the tail an ideal 100 uA, and the bias gives 121 uA at ff_cold, so the tuning devices came within a few millivolts of their 1.95 V rating. Below 0.5 V of vtune, where the pump could pull it, the tuning oxide saw about 2.1 V. Every bias output follows 1/R of res_high_po.
+     - serious
+     - Every bench feeds its blocks from the bias block. The tail is an amplitude loop whose set point is a current times segments of the bias resistor's own geometry, which holds over the corners. The pump has a floor near 0.45 V, so vtune can't be pulled to ground.
+     - vco rows bank_gate_stress, tuning_gate_stress and pair_gate_stress, including a run with the pump holding dn on vtune; vco row oscillator_startup; pump row pump_floor
+   * - 16
+     - The tank's MOS capacitors are simulated without their channel resistance, and the thick-oxide fixed capacitor had a Q of 23 and a fully-on noise that the kit models wrongly.
+     - serious
+     - The thick-oxide devices are gone. The coil grew from 1 to 1.16 nH a half, so the bands need no added fixed capacitance. The check of start-up, swing and stress with NQS copies of the tank's capacitors comes with the drawn tank.
+     - vco band rows; NQS variant listed in the pending list (oscillator_nqs)
+   * - 17
+     - Enabling the pump pulled vtune from 0.90 to 0.10 V at ss_hot within 0.2 us, so the settling rows measured the pump's start-up.
+     - serious
+     - The output cascodes stay off until a bias-ready signal inside the pump rises, about 0.2 us after en.
+     - loop row settling_vtune_floor (lowest vtune of the settling run, at least 0.5 V)
+   * - 18
+     - The settling run held +15.8 ps where the detector bench's zero was -5.7 ps, with a largest time step of 1 ns across the switches' 200 ps tails.
+     - serious
+     - The judged window of the settling run is simulated with a step of at most 5 ps, and its signed mean is printed beside the detector bench's signed zero.
+     - loop figures settling_mean_ps and pfd_pump static_zero_ps
+   * - 19
+     - Only vtune had an initial value in the ten-cycle twins, so the nominal twin drifted 4.6 ps at tt and 13.4 ps at ff_cold.
+     - serious
+     - Every filter node starts at its oscillating mean.
+     - loop row twin_drift (at most 6 ps)
+   * - 20
+     - tspc_div2, vco_buf, div4, the tail, the bank driver and the CML buffer had no wire loads on their internal nodes, and the divider bench carried a table of top bands copied from the oscillator bench.
+     - serious
+     - Wire loads on every internal node, with wider first buffer and TSPC devices where the slow, cold crossing needed them. The divider is tested at a fixed 6.6 GHz at every corner, above every band shown anywhere.
+     - divider rows divider_top_band, buffer_tank_load and cml_swing; divider figure first_stage_max_mhz
+   * - 21
+     - The oscillator's gain was printed at the window's edges only, while it ran from 131 to 351 MHz/V over the lock band at tt.
+     - serious
+     - The vco bench prints the gain at the lock point and the least and greatest over 0.7 to 1.2 V for each band that can hold lock, and the model reads bandwidth and margin at all three.
+     - vco row gain_flatness; model rows bandwidth and phase_margin
+   * - 22
+     - The load on vtune was a constant 0.2 pF in the model, where the oscillating tank puts 0.25 to 0.53 pF and the pump about 0.1 pF on it.
+     - minor
+     - The model and loop benches measure the load and the model carries it. C2 is sized against it.
+     - monitor row filter_vtune_headroom (C1/30 less C2 and the measured loads); vco figure vtune_load_ff
+   * - 23
+     - The coil was two uncoupled 1 nH halves with no substrate branch.
+     - minor
+     - A differential pi model with series L and R, oxide capacitance and substrate resistance at each end and at the tap, Q = 10 at 4.8 GHz and 27 C, the series resistance following aluminium's temperature coefficient.
+     - vco bench band rows
+   * - 24
+     - The supply tunes the oscillator through the centre tap and the bank's undecoupled on level.
+     - minor
+     - The on level is decoupled with 3.6 pF. The pushing figure comes with the drawn tank.
+     - supply pushing listed in the pending list (oscillator_pushing)
+   * - 25
+     - 4 ps steps gave 44.7 steps a cycle at 5.6 GHz, monitor.sp added the series branch's susceptance instead of subtracting it, the detector bench passed a failed measure, the windowed-mean test could not tell the window from the record, and this page said that people read the plan.
+     - minor
+     - 3.5 ps steps, the sign fixed, a failed measure fails the bench, a window test whose answer depends on the window, and plain wording.
+     - tests/test_monitor_filter.py, tests/test_pfd_pump.py, tests/test_measure.py

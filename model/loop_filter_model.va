@@ -1,9 +1,10 @@
 // Behavioural loop filter
 `include "disciplines.vams"
 
-module loop_filter_model(vtune, vss);
-    inout vtune, vss;
-    electrical vtune, vss, zero;
+// The inner node is a port so that a deck can start it with .ic.
+module loop_filter_model(vtune, zero, vss);
+    inout vtune, zero, vss;
+    electrical vtune, zero, vss;
 
     parameter real r = 12.7e3 from (0:inf);
     parameter real c1 = 37e-12 from (0:inf);

@@ -108,13 +108,36 @@ def test_first_stage_that_stops_fails():
     assert not divider.first_stage_divides(data, 1.8)
 
 
-def test_highest_toggle_stops_at_the_first_failure():
-    passes = {6.0: True, 6.5: True, 7.0: False, 7.5: True}
-    assert divider.highest_toggle_ghz(passes.get, 6.0, 0.5, 4) == 6.5
+def test_search_ends_just_under_the_first_failure():
+    tried = []
+
+    def divides(ghz):
+        tried.append(ghz)
+        return ghz < 7.3
+
+    highest = divider.highest_dividing_ghz(divides, 6.5, 12.0, 8)
+    assert 7.3 - 5.5 / 2 ** 8 <= highest < 7.3
+    assert len(tried) == 10
 
 
-def test_highest_toggle_is_none_when_the_start_fails():
-    assert divider.highest_toggle_ghz(lambda ghz: False, 6.0, 0.5, 4) is None
+def test_search_tells_a_low_limit_from_a_high_one():
+    low = divider.highest_dividing_ghz(lambda ghz: ghz < 7.0, 6.5, 12.0, 8)
+    high = divider.highest_dividing_ghz(lambda ghz: ghz < 10.0, 6.5, 12.0, 8)
+    assert low == pytest.approx(7.0, abs=0.03)
+    assert high == pytest.approx(10.0, abs=0.03)
+
+
+def test_search_is_none_when_the_low_end_fails():
+    assert divider.highest_dividing_ghz(lambda ghz: False, 6.5, 12.0, 8) is None
+
+
+def test_search_returns_the_high_end_when_it_divides():
+    assert divider.highest_dividing_ghz(lambda ghz: True, 6.5, 12.0, 8) == 12.0
+
+
+def test_search_needs_an_ordered_range():
+    with pytest.raises(MeasureError):
+        divider.highest_dividing_ghz(lambda ghz: True, 12.0, 6.5, 8)
 
 
 # swing, fundamental and power

@@ -119,12 +119,36 @@ def test_settling_time_is_none_when_never_settled():
     assert measure.settling_time(times, errors, 50e-12) is None
 
 
-def test_window_mean_magnitude():
-    times = np.arange(0, 4e-6, 1e-8)
+def held_record():
+    """+80 ps before 3 us and after 4 us, alternating +10 and -30 ps from 3 to 4 us."""
+    times = np.arange(0, 5e-6, 1e-8)
     errors = np.where(np.arange(len(times)) % 2 == 0, 10e-12, -30e-12)
+    outside = (times < 3e-6 - 1e-12) | (times > 4e-6 + 1e-12)
+    return times, np.where(outside, 80e-12, errors)
+
+
+def test_window_mean_magnitude_reads_only_the_window():
+    times, errors = held_record()
     assert measure.window_mean_magnitude(times, errors, 3e-6, 4e-6) == pytest.approx(20e-12, rel=0.05)
+    assert measure.window_mean_magnitude(times, errors, 0, 5e-6) > 50e-12
     with pytest.raises(measure.MeasureError):
         measure.window_mean_magnitude(times, errors, 5e-6, 6e-6)
+
+
+def test_window_mean_keeps_the_sign():
+    times, errors = held_record()
+    assert measure.window_mean(times, errors, 3e-6, 4e-6) == pytest.approx(-10e-12, rel=0.1)
+    assert measure.window_mean(times, -errors, 3e-6, 4e-6) == pytest.approx(10e-12, rel=0.1)
+    assert measure.window_mean(times, errors, 0, 2e-6) == pytest.approx(80e-12)
+
+
+def test_window_mean_refuses_an_empty_window_or_garbled_record():
+    times, errors = held_record()
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(times, errors, 6e-6, 7e-6)
+    errors[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(times, errors, 0, 5e-6)
 
 
 # worst of a sweep

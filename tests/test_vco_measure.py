@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 import vco  # noqa: E402
 
 
@@ -61,16 +62,6 @@ def test_amplitude_is_half_the_peak_to_peak():
 
 
 # band curves
-
-def test_slope_sign_and_size():
-    vtune = np.array([0.5, 0.6, 0.7, 0.8, 0.9])
-    assert vco.slope(vtune, 4000 + 250 * vtune, 0.7) == pytest.approx(250)
-    assert vco.slope(vtune, 4000 - 250 * vtune, 0.7) == pytest.approx(-250)
-    with pytest.raises(vco.MeasureError):
-        vco.slope(vtune, 4000 + 250 * vtune, 0.85)
-    with pytest.raises(vco.MeasureError):
-        vco.slope(vtune[::-1], 4000 + 250 * vtune, 0.7)
-
 
 def band(centre, gain=250.0):
     vtune = np.linspace(0.5, 1.3, 9)
@@ -168,3 +159,105 @@ def test_held_oscillation_starts_and_a_decaying_one_does_not():
     assert not vco.starts(time, 0.02 * carrier, middle, late)
     with pytest.raises(vco.MeasureError):
         vco.starts(time, growing, middle, (50e-9, 60e-9))
+
+
+# lock points and gains
+
+def test_lock_points_find_each_band_that_reaches_the_target():
+    curves = [band(4700), band(4800), band(4900), band(5200)]
+    found = dict(vco.lock_points(curves, 4800, 0.5, 1.3))
+    assert sorted(found) == [0, 1, 2]
+    assert found[0] == pytest.approx(1.3)
+    assert found[1] == pytest.approx(0.9)
+    assert found[2] == pytest.approx(0.5)
+    assert [code for code, _ in vco.lock_points(curves, 4840, 0.7, 1.2)] == [1]
+
+
+def test_lock_points_window_excludes_edges_beyond_it():
+    curves = [band(4700, gain=250), band(4800), band(4900)]
+    # band 0 reaches 4800 at 1.3 V and band 2 at 0.5 V, both outside 0.7 to 1.2 V
+    assert [code for code, _ in vco.lock_points(curves, 4800, 0.7, 1.2)] == [1]
+    assert [code for code, _ in vco.lock_points(curves[::-1], 4800, 0.7, 1.2)] == [1]
+
+
+def test_lock_points_reject_a_falling_or_garbled_curve():
+    vtune, freq = band(4800)
+    with pytest.raises(vco.MeasureError):
+        vco.lock_points([(vtune, freq[::-1])], 4800, 0.7, 1.2)
+    with pytest.raises(vco.MeasureError):
+        vco.lock_points([(vtune[:-1], freq)], 4800, 0.7, 1.2)
+
+
+# load on vtune
+
+PERIOD = 1 / 4.8e9
+
+
+def charging(capacitance, step=0.02, leak=3e-6):
+    """Current of a source that steps a capacitor by step at 10 ns, with a steady leak and the tank's ripple."""
+    time = np.arange(0, 20e-9, 2e-12)
+    tau = 0.2e-9
+    rate = np.where(time >= 10e-9, np.exp(-(time - 10e-9) / tau) / tau, 0.0)
+    ripple = 120e-6 * np.sin(2 * np.pi * 2 / PERIOD * time + 0.4)
+    return time, leak + capacitance * step * rate + ripple
+
+
+def test_load_capacitance_of_a_known_step():
+    for capacitance in (0.25e-12, 0.5e-12):
+        time, current = charging(capacitance)
+        assert vco.load_capacitance(time, current, 10e-9, PERIOD, 20, 0.02) == pytest.approx(capacitance, rel=0.02)
+
+
+def test_load_capacitance_sign_follows_the_step():
+    time, current = charging(0.4e-12, step=-0.02)
+    assert vco.load_capacitance(time, current, 10e-9, PERIOD, 20, -0.02) == pytest.approx(0.4e-12, rel=0.02)
+    assert vco.load_capacitance(time, current, 10e-9, PERIOD, 20, 0.02) == pytest.approx(-0.4e-12, rel=0.02)
+
+
+def test_load_capacitance_needs_the_windows():
+    time, current = charging(0.4e-12)
+    with pytest.raises(vco.MeasureError):
+        vco.load_capacitance(time, current, 10e-9, PERIOD, 60, 0.02)
+    with pytest.raises(vco.MeasureError):
+        vco.load_capacitance(time, current, 10e-9, PERIOD, 20, 0.0)
+    current[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        vco.load_capacitance(time, current, 10e-9, PERIOD, 20, 0.02)
+
+
+# start-up margin
+
+def tank(freq, gm, loss=1 / 700, inductance=1.16e-9, capacitance=0.95e-12):
+    """Differential impedance of a parallel tank whose loss the pair's -gm/2 partly cancels."""
+    omega = 2 * np.pi * freq
+    # the differential tank is two halves in series
+    admittance = (loss - gm / 2) + 1j * (omega * capacitance / 2 - 1 / (omega * 2 * inductance))
+    return 1 / admittance
+
+
+def test_startup_margin_of_a_known_tank():
+    freq = np.linspace(3e9, 7e9, 2001)
+    for margin in (2.0, 4.0):
+        gm = 2 * margin / 700
+        found, resonance = vco.startup_margin(freq, tank(freq, gm), gm)
+        assert found == pytest.approx(margin, rel=1e-3)
+        assert resonance == pytest.approx(1 / (2 * np.pi * np.sqrt(1.16e-9 * 0.95e-12)), rel=1e-3)
+
+
+def test_startup_margin_below_one_for_a_weak_pair():
+    freq = np.linspace(3e9, 7e9, 2001)
+    found, _ = vco.startup_margin(freq, tank(freq, 1 / 700), 1 / 700)
+    assert found == pytest.approx(0.5, rel=1e-3)
+
+
+def test_startup_margin_needs_one_resonance():
+    freq = np.linspace(6e9, 7e9, 201)
+    with pytest.raises(vco.MeasureError):
+        vco.startup_margin(freq, tank(freq, 0.01), 0.01)
+    freq = np.linspace(3e9, 7e9, 2001)
+    impedance = tank(freq, 0.01)
+    impedance[10] = np.nan
+    with pytest.raises(vco.MeasureError):
+        vco.startup_margin(freq, impedance, 0.01)
+    with pytest.raises(vco.MeasureError):
+        vco.startup_margin(freq[::-1], tank(freq, 0.01), 0.01)

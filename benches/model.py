@@ -1,0 +1,601 @@
+#!/usr/bin/env python3
+# Model and loop benches: block measurements at the corner, the fitted loop model and the transistor runs
+import argparse
+import json
+import math
+import re
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import loop_model  # noqa: E402
+import measure  # noqa: E402
+
+REFERENCE = loop.REFERENCE
+RATIO = loop.RATIO
+TARGET = loop.TARGET
+PERIOD = loop.PERIOD
+CURVE = [round(0.5 + 0.1 * k, 2) for k in range(9)]
+WINDOW = (0.7, 1.2)
+LEAK_CENTRE = 0.95
+# The tail's amplitude loop takes about 15 ns to bring the swing and the frequency to rest (before that
+# the frequency reads up to 130 MHz off at ff_cold), so every frequency is taken after CURVE_SETTLE, and a
+# band curve holds its first point that long and then steps vtune, which moves the swing very little.
+CURVE_SETTLE = 16e-9
+SEARCH_SPAN = 4.5e-9
+CURVE_LEVEL = 3.5e-9
+CURVE_SKIP = 1e-9
+# The reference and feedback paths into the detector differ by some tens of picoseconds, so the lags
+# run wide and are fine near the middle, and every figure takes the lag measured at the detector's inputs.
+LAGS = [k * 20e-12 for k in range(-8, 7)] + [k * 10e-12 for k in range(-7, 3, 2)]
+NEAR_LOCK = 25e-12
+HELD = 12e-9
+RAMP = 0.04
+STEP = 100e-12
+CYCLES = 10
+
+
+def figure(name, value):
+    loop.figure(name, value)
+
+
+class Runner:
+    """Runs a bench's ngspice decks, at most jobs of them at once."""
+
+    def __init__(self, bench, jobs):
+        self.bench = bench
+        self.slots = threading.Semaphore(jobs)
+
+    def simulate(self, name, text):
+        with self.slots:
+            return self.bench.simulate(name, text)
+
+    def together(self, calls):
+        """Call each of calls (functions of no argument) in its own thread and return their results in order."""
+        with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+            futures = [pool.submit(call) for call in calls]
+            return [future.result() for future in futures]
+
+
+# decks
+
+def bias_loads(used):
+    """Input devices of the bias block's users that a deck leaves out."""
+    devices = {
+        "ib_tail": "XLtail ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6",
+        "ib_buf": "XLbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "ib_cml": "XLcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "ib_pump": "XLpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "ib_mon": "XLmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "ib_bank": "XLbank ib_bank ib_bank 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    }
+    lines = [device for node, device in devices.items() if node not in used]
+    return "Xbias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias\n" + "\n".join(lines) + "\n"
+
+
+def oscillator_body(bench, code, tuning, chain=False):
+    """The oscillator with its output buffer and the divider's buffer, and the whole divider with the
+    detector's input as the feedback load when chain is set."""
+    divider = "Xdiv2 div2 div4 div4b vdd 0 tspc_div2\n"
+    if chain:
+        divider += (f"Xdiv3 div4 div8 div8b vdd 0 tspc_div2\nXdiv4 div8 fb vdd 0 div4\nCw_fb fb 0 10f\n"
+                    f"Xref ref 0 0 vdd vdd refin {bench.buffer}\nXpfd refin fb up upb dn dnb vdd 0 pfd\n"
+                    f"{bench.reference([2e-9 + k * PERIOD for k in range(3)], 30e-9)}")
+    return f"""
+.include "{bench.oscillator}"
+Xosc outp outn vtune band0 band1 band2 band3 ib_tail ib_bank vdd 0 oscillator
+Xout outp outn adc_p adc_n ib_cml vdd 0 cml_out
+Cadc_p adc_p 0 100f
+Cadc_n adc_n 0 100f
+Xbuf outp outn clk ib_buf vdd 0 vco_buf
+Xdiv1 clk div2 div2b vdd 0 tspc_div2
+{divider}{bias_loads(("ib_tail", "ib_bank", "ib_buf", "ib_cml"))}{tuning}Vdd vdd 0 {bench.vdd}
+{bench.band_sources(code)}.ic v(outp)={bench.vdd + 0.02} v(outn)={bench.vdd - 0.02}
+"""
+
+
+def tank_frequency(table, settle):
+    """Frequency of the tank after settle, and the mean current drawn from vtune over the same whole periods."""
+    edges = measure.edge_times(table["time"], table["outp"] - table["outn"], 0.0)
+    edges = edges[edges > settle]
+    if len(edges) < 5:
+        raise measure.MeasureError(f"the tank gave {len(edges)} rising crossings after {settle * 1e9:g} ns")
+    drawn = 0.0
+    if "i(vtune)" in table:
+        inside = (table["time"] >= edges[0]) & (table["time"] <= edges[-1])
+        drawn = -np.trapezoid(table["i(vtune)"][inside], table["time"][inside]) / (edges[-1] - edges[0])
+    return measure.frequency(edges), float(drawn)
+
+
+# band search at the preset voltage
+
+def search(bench, runner):
+    found = {}
+
+    def count_of(code):
+        name = f"search{code}"
+        tuning = "Xpreset vtune vdd vdd 0 tune_preset\nXfilter vtune 0 loop_filter\n"
+        control = (f"save v(outp) v(outn) v(vtune)\ntran 2p {CURVE_SETTLE + SEARCH_SPAN:.4e} 0 2p\n"
+                   f"wrdata {name}.txt v(outp) v(outn) v(vtune)")
+        runner.simulate(name, bench.deck(f"band {code} at the preset, {bench.corner}", oscillator_body(bench, code, tuning), control))
+        table = bench.waveforms(f"{name}.txt")
+        frequency, _ = tank_frequency(table, CURVE_SETTLE)
+        found[code] = (frequency, float(np.mean(table["vtune"][table["time"] >= CURVE_SETTLE])))
+        count = math.floor(frequency / RATIO * loop.COUNT_CYCLES / REFERENCE)
+        return count * REFERENCE * RATIO / loop.COUNT_CYCLES
+
+    # a higher code switches bank units off, so the frequency rises with the code
+    code, _ = measure.band_search(count_of, TARGET, descending=False)
+    return code, found
+
+
+# band curves
+
+def curve(bench, runner, code):
+    """Frequency of a band at each point of CURVE, from one run that steps vtune."""
+    name = f"curve{code}"
+    starts = [0.0] + [CURVE_SETTLE + k * CURVE_LEVEL for k in range(len(CURVE) - 1)]
+    stop = starts[-1] + CURVE_LEVEL
+    points = [(0.0, CURVE[0])]
+    for begin, vtune in zip(starts[1:], CURVE[1:]):
+        points += [(begin, points[-1][1]), (begin + loop.EDGE, vtune)]
+    wave = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+    control = f"save v(outp) v(outn)\ntran 2p {stop:.4e} 0 2p\nwrdata {name}.txt v(outp) v(outn)"
+    body = oscillator_body(bench, code, f"Vtune vtune 0 pwl({wave})\n")
+    runner.simulate(name, bench.deck(f"band {code} curve, {bench.corner}", body, control))
+    table = bench.waveforms(f"{name}.txt")
+    (bench.folder / f"{name}.txt").unlink()
+    freq = []
+    for begin, end in zip(starts, starts[1:] + [stop]):
+        inside = (table["time"] >= max(begin + CURVE_SKIP, end - CURVE_LEVEL + CURVE_SKIP)) & (table["time"] <= end)
+        freq.append(tank_frequency({key: value[inside] for key, value in table.items()}, settle=0.0)[0])
+    return np.array(freq)
+
+
+def holds_lock(freq, low=WINDOW[0], high=WINDOW[1]):
+    """Whether the target lies within the band's frequencies at the window's edges."""
+    edges = np.interp([low, high], CURVE, freq)
+    return bool(edges.min() <= TARGET <= edges.max())
+
+
+def lock_point(freq):
+    return measure.crossing(CURVE, freq, TARGET)
+
+
+def curves(bench, runner, code):
+    """Curves of the searched band and of its neighbours out to the first on each side that can't hold lock."""
+    found = {}
+
+    def measure_codes(codes):
+        codes = [c for c in codes if 0 <= c < 16 and c not in found]
+        results = runner.together([lambda c=c: curve(bench, runner, c) for c in codes])
+        found.update(zip(codes, results))
+
+    measure_codes(range(code - 2, code + 3))
+    for direction in (-1, 1):
+        reach = code + 2 * direction
+        while 0 <= reach < 16 and reach in found and holds_lock(found[reach]):
+            reach += direction
+            measure_codes([reach])
+    return found
+
+
+# oscillator at the lock point: divider delay, reference buffer delay and the tank's capacitance on vtune
+
+def lock_run(bench, runner, code, vtune):
+    """Holds vtune at the lock point for 20 ns, then moves it up and down by RAMP over 4 ns each."""
+    hold, span = 20e-9, 4e-9
+    stop = hold + 2 * span
+    points = f"0 {vtune:.6f} {hold:.4e} {vtune:.6f} {hold + span:.4e} {vtune + RAMP:.6f} {stop:.4e} {vtune:.6f}"
+    body = oscillator_body(bench, code, f"Vtune vtune 0 pwl({points})\n", chain=True)
+    vectors = "v(outp) v(outn) i(vtune) v(clk) v(div2) v(div4) v(div8) v(fb) v(ref) v(refin)"
+    control = f"save {vectors}\ntran 2p {stop:.4e} 0 2p\nwrdata lock_point.txt {vectors}"
+    runner.simulate("lock_point", bench.deck(f"band {code} at its lock point, {bench.corner}", body, control))
+    table = bench.waveforms("lock_point.txt")
+    (bench.folder / "lock_point.txt").unlink()
+
+    delay = loop.divider_delay(table, bench.vdd)
+    half = bench.vdd / 2
+    sources = measure.edge_times(table["time"], table["ref"], half)
+    buffered = measure.edge_times(table["time"], table["refin"], half)
+    buffer_delay = float(np.median(measure.phase_errors(sources, buffered)))
+
+    # The leakage and the tuning pair's ripple cancel in the difference of the two slopes.
+    drawn = []
+    for begin in (hold, hold + span):
+        inside = (table["time"] >= begin + 0.3e-9) & (table["time"] <= begin + span - 0.1e-9)
+        part = {key: value[inside] for key, value in table.items()}
+        drawn.append(tank_frequency(part, settle=0.0)[1])
+    capacitance = (drawn[0] - drawn[1]) / (2 * RAMP / span)
+
+    # The mean current is taken once the swing has come to rest, since a swing that still settles
+    # moves charge of the tuning pair and reads as hundreds of nanoamperes.
+    inside = (table["time"] >= CURVE_SETTLE) & (table["time"] <= hold - 0.1e-9)
+    leak = tank_frequency({key: value[inside] for key, value in table.items()}, settle=0.0)[1]
+    return delay, buffer_delay, capacitance, leak
+
+
+# detector and pump
+
+def pulse_source(bench, name, node, intervals, stop):
+    """A clock through the bench's source resistance, high over each (rise, fall) interval, with real edges."""
+    edge = loop.EDGE
+    points = [(0.0, 0.0)]
+    for rise, fall in intervals:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, bench.vdd), (fall - edge / 2, bench.vdd), (fall + edge / 2, 0.0)]
+    points.append((stop, 0.0))
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"V{name} {node}_source 0 pwl({text})\nR{name} {node}_source {node} {loop.SOURCE_OHMS}\n"
+
+
+def detector_plan():
+    """Reference and feedback intervals: two cycles at each lag, the second one measured, then the pump held
+    up and held down for the DC current."""
+    start = 2e-9
+    lags = [0.0, 0.0] + [lag for lag in LAGS for _ in range(2)]
+    reference = [(start + k * PERIOD, start + (k + 0.5) * PERIOD) for k in range(len(lags))]
+    feedback = [(rise + lag, fall + lag) for (rise, fall), lag in zip(reference, lags)]
+    measured = [start + (2 + 2 * k + 1) * PERIOD for k in range(len(LAGS))]
+
+    # up held: reference high, feedback late by HELD; down held: feedback high, reference late by HELD
+    up = start + len(lags) * PERIOD
+    reference.append((up, up + HELD + 1e-9))
+    feedback.append((up + HELD, up + HELD + 1e-9))
+    down = up + HELD + 4e-9
+    feedback.append((down, down + HELD + 1e-9))
+    reference.append((down + HELD, down + HELD + 1e-9))
+    stop = down + HELD + 3e-9
+    return reference, feedback, measured, (up, down), stop
+
+
+def detector(bench, runner, vtune):
+    reference, feedback, measured, (up, down), stop = detector_plan()
+    body = f"""
+Vdd vdd 0 {bench.vdd}
+{pulse_source(bench, "ref", "ref", reference, stop)}{pulse_source(bench, "fb", "fb", feedback, stop)}
+Xbref ref 0 0 vdd vdd refin {bench.buffer}
+Xbfb fb 0 0 vdd vdd fbin {bench.divider_output}
+* div4 ends in this kit cell with 10 fF of its own, and the top level adds 10 fF
+Cw_fb fbin 0 20f
+Xpfd refin fbin up upb dn dnb vdd 0 pfd
+Xpump up upb dn dnb en out ib_pump vdd 0 charge_pump
+{bench.logic("en", "en", 1, 1, 1e-9)}{bias_loads(("ib_pump",))}Vout out 0 {vtune:.6f}
+"""
+    vectors = "v(refin) v(fbin) v(up) v(dn) i(vout)"
+    control = f"save {vectors}\ntran 2p {stop:.4e} 0 5p\nwrdata detector.txt {vectors}"
+    runner.simulate("detector", bench.deck(f"detector and pump at {vtune:.3f} V, {bench.corner}", body, control))
+    table = bench.waveforms("detector.txt")
+    (bench.folder / "detector.txt").unlink()
+    return detector_figures(table, measured, (up, down), bench.vdd)
+
+
+def detector_figures(table, measured, held, vdd):
+    """Lag and net charge into the pump's output in each measured cycle, the DC pump current and the
+    width of the up and down pulses at zero lag."""
+    half = vdd / 2
+    time, current = table["time"], table["i(vout)"]
+    reference = measure.edge_times(time, table["refin"], half)
+    feedback = measure.edge_times(time, table["fbin"], half)
+    lags, charges = [], []
+    for edge in measured:
+        nearest = reference[np.argmin(np.abs(reference - edge))]
+        if abs(nearest - edge) > 2e-9:
+            raise measure.MeasureError(f"no reference edge near {edge * 1e9:.2f} ns")
+        lags.append(float(measure.phase_errors([nearest], feedback)[0]))
+        inside = (time >= nearest - PERIOD / 3) & (time <= nearest + 2 * PERIOD / 3)
+        charges.append(float(np.trapezoid(current[inside], time[inside])))
+
+    widths = []
+    zero = measured[int(np.argmin(np.abs(lags)))]
+    for node in ("up", "dn"):
+        rising = measure.edge_times(time, table[node], half)
+        falling = measure.edge_times(time, table[node], half, rising=False)
+        rising = rising[np.abs(rising - zero) < 2e-9]
+        if len(rising) != 1:
+            raise measure.MeasureError(f"{len(rising)} {node} pulses nearest zero lag")
+        after = falling[falling > rising[0]]
+        if len(after) == 0:
+            raise measure.MeasureError(f"the {node} pulse at zero lag never ends")
+        widths.append(after[0] - rising[0])
+
+    currents = []
+    for begin in held:
+        inside = (time >= begin + HELD / 2) & (time <= begin + HELD - 0.5e-9)
+        if inside.sum() < 2:
+            raise measure.MeasureError("the held pump current has no samples")
+        currents.append(float(np.mean(current[inside])))
+    if not (currents[0] > 0 > currents[1]):
+        raise measure.MeasureError(f"the held pump currents {currents} have the wrong signs")
+    order = np.argsort(lags)
+    return {"lag": np.asarray(lags)[order], "charge": np.asarray(charges)[order],
+            "pump_current": (currents[0] - currents[1]) / 2, "up_current": currents[0], "down_current": currents[1],
+            "reset_pulse": float(np.mean(widths))}
+
+
+def near_lock_gain(charge):
+    inside = np.abs(charge["lag"]) <= NEAR_LOCK
+    if inside.sum() < 3:
+        raise measure.MeasureError(f"{inside.sum()} measured lags lie within {NEAR_LOCK * 1e12:g} ps")
+    return measure.detector_gain(charge["lag"][inside], charge["charge"][inside])
+
+
+# filter values and the other loads on vtune
+
+def loads(bench, runner, vtune):
+    """R, C1 and C2 of the loop filter, and the capacitance that the pump, preset, monitor and wiring put on vtune."""
+    body = f"""
+Vdd vdd 0 {bench.vdd}
+Vfilter vf 0 dc {vtune:.6f} ac 1
+Xfilter vf 0 loop_filter
+Vtune vt 0 dc {vtune:.6f} ac 1
+Xpump 0 vdd 0 vdd en vt ib_pump vdd 0 charge_pump
+{bench.logic("en", "en", 1, 1, 1e-9)}Xpreset vt preset vdd 0 tune_preset
+{bench.logic("preset", "preset", 0, 0, 1e-9)}Xmonitor vt vt_hi vt_lo ib_mon vdd 0 tune_monitor
+Cw_vtune vt 0 10f
+{bias_loads(("ib_pump", "ib_mon"))}"""
+    control = """ac lin 1 1k 1k
+let low_susceptance = imag(-i(vfilter))
+print low_susceptance
+ac lin 1 20meg 20meg
+let high_conductance = real(-i(vfilter))
+let high_susceptance = imag(-i(vfilter))
+let load_susceptance = imag(-i(vtune))
+print high_conductance high_susceptance load_susceptance"""
+    output = runner.simulate("loads", bench.deck(f"filter and vtune loads, {bench.corner}", body, control))
+    values = {name: printed(output, name) for name in ("low_susceptance", "high_conductance", "high_susceptance", "load_susceptance")}
+    r, c1, c2 = filter_values(values["low_susceptance"], 2 * math.pi * 1e3,
+                              complex(values["high_conductance"], values["high_susceptance"]), 2 * math.pi * 20e6)
+    return {"r": r, "c1": c1, "c2": c2}, values["load_susceptance"] / (2 * math.pi * 20e6)
+
+
+def printed(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.M)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{name} was printed {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"{name} = {found[0]} is not a number") from None
+
+
+def filter_values(low_susceptance, low_omega, high_admittance, high_omega):
+    """R, C1 and C2 of C2 in parallel with R and C1 in series, from the susceptance at a frequency far below
+    the zero (C1 + C2) and the admittance at one far above it."""
+    total = low_susceptance / low_omega
+    if not total > 0 or high_admittance.real <= 0 or high_admittance.imag <= 0:
+        raise measure.MeasureError("the filter's admittance is not that of an RC network")
+
+    # C2 is the root between none and all of the high susceptance, where the rest of the admittance is
+    # R in series with the remaining C1.
+    def rest(c2):
+        return (1 / (high_admittance - 1j * high_omega * c2)).imag + 1 / (high_omega * (total - c2))
+
+    top = min(high_admittance.imag / high_omega, total) * (1 - 1e-9)
+    if not rest(0.0) < 0 < rest(top):
+        raise measure.MeasureError("the filter's admittance has no RC solution")
+    c2 = optimize.brentq(rest, 0.0, top, xtol=1e-18)
+    r = (1 / (high_admittance - 1j * high_omega * c2)).real
+    return float(r), float(total - c2), float(c2)
+
+
+# loop gain over the bands
+
+def loop_figures(parameters, bands):
+    """Bandwidth and margin at the lock point and at the least and greatest gain in the window of each band."""
+    rows = []
+    for code, freq in sorted(bands.items()):
+        if not holds_lock(freq):
+            continue
+        at = lock_point(freq)
+        least, greatest = measure.local_gains(CURVE, freq, *WINDOW)
+        here = dict(parameters, band={"vtune": list(CURVE), "freq": list(freq)})
+        for label, kvco in (("lock", measure.gain_at(CURVE, freq, at)), ("least", least), ("greatest", greatest)):
+            bandwidth, margin = loop_model.bandwidth_and_margin(here, kvco=kvco)
+            rows.append((code, label, at, kvco, bandwidth, margin))
+    if not rows:
+        raise measure.MeasureError("no band holds 4.80 GHz within the tracking window")
+    return rows
+
+
+def fit(bench, runner, log):
+    """Measures the blocks at the corner and returns the model's parameters with what the loop runs need."""
+    started = time.time()
+    code, found = search(bench, runner)
+    log(f"search: band {code}, {', '.join(f'{c}: {f / 1e6:.2f} MHz at {v:.4f} V' for c, (f, v) in sorted(found.items()))}")
+    bands = curves(bench, runner, code)
+    for c, freq in sorted(bands.items()):
+        log(f"band {c}: " + ", ".join(f"{v:.1f} V {f / 1e6:.1f} MHz" for v, f in zip(CURVE, freq)))
+    freq = bands[code]
+    if not holds_lock(freq):
+        raise measure.MeasureError(f"the searched band {code} does not hold 4.80 GHz within the tracking window")
+    vtune = lock_point(freq)
+
+    (delay, buffer_delay, tank, leak), charge, (values, others) = runner.together([
+        lambda: lock_run(bench, runner, code, vtune),
+        lambda: detector(bench, runner, vtune),
+        lambda: loads(bench, runner, vtune)])
+    parameters = {
+        "reference": REFERENCE, "ratio": RATIO,
+        "band": {"vtune": list(CURVE), "freq": [float(f) for f in freq]},
+        "kvco": measure.gain_at(CURVE, freq, vtune),
+        "vtune_load": tank + others,
+        "vtune_leak": [float(leak), 0.0],
+        "detector_gain": near_lock_gain(charge),
+        "detector_charge": {"lag": [float(x) for x in charge["lag"]], "charge": [float(q) for q in charge["charge"]]},
+        "pump_current": charge["pump_current"],
+        "reset_pulse": charge["reset_pulse"],
+        "filter": values,
+        "divider_delay": delay,
+    }
+    (bench.folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    log(f"lock point {vtune:.4f} V, {leak * 1e9:.1f} nA drawn there, tank on vtune {tank * 1e15:.1f} fF, pump, preset, monitor and wiring {others * 1e15:.1f} fF, "
+        f"up {charge['up_current'] * 1e6:.2f} uA, down {charge['down_current'] * 1e6:.2f} uA, "
+        f"reference buffer {buffer_delay * 1e12:.1f} ps, blocks measured in {time.time() - started:.0f} s")
+    return {"code": code, "vtune": vtune, "parameters": parameters, "bands": bands, "search": found,
+            "buffer_delay": buffer_delay, "tank_load": tank}
+
+
+def print_model(measured):
+    parameters = measured["parameters"]
+    figure("band_code", measured["code"])
+    figure("lock_vtune_v", measured["vtune"])
+    figure("kvco_mhz_per_v", parameters["kvco"] / 1e6)
+    figure("detector_gain_ua", parameters["detector_gain"] * 1e6)
+    figure("pump_current_ua", parameters["pump_current"] * 1e6)
+    figure("detector_gain_ratio", parameters["detector_gain"] / parameters["pump_current"])
+    figure("reset_pulse_ps", parameters["reset_pulse"] * 1e12)
+    figure("divider_delay_ps", parameters["divider_delay"] * 1e12)
+    figure("vtune_load_ff", parameters["vtune_load"] * 1e15)
+    figure("filter_r_kohm", parameters["filter"]["r"] / 1e3)
+    figure("filter_c1_pf", parameters["filter"]["c1"] * 1e12)
+    figure("filter_c2_pf", parameters["filter"]["c2"] * 1e12)
+    rows = loop_figures(parameters, measured["bands"])
+    for code, label, at, kvco, bandwidth, margin in rows:
+        print(f"# band {code}, {label} gain {kvco / 1e6:.1f} MHz/V (lock at {at:.3f} V)", flush=True)
+        figure("bandwidth_mhz", bandwidth / 1e6)
+        figure("phase_margin_deg", margin)
+    return rows
+
+
+def model_twins(bench, parameters, vtune, name):
+    start = {"vtune": vtune, "step": STEP, "cycles": CYCLES}
+    result = loop_model.twin_difference(parameters, start, bench.folder / name, bench.model)
+    difference = np.asarray(result["difference"], dtype=float)
+    if len(difference) < CYCLES + 1:
+        raise measure.MeasureError(f"the model's twin difference holds {len(difference)} edges")
+    if not result["seconds"] > 0 or not result["simulated"] > 0:
+        raise measure.MeasureError("the model's twin runs report no time")
+    return difference, result["simulated"] / (result["seconds"] / 60)
+
+
+# the loop bench's runs
+
+def settling(bench, runner, measured, stop_us, long_us):
+    parameters = measured["parameters"]
+    code = measured["code"]
+    freq = measured["bands"][code]
+    band, residual = loop.fit_band(CURVE, freq, LEAK_CENTRE)
+    band["ileak0"], band["ileak1"] = parameters["vtune_leak"]
+    band["f_preset"] = measured["search"][code][0]
+    band["cin"] = measured["tank_load"]
+
+    # A settling time later than 2 us before the end asks for a longer run. A loop that never
+    # settles is given the run's length, which is past the specification's limit.
+    stop = stop_us * 1e-6
+    result = loop.settle(bench, runner, band, parameters["divider_delay"], measured["buffer_delay"], stop)
+    if result["settled"] is not None and result["settled"] > stop - 2e-6:
+        stop = long_us * 1e-6
+        result = loop.settle(bench, runner, band, parameters["divider_delay"], measured["buffer_delay"], stop)
+    if result["settled"] is None:
+        result["settled"] = stop
+    result["residual"] = residual
+    return result
+
+
+def cycles(bench, runner, measured, offset):
+    freq = measured["bands"][measured["code"]]
+    guess = measured["vtune"]
+    slope = measure.gain_at(CURVE, freq, guess)
+    parameters = measured["parameters"]
+    network = dict(parameters["filter"], load=parameters["vtune_load"])
+    result = loop.ten_cycles(bench, runner, measured["code"], guess, slope, network, start_lag(parameters), offset=offset)
+    result["lag"] = start_lag(parameters)
+    return result
+
+
+def start_lag(parameters):
+    """Lag at which the measured detector charge supplies the current that vtune draws, as in the model's start."""
+    charge = {key: np.asarray(value, dtype=float) for key, value in parameters["detector_charge"].items()}
+    leak = parameters["vtune_leak"][0]
+    return loop_model.lock_lag(charge, leak, parameters["reference"])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--loop", action="store_true", help="go on to the settling run, the transistor twins and the comparison")
+    parser.add_argument("--offset-mv", type=float, default=0.0, help="only the transistor twins, repeated with vtune this far off")
+    parser.add_argument("--oscillator", default="blocks/oscillator.spice", help="the oscillator level")
+    parser.add_argument("--model", default="build/model", help="folder of the compiled Verilog-A models")
+    parser.add_argument("--settle-us", type=float, default=6.0)
+    parser.add_argument("--settle-long-us", type=float, default=8.0)
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    options = parser.parse_args()
+
+    bench = loop.Bench(options.oscillator, options.model)
+    runner = Runner(bench, options.jobs)
+    for model in ("oscillator_model", "loop_filter_model"):
+        if not (bench.model / f"{model}.osdi").exists():
+            raise loop.SimulationError(f"{bench.model / model}.osdi is missing; build the model first")
+    steps = open(bench.folder / "model_steps.log", "w")
+
+    def log(text):
+        print(text, file=steps, flush=True)
+
+    measured = fit(bench, runner, log)
+    if options.offset_mv:
+        result = cycles(bench, runner, measured, options.offset_mv * 1e-3)
+        log(f"ten cycles: {result}")
+        figure("twin_offset_shift_pct", result["shift"])
+        figure("twin_ratio_nominal", result["ratio"])
+        figure("twin_ratio_offset", result["offset_ratio"])
+        return
+
+    rows = print_model(measured)
+    for code, label, at, kvco, bandwidth, margin in rows:
+        log(f"band {code} {label}: {kvco / 1e6:.1f} MHz/V, {bandwidth / 1e6:.3f} MHz, {margin:.1f} deg (lock at {at:.3f} V)")
+    if not options.loop:
+        difference, speed = model_twins(bench, measured["parameters"], measured["vtune"], "twins")
+        log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps")
+        figure("twin_ratio", difference[CYCLES - 1] / difference[0])
+        figure("speed_us_per_min", speed * 1e6)
+        return
+
+    settled, twins = runner.together([
+        lambda: settling(bench, runner, measured, options.settle_us, options.settle_long_us),
+        lambda: cycles(bench, runner, measured, 0.0)])
+    log(f"settling: {settled}")
+    log(f"ten cycles: {twins}")
+    figure("settling_time_us", settled["settled"] * 1e6)
+    figure("settling_error_ps", settled["held"] * 1e12)
+    figure("settling_mean_ps", settled["mean"] * 1e12)
+    figure("settling_vtune_min_v", settled["vtune_min"])
+    figure("settling_step_ps", settled["largest_step"] * 1e12)
+    for count in twins["counts"]:
+        figure("cycles_count", count)
+    figure("cycles_error_ratio", twins["ratio"])
+    figure("cycles_step_first_ps", twins["first"] * 1e12)
+    figure("cycles_step_tenth_ps", twins["tenth"] * 1e12)
+    figure("cycles_vtune_v", twins["vtune"])
+    figure("cycles_offset_mhz", (twins["frequency"] - TARGET) / 1e6)
+    figure("cycles_power_mw", twins["power"] * 1e3)
+    figure("twin_drift_ps", twins["drift"] * 1e12)
+    figure("cycles_start_lag_ps", twins["lag"] * 1e12)
+
+    # model from the transistors' start
+    difference, speed = model_twins(bench, measured["parameters"], twins["vtune"], "twins")
+    transistors = twins["difference"]
+    error, edge = measure.correction_error_pct(difference[:CYCLES], transistors[:CYCLES])
+    np.savetxt(bench.folder / "model_twins.csv",
+               np.column_stack([np.arange(CYCLES + 1), transistors[:CYCLES + 1] * 1e12, difference[:CYCLES + 1] * 1e12]),
+               delimiter=",", header="edge,transistors_ps,model_ps", comments="", fmt="%.6g")
+    log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps, worst at edge {edge}")
+    transistor_speed = twins["simulated"] / (twins["seconds"] / 60)
+    figure("model_error_pct", error)
+    figure("model_speed_ratio", speed / transistor_speed)
+    for name, seconds in bench.times.items():
+        log(f"time {name}: {seconds:.1f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (loop.SimulationError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"{Path(sys.argv[0]).stem} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

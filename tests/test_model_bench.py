@@ -1,0 +1,236 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
+
+
+# filter values from two admittances
+
+def admittance(r, c1, c2, omega):
+    s = 1j * omega
+    return s * c2 + 1 / (r + 1 / (s * c1))
+
+
+def test_filter_values_known_answer():
+    low, high = 2 * math.pi * 1e3, 2 * math.pi * 20e6
+    r, c1, c2 = model.filter_values(admittance(12.7e3, 37e-12, 0.9e-12, low).imag, low,
+                                    admittance(12.7e3, 37e-12, 0.9e-12, high), high)
+    assert r == pytest.approx(12.7e3, rel=1e-3)
+    assert c1 == pytest.approx(37e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.9e-12, rel=1e-3)
+
+
+def test_filter_values_tell_r_from_c2():
+    low, high = 2 * math.pi * 1e3, 2 * math.pi * 20e6
+    r, _, c2 = model.filter_values(admittance(25e3, 37e-12, 2e-12, low).imag, low,
+                                   admittance(25e3, 37e-12, 2e-12, high), high)
+    assert r == pytest.approx(25e3, rel=1e-3)
+    assert c2 == pytest.approx(2e-12, rel=1e-3)
+
+
+def test_filter_values_refuse_a_garbled_admittance():
+    low, high = 2 * math.pi * 1e3, 2 * math.pi * 20e6
+    with pytest.raises(measure.MeasureError):
+        model.filter_values(-1e-7, low, complex(8e-5, 1.2e-4), high)
+    with pytest.raises(measure.MeasureError):
+        model.filter_values(2.4e-7, low, complex(-8e-5, 1.2e-4), high)
+
+
+# printed figures of a deck
+
+def test_printed_reads_one_value():
+    assert model.printed("x\nload_susceptance = 2.5e-05\n", "load_susceptance") == 2.5e-5
+
+
+def test_printed_refuses_a_missing_repeated_or_garbled_value():
+    with pytest.raises(measure.MeasureError):
+        model.printed("other = 1\n", "load_susceptance")
+    with pytest.raises(measure.MeasureError):
+        model.printed("load_susceptance = 1\nload_susceptance = 2\n", "load_susceptance")
+    with pytest.raises(measure.MeasureError):
+        model.printed("load_susceptance = nope\n", "load_susceptance")
+
+
+# band curves
+
+def band(f_at_07, gain):
+    return np.array([f_at_07 + gain * (v - 0.7) for v in model.CURVE])
+
+
+def test_lock_point_and_holding_bands():
+    rising = band(4.78e9, 200e6)
+    assert model.holds_lock(rising)
+    assert model.lock_point(rising) == pytest.approx(0.8)
+    assert not model.holds_lock(band(4.81e9, 200e6))
+    assert not model.holds_lock(band(4.60e9, 200e6))
+
+
+def test_tank_frequency_and_drawn_current():
+    time = np.arange(0, 4.5e-9, 2e-12)
+    table = {"time": time, "outp": 0.9 + 0.4 * np.sin(2 * np.pi * 4.8e9 * time),
+             "outn": 0.9 - 0.4 * np.sin(2 * np.pi * 4.8e9 * time),
+             "i(vtune)": -250e-9 + 1e-4 * np.sin(2 * np.pi * 9.6e9 * time)}
+    frequency, drawn = model.tank_frequency(table, 2e-9)
+    assert frequency == pytest.approx(4.8e9, rel=1e-4)
+    assert drawn == pytest.approx(250e-9, rel=0.05)
+
+
+def test_tank_frequency_refuses_a_dead_tank():
+    time = np.arange(0, 4.5e-9, 2e-12)
+    table = {"time": time, "outp": np.full(len(time), 0.9), "outn": np.full(len(time), 0.9)}
+    with pytest.raises(measure.MeasureError):
+        model.tank_frequency(table, 2e-9)
+
+
+def test_loop_figures_take_every_gain_of_each_holding_band(monkeypatch):
+    monkeypatch.setattr(model.loop_model, "bandwidth_and_margin", lambda parameters, kvco: (kvco / 100, 60.0))
+    curved = np.array([4.70e9 + 150e6 * (v - 0.5) + 100e6 * (v - 0.5) ** 2 for v in model.CURVE])
+    bands = {3: band(4.60e9, 200e6), 5: curved, 6: band(4.78e9, 200e6)}
+    rows = model.loop_figures({}, bands)
+    assert [row[0] for row in rows] == [5, 5, 5, 6, 6, 6]
+    assert [row[1] for row in rows] == ["lock", "least", "greatest"] * 2
+    least, greatest = measure.local_gains(model.CURVE, curved, 0.7, 1.2)
+    assert rows[1][3] == pytest.approx(least) and rows[2][3] == pytest.approx(greatest)
+    assert least < rows[0][3] < greatest
+    assert rows[3][4] == pytest.approx(2e6)
+
+
+def test_loop_figures_refuse_when_no_band_holds_lock():
+    with pytest.raises(measure.MeasureError):
+        model.loop_figures({}, {3: band(4.60e9, 200e6)})
+
+
+# detector and pump
+
+def detector_table(current=120e-6, width=400e-12, gain=1.0, drop_zero_pulse=False, skew=0.0):
+    """Ideal detector and pump waveforms for the bench's plan: up from the reference edge and down from the
+    feedback edge, both until the later edge plus width, gain times current while one of them is on.
+    The feedback path is late by skew."""
+    reference, feedback, measured, held, stop = model.detector_plan()
+    feedback = [(rise + skew, fall + skew) for rise, fall in feedback]
+    time = np.arange(0, stop, 2e-12)
+    table = {name: np.zeros(len(time)) for name in ("refin", "fbin", "up", "dn", "i(vout)")}
+
+    def high(node, begin, end):
+        table[node][(time >= begin) & (time < end)] = 1.8
+
+    for (rise, fall), (fb_rise, fb_fall) in zip(reference, feedback):
+        high("refin", rise, fall)
+        high("fbin", fb_rise, fb_fall)
+        if fall - rise > model.PERIOD:
+            continue
+        end = max(rise, fb_rise) + width
+        if not (drop_zero_pulse and abs(rise - measured[model.LAGS.index(skew)]) < 1e-12):
+            high("up", rise, end)
+            high("dn", fb_rise, end)
+    table["i(vout)"] = gain * current * ((table["up"] > 0).astype(float) - (table["dn"] > 0).astype(float))
+    for begin, sign in zip(held, (1, -1)):
+        table["i(vout)"][(time >= begin) & (time < begin + model.HELD)] = sign * current
+    table["time"] = time
+    return table, measured, held
+
+
+def test_detector_figures_known_answer():
+    table, measured, held = detector_table()
+    result = model.detector_figures(table, measured, held, 1.8)
+    assert result["lag"] == pytest.approx(sorted(model.LAGS), abs=2e-12)
+    assert result["charge"] == pytest.approx(120e-6 * np.sort(model.LAGS), abs=0.3e-15)
+    assert result["pump_current"] == pytest.approx(120e-6, rel=1e-3)
+    assert result["reset_pulse"] == pytest.approx(400e-12, abs=3e-12)
+    assert model.near_lock_gain(result) == pytest.approx(120e-6, rel=0.03)
+
+
+def test_detector_figures_take_the_lags_at_the_detector():
+    table, measured, held = detector_table(skew=-40e-12)
+    result = model.detector_figures(table, measured, held, 1.8)
+    assert result["lag"] == pytest.approx(np.sort(np.asarray(model.LAGS) - 40e-12), abs=2e-12)
+    assert model.near_lock_gain(result) == pytest.approx(120e-6, rel=0.03)
+    assert result["reset_pulse"] == pytest.approx(400e-12, abs=3e-12)
+
+
+def test_detector_gain_follows_the_delivered_charge_not_the_dc_current():
+    table, measured, held = detector_table(gain=2.0)
+    result = model.detector_figures(table, measured, held, 1.8)
+    assert model.near_lock_gain(result) == pytest.approx(240e-6, rel=0.03)
+    assert result["pump_current"] == pytest.approx(120e-6, rel=1e-3)
+
+
+def test_detector_figures_refuse_a_missing_pulse_or_swapped_currents():
+    table, measured, held = detector_table(drop_zero_pulse=True)
+    with pytest.raises(measure.MeasureError):
+        model.detector_figures(table, measured, held, 1.8)
+    table, measured, held = detector_table()
+    with pytest.raises(measure.MeasureError):
+        model.detector_figures(table, measured, held[::-1], 1.8)
+
+
+# loop bench helpers
+
+def test_reference_buffer_comes_from_the_top_level(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text("* top\nXref ref vss vss vdd vdd refin sky130_fd_sc_hd__buf_8\nXpfd refin fb pfd\n")
+    assert loop.reference_buffer(path) == "sky130_fd_sc_hd__buf_8"
+    path.write_text("* top\nXpfd refin fb pfd\n")
+    with pytest.raises(loop.SimulationError):
+        loop.reference_buffer(path)
+
+
+def test_filter_start_puts_the_taps_between_the_ends():
+    values = loop.filter_start(1.0, 0.96)
+    assert values["xtop.vtune"] == 1.0
+    assert values["xtop.xfilter.zero"] == pytest.approx(0.96)
+    assert values["xtop.xfilter.r2"] == pytest.approx(0.98)
+
+
+def test_start_dip_traces_the_gap_back_to_zero():
+    time = np.arange(0, 7.5e-9, 1e-12)
+    zero = np.full(len(time), 0.95)
+    table = {"time": time, "zero": zero, "vtune": zero - 9e-3 * np.exp(-time / 15e-9)}
+    assert loop.start_dip(table, 3e-9, 15e-9) == pytest.approx(9e-3, rel=0.01)
+    table["vtune"] = zero + 9e-3 * np.exp(-time / 15e-9)
+    assert loop.start_dip(table, 3e-9, 15e-9) == pytest.approx(-9e-3, rel=0.01)
+
+
+def test_fine_grid_and_largest_step():
+    grid = loop.fine_grid([1e-9, 2e-9, 10e-9], 1.5e-9, 5e-9)
+    times = [float(word) for line in grid.split("\n") if line.startswith("+ ") and len(line) > 3
+             for word in line[2:].split()[0::2]]
+    assert times[0] == pytest.approx(2e-9 + loop.FINE_SPAN[0])
+    assert times[-1] == pytest.approx(2e-9 + loop.FINE_SPAN[1])
+    assert np.diff(times).max() == pytest.approx(loop.FINE_STEP)
+    steps = np.concatenate([np.arange(0, 1.6e-9, 50e-12), np.arange(1.6e-9, 3.5e-9, 5e-12), [3.6e-9]])
+    assert loop.largest_step(steps, [2e-9]) == pytest.approx(5e-12)
+    assert loop.largest_step(steps, [2e-9, 0.5e-9]) == pytest.approx(50e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.largest_step(steps, [])
+
+
+def test_idle_detector_takes_the_last_quiet_moment():
+    time = np.arange(0, 10e-9, 10e-12)
+    low = np.zeros(len(time))
+    table = {"time": time, "refin": np.where((time > 2e-9) & (time < 5e-9), 1.8, 0.0), "fb": low.copy(),
+             "up": np.where((time > 2e-9) & (time < 2.5e-9), 1.8, 0.0), "dn": low.copy(),
+             "xtop.xpfd.node": time * 1e8}
+    table["dn"][time > 9.9e-9] = 1.8
+    values, high = loop.idle_detector(table, ["xtop.xpfd.node", "up"], 1.8)
+    assert values["xtop.xpfd.node"] == pytest.approx(0.989, abs=0.002)
+    assert high is False
+    table["up"][:] = 1.8
+    assert loop.idle_detector(table, ["xtop.xpfd.node"], 1.8) == (None, None)
+
+
+def test_output_stage_names_the_cell_that_drives_the_port(tmp_path):
+    path = tmp_path / "div4.spice"
+    path.write_text(".subckt div4 clk out vdd vss\nXF1 clk back vss vss vdd vdd first sky130_fd_sc_hd__dfxtp_1\n"
+                    "XB1 second vss vss vdd vdd out sky130_fd_sc_hd__buf_8\n.ends div4\n")
+    assert loop.output_stage(path) == "sky130_fd_sc_hd__buf_8"
+    path.write_text(".subckt div4 clk out vdd vss\nXB1 second vss vss vdd vdd other sky130_fd_sc_hd__buf_8\n.ends div4\n")
+    with pytest.raises(loop.SimulationError):
+        loop.output_stage(path)

@@ -1,7 +1,9 @@
 # Filter: capacitance on vtune
 
-The phase margin holds only while C1 stays at least 30 times the whole capacitance on vtune, which counts the ripple capacitor C2, the tuning pair, the pump output, the preset switch, the monitor inputs and the wiring. The monitor bench reads C2 from the impedance on vtune with the preset switch off and the monitor attached, so its figure already includes about 70 fF of wiring, switch junctions, resistor parasitics and comparator gates on top of the MIM plate. We therefore drew the plate at 0.9 pF instead of 1.0 pF. The bench prints as filter_vtune_headroom_pf how much the pump and the tuning pair may still add with the ratio at 30, and reads 0.27 pF at tt, 0.31 pF at ss_hot and 0.22 pF at ff_cold (schematic, build/signoff/tune.sim.monitor).
+The phase margin holds only while C1 stays at least 30 times the whole capacitance on vtune, which counts the ripple capacitor C2, the oscillating tank, the pump output, the preset switch, the monitor inputs and the wiring. The monitor bench reads C2 from the impedance on vtune with the preset switch off and the monitor attached, so its figure already includes about 70 fF of wiring, switch junctions, resistor parasitics and comparator gates on top of the MIM plate.
 
-The architecture counts 0.2 pF for the tuning pair. An AC run of the tank's two tuning devices alone, with their gates held at vdd and no swing, gives 0.19 pF at vtune = 1.3 V and 0.54 pF at 0.5 V (schematic, tt, outside signoff). The oscillation lowers the average, so the figure that counts is the one that the oscillator bench measures. If it comes out above about 0.2 pF at ff_cold, C2 has to shrink further (0.7 pF leaves about 0.4 pF) at the cost of some reference ripple.
+The first build drew the plate at 0.9 pF and counted 0.2 pF for the tuning pair. The oscillator bench now measures the load of the oscillating tank on vtune at 0.38 pF at tt and 0.41 pF at ss_hot (worst over the band curve, schematic, build/model/vco), and the detector and pump bench puts the pump output at 84 to 92 fF. With those loads the old plate gave a ratio of about 26, so the plate is now 17 µm square (0.58 pF nominal). That keeps the ratio at 31 or more at every corner, the lowest at ff_cold where the MIM corner shrinks C1 to about 33 pF.
+
+The smaller plate lets more of the pump's ripple through to vtune. The reference spur from the detector and pump bench with this filter is given in the note on the filter's bandwidth.
 
 The MIM plates have their met3 bottom plate on vss, so the bottom plate's capacitance to the substrate, which the kit's model leaves out, lands between vss and the substrate and does not load the filter nodes.

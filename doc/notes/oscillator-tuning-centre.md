@@ -14,3 +14,23 @@ The tank now splits the tuning capacitance evenly between an nfet_01v8 pair (W =
 | ss, 1.71 V, -40 C | 1 | 358 | 131 | 125 to 415 |
 
 The slow and cold crossing still spans a factor of 2.7 inside the window. The architecture's choice of device has changed, so this part of the tank should go through the same review.
+
+## Flatness inside the window
+
+The review of the first loop found 131 to 351 MHz/V over the lock band at tt, with the peak where the loop locks (Rumelo design review, Review of the first loop, case 21). Two things have moved the curves since. The amplitude loop holds the swing near 0.41 V a side at every band and corner, so the C-V curves are no longer smeared by a swing that grew with the band, and the fixed thick-oxide capacitance is gone, so the tuning pairs are a larger share of the tank. We made both pairs a quarter smaller (nfet W = 60 um, pfet W = 24 um) to bring the gain back near 250 to 300 MHz/V.
+
+The bench now reads, for every band that reaches 4.80 GHz between 0.7 and 1.2 V, the slope at the lock point over plus and minus 50 mV and the least and greatest slope between neighbouring points of its curve (0.1 V apart) inside the window. The figures below are from the vco bench on the schematic with the real bias, one run at each corner.
+
+| Corner | Band | Lock point (V) | Gain at lock (MHz/V) | Least in window (MHz/V) | Greatest in window (MHz/V) | Least over greatest |
+|---|---|---|---|---|---|---|
+| tt | 3 | 1.14 | 272 | 219 | 295 | 0.74 |
+| tt | 4 | 0.91 | 296 | 228 | 307 | 0.74 |
+| ss_hot | 3 | 1.10 | 264 | 216 | 278 | 0.78 |
+| ss_hot | 4 | 0.88 | 271 | 223 | 287 | 0.78 |
+| ff_cold | 4 | 1.05 | 311 | 200 | 311 | 0.64 |
+| ff_cold | 5 | 0.81 | 246 | 209 | 325 | 0.64 |
+
+The gain still falls below 0.7 V (about 100 to 150 MHz/V at 0.5 to 0.6 V), outside the window that the tracker holds.
+
+The crossings were run once outside CI with the bench's band-curve deck. At the fast, hot crossing (ff, 1.71 V, 125 C) band 5 holds 4.80 GHz near 1.15 V with 189 to 277 MHz/V in the window, a ratio of 0.68. At the slow, cold crossing (ss, 1.71 V, -40 C) both centres move down, and band 1, which holds 4.80 GHz near 0.82 V, falls from 322 MHz/V at 0.7 V to 139 MHz/V at 1.2 V, a ratio of 0.43. The flatness row would fail there. Moving part of the nfet pair to nfet_01v8_lvt would raise its centre and is the next step, but it has not been tried.
+
