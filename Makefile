@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all deps tools model lock plots test pytest signoff clean
+.PHONY: all deps tools model lock plots crossings test pytest signoff clean
 
 all: model
 
@@ -44,6 +44,19 @@ lock: model
 plots: deps
 	python3 benches/plot_vco.py $(LOCK)/vco/spec/vco/tt $(LOCK)/vco/spec/vco/ss_hot $(LOCK)/vco/spec/vco/ff_cold --output doc/plots/tuning_curves.png
 	python3 benches/plot_loop.py $(LOCK)/loop/spec/loop/tt doc/plots/lock_transient.png
+
+# Crossings of the ranges that the corners miss, outside CI. A bench that misses a row there
+# still records its figures, so its verdict is printed and the target goes on.
+CROSSINGS := build/crossings
+CROSSING_BENCHES := divider monitor pump bias vco pfd_pump model loop
+
+crossings: model
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/rumelo.toml $$bench --samples 0 --corner ss_hot --at temp=-40 --out $(CROSSINGS)/$$bench/slow_cold || echo "$$bench slow and cold: rows open"; \
+	  signoff sim signoff/rumelo.toml $$bench --samples 0 --corner ff_cold --at temp=125 --at vdd=1.71 --out $(CROSSINGS)/$$bench/fast_hot || echo "$$bench fast and hot: rows open"; \
+	  signoff sim benches/crossings.toml $$bench --samples 0 --corner ss_lowrc --out $(CROSSINGS)/$$bench/ss_lowrc || echo "$$bench ss with low R and C: rows open"; \
+	  signoff sim benches/crossings.toml $$bench --samples 0 --corner ff_highrc --out $(CROSSINGS)/$$bench/ff_highrc || echo "$$bench ff with high R and C: rows open"; \
+	done
 
 # Tests: unit tests, then sign-off of every configuration
 test: pytest signoff

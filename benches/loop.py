@@ -343,12 +343,31 @@ def start_dip(table, warm, tau):
     return -apart * math.exp(middle / tau)
 
 
+def reference_plan(feedback, warm, buffer_delay, lag, cycles=10, floor=0.8e-9):
+    """Reference source edges for the twin runs and the index of the first judged one.
+
+    Before the first feedback edge after warm, each reference edge leads a feedback edge of the
+    pre-run by lag at the detector. The tank runs up to 130 MHz off while its swing settles, so edges
+    spaced by the reference period there would find hundreds of picoseconds of error and the pump
+    would move vtune before the judged cycles. From that edge on they follow the reference period.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    later = feedback[feedback > warm]
+    if len(later) == 0:
+        raise measure.MeasureError(f"no feedback edge after {warm * 1e9:g} ns")
+    anchor = later[0]
+    early = [edge - buffer_delay - lag for edge in feedback[feedback < anchor]]
+    judged = [anchor - buffer_delay - lag + k * PERIOD for k in range(cycles + 1)]
+    aligned = [edge for edge in early if edge > floor] + judged
+    return aligned, len(aligned) - cycles - 1
+
+
 def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, warm=16e-9, window=4.5e-9, offset=0.0):
     """Free-running pre-runs that set vtune for 4.8 GHz, then the twin runs with and without a phase step.
 
     The pre-runs hold the pump off. The twin runs keep it on from the operating point, so that the
-    settling of its enable is not part of the ten cycles, and their reference edges start with the
-    first feedback edge that the pre-run shows. Because the divider can come out of an operating
+    settling of its enable is not part of the ten cycles, and their reference edges follow the
+    pre-run's feedback edges until the ten cycles begin. Because the divider can come out of an operating
     point in another state when the pump is on, the twin runs start it from the pre-run's state.
     Every filter node starts at the mean it takes once the tank oscillates, with vtune raised by the
     charge that the tank's start takes from it (network holds the filter's r, c1 and c2, and the tank's
@@ -402,13 +421,6 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, warm=16e-9, 
         raise measure.MeasureError("the pre-run gave no feedback edge")
     buffered = measure.edge_times(table["time"], table["refin"], half)
     buffer_delay = float(np.median(measure.phase_errors(idle, buffered)))
-    later = feedback[-1] + np.arange(1, 16) * RATIO / frequency
-    anchor = np.concatenate([feedback, later])
-    anchor = anchor[anchor > warm][0]
-    aligned = [anchor - buffer_delay - lag + k * PERIOD for k in range(-int(anchor / PERIOD), 11)]
-    aligned = [edge for edge in aligned if edge > max(0.8e-9, feedback[0] - buffer_delay - 0.1e-9)]
-    first = len(aligned) - 11
-    stop = aligned[-1] + 1e-9
 
     # The detector can leave the operating point with up or down set, which with the pump on would
     # pull vtune until the first edges. The twin runs start it from an idle point of the pre-run.
@@ -418,6 +430,13 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, warm=16e-9, 
         raise measure.MeasureError("the detector is never idle in the pre-run")
     idle_values["xtop.up"], idle_values["xtop.dn"] = idle_values.pop("up"), idle_values.pop("dn")
     state.update(idle_values)
+
+    # At ff_cold the first feedback edge comes at 0.6 ns, and a feedback edge without its reference
+    # edge holds dn for a whole period, so the first reference edge may come as early as the source allows.
+    later = feedback[-1] + np.arange(1, 16) * RATIO / frequency
+    floor = 0.3e-9 + 2 * EDGE if reference_high else EDGE
+    aligned, first = reference_plan(np.concatenate([feedback, later]), warm, buffer_delay, lag, floor=floor)
+    stop = aligned[-1] + 1e-9
     stepped = [edge + (100e-12 if k >= first else 0.0) for k, edge in enumerate(aligned)]
 
     plans = [("cycles", start, aligned), ("cycles_step", start, stepped)]

@@ -234,3 +234,34 @@ def test_output_stage_names_the_cell_that_drives_the_port(tmp_path):
     path.write_text(".subckt div4 clk out vdd vss\nXB1 second vss vss vdd vdd other sky130_fd_sc_hd__buf_8\n.ends div4\n")
     with pytest.raises(loop.SimulationError):
         loop.output_stage(path)
+
+
+def test_reference_plan_follows_the_pre_run_until_the_judged_cycles():
+    # a feedback period 200 ps long before warm, as while the swing settles
+    feedback = np.array([3e-9 + k * (loop.PERIOD + 200e-12) for k in range(5)])
+    aligned, first = loop.reference_plan(feedback, 16e-9, 90e-12, 10e-12)
+    anchor = feedback[feedback > 16e-9][0]
+    early = feedback[feedback < anchor]
+    assert first == len(early)
+    assert len(aligned) == first + 11
+    assert np.allclose(aligned[:first], early - 100e-12)
+    assert aligned[first] == pytest.approx(anchor - 100e-12)
+    assert np.allclose(np.diff(aligned[first:]), loop.PERIOD)
+
+
+def test_reference_plan_keeps_the_sign_of_the_lag_and_drops_edges_at_the_start():
+    feedback = np.array([0.85e-9, 0.85e-9 + loop.PERIOD, 0.85e-9 + 2 * loop.PERIOD, 0.85e-9 + 3 * loop.PERIOD])
+    leading, _ = loop.reference_plan(feedback, 16e-9, 0.0, 20e-12)
+    trailing, _ = loop.reference_plan(feedback, 16e-9, 0.0, -20e-12)
+    assert leading[0] == pytest.approx(feedback[0] - 20e-12)
+    assert trailing[0] == pytest.approx(feedback[0] + 20e-12)
+    dropped, first = loop.reference_plan(feedback, 16e-9, 90e-12, 0.0)
+    assert first == 2
+    assert dropped[0] == pytest.approx(feedback[1] - 90e-12)
+
+
+def test_reference_plan_refuses_a_pre_run_without_a_late_feedback_edge():
+    with pytest.raises(measure.MeasureError):
+        loop.reference_plan(np.array([3e-9, 9.7e-9]), 16e-9, 90e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.reference_plan(np.array([]), 16e-9, 90e-12, 0.0)

@@ -60,21 +60,25 @@ make test    # the unit tests, then signoff run on every configuration in signof
 
 ## Design notes
 
-The tank runs from a 2.2 mA tail, 22 times the 100 uA from the bias block, which keeps each side's swing near 0.45 V so that no thin-oxide device sees more than its 1.95 V rating. A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the same oxide rating. The bands run from 4.44 to 5.60 GHz at tt in steps of about 62 MHz, and 4.80 GHz falls in band 5 near the middle of the tuning window.
+The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.8 mA at tt, 2.4 mA at ss_hot and 1.5 mA at ff_cold. A clamp on the tail gate lets it start with two to seven times that current. A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
 
-Three choices differ from the architecture as first reviewed, and each has a note in `doc/notes/`. The fine tuning is split between an nfet_01v8 pair with its gates on the tank and a pfet_01v8 pair with its gates on vtune, because either alone puts its C-V centre at an edge of the window at some corner. A thick-oxide nfet_g5v0d10v5 per side supplies 0.17 pF of fixed capacitance, since the MOS parasitics gave too little to centre the bands. The tail runs at 2.2 mA instead of 3 mA. These departures have not yet had a review of their own.
+The fine tuning is split between an nfet_01v8 pair with its gates on the tank and a pfet_01v8 pair with its gates on vtune. Their C-V centres sit towards the two edges of the window, so the local gain over 0.7 to 1.2 V stays within a ratio of 0.64 to 0.78 of its greatest value in every band that can hold lock. The tank has no fixed capacitor. The thick-oxide one of the first build is gone, and the coil grew from 1 to 1.16 nH a half instead, which puts 4.80 GHz in bands 3 to 5 with room for the wiring that the drawn tank will add.
 
-The feedback path is an AC-coupled self-biased buffer, three TSPC toggle stages and a Johnson counter of kit flip-flops, 0.48 to 0.83 ns from the tank crossing to the feedback edge. The pump steers 120 uA with the switches between the mirrors and their cascodes, so the mirror drains stay put whichever way the current goes. Its reference is a quarter PTAT and three quarters Vgs/R through the same res_high_po segments as the 12.7 kOhm filter resistor, which holds Icp times R within 1.2 % over the corners.
+The detector is a NAND tri-state detector of its own transistors with a reset delay of about 0.4 ns (three inverters at L = 0.25 um and a driver), so the reset follows the later edge and both pump switches are fully on before it fires. Each output drives its pump switch with matched complementary edges, a pass gate against an inverter. The pump steers about 120 uA between its mirrors and their cascodes. Long-channel keepers hold a few microamperes in each output cascode so that its source never floats while its switch is off, and half-size dummy switches cancel the charge that the switches release. As a result the detector and pump deliver 0.88 to 0.96 times the DC current per unit of phase. The output cascodes stay off until the pump's bias is ready, about 0.2 us after en, and a clamp holds the output at 0.44 V or above, so that vtune can't be pulled to a level where a tuning device would see vdd plus the swing. The reference enters the detector through a sky130_fd_sc_hd__buf_4.
 
-The loop bench measures the oscillator's band curve and the divider delay on transistors at the corner, picks the band by a search on the frequency at the preset voltage, and fits the Verilog-A oscillator to them. The settling run then closes the loop with that oscillator and divider around the transistor detector, pump, filter, bias, preset and monitor, starting from the preset with the feedback edge 1 ns late. The ten-cycle run has every block as transistors with a 1 ps step. It starts in lock from a free-running pre-run and runs twice on one netlist, with a 100 ps step of the reference and without, so that the correction is the difference of the two and a residual frequency offset cancels.
+The filter is R = 15.9 kOhm (five res_high_po segments of the geometry that the bias block's pump reference shares, so Icp times R holds within 1 % over the corners), C1 = 37 pF and C2 = 0.58 pF of cap_mim_m3_1. These values come from the measured gains. With the detector gain that the pfd_pump bench measures and the oscillator gains of every band that can hold lock, they give a bandwidth of about 2 MHz at the geometric mean of each band's least and greatest gain, and C1 stays 30 or more times C2 plus the measured load of the oscillating tank and the pump on vtune.
+
+The feedback path is an AC-coupled self-biased buffer, three TSPC toggle stages and a Johnson counter of kit flip-flops, 0.53 to 0.94 ns from the tank crossing to the feedback edge.
+
+The model bench (`benches/model.py`) measures the blocks on transistors at the corner: the band search at the preset, the band curve of every band that can hold lock with the current the tank draws from vtune, the detector and pump charge against phase over -160 to +120 ps, the divider and reference-buffer delays, and the filter's R, C1 and C2 from an AC run. It reads bandwidth and phase margin from the loop gain, with half a reference period of sampling delay and the divider delay, at the lock point and at the least and greatest gain of each such band. The behavioural loop of `benches/loop_model.py` is then run from those figures: a Verilog-A oscillator and filter, XSPICE flip-flops for the detector with their measured delays, and a pump that delivers the measured charge curve. As the loop bench the same script goes on to the settling run (transistor detector, pump, filter, bias, preset and monitor, with the fitted behavioural oscillator and divider) and the ten-cycle runs with every block as transistors. The ten-cycle runs start in lock from a free-running pre-run with every filter node at its oscillating mean, and run twice on one netlist, with a 100 ps step of the reference and without, so that the correction is the difference of the two. The model runs the same twins from the same band and vtune, and loop.model_error_pct compares the two corrections.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | One SPICE subcircuit per leaf block, plus `oscillator.spice` and `rumelo.spice`, the levels above them, which benches include |
-| `benches/` | ngspice decks and the command benches named after the locked figures (vco, pump, pfd_pump, loop), plus divider, bias and monitor |
-| `model/` | Verilog-A oscillator and filter for OpenVAF, and the behavioural detector and divider |
+| `benches/` | ngspice decks and the command benches named after the locked figures (vco, pump, pfd_pump, model and loop in `model.py`), plus divider, bias and monitor, the shared measurements in `measure.py`, the behavioural loop in `loop_model.py`, and the crossings' corners |
+| `model/` | Verilog-A oscillator and filter for OpenVAF, and the behavioural detector |
 | `sizing/` | gm/ID and inverter delay tables built from ngspice sweeps, which the sizes in `blocks/` cite |
 | `signoff/` | The sign-off configuration, the copied lock of the specification's limits, and the pending list |
 | `tests/` | pytest tests of the measurement code, and the deliberate test bugs in `tests/faults/` |
