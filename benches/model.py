@@ -175,6 +175,8 @@ def curves(bench, runner, code):
 
     def measure_codes(codes):
         codes = [c for c in codes if 0 <= c < 16 and c not in found]
+        if not codes:
+            return
         results = runner.together([lambda c=c: curve(bench, runner, c) for c in codes])
         found.update(zip(codes, results))
 

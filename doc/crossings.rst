@@ -1,7 +1,14 @@
 Crossings of the ranges
 =======================
 
-The three sign-off corners pair slow transistors with heat and low supply, and fast ones with cold and high supply. The block benches were also run once at two crossings that those corners miss, outside CI, with ``signoff sim`` and ``--at``: slow transistors at -40 °C and 1.71 V (ss_hot moved to -40 °C), and fast transistors at 125 °C and 1.71 V (ff_cold moved to 125 °C and 1.71 V). All figures are from the schematic. Every block kept working and no row of the specification or of our own was missed, so no crossing needed a row of its own.
+The three sign-off corners pair slow transistors with heat and low supply, and fast ones with cold and high supply. Each block's shortest bench was also run once at four crossings that those corners miss, outside CI, with ``make crossings`` or the same ``signoff sim`` commands by hand:
+
+- slow and cold: ss_hot moved to -40 °C (ss, 1.71 V),
+- fast and hot at low supply: ff_cold moved to 125 °C and 1.71 V,
+- slow transistors with low R and C: ss, 1.71 V, 125 °C, res and cap low (corner ss_lowrc of ``benches/crossings.toml``),
+- fast transistors with high R and C: ff, 1.89 V, -40 °C, res and cap high (corner ff_highrc).
+
+``--at`` moves only the supply, the temperature or a parameter, so the last two crossings are corners of their own in ``benches/crossings.toml``, which includes the sign-off configuration. All figures are from the schematic, with the blocks as committed with this page, and the benches ran without mismatch samples. The pump's floor was changed after the pump, bias, divider and monitor runs below were made (it only acts below 0.44 V on vtune).
 
 .. list-table::
    :header-rows: 1
@@ -9,22 +16,47 @@ The three sign-off corners pair slow transistors with heat and low supply, and f
    * - Bench
      - Slow, -40 °C, 1.71 V
      - Fast, 125 °C, 1.71 V
-   * - vco
-     - bands 4587 to 5739 MHz, overlap 307 %, gain 358 and 131 MHz/V at 0.7 and 1.2 V (band 1), bank gate 1.52 V, start-up margin 4.0, line slew 13.7 us
-     - bands 4413 to 5385 MHz, overlap 277 %, gain 191 and 275 MHz/V (band 7), bank gate 1.52 V, start-up margin 2.5, line slew 8.8 us
+     - ss, low R and C
+     - ff, high R and C
    * - divider
-     - ratio 32, and 32 at 6.13 GHz; first stage divides up to 6.38 GHz; delay 840 ps; output swing 1.35 V
-     - ratio 32, and 32 at 6.11 GHz; first stage beyond 9.86 GHz; delay 584 ps; output swing 0.94 V
-   * - pump
-     - mismatch 0.85 % without mismatch samples, every stack margin above zero
-     - mismatch 0.59 %, every stack margin above zero
-   * - bias
-     - Icp times R within 1.9 %
-     - Icp times R within 1.5 %
+     - ratio 32 at 4.8 and 6.5 GHz; first stage divides up to 7.36 GHz; delay 922 ps; CML swing 1.25 V
+     - ratio 32 at 4.8 and 6.5 GHz; first stage up to 10.6 GHz; delay 641 ps; CML swing 0.98 V
+     - ratio 32 at 4.8 and 6.5 GHz; first stage up to 7.75 GHz; delay 905 ps; CML swing 0.98 V
+     - ratio 32 at 4.8 and 6.5 GHz; first stage up to 12 GHz or more; delay 532 ps; CML swing 1.14 V
    * - monitor
-     - filter, preset and thresholds within our own rows
-     - filter, preset and thresholds within our own rows
+     - R 13.9 kOhm, C1 41.6 pF; preset, thresholds, hysteresis and power within our own rows
+     - R 11.6 kOhm, C1 32.8 pF; as at slow and cold
+     - R 11.4 kOhm, C1 32.8 pF; as at slow and cold
+     - R 14.1 kOhm, C1 41.6 pF; as at slow and cold
+   * - pump
+     - mismatch 1.91 %, every stack margin above zero
+     - mismatch 1.90 %, **up cascode margin -11.0 mV**
+     - mismatch 2.82 %, **up source margin -12.3 mV, up cascode margin -3.7 mV**
+     - mismatch 0.38 %, every margin above zero
+   * - bias
+     - Icp times R within 2.9 %
+     - within 0.9 %
+     - within 3.2 %
+     - within 1.7 %
+   * - pfd_pump
+     - **static error 32.0 ps** (zero +12.3 ps), gain within 9.1 % of Icp, spur -48.1 dBc
+     - static error 9.4 ps, gain within 9.8 %, spur -45.6 dBc
+     - static error 6.4 ps, gain within 9.5 %, spur -44.6 dBc
+     - static error 7.2 ps, gain within 13.6 %, spur -48.8 dBc
+   * - model
+     - **the bench stopped**: every band down to code 0 holds lock there, and the search for the last band that can't ran past code 0 (fixed since, not rerun)
+     - bandwidth 1.72 to 2.54 MHz, margin 66.3 to 67.9 degrees
+     - bandwidth 2.05 to 2.64 MHz, margin 65.4 to 67.1 degrees
+     - bandwidth 1.58 to 2.72 MHz, margin 63.8 to 69.4 degrees
+   * - vco
+     - VCO_SLOW_COLD
+     - VCO_FAST_HOT
+     - VCO_SS_LOWRC
+     - VCO_FF_HIGHRC
+   * - loop
+     - LOOP_SLOW_COLD
+     - LOOP_FAST_HOT
+     - LOOP_SS_LOWRC
+     - LOOP_FF_HIGHRC
 
-The slow and cold crossing is the tightest one for the first TSPC stage, which divides up to 6.38 GHz there against a test frequency of 6.13 GHz. It needs at least 0.4 V peak on each tank side near the top band, so the oscillator's swing there must not fall below that.
-
-Not run yet at the crossings: the pfd_pump and loop benches, and the crossing of passives against transistors (slow transistors with low resistance and capacitance, and the reverse).
+The misses in bold stand in the pending list under ``crossings``. The slow, cold crossing is the hardest for the detector: its null moves to +12 ps there, against -4 to -1 ps at the sign-off corners, so the static error of the nominal run already exceeds 25 ps. The pump's up stack runs out of headroom at 1.71 V when the transistors are fast and hot, or slow with low resistance, because its cascode bias is an IR drop on a resistor that the corner moves the other way.

@@ -12,4 +12,10 @@ The twins also start at the lag where the detector and pump, as measured at the 
 
 Since the tail got its amplitude loop, the tank's swing overshoots and takes about 15 ns to come to rest, and its frequency moves with it. A 60 ns free run of the tank at tt read 4791 MHz from 1 to 6 ns, 4783 MHz from 8 to 10 ns and 4788 MHz from 15 ns on. Pre-runs of 7.5 ns therefore set vtune for the wrong frequency, and the nominal twin drifted by 53 ps. The pre-runs now measure from 16 to 20.5 ns and the ten cycles begin after 16 ns, and the band curves hold their first point for 16 ns. The nominal twin then drifted by 2.4 ps at tt and 1.3 ps at ss_hot (loop bench on the schematic, loop.twin_drift_ps, at most 6 ps).
 
-At ff_cold this is not enough yet. The nominal twin met its first judged edge 337 ps late and drifted by 158 ps, while the twin difference still agreed with the model within 3.2 %. The reference edges before the ten cycles are extrapolated back from the first judged edge at the pre-run's final frequency, but at ff_cold the tank runs up to 130 MHz off that frequency while its swing settles, so those early edges find large errors and the pump moves vtune before the ten cycles begin. The fix we intend is to let each reference edge before the ten cycles follow the pre-run's own feedback edge by the start lag. It has not been made or run yet.
+## Reference edges before the ten cycles
+
+At ff_cold this was not enough. In loop bench run build/loop/final_loop2_ff_cold (schematic) the nominal twin met its first judged edge 337 ps late and drifted by 158 ps, while the twin difference still agreed with the model within 3.2 %. Two things pulled vtune before the ten cycles began. The reference edges before the ten cycles were spaced by the reference period back from the first judged edge, but at ff_cold the tank runs up to 80 MHz below its final frequency while its swing settles (4722 MHz from 1 to 4 ns and 4775 MHz from 4 to 12 ns in the first pre-run of build/loop2/ff_cold1, a run stopped before its twins), so those edges found errors of hundreds of picoseconds. And the pre-run's first feedback edge came at 0.6 ns, before the earliest reference edge that the bench allowed (0.8 ns), so the detector held dn for a whole reference period and the pump took about 1 pC from vtune (the measured down current of 147 uA over 6.8 ns).
+
+Each reference edge before the ten cycles now leads one of the pre-run's own feedback edges by the start lag, and only the judged edges follow the reference period from the pre-run's first feedback edge after 16 ns. The first reference edge may come as early as the source allows, which is 0.1 ns when the reference starts low and 0.5 ns when it starts high. In loop bench run build/loop2/ff_cold2 (schematic) the nominal twin then met its first judged edge at +8.0 ps and drifted by 12.1 ps, which is still above the 6 ps limit. Its error falls steadily by about 1.4 ps a cycle at first, as if the tank ran about 1 MHz fast. The pre-run that set vtune read 4800.196 MHz, which explains only 0.3 ps a cycle of that. The pre-runs still read a rising frequency from 12 to 20 ns (4798 MHz from 12 to 16 ns and 4802 MHz from 16 to 20 ns in that same pre-run), so the window from 16 to 20.5 ns that sets vtune may not give the frequency that the tank keeps over the next 70 ns. The tt pre-runs rise in the same way, so this is a guess, and it has not been checked yet.
+
+At tt the same change gave a drift of 1.97 ps (build/loop2/tt1, schematic), with the reference edges before the ten cycles 2.4, 9.1 and 15.7 ns. That run was made before the earliest reference edge was moved, which does not change it because its first feedback edge came at 2.5 ns. ss_hot has not been run with the change.
