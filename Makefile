@@ -61,7 +61,7 @@ crossings: model
 # Tests: unit tests, then sign-off of every configuration
 test: pytest signoff
 
-pytest: deps
+pytest: model
 	python3 -m pytest -q tests
 
 signoff: model

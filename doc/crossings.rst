@@ -18,7 +18,7 @@ The three sign-off corners pair slow transistors with heat and low supply, and f
      - Fast, 125 °C, 1.71 V
      - ss, low R and C
      - ff, high R and C
-   * - divider
+   * - divider (test at 6.5 GHz, before it moved to 6.6 GHz)
      - ratio 32 at 4.8 and 6.5 GHz; first stage divides up to 7.36 GHz; delay 922 ps; CML swing 1.25 V
      - ratio 32 at 4.8 and 6.5 GHz; first stage up to 10.6 GHz; delay 641 ps; CML swing 0.98 V
      - ratio 32 at 4.8 and 6.5 GHz; first stage up to 7.75 GHz; delay 905 ps; CML swing 0.98 V
@@ -49,14 +49,14 @@ The three sign-off corners pair slow transistors with heat and low supply, and f
      - bandwidth 2.05 to 2.64 MHz, margin 65.4 to 67.1 degrees
      - bandwidth 1.58 to 2.72 MHz, margin 63.8 to 69.4 degrees
    * - vco
-     - VCO_SLOW_COLD
-     - VCO_FAST_HOT
+     - bands 4661 to 6100 MHz, overlap 209 %, 4.80 GHz in bands 0 and 1; **gain flatness 0.43** (132 to 322 MHz/V); tuning stress 1.65 V; start-up margin 4.3
+     - bands 4419 to 5596 MHz, overlap 187 %, bands 5 and 6; flatness 0.68 (188 to 285 MHz/V); tuning stress 1.64 V; start-up margin 2.2
      - VCO_SS_LOWRC
      - VCO_FF_HIGHRC
    * - loop
-     - LOOP_SLOW_COLD
-     - LOOP_FAST_HOT
-     - LOOP_SS_LOWRC
-     - LOOP_FF_HIGHRC
+     - not run
+     - **the bench stopped** in the ten-cycle pre-run (the detector was never idle), with the bench as it stood before the twins' reference edges were made to follow the pre-run; not rerun
+     - settling 1.09 us, held 3.1 ps, lowest vtune 0.78 V; 32 counts in all ten cycles; ratio 0.40; twin drift 3.8 ps; model error 1.0 %; 14.4 mW
+     - not run
 
 The misses in bold stand in the pending list under ``crossings``. The slow, cold crossing is the hardest for the detector: its null moves to +12 ps there, against -4 to -1 ps at the sign-off corners, so the static error of the nominal run already exceeds 25 ps. The pump's up stack runs out of headroom at 1.71 V when the transistors are fast and hot, or slow with low resistance, because its cascode bias is an IR drop on a resistor that the corner moves the other way.
