@@ -8,7 +8,7 @@ The three sign-off corners pair slow transistors with heat and low supply, and f
 - slow transistors with low R and C: ss, 1.71 V, 125 °C, res and cap low (corner ss_lowrc of ``benches/crossings.toml``),
 - fast transistors with high R and C: ff, 1.89 V, -40 °C, res and cap high (corner ff_highrc).
 
-``--at`` moves only the supply, the temperature or a parameter, so the last two crossings are corners of their own in ``benches/crossings.toml``, which includes the sign-off configuration. All figures are from the schematic, with the blocks as committed with this page, and the benches ran without mismatch samples. The pump's floor was changed after the pump, bias, divider and monitor runs below were made (it only acts below 0.44 V on vtune).
+``--at`` moves only the supply, the temperature or a parameter, so the last two crossings are corners of their own in ``benches/crossings.toml``, which includes the sign-off configuration. All figures are from the schematic, with the blocks as they stood late in the same work, and the benches ran without mismatch samples. The pump's floor, which only acts below 0.44 V on vtune, was changed while these runs were being made, so the pump, bias, divider and monitor runs and some of the pfd_pump and model runs used its first clamp, and the vco and loop runs its present follower.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +51,8 @@ The three sign-off corners pair slow transistors with heat and low supply, and f
    * - vco
      - bands 4661 to 6100 MHz, overlap 209 %, 4.80 GHz in bands 0 and 1; **gain flatness 0.43** (132 to 322 MHz/V); tuning stress 1.65 V; start-up margin 4.3
      - bands 4419 to 5596 MHz, overlap 187 %, bands 5 and 6; flatness 0.68 (188 to 285 MHz/V); tuning stress 1.64 V; start-up margin 2.2
-     - VCO_SS_LOWRC
-     - VCO_FF_HIGHRC
+     - bands 4520 to 5834 MHz, overlap 193 %, bands 3 and 4; flatness 0.79 (216 to 283 MHz/V); tuning stress 1.66 V; start-up margin 2.3
+     - bands 4439 to 5932 MHz, overlap 169 %, bands 4 and 5; flatness 0.63 (199 to 329 MHz/V); tuning stress 1.85 V; start-up margin 3.8
    * - loop
      - not run
      - **the bench stopped** in the ten-cycle pre-run (the detector was never idle), with the bench as it stood before the twins' reference edges were made to follow the pre-run; not rerun

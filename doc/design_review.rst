@@ -73,7 +73,7 @@ Each reading of the architecture hunted one kind of failure and worked concrete 
      - The driver stops the lines of switched-on units near 0.7 V, set by a diode on the bank bias, and the tail runs at 2.2 mA. The bank units now peak at 1.54 to 1.68 V and the tuning devices at 1.88 V at most.
      - vco bench rows bank_gate_stress, tuning_gate_stress and pair_gate_stress at every corner
 
-Departures from the architecture found in the oscillator benches:
+Departures from the architecture found in the first oscillator benches. The review of the first loop below took them up in cases 15, 16 and 21, and the second and third have since been replaced. The tank now has no fixed capacitor at all and a coil of 1.16 nH a half, where the architecture adds thin-oxide units held on. That change has had no review of its own and stands in the pending list (review_tank_plan).
 
 .. list-table::
    :header-rows: 1
@@ -135,12 +135,12 @@ The first loop as built was read again in three parts (the oscillator and feedba
      - The settling run held +15.8 ps where the detector bench's zero was -5.7 ps, with a largest time step of 1 ns across the switches' 200 ps tails.
      - serious
      - The judged window of the settling run is simulated with a step of at most 5 ps, and its signed mean is printed beside the detector bench's signed zero.
-     - loop figures settling_mean_ps and pfd_pump static_zero_ps
+     - loop figure settling_mean_ps against pfd_pump static_zero_ps; the gap at ff_cold is explained by the tank's load current in a note and stands in the pending list (loop_settling_zero)
    * - 19
      - Only vtune had an initial value in the ten-cycle twins, so the nominal twin drifted 4.6 ps at tt and 13.4 ps at ff_cold.
      - serious
-     - Every filter node starts at its oscillating mean.
-     - loop row twin_drift (at most 6 ps)
+     - Every filter node starts at its oscillating mean, and the reference edges before the ten cycles follow the pre-run's own feedback edges.
+     - loop row twin_drift (at most 6 ps), met at tt and ss_hot and listed at ff_cold
    * - 20
      - tspc_div2, vco_buf, div4, the tail, the bank driver and the CML buffer had no wire loads on their internal nodes, and the divider bench carried a table of top bands copied from the oscillator bench.
      - serious

@@ -16,32 +16,40 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. The lock figures come from the loop bench at tt, made by `make lock`. The block figures come from `signoff sim signoff/rumelo.toml vco divider pump bias monitor pfd_pump` over all three corners. Every number here is rerun and judged by `make test`.
+All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. Every figure in the tables is from one run of `make test` on a clean clone with an empty HOME on 2026-12-22, of the circuits and benches as committed here (later commits changed only documents, plots and the pending list), and `make test` reruns and judges them all. The plots in `doc/plots/` were drawn from the vco and loop runs of that same run.
 
-| Lock figure at tt | Value | Specification | Run |
-|---|---|---|---|
-| Settling time after a 1 ns feedback error, to within 50 ps | 0.54 us | at most 5 us | settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
-| Phase error held over the last 1 us | 15.8 ps | at most 25 ps | settling run |
-| Oscillator cycles in each of ten feedback cycles | 32, all ten | exactly 32 | ten-cycle run, every block as transistors |
-| Twin difference at the tenth reference edge over the first | 0.13 (-100 ps to -13 ps) | 0 to 0.9 | ten-cycle run |
-| Supply power in lock | 12.7 mW | at most 36 mW | ten-cycle run |
+| Loop figure | tt | ss_hot | ff_cold | Specification | Run |
+|---|---|---|---|---|---|
+| Bandwidth, least and greatest over the bands that hold lock and the tracking window | 1.94 to 2.65 MHz | 1.90 to 2.46 MHz | 1.89 to 2.93 MHz | at 1.2 to 3 MHz | model bench (model) |
+| Phase margin, least | 65.1° | 63.3° | 66.2° | at least 55° | model bench (model) |
+| Largest difference of the model's correction from the transistors', of the transistors' at the tenth edge | 0.59 % | 1.32 % | 2.34 % | at most 20 % | loop bench: ten-cycle runs (transistors) against the model |
+| Settling time after a 1 ns feedback error, to within 50 ps | 1.44 us | 1.32 us | 0.52 us | at most 5 us | loop bench: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
+| Phase error held over the last 1 us | 8.2 ps | 5.1 ps | 3.0 ps | at most 25 ps | settling run |
+| Lowest vtune after the pump is enabled | 0.87 V | 0.84 V | 0.98 V | our own row, at least 0.5 V | settling run |
+| Oscillator cycles in each of ten feedback cycles | 32, all ten | 32, all ten | 32, all ten | exactly 32 | ten-cycle run, every block as transistors |
+| Twin difference at the tenth reference edge over the first | 0.357 | 0.450 | 0.288 | 0 to 0.9 | ten-cycle run |
+| Drift of the nominal twin over the ten cycles | 1.97 ps | 1.39 ps | **12.1 ps, not met** | our own row, at most 6 ps | ten-cycle run |
+| Supply power in lock | 12.9 mW | 12.2 mW | 14.3 mW | at most 36 mW (tt) | ten-cycle run |
 
-The same loop bench at ss_hot and ff_cold settles in 2.83 and 0.39 us with 20.8 and 16.0 ps held, and counts 32 in every cycle. Its twin ratio is 0.29 at ss_hot and -0.03 at ff_cold, where the correction overshoots zero just before the tenth edge, so the every-corner row lock_sign is not met yet. A second run of the twins with vtune 5 mV off the pre-run's value (loop_offset bench, tt) moves the correction by 3.3 % of the step, within the 5 % that keeps the comparison with the model meaningful.
+The settling run's signed held error is -8.2, -5.1 and +3.0 ps at tt, ss_hot and ff_cold, against a zero of -4.1, -1.1 and -4.6 ps in the pfd_pump bench, which holds the pump's output with a source. At ff_cold the two differ by 7.6 ps, which the 200 nA that the oscillating tank draws from vtune there accounts for as an estimate (`doc/notes/loop-settling-zero.md`). The ten-cycle runs start in lock at every corner, but at ff_cold the nominal twin still drifts by 12.1 ps, so twin_drift is listed. The model runs its twins 2600 to 4300 times faster than the ten-cycle transistor runs (simulated microseconds per minute), about 14 to 16 us a minute. A second run of the twins with vtune 5 mV off the pre-run's value (loop_offset bench, tt) moves the correction by 0.30 % of the step, within the 5 % that keeps the comparison with the model meaningful.
 
-| Block figure | Worst of tt, ss_hot, ff_cold | Specification | Run |
-|---|---|---|---|
-| Lowest band frequency | 4497 MHz (ss_hot) | at most 4800 MHz | vco bench |
-| Highest band frequency | 5562 MHz (ss_hot) | at least 4800 MHz | vco bench |
-| Overlap of adjacent bands | 237 % of a step (ff_cold) | at least 30 % | vco bench |
-| Pump up/down mismatch, 0.5 to 1.3 V, 10 seeds | 1.22 % (ff_cold) | at most 3 % | pump bench |
-| Static phase error, 10 seeds | 35.3 ps (ss_hot, one seed of ten), 22.8 ps at tt | at most 25 ps, **not met** | pfd_pump bench |
-| Reference spur | not measured yet | at most -40 dBc | pfd_pump bench |
-| Pump current times filter resistor | within 1.15 % of 1.524 V | our own row, 10 % | bias bench |
-| Peak gate voltage of bank units | 1.68 V (ff_cold) | our own row, 1.95 V | vco bench |
-| Division ratio at 1.1 times the top band | 32 | our own row | divider bench |
-| Output buffer swing into 100 fF a side | 1.02 V differential peak-to-peak (ff_cold) | our own row, 0.5 V | divider bench |
+| Block figure | tt | ss_hot | ff_cold | Specification | Run |
+|---|---|---|---|---|---|
+| Detector and pump gain near lock (+-20 ps), against the DC pump current | 107.7 of 120.0 uA (10.3 %) | 87.7 of 101.4 uA (13.6 %) | 132.2 of 143.6 uA (7.9 %) | our own row, within 15 % | pfd_pump bench |
+| Static phase error, worst of 10 seeds | 20.0 ps | 24.0 ps | 15.0 ps | at most 25 ps | pfd_pump bench |
+| Reference spur, worst of 10 seeds | -45.1 dBc | -45.7 dBc | -43.3 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench |
+| Pump up/down mismatch over 0.5 to 1.3 V, worst of 10 seeds | 1.26 % | 1.27 % | 1.44 % | at most 3 % | pump bench |
+| Pump floor with dn held on | 0.435 V | 0.436 V | 0.438 V | our own row, at least 0.4 V | pump bench |
+| Lowest and highest band frequency | 4483 to 5927 MHz | 4507 to 5837 MHz | 4444 to 5931 MHz | 4800 MHz inside | vco bench |
+| Overlap of adjacent bands, least | 185 % | 191 % | 169 % | at least 30 % of a step | vco bench |
+| Oscillator gain at the lock point, for each band that holds lock | 272 MHz/V (band 3), 296 MHz/V (band 4) | 264 MHz/V (band 3), 271 MHz/V (band 4) | 311 MHz/V (band 4), 246 MHz/V (band 5) | | vco bench |
+| Least over greatest local gain over 0.7 to 1.2 V, least band | 0.74 | 0.78 | 0.64 | our own row, at least 0.5 | vco bench |
+| Peak gate voltage of the tuning devices, with the pump at its floor | 1.76 V | 1.66 V | 1.85 V | our own row, at most 1.95 V | vco bench |
+| Start-up margin of the tail | 3.21 | 2.28 | 3.77 | our own row, at least 2 | vco bench |
+| Division at 6.6 GHz | 32 | 32 | 32 | our own row, 32 | divider bench |
+| Pump current times the filter resistor, deviation from 1.905 V | 0.16 % | 0.73 % | 0.14 % | our own row, at most 10 % | bias bench |
 
-The loop bandwidth, phase margin, jitter, drift tracking and the logic rows are not built yet and stand in `signoff/pending`, as do the rows above that are not met.
+The crossings of the ranges that the corners miss are recorded in `doc/crossings.rst`. Every row that is not met, and every part of the specification that is not built yet (the jitter estimate, the logic and its flow, the drift and hold runs, the drawn tank and the datasheet), stands in `signoff/pending` with its reason.
 
 ## Tools
 
@@ -49,22 +57,39 @@ The project needs `signoff`, the sign-off command installed on our machines, to 
 
 ## Running it
 
-On a fresh machine two commands do everything, including the set-up:
+On a fresh machine these commands do everything, including the set-up:
 
 ```
-make lock    # the oscillator bench at every corner and the loop at tt, with doc/plots/tuning_curves.png and doc/plots/lock_transient.png
-make test    # the unit tests, then signoff run on every configuration in signoff/
+make lock        # the oscillator bench at every corner and the loop at tt, with doc/plots/tuning_curves.png and doc/plots/lock_transient.png
+make test        # the unit tests, then signoff run on every configuration in signoff/
+make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
 
-`make lock` took 16 minutes on a clean clone with an empty HOME, about six for the oscillator bench at three corners side by side and ten for the loop at tt on one core. `signoff sim` reports the rows that stay open (model_agreement is not measured yet), and the job succeeds once both plots are written. While designing, one bench at one corner is run with `signoff sim signoff/rumelo.toml BENCH --corner tt`; its runs land in `build/signoff/rumelo.sim.BENCH/`.
+`make test` took about 70 minutes on a clean clone with an empty HOME on 8 cores. `signoff run` simulates eight runs side by side, and the model and loop benches start up to three ngspice runs each. The time of each bench's run at each corner in that run, with the machine fully loaded, was:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco | 19.3 | 18.4 | 20.0 |
+| pfd_pump, longest of its runs | 5.4 | 3.9 | 3.2 |
+| pump, longest of its runs | 0.4 | 0.4 | 1.3 |
+| bias | 0.1 | 0.1 | 0.1 |
+| divider | 0.7 | 1.3 | 1.5 |
+| monitor | 12.4 | 12.6 | 11.7 |
+| model | 8.7 | 8.3 | 9.1 |
+| loop | 26.5 | 25.7 | 28.4 |
+| loop_offset | 27 | | |
+
+The times are minutes, from the first to the last file that each run wrote. The loop bench is over the 20 minutes a corner that we aim at, mostly for its settling run with 5 ps steps through the judged microsecond, and the whole run over the 30 minutes.
+
+`make lock` and `make crossings` report the rows that a bench leaves open and go on, since their purpose is the record. While designing, one bench at one corner is run with `signoff sim signoff/rumelo.toml BENCH --corner tt`; its runs land in `build/signoff/rumelo.sim.BENCH/`.
 
 ## Design notes
 
-The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.8 mA at tt, 2.4 mA at ss_hot and 1.5 mA at ff_cold. A clamp on the tail gate lets it start with two to seven times that current. A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
+The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. A clamp on the tail gate lets it start with two to seven times that current. A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
 
 The fine tuning is split between an nfet_01v8 pair with its gates on the tank and a pfet_01v8 pair with its gates on vtune. Their C-V centres sit towards the two edges of the window, so the local gain over 0.7 to 1.2 V stays within a ratio of 0.64 to 0.78 of its greatest value in every band that can hold lock. The tank has no fixed capacitor. The thick-oxide one of the first build is gone, and the coil grew from 1 to 1.16 nH a half instead, which puts 4.80 GHz in bands 3 to 5 with room for the wiring that the drawn tank will add.
 
-The detector is a NAND tri-state detector of its own transistors with a reset delay of about 0.4 ns (three inverters at L = 0.25 um and a driver), so the reset follows the later edge and both pump switches are fully on before it fires. Each output drives its pump switch with matched complementary edges, a pass gate against an inverter. The pump steers about 120 uA between its mirrors and their cascodes. Long-channel keepers hold a few microamperes in each output cascode so that its source never floats while its switch is off, and half-size dummy switches cancel the charge that the switches release. As a result the detector and pump deliver 0.88 to 0.96 times the DC current per unit of phase. The output cascodes stay off until the pump's bias is ready, about 0.2 us after en, and a clamp holds the output at 0.44 V or above, so that vtune can't be pulled to a level where a tuning device would see vdd plus the swing. The reference enters the detector through a sky130_fd_sc_hd__buf_4.
+The detector is a NAND tri-state detector of its own transistors with a reset delay of about 0.4 ns (three inverters at L = 0.25 um and a driver), so the reset follows the later edge and both pump switches are fully on before it fires. Each output drives its pump switch with matched complementary edges, a pass gate against an inverter. The pump steers about 120 uA between its mirrors and their cascodes. Long-channel keepers hold a few microamperes in each output cascode so that its source never floats while its switch is off, and half-size dummy switches cancel the charge that the switches release. As a result the detector and pump deliver 0.86 to 0.98 times the DC current per unit of phase near lock (pfd_pump and model benches). The output cascodes stay off until the pump's bias is ready, about 0.2 us after en, and a clamp holds the output at 0.44 V or above, so that vtune can't be pulled to a level where a tuning device would see vdd plus the swing. The reference enters the detector through a sky130_fd_sc_hd__buf_4.
 
 The filter is R = 15.9 kOhm (five res_high_po segments of the geometry that the bias block's pump reference shares, so Icp times R holds within 1 % over the corners), C1 = 37 pF and C2 = 0.58 pF of cap_mim_m3_1. These values come from the measured gains. With the detector gain that the pfd_pump bench measures and the oscillator gains of every band that can hold lock, they give a bandwidth of about 2 MHz at the geometric mean of each band's least and greatest gain, and C1 stays 30 or more times C2 plus the measured load of the oscillating tank and the pump on vtune.
 
