@@ -296,21 +296,29 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     data = run(folder, header, netlist, vdd, NOMINAL_GHZ, "nominal")
-    edges, settled = chain_edges(data, vdd)
-    ratio = ratio_figure(interval_ratios(edges["vin"], settled))
-    delays = causal_delays([edges[stage] for stage in CHAIN], settled)
-    stages = {}
-    for before, stage in zip(CHAIN[:-1], CHAIN[1:]):
-        inside = edges[stage][(edges[stage] >= settled[0]) & (edges[stage] <= settled[-1])]
-        stages[stage] = causal_delays([edges[before], edges[stage]], inside)
+    edges, settled = chain_edges(data, vdd, needed=0)
 
-    time = data["time"]
-    window = edges["vin"][(edges["vin"] >= settled[0]) & (edges["vin"] <= settled[-1])]
-    swing = worst(cycle_swing(time, data["v(adcp)"] - data["v(adcn)"], window), largest=False)[0]
-    cycles = len(window) - 1
-    loads = {side: input_capacitance_ff(time, data[f"v({node})"], data[f"i(vsense_{side})"], NOMINAL_GHZ * 1e9, window[0], cycles)
-             for side, node in SENSES.items()}
-    power = {block: mean_power_mw(time, data[f"i(v{node})"], vdd, settled[0], settled[-1]) for block, node in BLOCKS.items()}
+    # A chain that does not divide at 4.80 GHz fails its ratio row with 0. Its delay, swing, load and
+    # power need the output's edges, so they are not printed and their rows fail unmeasured.
+    nominal = len(settled) >= 3
+    ratio = 0.0
+    if not nominal:
+        print(f"divider bench: only {len(settled)} settled output edges at {NOMINAL_GHZ} GHz", file=sys.stderr)
+    else:
+        ratio = ratio_figure(interval_ratios(edges["vin"], settled))
+        delays = causal_delays([edges[stage] for stage in CHAIN], settled)
+        stages = {}
+        for before, stage in zip(CHAIN[:-1], CHAIN[1:]):
+            inside = edges[stage][(edges[stage] >= settled[0]) & (edges[stage] <= settled[-1])]
+            stages[stage] = causal_delays([edges[before], edges[stage]], inside)
+
+        time = data["time"]
+        window = edges["vin"][(edges["vin"] >= settled[0]) & (edges["vin"] <= settled[-1])]
+        swing = worst(cycle_swing(time, data["v(adcp)"] - data["v(adcn)"], window), largest=False)[0]
+        cycles = len(window) - 1
+        loads = {side: input_capacitance_ff(time, data[f"v({node})"], data[f"i(vsense_{side})"], NOMINAL_GHZ * 1e9, window[0], cycles)
+                 for side, node in SENSES.items()}
+        power = {block: mean_power_mw(time, data[f"i(v{node})"], vdd, settled[0], settled[-1]) for block, node in BLOCKS.items()}
 
     # A chain that fails at the test frequency may give too few output edges for a ratio.
     # It is then given a ratio of 0, which fails its row, rather than stopping the bench.
@@ -334,16 +342,17 @@ def main():
     print(f"top_first_ratio = {top_first:.2f}")
     print(f"test_mhz = {TEST_GHZ * 1e3:.0f}")
     print(f"first_stage_max_mhz = {(highest or 0) * 1e3:.0f}")
-    print(f"delay_ps = {delays.mean() * 1e12:.2f}")
-    print(f"delay_spread_ps = {np.ptp(delays) * 1e12:.3f}")
-    for stage, values in stages.items():
-        print(f"delay_{stage}_ps = {values.mean() * 1e12:.2f}")
-    print(f"cml_swing_v = {swing:.4f}")
-    print(f"buf_input_ff = {max(loads['bufp'], loads['bufn']):.2f}")
-    print(f"cml_input_ff = {max(loads['cmlp'], loads['cmln']):.2f}")
-    for block, value in power.items():
-        print(f"power_{block}_mw = {value:.4f}")
-    print(f"power_dividers_mw = {sum(power[block] for block in ('tspc1', 'tspc2', 'tspc3', 'div4')):.4f}")
+    if nominal:
+        print(f"delay_ps = {delays.mean() * 1e12:.2f}")
+        print(f"delay_spread_ps = {np.ptp(delays) * 1e12:.3f}")
+        for stage, values in stages.items():
+            print(f"delay_{stage}_ps = {values.mean() * 1e12:.2f}")
+        print(f"cml_swing_v = {swing:.4f}")
+        print(f"buf_input_ff = {max(loads['bufp'], loads['bufn']):.2f}")
+        print(f"cml_input_ff = {max(loads['cmlp'], loads['cmln']):.2f}")
+        for block, value in power.items():
+            print(f"power_{block}_mw = {value:.4f}")
+        print(f"power_dividers_mw = {sum(power[block] for block in ('tspc1', 'tspc2', 'tspc3', 'div4')):.4f}")
 
 
 if __name__ == "__main__":

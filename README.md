@@ -2,7 +2,7 @@
 
 Rumelo is a 4.80 GHz integer-N charge-pump PLL on SKY130. It is the sampling clock of the high-speed ADC on our mixed-signal chip, and multiplies a 150 MHz reference by a fixed 32 with a nominal loop bandwidth of 2 MHz, from one 1.8 V supply over -40 to 125 °C.
 
-The oscillator has no varactor and no MIM capacitor in its tank. Every farad of tank capacitance comes from MOS devices: a cross-coupled nfet_01v8_lvt pair with a tail source, two pairs of tuning transistors across the tank for the fine range (0.5 to 1.3 V on vtune), and a thermometer bank of 15 switched LVT units for the coarse steps. The 2 nH coil is a pi model with a Q of 10 and sits outside the tank.
+The oscillator has no varactor and no MIM capacitor in its tank. Every farad of tank capacitance comes from MOS devices: a cross-coupled nfet_01v8_lvt pair with a tail source, two pairs of tuning transistors across the tank for the fine range (0.5 to 1.3 V on vtune), and a thermometer bank of 15 switched LVT units for the coarse steps. The coil, 1.16 nH a half, is a pi model with a Q of 10 at 27 °C and sits outside the tank.
 
 ```
  ref 150 MHz ─► kit buffer ─► PFD ─up/dn─► charge pump ─► loop filter ─ vtune ─┬─► tank + coil ─► cml_out ─► ADC (100 fF a side)
@@ -65,7 +65,7 @@ make test        # the unit tests, then signoff run on every configuration in si
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
 
-`make test` took about 70 minutes on a clean clone with an empty HOME on 8 cores. `signoff run` simulates eight runs side by side, and the model and loop benches start up to three ngspice runs each. The time of each bench's run at each corner in that run, with the machine fully loaded, was:
+`make test` took 63 minutes on a clean clone with an empty HOME on 8 cores. `signoff run` simulates eight runs side by side, and the model and loop benches start up to three ngspice runs each. The time of each bench's run at each corner in that run, with the machine fully loaded, was:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
