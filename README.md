@@ -16,7 +16,7 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. Every figure in the tables is from one run of `make test` on a clean clone with an empty HOME on 2026-12-22, of the circuits and benches as committed here (later commits changed only documents, plots and the pending list), and `make test` reruns and judges them all. The plots in `doc/plots/` were drawn from the vco and loop runs of that same run.
+All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. Every figure in the tables is from one run of `make test` on a clean clone with an empty HOME on 2026-12-22, of the circuits and benches as committed here (later commits changed only documents, plots, the pending list and the divider bench's reading of a chain that does not divide), and `make test` reruns and judges them all. The plots in `doc/plots/` were drawn from the vco and loop runs of that same run.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
