@@ -45,6 +45,28 @@ BIAS = "\n".join(["Xbias vdd_bias 0 ib_tail ibias_buf ibias_cml ib_pump ib_mon i
                     for name in ("tail", "pump", "mon", "bank")])
 
 
+def tank_source(vdd, ghz):
+    """The tank seen from the buffer inputs inp and inn, centred on vdd."""
+    return (f"Vtankp tankp 0 sin({vdd} {TANK_PEAK_V} {ghz}g)\n"
+            f"Vtankn tankn 0 sin({vdd} {-TANK_PEAK_V} {ghz}g)\n"
+            f"Rtankp tankp inp {TANK_SOURCE_OHM}\n"
+            f"Rtankn tankn inn {TANK_SOURCE_OHM}")
+
+
+def control(step_ps, stop_ns, waves, probes):
+    """A transient run on one thread that writes the probes to waves."""
+    return f"""\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran {step_ps}p {stop_ns}n 0 {step_ps}p
+wrdata {waves} {probes}
+.endc
+.end"""
+
+
 def deck(header, netlist, vdd, ghz, stop_ns, step_ps, waves):
     supplies = "\n".join(f"V{node} {node} 0 {vdd}" for node in BLOCKS.values())
     probes = " ".join(["v(inp)", "v(inn)", "v(clk)", "v(q1)", "v(q2)", "v(q3)", "v(fb)", "v(adcp)", "v(adcn)"]
@@ -62,10 +84,7 @@ Vbias vdd_bias 0 {vdd}
 {BIAS}
 
 * tank stand-in
-Vtankp tankp 0 sin({vdd} {TANK_PEAK_V} {ghz}g)
-Vtankn tankn 0 sin({vdd} {-TANK_PEAK_V} {ghz}g)
-Rtankp tankp inp {TANK_SOURCE_OHM}
-Rtankn tankn inn {TANK_SOURCE_OHM}
+{tank_source(vdd, ghz)}
 
 * input current of each buffer
 Vsense_bufp inp bufp 0
@@ -94,15 +113,7 @@ Cw_fb fb 0 10f
 Cadcp adcp 0 100f
 Cadcn adcn 0 100f
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-tran {step_ps}p {stop_ns}n 0 {step_ps}p
-wrdata {waves} {probes}
-.endc
-.end
+{control(step_ps, stop_ns, waves, probes)}
 """
 
 
@@ -114,23 +125,12 @@ def first_stage_deck(header, netlist, vdd, ghz, stop_ns, step_ps, waves):
 Vdd vdd 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 {BIAS}
-Vtankp tankp 0 sin({vdd} {TANK_PEAK_V} {ghz}g)
-Vtankn tankn 0 sin({vdd} {-TANK_PEAK_V} {ghz}g)
-Rtankp tankp inp {TANK_SOURCE_OHM}
-Rtankn tankn inn {TANK_SOURCE_OHM}
+{tank_source(vdd, ghz)}
 Xbuf inp inn clk ibias_buf vdd 0 vco_buf
 Xdiv1 clk q1 qb1 vdd 0 tspc_div2
 Xdiv2 q1 q2 qb2 vdd 0 tspc_div2
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-tran {step_ps}p {stop_ns}n 0 {step_ps}p
-wrdata {waves} v(inp) v(inn) v(clk) v(q1)
-.endc
-.end
+{control(step_ps, stop_ns, waves, "v(inp) v(inn) v(clk) v(q1)")}
 """
 
 

@@ -1,5 +1,7 @@
 # Edge times, periods, phase error and settling of simulated waveforms
 import math
+import pathlib
+import re
 
 import numpy as np
 
@@ -27,6 +29,31 @@ def read_waveforms(path):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not finite")
     return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def read_columns(path, count):
+    """The columns of a wrdata file with a header line, which must hold count columns and ten rows or more."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path.name} is garbled: {error}") from None
+    if data.shape[1] != count or data.shape[0] < 10:
+        raise MeasureError(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows")
+    return data.T
+
+
+def printed(output, name):
+    """The value of a line "name = value" that a deck printed exactly once."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{name} was printed {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]} is not a number") from None
 
 
 def _checked(time, value):

@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 import threading
 import time
@@ -351,20 +350,10 @@ let high_susceptance = imag(-i(vfilter))
 let load_susceptance = imag(-i(vtune))
 print high_conductance high_susceptance load_susceptance"""
     output = runner.simulate("loads", bench.deck(f"filter and vtune loads, {bench.corner}", body, control))
-    values = {name: printed(output, name) for name in ("low_susceptance", "high_conductance", "high_susceptance", "load_susceptance")}
+    values = {name: measure.printed(output, name) for name in ("low_susceptance", "high_conductance", "high_susceptance", "load_susceptance")}
     r, c1, c2 = filter_values(values["low_susceptance"], 2 * math.pi * 1e3,
                               complex(values["high_conductance"], values["high_susceptance"]), 2 * math.pi * 20e6)
     return {"r": r, "c1": c1, "c2": c2}, values["load_susceptance"] / (2 * math.pi * 20e6)
-
-
-def printed(output, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.M)
-    if len(found) != 1:
-        raise measure.MeasureError(f"{name} was printed {len(found)} times")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise measure.MeasureError(f"{name} = {found[0]} is not a number") from None
 
 
 def filter_values(low_susceptance, low_omega, high_admittance, high_omega):

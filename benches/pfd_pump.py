@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from measure import printed  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 REFERENCE_HZ = 150e6
@@ -141,24 +142,7 @@ class Bench:
         return text
 
     def table(self, name, count):
-        path = self.folder / name
-        if not path.exists():
-            raise MeasureError(f"{name} was not written")
-        try:
-            data = np.loadtxt(path, skiprows=1, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{name} is garbled: {error}") from None
-        if data.shape[1] != count or data.shape[0] < 10:
-            raise MeasureError(f"{name} has {data.shape[1]} columns and {data.shape[0]} rows")
-        return data.T
-
-
-def printed(text, name):
-    for line in text.splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[0] == name and parts[1] == "=":
-            return float(parts[2])
-    raise MeasureError(f"{name} was not printed")
+        return measure.read_columns(self.folder / name, count)
 
 
 def bias_users():

@@ -10,6 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from measure import printed  # noqa: E402
+from measure import read_columns  # noqa: E402
 
 BANDS = 16
 UNITS = 15
@@ -40,8 +42,7 @@ TAIL_ID = "@m.x_osc.x_tail.x_source.msky130_fd_pr__nfet_01v8[id]"
 PAIR_GM = "@m.x_osc.x_tank.x_pair_{side}.msky130_fd_pr__nfet_01v8_lvt[gm]"
 
 
-class MeasureError(Exception):
-    pass
+MeasureError = measure.MeasureError
 
 
 # measurements
@@ -195,19 +196,6 @@ def starts(time, signal, middle, late):
         raise MeasureError("a start-up window holds no samples")
     held = (last.max() - last.min()) / 2
     return bool(held > 0.1 and held >= 0.8 * (before.max() - before.min()) / 2)
-
-
-def read_columns(path, count):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path.name} was not written")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path.name} is garbled: {error}") from None
-    if data.shape[1] != count or data.shape[0] < 10:
-        raise MeasureError(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows")
-    return data.T
 
 
 # stress
@@ -408,14 +396,6 @@ def simulate_all(folder, decks):
         return {name: job.result() for name, job in jobs.items()}
 
 
-def printed(text, name):
-    for line in text.splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[0] == name and parts[1] == "=":
-            return float(parts[2])
-    raise MeasureError(f"{name} was not printed")
-
-
 # runs
 
 def band_curves(folder, stress):
@@ -559,6 +539,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, measure.MeasureError, KeyError) as error:
+    except (MeasureError, KeyError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

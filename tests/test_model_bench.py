@@ -46,16 +46,16 @@ def test_filter_values_refuse_a_garbled_admittance():
 # printed figures of a deck
 
 def test_printed_reads_one_value():
-    assert model.printed("x\nload_susceptance = 2.5e-05\n", "load_susceptance") == 2.5e-5
+    assert measure.printed("x\nload_susceptance = 2.5e-05\n", "load_susceptance") == 2.5e-5
 
 
 def test_printed_refuses_a_missing_repeated_or_garbled_value():
     with pytest.raises(measure.MeasureError):
-        model.printed("other = 1\n", "load_susceptance")
+        measure.printed("other = 1\n", "load_susceptance")
     with pytest.raises(measure.MeasureError):
-        model.printed("load_susceptance = 1\nload_susceptance = 2\n", "load_susceptance")
+        measure.printed("load_susceptance = 1\nload_susceptance = 2\n", "load_susceptance")
     with pytest.raises(measure.MeasureError):
-        model.printed("load_susceptance = nope\n", "load_susceptance")
+        measure.printed("load_susceptance = nope\n", "load_susceptance")
 
 
 # band curves
