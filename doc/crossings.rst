@@ -44,7 +44,7 @@ The three sign-off corners pair slow transistors with heat and low supply, and f
      - static error 6.4 ps, gain within 9.5 %, spur -44.6 dBc
      - static error 7.2 ps, gain within 13.6 %, spur -48.8 dBc
    * - model
-     - **the bench stopped**: every band down to code 0 holds lock there, and the search for the last band that can't ran past code 0 (fixed since, not rerun)
+     - **the bench stopped** (run build/cross2/model_slow_cold, after the fix of the band reach): the band search picked band 2, whose 4.80 GHz lies at about 0.697 V, just below the tracking window; the search runs read band 2 at 4821.7 MHz at 0.896 V where its stepped curve read 4894.6 MHz at 0.9 V
      - bandwidth 1.72 to 2.54 MHz, margin 66.3 to 67.9 degrees
      - bandwidth 2.05 to 2.64 MHz, margin 65.4 to 67.1 degrees
      - bandwidth 1.58 to 2.72 MHz, margin 63.8 to 69.4 degrees
@@ -54,9 +54,9 @@ The three sign-off corners pair slow transistors with heat and low supply, and f
      - bands 4520 to 5834 MHz, overlap 193 %, bands 3 and 4; flatness 0.79 (216 to 283 MHz/V); tuning stress 1.66 V; start-up margin 2.3
      - bands 4439 to 5932 MHz, overlap 169 %, bands 4 and 5; flatness 0.63 (199 to 329 MHz/V); tuning stress 1.85 V; start-up margin 3.8
    * - loop
-     - not run
-     - **the bench stopped** in the ten-cycle pre-run (the detector was never idle), with the bench as it stood before the twins' reference edges were made to follow the pre-run; not rerun
+     - **the bench stopped** (run build/cross2/loop_slow_cold): as the model bench, the searched band 2 does not hold 4.80 GHz within the window
+     - **the bench stopped** in the ten-cycle pre-run, the detector never idle (run build/cross2/loop_fast_hot, rerun with the twins' reference edges following the pre-run)
      - settling 1.09 us, held 3.1 ps, lowest vtune 0.78 V; 32 counts in all ten cycles; ratio 0.40; twin drift 3.8 ps; model error 1.0 %; 14.4 mW
-     - not run
+     - settling 1.04 us, **held -40.4 ps**, lowest vtune 1.03 V; 32 counts in all ten cycles; ratio 0.35; **twin drift 26.4 ps** (start lag -37.2 ps); model error 0.78 %; 11.9 mW (run build/cross2/loop_ff_highrc)
 
 The misses in bold stand in the pending list under ``crossings``. The slow, cold crossing is the hardest for the detector: its null moves to +12 ps there, against -4 to -1 ps at the sign-off corners, so the static error of the nominal run already exceeds 25 ps. The pump's up stack runs out of headroom at 1.71 V when the transistors are fast and hot, or slow with low resistance, because its cascode bias is an IR drop on a resistor that the corner moves the other way.

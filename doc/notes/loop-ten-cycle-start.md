@@ -19,3 +19,11 @@ At ff_cold this was not enough. In loop bench run build/loop/final_loop2_ff_cold
 Each reference edge before the ten cycles now leads one of the pre-run's own feedback edges by the start lag, and only the judged edges follow the reference period from the pre-run's first feedback edge after 16 ns. The first reference edge may come as early as the source allows, which is 0.1 ns when the reference starts low and 0.5 ns when it starts high. In loop bench run build/loop2/ff_cold2 (schematic) the nominal twin then met its first judged edge at +8.0 ps and drifted by 12.1 ps, which is still above the 6 ps limit. Its error falls steadily by about 1.4 ps a cycle at first, as if the tank ran about 1 MHz fast. The pre-run that set vtune read 4800.196 MHz, which explains only 0.3 ps a cycle of that. The pre-runs still read a rising frequency from 12 to 20 ns (4798 MHz from 12 to 16 ns and 4802 MHz from 16 to 20 ns in that same pre-run), so the window from 16 to 20.5 ns that sets vtune may not give the frequency that the tank keeps over the next 70 ns. The tt pre-runs rise in the same way, so this is a guess, and it has not been checked yet.
 
 At tt the same change gave a drift of 1.97 ps (build/loop2/tt1, schematic), with the reference edges before the ten cycles 2.4, 9.1 and 15.7 ns. That run was made before the earliest reference edge was moved, which does not change it because its first feedback edge came at 2.5 ns. ss_hot has not been run with the change.
+
+## The current that the tank draws from vtune (cause at ff_cold, fix not yet made)
+
+The guess above was checked and is wrong. The decks of build/loop2/ff_cold2 were rerun by hand (schematic): the chosen pre-run, extended to 90 ns with the pump off and vtune floating, read 4800.17 MHz from 16 to 22 ns and 4800.08 to 4800.10 MHz in every 6 ns window from 22 to 88 ns, with vtune within 0.1 mV of 1.0347 V. So the tank keeps the pre-run's frequency. In the nominal twin, vtune stood 2.5 to 3.0 mV above the filter's integrating node in every reference period from 14 to 47 ns, and the tank ran 0.8 to 1.0 MHz fast: the pump delivered a net 0.2 uA into the filter.
+
+That net current comes from the start lag (6.1 ps). The model bench sets it where the detector's charge per period supplies the 199.5 nA that its lock-point run read as drawn by the tank. That run takes the mean current from 16 to 20 ns, while the swing still settles (the peak falls from 2.31 V to 2.28 V between 16 and 28 ns in the same pre-run), and the floating vtune of the pre-run shows that the tank at rest draws less than about 50 nA. The start lag is thus about 9 ps above the lag where the pump's charge balances, and the twin drifts towards that balance. The settling run's oscillator model carries the same 199.5 nA, which also explains the held error of +3.0 ps against the detector's zero of -4.6 ps (loop_settling_zero). At ff with high R and C (run build/cross2/loop_ff_highrc) the start lag was -37.2 ps, the settling run held -40.4 ps and the twin drifted 26.4 ps, which fits the same cause with the other sign.
+
+The fix is to take the mean current from vtune only after the swing has come to rest, from 28 to 40 ns of a lock-point run held for 40 ns. It has not been made or run yet.
