@@ -47,7 +47,7 @@ def read_columns(path, count):
 
 def printed(output, name):
     """The value of a line "name = value" that a deck printed exactly once."""
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.M)
+    found = re.findall(rf"^{re.escape(name)}[ \t]*=[ \t]*(\S+)[ \t]*$", output, re.M)
     if len(found) != 1:
         raise MeasureError(f"{name} was printed {len(found)} times")
     try:

@@ -56,6 +56,8 @@ def test_printed_refuses_a_missing_repeated_or_garbled_value():
         measure.printed("load_susceptance = 1\nload_susceptance = 2\n", "load_susceptance")
     with pytest.raises(measure.MeasureError):
         measure.printed("load_susceptance = nope\n", "load_susceptance")
+    with pytest.raises(measure.MeasureError):
+        measure.printed("load_susceptance =\n2.5e-05\n", "load_susceptance")
 
 
 # band curves
