@@ -331,6 +331,16 @@ def idle_detector(table, names, vdd):
     return {name: float(table[name][k]) for name in names}, bool(refin[k] > half)
 
 
+def idle_reference(feedback, warm, buffer_delay, lag, stop):
+    """Reference edges for a repeat of a pre-run, each leading one of its feedback edges by lag at the
+    detector as in the twin runs, and each with its whole pulse inside the run."""
+    aligned, _ = reference_plan(feedback, warm, buffer_delay, lag, floor=EDGE)
+    edges = [edge for edge in aligned if edge + PERIOD / 2 + EDGE < stop]
+    if not edges:
+        raise measure.MeasureError(f"no reference pulse fits in a repeated pre-run of {stop * 1e9:g} ns")
+    return edges
+
+
 def start_dip(table, warm, tau):
     """How far the tank's start pulls vtune below the integrating node, traced back to time zero.
 
@@ -362,7 +372,24 @@ def reference_plan(feedback, warm, buffer_delay, lag, cycles=10, floor=0.8e-9):
     return aligned, len(aligned) - cycles - 1
 
 
-def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, warm=16e-9, window=4.5e-9, offset=0.0):
+# At ss and -40 C the tail's amplitude loop pulls the swing down to 0.3 V at 14 ns and the frequency
+# reads 110 MHz low there, so a pre-run read before the swing has come to rest sets vtune far off.
+PRERUN_SETTLED = 10e6
+
+
+def settled_frequency(edges, begin, end, limit=PRERUN_SETTLED):
+    """Frequency from the rising crossings between begin and end, refused when the two halves of that
+    span differ by more than limit."""
+    inside = edges[(edges >= begin) & (edges <= end)]
+    middle = (begin + end) / 2
+    halves = [measure.frequency(inside[inside <= middle]), measure.frequency(inside[inside >= middle])]
+    if abs(halves[1] - halves[0]) > limit:
+        raise measure.MeasureError(f"the tank still moves from {halves[0] / 1e6:.1f} to {halves[1] / 1e6:.1f} MHz "
+                                   f"between {begin * 1e9:g} and {end * 1e9:g} ns")
+    return measure.frequency(inside)
+
+
+def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, window=4.5e-9, offset=0.0):
     """Free-running pre-runs that set vtune for 4.8 GHz, then the twin runs with and without a phase step.
 
     The pre-runs hold the pump off. The twin runs keep it on from the operating point, so that the
@@ -385,7 +412,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, warm=16e-9, 
         table = top_run(bench, runner, f"prerun{len(tried)}", code, filter_start(vtune + dip[0], vtune), idle, 0, stop,
                         keep=detector)
         edges = measure.edge_times(table["time"], table["tank"], 0.0)
-        frequency = measure.frequency(edges[edges > warm])
+        frequency = settled_frequency(edges, warm, stop)
         held = float(np.mean(table["vtune"][table["time"] > warm]))
         tried.append((vtune, frequency, table, held))
         return frequency
@@ -425,15 +452,29 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, warm=16e-9, 
     # The detector can leave the operating point with up or down set, which with the pump on would
     # pull vtune until the first edges. The twin runs start it from an idle point of the pre-run.
     state = dict(table["state"])
+    later = feedback[-1] + np.arange(1, 16) * RATIO / frequency
     idle_values, reference_high = idle_detector(table, detector + ["up", "dn"], bench.vdd)
+
+    # The pre-run's reference edges keep one phase to the feedback. Where they fall in the half period
+    # in which the feedback stands at its other level, as at fast and hot at 1.71 V, the detector is idle
+    # only while the feedback stands there, so the pre-run is repeated with the twins' reference edges.
+    repeated = idle_values is None
+    if repeated:
+        length = float(table["time"][-1])
+        edges = idle_reference(np.concatenate([feedback, later]), warm, buffer_delay, lag, length)
+        again = top_run(bench, runner, "prerun_idle", code, start, edges, 0, length, keep=detector)
+        # A divider that came out of the operating point in another state moves the feedback by whole tank periods.
+        moved = measure.phase_errors(feedback, measure.edge_times(again["time"], again["fb"], half))
+        if np.max(np.abs(moved)) > 0.5 / TARGET:
+            raise measure.MeasureError(f"the repeated pre-run's feedback moved by up to {np.max(np.abs(moved)) * 1e12:.1f} ps")
+        idle_values, reference_high = idle_detector(again, detector + ["up", "dn"], bench.vdd)
     if idle_values is None:
-        raise measure.MeasureError("the detector is never idle in the pre-run")
+        raise measure.MeasureError("the detector is never idle in the pre-run or in its repeat")
     idle_values["xtop.up"], idle_values["xtop.dn"] = idle_values.pop("up"), idle_values.pop("dn")
     state.update(idle_values)
 
     # At ff_cold the first feedback edge comes at 0.6 ns, and a feedback edge without its reference
     # edge holds dn for a whole period, so the first reference edge may come as early as the source allows.
-    later = feedback[-1] + np.arange(1, 16) * RATIO / frequency
     floor = 0.3e-9 + 2 * EDGE if reference_high else EDGE
     aligned, first = reference_plan(np.concatenate([feedback, later]), warm, buffer_delay, lag, floor=floor)
     stop = aligned[-1] + 1e-9
@@ -465,12 +506,12 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, warm=16e-9, 
     np.savetxt(bench.folder / "cycles.csv",
                np.column_stack([np.arange(11), errors["cycles"] * 1e12, errors["cycles_step"] * 1e12, difference * 1e12]),
                delimiter=",", header="edge,error_ps,error_step_ps,difference_ps", comments="", fmt="%.6g")
-    for name in list(runs) + [f"prerun{k}" for k in range(len(tried))]:
+    for name in list(runs) + [f"prerun{k}" for k in range(len(tried))] + ["prerun_idle"]:
         (bench.folder / f"{name}_wave.txt").unlink(missing_ok=True)
     drift, _ = measure.worst(np.abs(errors["cycles"] - errors["cycles"][0]))
     result = {"vtune": vtune, "frequency": frequency, "counts": counts, "ratio": difference[9] / difference[0],
               "first": difference[0], "tenth": difference[9], "power": power, "buffer_delay": buffer_delay,
-              "difference": difference, "drift": drift, "dip": dip[0], "pre_runs": len(tried),
+              "difference": difference, "drift": drift, "dip": dip[0], "pre_runs": len(tried), "idle_repeated": repeated,
               "seconds": bench.times["cycles"] + bench.times["cycles_step"], "simulated": 2 * stop}
 
     # The correction at an edge is the step less the twin difference there, so the move of the

@@ -24,11 +24,14 @@ PERIOD = loop.PERIOD
 CURVE = [round(0.5 + 0.1 * k, 2) for k in range(9)]
 WINDOW = (0.7, 1.2)
 LEAK_CENTRE = 0.95
-# The tail's amplitude loop takes about 15 ns to bring the swing and the frequency to rest (before that
-# the frequency reads up to 130 MHz off at ff_cold), so every frequency is taken after CURVE_SETTLE, and a
+# The tail's amplitude loop brings the swing and the frequency to rest only after about 26 ns. At ss and
+# -40 C it pulls the swing down to 0.3 V at 14 ns and the frequency reads 110 MHz low there, and at
+# ff_cold it reads up to 130 MHz off before 15 ns. Every frequency is taken after CURVE_SETTLE, and a
 # band curve holds its first point that long and then steps vtune, which moves the swing very little.
-CURVE_SETTLE = 16e-9
+# A reading whose two halves differ by more than SETTLED (two steps of the count) is refused.
+CURVE_SETTLE = 28e-9
 SEARCH_SPAN = 4.5e-9
+SETTLED = 10e6
 CURVE_LEVEL = 3.5e-9
 CURVE_SKIP = 1e-9
 # The reference and feedback paths into the detector differ by some tens of picoseconds, so the lags
@@ -36,6 +39,11 @@ CURVE_SKIP = 1e-9
 LAGS = [k * 20e-12 for k in range(-8, 7)] + [k * 10e-12 for k in range(-7, 3, 2)]
 NEAR_LOCK = 25e-12
 HELD = 12e-9
+# The tank's mean draw on vtune is read from LEAK_SETTLE to LEAK_END. At ff_cold the swing's peak still
+# falls from 2.31 to 2.28 V between 16 and 28 ns, which moves charge of the tuning pair and read as 200 nA,
+# while a free run with vtune floating held vtune within 0.1 mV from 22 to 90 ns.
+LEAK_SETTLE = 28e-9
+LEAK_END = 40e-9
 RAMP = 0.04
 STEP = 100e-12
 CYCLES = 10
@@ -115,20 +123,53 @@ def tank_frequency(table, settle):
 
 # band search at the preset voltage
 
+def span_of(table, begin, end):
+    inside = (table["time"] >= begin) & (table["time"] <= end)
+    return {key: value[inside] for key, value in table.items()}
+
+
+def settled_frequency(table, begin, end, what):
+    """Frequency of the tank from begin to end, refused when the two halves of that span differ by more than SETTLED."""
+    middle = (begin + end) / 2
+    halves = [tank_frequency(span_of(table, *part), settle=0.0)[0] for part in ((begin, middle), (middle, end))]
+    if abs(halves[1] - halves[0]) > SETTLED:
+        raise measure.MeasureError(f"{what} still moves from {halves[0] / 1e6:.1f} to {halves[1] / 1e6:.1f} MHz "
+                                   f"between {begin * 1e9:g} and {end * 1e9:g} ns")
+    return tank_frequency(span_of(table, begin, end), settle=0.0)[0]
+
+
 def search(bench, runner):
     found = {}
 
-    def count_of(code):
+    def run(code):
         name = f"search{code}"
+        stop = CURVE_SETTLE + SEARCH_SPAN
         tuning = "Xpreset vtune vdd vdd 0 tune_preset\nXfilter vtune 0 loop_filter\n"
-        control = (f"save v(outp) v(outn) v(vtune)\ntran 2p {CURVE_SETTLE + SEARCH_SPAN:.4e} 0 2p\n"
+        control = (f"save v(outp) v(outn) v(vtune)\ntran 2p {stop:.4e} 0 2p\n"
                    f"wrdata {name}.txt v(outp) v(outn) v(vtune)")
         runner.simulate(name, bench.deck(f"band {code} at the preset, {bench.corner}", oscillator_body(bench, code, tuning), control))
         table = bench.waveforms(f"{name}.txt")
-        frequency, _ = tank_frequency(table, CURVE_SETTLE)
+        frequency = settled_frequency(table, CURVE_SETTLE, stop, f"band {code} at the preset")
         found[code] = (frequency, float(np.mean(table["vtune"][table["time"] >= CURVE_SETTLE])))
-        count = math.floor(frequency / RATIO * loop.COUNT_CYCLES / REFERENCE)
+
+    def count_of(code):
+        if code not in found:
+            run(code)
+        count = math.floor(found[code][0] / RATIO * loop.COUNT_CYCLES / REFERENCE)
         return count * REFERENCE * RATIO / loop.COUNT_CYCLES
+
+    def run_together(codes):
+        calls = [lambda c=c: run(c) for c in codes if c not in found]
+        if calls:
+            runner.together(calls)
+
+    # We run the codes of the first two steps together and then the other three of the chosen quarter, so
+    # the search takes two rounds of runs instead of five and its longer runs cost little extra time.
+    # Code 0 runs on its own only when the approximation ends there and compares it with code 1.
+    run_together((4, 8, 12))
+    quarter = 8 if count_of(8) < TARGET else 0
+    quarter |= 4 if count_of(quarter | 4) < TARGET else 0
+    run_together((quarter + 1, quarter + 2, quarter + 3))
 
     # a higher code switches bank units off, so the frequency rises with the code
     code, _ = measure.band_search(count_of, TARGET, descending=False)
@@ -151,10 +192,18 @@ def curve(bench, runner, code):
     runner.simulate(name, bench.deck(f"band {code} curve, {bench.corner}", body, control))
     table = bench.waveforms(f"{name}.txt")
     (bench.folder / f"{name}.txt").unlink()
+    return curve_readings(table, starts, stop, f"band {code} at {CURVE[0]:g} V")
+
+
+def curve_readings(table, starts, stop, what):
+    """Frequency over the last CURVE_LEVEL less CURVE_SKIP of each level, the first level checked for rest."""
     freq = []
     for begin, end in zip(starts, starts[1:] + [stop]):
-        inside = (table["time"] >= max(begin + CURVE_SKIP, end - CURVE_LEVEL + CURVE_SKIP)) & (table["time"] <= end)
-        freq.append(tank_frequency({key: value[inside] for key, value in table.items()}, settle=0.0)[0])
+        first = max(begin + CURVE_SKIP, end - CURVE_LEVEL + CURVE_SKIP)
+        if begin == starts[0]:
+            freq.append(settled_frequency(table, first, end, what))
+        else:
+            freq.append(tank_frequency(span_of(table, first, end), settle=0.0)[0])
     return np.array(freq)
 
 
@@ -191,8 +240,8 @@ def curves(bench, runner, code):
 # oscillator at the lock point: divider delay, reference buffer delay and the tank's capacitance on vtune
 
 def lock_run(bench, runner, code, vtune):
-    """Holds vtune at the lock point for 20 ns, then moves it up and down by RAMP over 4 ns each."""
-    hold, span = 20e-9, 4e-9
+    """Holds vtune at the lock point for LEAK_END, then moves it up and down by RAMP over 4 ns each."""
+    hold, span = LEAK_END, 4e-9
     stop = hold + 2 * span
     points = f"0 {vtune:.6f} {hold:.4e} {vtune:.6f} {hold + span:.4e} {vtune + RAMP:.6f} {stop:.4e} {vtune:.6f}"
     body = oscillator_body(bench, code, f"Vtune vtune 0 pwl({points})\n", chain=True)
@@ -218,7 +267,7 @@ def lock_run(bench, runner, code, vtune):
 
     # The mean current is taken once the swing has come to rest, since a swing that still settles
     # moves charge of the tuning pair and reads as hundreds of nanoamperes.
-    inside = (table["time"] >= CURVE_SETTLE) & (table["time"] <= hold - 0.1e-9)
+    inside = (table["time"] >= LEAK_SETTLE) & (table["time"] <= hold - 0.1e-9)
     leak = tank_frequency({key: value[inside] for key, value in table.items()}, settle=0.0)[1]
     return delay, buffer_delay, capacitance, leak
 
@@ -496,7 +545,8 @@ def cycles(bench, runner, measured, offset):
     slope = measure.gain_at(CURVE, freq, guess)
     parameters = measured["parameters"]
     network = dict(parameters["filter"], load=parameters["vtune_load"])
-    result = loop.ten_cycles(bench, runner, measured["code"], guess, slope, network, start_lag(parameters), offset=offset)
+    result = loop.ten_cycles(bench, runner, measured["code"], guess, slope, network, start_lag(parameters),
+                             warm=CURVE_SETTLE, offset=offset)
     result["lag"] = start_lag(parameters)
     return result
 

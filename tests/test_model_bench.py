@@ -91,6 +91,138 @@ def test_tank_frequency_refuses_a_dead_tank():
         model.tank_frequency(table, 2e-9)
 
 
+# settled readings and the band search
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def tank_table(time, frequency):
+    """Tank outputs whose frequency follows frequency (one value per time point), rising through zero at whole cycles."""
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    swing = 0.4 * np.sin(2 * np.pi * phase)
+    return {"time": time, "outp": 0.9 + swing, "outn": 0.9 - swing, "vtune": np.full(len(time), 0.9)}
+
+
+def stepped(begin, stop, levels):
+    """Frequency levels (start, value) from begin to stop, on a 2 ps grid."""
+    time = np.arange(begin, stop, 2e-12)
+    frequency = np.zeros(len(time))
+    for start, value in levels:
+        frequency[time >= start] = value
+    return time, frequency
+
+
+def test_settled_frequency_known_answer():
+    table = tank_table(*stepped(0.0, 32.5e-9, [(0.0, 4.8e9)]))
+    assert model.settled_frequency(table, 28e-9, 32.5e-9, "band") == pytest.approx(4.8e9, rel=1e-4)
+    table = tank_table(*stepped(0.0, 32.5e-9, [(0.0, 2.4e9)]))
+    assert model.settled_frequency(table, 28e-9, 32.5e-9, "band") == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_settled_frequency_refuses_a_moving_tank_in_both_directions():
+    for low, high in ((4.80e9, 4.83e9), (4.83e9, 4.80e9)):
+        table = tank_table(*stepped(0.0, 32.5e-9, [(0.0, low), (30.25e-9, high)]))
+        with pytest.raises(measure.MeasureError, match="still moves"):
+            model.settled_frequency(table, 28e-9, 32.5e-9, "band 2")
+    table = tank_table(*stepped(0.0, 32.5e-9, [(0.0, 4.800e9), (30.25e-9, 4.804e9)]))
+    assert 4.800e9 < model.settled_frequency(table, 28e-9, 32.5e-9, "band 2") < 4.804e9
+
+
+def test_settled_frequency_refuses_a_dead_tank():
+    time = np.arange(0, 32.5e-9, 2e-12)
+    table = {"time": time, "outp": np.full(len(time), 0.9), "outn": np.full(len(time), 0.9)}
+    with pytest.raises(measure.MeasureError):
+        model.settled_frequency(table, 28e-9, 32.5e-9, "band 2")
+
+
+def test_settled_frequency_replays_the_slow_cold_search():
+    # rising crossings of band 2 at the preset, ss at -40 C, from 8 to 40 ns, where it comes to rest at 4892.4 MHz
+    edges = np.loadtxt(CASES / "model_search_slow_cold.csv", skiprows=1) * 1e-9
+    assert len(edges) > 100
+    time = np.arange(edges[0], edges[-1], 2e-12)
+    phase = np.interp(time, edges, np.arange(len(edges)))
+    swing = 0.4 * np.sin(2 * np.pi * phase)
+    table = {"time": time, "outp": 0.9 + swing, "outn": 0.9 - swing}
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        model.settled_frequency(table, 16e-9, 20.5e-9, "band 2 at the preset")
+    settled = model.settled_frequency(table, model.CURVE_SETTLE, model.CURVE_SETTLE + model.SEARCH_SPAN, "band 2")
+    assert settled == pytest.approx(4892.4e6, abs=3e6)
+
+
+def curve_plan():
+    starts = [0.0] + [model.CURVE_SETTLE + k * model.CURVE_LEVEL for k in range(len(model.CURVE) - 1)]
+    return starts, starts[-1] + model.CURVE_LEVEL
+
+
+def test_curve_readings_known_answer():
+    starts, stop = curve_plan()
+    levels = [4.70e9 + 30e6 * k for k in range(len(starts))]
+    table = tank_table(*stepped(0.0, stop, list(zip(starts, levels))))
+    assert model.curve_readings(table, starts, stop, "band 2") == pytest.approx(levels, rel=1e-4)
+
+
+def test_curve_readings_refuse_a_first_level_still_moving():
+    starts, stop = curve_plan()
+    levels = [4.70e9 + 30e6 * k for k in range(len(starts))]
+    for late in (4.66e9, 4.74e9):
+        moving = list(zip(starts, levels)) + [(starts[1] - 1e-9, late)]
+        moving.sort()
+        table = tank_table(*stepped(0.0, stop, moving))
+        with pytest.raises(measure.MeasureError, match="still moves"):
+            model.curve_readings(table, starts, stop, "band 2 at 0.5 V")
+
+
+class SearchBench:
+    """Stands in for loop.Bench: every band runs at a fixed frequency."""
+
+    def __init__(self, frequencies):
+        self.frequencies = frequencies
+        self.oscillator, self.vdd, self.corner = "oscillator.spice", 1.8, "tt"
+
+    def band_sources(self, code):
+        return f"* band {code}\n"
+
+    def deck(self, title, body, control):
+        return title
+
+    def waveforms(self, name):
+        code = int(name.removeprefix("search").removesuffix(".txt"))
+        return tank_table(*stepped(0.0, model.CURVE_SETTLE + model.SEARCH_SPAN, [(0.0, self.frequencies[code])]))
+
+
+class SearchRunner:
+    def __init__(self):
+        self.rounds, self.runs = [], []
+
+    def simulate(self, name, text):
+        self.runs.append(name)
+
+    def together(self, calls):
+        self.rounds.append(len(calls))
+        return [call() for call in calls]
+
+
+def quantized(frequency):
+    count = math.floor(frequency / model.RATIO * loop.COUNT_CYCLES / model.REFERENCE)
+    return count * model.REFERENCE * model.RATIO / loop.COUNT_CYCLES
+
+
+@pytest.mark.parametrize("lowest", [4.77e9, 4.62e9, 4.40e9, 4.10e9, 3.95e9, 4.85e9])
+def test_search_takes_two_rounds_and_the_successive_approximation_code(lowest):
+    frequencies = [lowest + 58e6 * code for code in range(16)]
+    runner = SearchRunner()
+    code, found = model.search(SearchBench(frequencies), runner)
+    expected, _ = measure.band_search(lambda c: quantized(frequencies[c]), model.TARGET, descending=False)
+    assert code == expected
+    # code 0 is read only when the approximation ends there
+    ends_at_zero = quantized(frequencies[1]) >= model.TARGET
+    assert runner.rounds == [3, 3]
+    assert len(runner.runs) == len(set(runner.runs)) == (7 if ends_at_zero else 6)
+    assert ("search0" in runner.runs) == ends_at_zero
+    assert found[code][0] == pytest.approx(frequencies[code], rel=1e-4)
+    assert found[code][1] == pytest.approx(0.9)
+
+
 def test_loop_figures_take_every_gain_of_each_holding_band(monkeypatch):
     monkeypatch.setattr(model.loop_model, "bandwidth_and_margin", lambda parameters, kvco: (kvco / 100, 60.0))
     curved = np.array([4.70e9 + 150e6 * (v - 0.5) + 100e6 * (v - 0.5) ** 2 for v in model.CURVE])

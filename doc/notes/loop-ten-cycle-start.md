@@ -20,10 +20,14 @@ Each reference edge before the ten cycles now leads one of the pre-run's own fee
 
 At tt the same change gave a drift of 1.97 ps (build/loop2/tt1, schematic), with the reference edges before the ten cycles 2.4, 9.1 and 15.7 ns. That run was made before the earliest reference edge was moved, which does not change it because its first feedback edge came at 2.5 ns. ss_hot has not been run with the change.
 
-## The current that the tank draws from vtune (cause at ff_cold, fix not yet made)
+## The current that the tank draws from vtune
 
 The guess above was checked and is wrong. The decks of build/loop2/ff_cold2 were rerun by hand (schematic): the chosen pre-run, extended to 90 ns with the pump off and vtune floating, read 4800.17 MHz from 16 to 22 ns and 4800.08 to 4800.10 MHz in every 6 ns window from 22 to 88 ns, with vtune within 0.1 mV of 1.0347 V. So the tank keeps the pre-run's frequency. In the nominal twin, vtune stood 2.5 to 3.0 mV above the filter's integrating node in every reference period from 14 to 47 ns, and the tank ran 0.8 to 1.0 MHz fast: the pump delivered a net 0.2 uA into the filter.
 
 That net current comes from the start lag (6.1 ps). The model bench sets it where the detector's charge per period supplies the 199.5 nA that its lock-point run read as drawn by the tank. That run takes the mean current from 16 to 20 ns, while the swing still settles (the peak falls from 2.31 V to 2.28 V between 16 and 28 ns in the same pre-run), and the floating vtune of the pre-run shows that the tank at rest draws less than about 50 nA. The start lag is thus about 9 ps above the lag where the pump's charge balances, and the twin drifts towards that balance. The settling run's oscillator model carries the same 199.5 nA, which also explains the held error of +3.0 ps against the detector's zero of -4.6 ps (loop_settling_zero). At ff with high R and C (run build/cross2/loop_ff_highrc) the start lag was -37.2 ps, the settling run held -40.4 ps and the twin drifted 26.4 ps, which fits the same cause with the other sign.
 
-The fix is to take the mean current from vtune only after the swing has come to rest, from 28 to 40 ns of a lock-point run held for 40 ns. It has not been made or run yet.
+The model bench's lock-point run now holds vtune for 40 ns and takes the mean current from 28 to 40 ns, after the swing has come to rest. In loop bench run build/leak/loop_ff_cold (schematic) it read 17.2 nA at ff_cold, the start lag became -2.5 ps, the settling run held -5.7 ps (against the detector's zero of -4.6 ps) and the nominal twin drifted by 6.02 ps, still just above the 6 ps limit. Its error now falls by about 0.6 ps a cycle, of which the pre-run's 0.19 MHz above 4.80 GHz explains 0.27 ps. The pre-runs stop once they come within 0.2 MHz, which alone allows 2.8 ps over the ten cycles.
+
+## Pre-runs at slow and cold
+
+At ss and -40 °C the tail's amplitude loop pulls the swing down to 0.3 V at 14 ns, and the frequency comes within 5 MHz of its final value only from about 24 ns on (doc/notes/model-band-search.md). In loop bench run build/loop_slow_cold (schematic, before the detector and pump changes of the same work) the pre-runs, read from 16 to 20.5 ns, set vtune to 1.245 V, where the tank ran 28 MHz off, and the nominal twin drifted by 426 ps. The pre-runs now read from 28 to 32.5 ns, as the model bench's band curves do, and a pre-run whose two halves differ by more than 10 MHz stops the bench.
