@@ -24,12 +24,17 @@ FAR_LAGS = (-100e-12, -20e-12, 0.0, 20e-12, 100e-12)
 SOURCE_OHMS = 200
 
 TARGET_HZ = 4.8e9
+BANDS = 16
 PROBE_BANDS = (4, 10)
 TUNE_STEP_V = 0.1
 OSC_STEP = 3e-12
-OSC_SWITCH = 5e-9
-OSC_STOP = 10e-9
-OSC_SETTLE = 2e-9
+# The tail's amplitude loop takes about 15 ns to bring the swing and the frequency to rest, and before
+# that the frequency reads up to 130 MHz off at ff_cold. Every frequency and load is therefore read after
+# OSC_SETTLE, and a gain run steps its vtune only once the swing has settled.
+OSC_SETTLE = 16e-9
+OSC_SWITCH = 19.5e-9
+OSC_SKIP = 1.5e-9
+OSC_STOP = 24.5e-9
 KICK_A = 2e-3
 
 
@@ -107,13 +112,37 @@ def oscillation_frequency(time, signal, start, stop, least=8):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def nearest_band(bands, frequencies, target):
-    """Band code whose frequency lies nearest target, from two probe bands and a straight line between."""
+def band_frequency(bands, frequencies, code):
+    """Frequency of a band code predicted from two probe bands. Every code switches one more equal bank
+    unit, so the tank's capacitance and with it 1/f**2 run straight with the code."""
     (low, high), (f_low, f_high) = bands, frequencies
+    if not all(math.isfinite(f) and f > 0 for f in (f_low, f_high)):
+        raise MeasureError("a probe band gave no frequency")
     if high == low or f_high == f_low:
         raise MeasureError("the probe bands do not differ in frequency")
-    step = (f_high - f_low) / (high - low)
-    return int(min(15, max(0, round(low + (target - f_low) / step))))
+    slope = (f_high ** -2 - f_low ** -2) / (high - low)
+    inverse = f_low ** -2 + slope * (code - low)
+    if inverse <= 0:
+        raise MeasureError(f"band {code} lies beyond any frequency the probes can predict")
+    return inverse ** -0.5
+
+
+def nearest_band(bands, frequencies, target):
+    """Band code whose frequency the two probe bands place nearest target."""
+    predicted = [band_frequency(bands, frequencies, code) for code in range(BANDS)]
+    return int(np.argmin([abs(f - target) for f in predicted]))
+
+
+def nearer_neighbour(code, frequency, target, bands, frequencies):
+    """The code, or the neighbour that lies nearer target when the code measures frequency, with the
+    band step that the probes predict."""
+    best, distance = code, abs(frequency - target)
+    for other in (code - 1, code + 1):
+        if 0 <= other < BANDS:
+            moved = frequency + band_frequency(bands, frequencies, other) - band_frequency(bands, frequencies, code)
+            if abs(moved - target) < distance:
+                best, distance = other, abs(moved - target)
+    return best
 
 
 # ngspice
@@ -190,13 +219,14 @@ def probe_bands(bench):
     return [oscillation_frequency(time, wave, OSC_SETTLE, OSC_SWITCH) for wave, _ in waves]
 
 
-def tuning_gain(bench, code, centre):
-    """Oscillator gain and vtune load of a band around centre. Two copies start alike and the second
-    steps its vtune by TUNE_STEP_V halfway, so the start-up transient that both share cancels."""
+def tuning_gain(bench, name, code, centre):
+    """Oscillator gain and vtune load of a band around centre, with the frequency below centre. Two
+    copies start alike and the second steps its vtune by TUNE_STEP_V once the swing has settled, so
+    what is left of the settling in both cancels."""
     low, high = centre - TUNE_STEP_V / 2, centre + TUNE_STEP_V / 2
     stepped = f"pwl(0 {low} {OSC_SWITCH} {low} {OSC_SWITCH + 0.2e-9} {high})"
-    time, waves = free_running(bench, f"osc_band{code:02d}", [(code, low), (code, stepped)], OSC_STOP)
-    start = OSC_SWITCH + 1.5e-9
+    time, waves = free_running(bench, name, [(code, low), (code, stepped)], OSC_STOP)
+    start = OSC_SWITCH + OSC_SKIP
     held = oscillation_frequency(time, waves[0][0], start, OSC_STOP)
     moved = oscillation_frequency(time, waves[1][0], start, OSC_STOP)
     before = oscillation_frequency(time, waves[1][0], OSC_SETTLE, OSC_SWITCH)
@@ -205,6 +235,45 @@ def tuning_gain(bench, code, centre):
     load = step_load(time, waves[0][1], windows[0], windows[1], TUNE_STEP_V) \
         - step_load(time, waves[1][1], windows[0], windows[1], TUNE_STEP_V)
     return (moved - held) / TUNE_STEP_V, before, load
+
+
+def oscillator_lock(bench):
+    """Lock band, oscillator gain at the lock point, lock voltage and the tank's load on vtune. Each step
+    goes to oscillator_steps.log in the run folder."""
+    with open(bench.folder / "oscillator_steps.log", "w") as steps:
+        probes = probe_bands(bench)
+        print(", ".join(f"band {c}: {f / 1e6:.1f} MHz" for c, f in zip(PROBE_BANDS, probes)), file=steps)
+
+        # band nearest the target at the preset, checked against its neighbour
+        measured, preset_hz = {}, {}
+
+        def at_preset(band):
+            measured[band] = tuning_gain(bench, f"osc_band{band:02d}", band, PRESET_V)
+            gain, below, _ = measured[band]
+            preset_hz[band] = below + gain * TUNE_STEP_V / 2
+            print(f"band {band}: {preset_hz[band] / 1e6:.1f} MHz at {PRESET_V} V, {gain / 1e6:.1f} MHz/V", file=steps)
+
+        code = nearest_band(PROBE_BANDS, probes, TARGET_HZ)
+        at_preset(code)
+        other = nearer_neighbour(code, preset_hz[code], TARGET_HZ, PROBE_BANDS, probes)
+        if other != code:
+            at_preset(other)
+            code = min(preset_hz, key=lambda band: abs(preset_hz[band] - TARGET_HZ))
+
+        # gain and load around the lock point
+        kvco, start_hz, tank_load = measured[code]
+        if kvco <= 0:
+            raise MeasureError(f"band {code} does not rise with vtune")
+        lock_v = PRESET_V - TUNE_STEP_V / 2 + (TARGET_HZ - start_hz) / kvco
+        if abs(lock_v - PRESET_V) > TUNE_STEP_V / 2:
+            centre = min(max(lock_v, 0.5 + TUNE_STEP_V / 2), 1.3 - TUNE_STEP_V / 2)
+            kvco, start_hz, tank_load = tuning_gain(bench, f"osc_band{code:02d}_lock", code, centre)
+            lock_v = centre - TUNE_STEP_V / 2 + (TARGET_HZ - start_hz) / kvco
+            print(f"band {code} around {centre:.3f} V: {kvco / 1e6:.1f} MHz/V", file=steps)
+        if kvco <= 0 or tank_load <= 0:
+            raise MeasureError(f"band {code} gives a gain of {kvco:g} Hz/V and a load of {tank_load:g} F")
+        print(f"lock in band {code} at {lock_v:.3f} V, {tank_load * 1e15:.1f} fF on vtune", file=steps)
+    return code, kvco, lock_v, tank_load
 
 
 def detector_body(bench, load_f):
@@ -326,18 +395,7 @@ echo "cout_ff = $&cout_ff"
 def main():
     bench = Bench()
 
-    # oscillator gain and vtune load at the lock point
-    code = nearest_band(PROBE_BANDS, probe_bands(bench), TARGET_HZ)
-    kvco, start_hz, tank_load = tuning_gain(bench, code, PRESET_V)
-    if kvco <= 0:
-        raise MeasureError(f"band {code} does not rise with vtune")
-    lock_v = PRESET_V - TUNE_STEP_V / 2 + (TARGET_HZ - start_hz) / kvco
-    if abs(lock_v - PRESET_V) > TUNE_STEP_V / 2:
-        centre = min(max(lock_v, 0.5 + TUNE_STEP_V / 2), 1.3 - TUNE_STEP_V / 2)
-        kvco, start_hz, tank_load = tuning_gain(bench, code, centre)
-        lock_v = centre - TUNE_STEP_V / 2 + (TARGET_HZ - start_hz) / kvco
-    if kvco <= 0 or tank_load <= 0:
-        raise MeasureError(f"band {code} gives a gain of {kvco:g} Hz/V and a load of {tank_load:g} F")
+    code, kvco, lock_v, tank_load = oscillator_lock(bench)
 
     # DC pump current and its load on vtune
     up_ua, down_ua, pump_ff, idle_na = pump_dc(bench)

@@ -85,12 +85,59 @@ def test_oscillation_frequency():
         pfd_pump.oscillation_frequency(time, np.zeros_like(time), 1e-9, 5e-9)
 
 
+def bank_frequency(code, falling=False):
+    # 2.32 nH with 12 fF a unit, 4.80 GHz in band 4
+    inductance, unit = 2.32e-9, 12e-15
+    fixed = 1 / ((2 * np.pi * 4.8e9) ** 2 * inductance) - 11 * unit
+    units = code if falling else 15 - code
+    return 1 / (2 * np.pi * np.sqrt(inductance * (fixed + units * unit)))
+
+
+def test_band_frequency_follows_the_capacitance():
+    probes = (bank_frequency(4), bank_frequency(10))
+    assert pfd_pump.band_frequency((4, 10), probes, 7) == pytest.approx(bank_frequency(7), abs=1e3)
+    assert pfd_pump.band_frequency((10, 4), probes[::-1], 7) == pytest.approx(bank_frequency(7), abs=1e3)
+    assert pfd_pump.band_frequency((4, 10), probes, 15) == pytest.approx(5651.17e6, abs=0.1e6)
+    assert pfd_pump.band_frequency((4, 10), probes, 0) == pytest.approx(4573.94e6, abs=0.1e6)
+
+
+def test_band_frequency_refuses_garbled_probes():
+    for probes in ((4.8e9, 4.8e9), (4.8e9, float("nan")), (0.0, 5.2e9), (-4.8e9, 5.2e9)):
+        with pytest.raises(MeasureError):
+            pfd_pump.band_frequency((4, 10), probes, 7)
+    with pytest.raises(MeasureError):
+        pfd_pump.band_frequency((4, 4), (4.8e9, 5.2e9), 7)
+
+
 def test_nearest_band_in_both_directions():
-    assert pfd_pump.nearest_band((4, 10), (4.62e9, 4.98e9), 4.8e9) == 7
-    assert pfd_pump.nearest_band((10, 4), (4.98e9, 4.62e9), 4.8e9) == 7
-    assert pfd_pump.nearest_band((4, 10), (4.62e9, 4.98e9), 6e9) == 15
+    probes = (bank_frequency(4), bank_frequency(10))
+    assert pfd_pump.nearest_band((4, 10), probes, 4.8e9) == 4
+    assert pfd_pump.nearest_band((10, 4), probes[::-1], 4.8e9) == 4
+    # a straight line in frequency would give band 15 here
+    assert pfd_pump.nearest_band((4, 10), probes, 5.53e9) == 14
+    assert pfd_pump.nearest_band((4, 10), probes, 6e9) == 15
+    assert pfd_pump.nearest_band((4, 10), probes, 4e9) == 0
+    falling = (bank_frequency(4, falling=True), bank_frequency(10, falling=True))
+    assert pfd_pump.nearest_band((4, 10), falling, bank_frequency(7, falling=True)) == 7
     with pytest.raises(MeasureError):
         pfd_pump.nearest_band((4, 10), (4.8e9, 4.8e9), 4.8e9)
+
+
+def test_nearer_neighbour_on_either_side():
+    probes = (bank_frequency(4), bank_frequency(10))
+    # band 4 steps 62 MHz up and 60 MHz down
+    assert pfd_pump.nearer_neighbour(4, 4.8e9, 4.8e9, (4, 10), probes) == 4
+    assert pfd_pump.nearer_neighbour(4, 4.78e9, 4.8e9, (4, 10), probes) == 4
+    assert pfd_pump.nearer_neighbour(4, 4.76e9, 4.8e9, (4, 10), probes) == 5
+    assert pfd_pump.nearer_neighbour(4, 4.84e9, 4.8e9, (4, 10), probes) == 3
+    assert pfd_pump.nearer_neighbour(4, 4.76e9, 4.8e9, (10, 4), probes[::-1]) == 5
+    assert pfd_pump.nearer_neighbour(4, 4.84e9, 4.8e9, (10, 4), probes[::-1]) == 3
+    assert pfd_pump.nearer_neighbour(15, 5.5e9, 5.7e9, (4, 10), probes) == 15
+    assert pfd_pump.nearer_neighbour(0, 4.7e9, 4.5e9, (4, 10), probes) == 0
+    falling = (bank_frequency(4, falling=True), bank_frequency(10, falling=True))
+    assert pfd_pump.nearer_neighbour(7, 4.90e9, 5.0e9, (4, 10), falling) == 6
+    with pytest.raises(MeasureError):
+        pfd_pump.nearer_neighbour(4, 4.76e9, 4.8e9, (4, 10), (4.8e9, float("nan")))
 
 
 def test_pulse_width_takes_the_high_part():
