@@ -100,6 +100,13 @@ XMuin up uqn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=
 XMuip up uqn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMubn upb uqd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMubp upb uqd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Cross-coupled inverters tie up to upb, so the pair crosses together at every corner. The
+* pass gate tracks the inverter only near tt: at ss and -40 C the complements lagged by 28 and
+* 51 ps and the null moved 23 ps. At 2/4 um they pulled the pair 17 ps off centre.
+XMxupn upb up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxupp upb up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMxubn up upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxubp up upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Down outputs
 XMdin1 dqn dq vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -110,6 +117,17 @@ XMdin dn dqn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=
 XMdip dn dqn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMdbn dnb dqd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdbp dnb dqd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMxdnn dnb dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxdnp dnb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMxdbn dn dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxdbp dn dnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Reference input dummy
+* The feedback route carries about 20 fF and the reference route 5 fF. The load here gives both
+* flip-flops the same edge rate: without it the feedback flip-flop switched 9 ps later at tt and
+* 17 ps later at ss and -40 C.
+* 15.2 fF, a MIM capacitor because the route loads it matches are linear
+Xdummy_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * Wire loads
 Cw_up up vss 5f
