@@ -34,13 +34,23 @@ XMNK nso vnm vss vss sky130_fd_pr__nfet_01v8 L=10 W=8.4 nf=1 ad=2.436 as=2.436 p
 * half of the down source, 150 um2
 XMNC ncopy vnm vss vss sky130_fd_pr__nfet_01v8 L=2.5 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XMNRC ncs vdd ncopy vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMNCC vcp ibias ncs vss sky130_fd_pr__nfet_01v8 L=0.25 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* only about 0.12 V of offset at 60 uA, since the up stack has 0.41 V at 1.3 V out and ss_hot
-XRP vpm vcp vss sky130_fd_pr__res_high_po w=0.35 l=1.3
+XMNCC vpm ibias ncs vss sky130_fd_pr__nfet_01v8 L=0.25 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMPCD vpm vcp pds vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMPRD pds vss pdio vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * 440 um2 at 0.27 uA/um, gm/ID 13
 XMPD pdio vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=220 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96
+
+* Up cascode bias
+* A diode at the cascodes' own length and current density sets vcp, so the cascode gates follow
+* the cascodes' Vsg over corners. The I*R below it is flat, because the bias holds Icp*R. An
+* I*R offset from the L = 2 um mirror gate followed the long device instead and left the up
+* cascode below zero at ff, 125 C and 1.71 V.
+* 20 uA, two fingers of the down source
+XMNBS vcp vnm vss vss sky130_fd_pr__nfet_01v8 L=2.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* about 0.34 V, which splits the 1.71 V headroom evenly between source and cascode at ss and low R
+XRS vb vcp vss sky130_fd_pr__res_high_po w=0.35 l=15.5
+* 0.75 uA/um, as the cascodes
+XMPB vb vb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=27 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
 
 * Up source
 * twice the diode, 880 um2 for 0.26% sigma
