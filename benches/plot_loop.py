@@ -23,6 +23,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="run folder of the loop bench, or the folder of its signoff sim")
     parser.add_argument("out", type=Path, nargs="?", default=Path(__file__).resolve().parents[1] / "doc/plots/lock_transient.png")
+    parser.add_argument("--made-by", default="make lock", help="the run that made the bench's folders, for the title")
     options = parser.parse_args()
 
     run = options.run
@@ -52,7 +53,7 @@ def main():
     twin.set_ylabel("twin difference (ps)")
     twin.set_title("Ten-cycle twins (transistors) and the fitted model", fontsize=9)
 
-    figure.suptitle(f"Lock at {run.name}, loop bench on the schematic (make lock)", fontsize=10)
+    figure.suptitle(f"Lock at {run.name}, loop bench on the schematic ({options.made_by})", fontsize=10)
     options.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.out, dpi=80)
 

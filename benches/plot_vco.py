@@ -26,6 +26,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folders", nargs="+", help="run folders of the vco bench, one per corner")
     parser.add_argument("--output", default="doc/plots/tuning_curves.png")
+    parser.add_argument("--made-by", default="make lock", help="the run that made the bench's folders, for the title")
     arguments = parser.parse_args()
 
     figure, axes = plt.subplots(1, len(arguments.folders), figsize=(3.2 * len(arguments.folders), 3.6),
@@ -40,7 +41,7 @@ def main():
         axis.tick_params(labelsize=7)
         axis.grid(linewidth=0.3)
     axes[0][0].set_ylabel("frequency (GHz)", fontsize=8)
-    figure.suptitle("Band curves, vco bench on the schematic (make lock)", fontsize=9)
+    figure.suptitle(f"Band curves, vco bench on the schematic ({arguments.made_by})", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=70)
 

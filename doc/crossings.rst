@@ -29,34 +29,36 @@ The three sign-off corners pair slow transistors with heat and low supply, and f
      - R 11.4 kOhm, C1 32.8 pF; as at slow and cold
      - R 14.1 kOhm, C1 41.6 pF; as at slow and cold
    * - pump
-     - mismatch 1.91 %, every stack margin above zero
-     - mismatch 1.90 %, **up cascode margin -11.0 mV**
-     - mismatch 2.82 %, **up source margin -12.3 mV, up cascode margin -3.7 mV**
-     - mismatch 0.38 %, every margin above zero
+     - mismatch 0.43 %, up stack margins 86 and 90 mV (source and cascode), floor 0.428 V
+     - mismatch 0.67 %, up stack margins 58 and 34 mV, floor 0.440 V
+     - mismatch 0.79 %, up stack margins 35 and 36 mV, floor 0.451 V
+     - mismatch 0.37 %, up stack margins 127 and 254 mV, floor 0.432 V
    * - bias
      - Icp times R within 2.9 %
      - within 0.9 %
      - within 3.2 %
      - within 1.7 %
    * - pfd_pump
-     - **static error 32.0 ps** (zero +12.3 ps), gain within 9.1 % of Icp, spur -48.1 dBc
+     - static error 10.4 ps (zero -0.1 ps), gain within 7.4 % of Icp, spur -46.8 dBc (run build/helper_pfd_null/try1_slow_cold, the present detector with the pump before its up cascode change; the detector before its change read 31.8 ps with its zero at +20.4 ps)
      - static error 9.4 ps, gain within 9.8 %, spur -45.6 dBc
      - static error 6.4 ps, gain within 9.5 %, spur -44.6 dBc
      - static error 7.2 ps, gain within 13.6 %, spur -48.8 dBc
    * - model
-     - **the bench stopped** (run build/cross2/model_slow_cold, after the fix of the band reach): the band search picked band 2, whose 4.80 GHz lies at about 0.697 V, just below the tracking window; the search runs read band 2 at 4821.7 MHz at 0.896 V where its stepped curve read 4894.6 MHz at 0.9 V
-     - bandwidth 1.72 to 2.54 MHz, margin 66.3 to 67.9 degrees
-     - bandwidth 2.05 to 2.64 MHz, margin 65.4 to 67.1 degrees
-     - bandwidth 1.58 to 2.72 MHz, margin 63.8 to 69.4 degrees
+     - band 0 at 0.996 V (band 1 also holds, at 0.803 V); bandwidth 1.22 to 2.93 MHz, margin 63.0 to 70.1 degrees, the least from band 0's least gain of 130 MHz/V near 1.2 V (model part of loop run build/loop_slow_cold, with the present detector and pump; with the detector before its change, run build/helper_search/after, the least bandwidth was 1.18 MHz)
+     - band 6 at 0.886 V; bandwidth 1.74 to 2.56 MHz, margin 66.3 to 67.9 degrees (run build/helper_search/fast_hot)
+     - band 4 at 0.823 V; bandwidth 2.03 to 2.61 MHz, margin 65.5 to 67.1 degrees (run build/helper_search/ss_lowrc)
+     - band 4 at 1.056 V; bandwidth 1.70 to 2.72 MHz, margin 64.0 to 69.1 degrees (run build/helper_search/ff_highrc)
    * - vco
      - bands 4661 to 6100 MHz, overlap 209 %, 4.80 GHz in bands 0 and 1; **gain flatness 0.43** (132 to 322 MHz/V); tuning stress 1.65 V; start-up margin 4.3
      - bands 4419 to 5596 MHz, overlap 187 %, bands 5 and 6; flatness 0.68 (188 to 285 MHz/V); tuning stress 1.64 V; start-up margin 2.2
      - bands 4520 to 5834 MHz, overlap 193 %, bands 3 and 4; flatness 0.79 (216 to 283 MHz/V); tuning stress 1.66 V; start-up margin 2.3
      - bands 4439 to 5932 MHz, overlap 169 %, bands 4 and 5; flatness 0.63 (199 to 329 MHz/V); tuning stress 1.85 V; start-up margin 3.8
    * - loop
-     - **the bench stopped** (run build/cross2/loop_slow_cold): as the model bench, the searched band 2 does not hold 4.80 GHz within the window
-     - **the bench stopped** in the ten-cycle pre-run, the detector never idle (run build/cross2/loop_fast_hot, rerun with the twins' reference edges following the pre-run)
+     - settling 2.34 us, held 1.7 ps (signed +0.1 ps), lowest vtune 0.85 V; 32 counts in all ten cycles; ratio 0.44; **twin drift 8.8 ps** (start lag 1.2 ps, the nominal twin heading for about +13 ps); model error 2.85 %; 10.7 mW (run build/loop_slow_cold, the present circuits and benches)
+     - settling 0.90 us, held 2.3 ps, lowest vtune 0.85 V; 32 counts in all ten cycles; ratio 0.40; twin drift 2.1 ps; model error 0.66 %; 13.9 mW (hand run build/helper_prerun/after of the loop bench's script, with the detector and pump before their changes; the pre-run had no idle detector and was repeated with the twins' reference edges)
      - settling 1.09 us, held 3.1 ps, lowest vtune 0.78 V; 32 counts in all ten cycles; ratio 0.40; twin drift 3.8 ps; model error 1.0 %; 14.4 mW
-     - settling 1.04 us, **held -40.4 ps**, lowest vtune 1.03 V; 32 counts in all ten cycles; ratio 0.35; **twin drift 26.4 ps** (start lag -37.2 ps); model error 0.78 %; 11.9 mW (run build/cross2/loop_ff_highrc)
+     - settling 0.43 us, held 1.0 ps (signed -0.9 ps), lowest vtune 0.93 V; 32 counts in all ten cycles; ratio 0.34; twin drift 5.0 ps (start lag 2.0 ps); model error 0.57 %; 12.0 mW (run build/loop_ff_highrc, the present circuits and benches; before the tank's draw on vtune was read after the swing settles, run build/cross2/loop_ff_highrc held -40.4 ps and its twin drifted 26.4 ps)
 
-The misses in bold stand in the pending list under ``crossings``. The slow, cold crossing is the hardest for the detector: its null moves to +12 ps there, against -4 to -1 ps at the sign-off corners, so the static error of the nominal run already exceeds 25 ps. The pump's up stack runs out of headroom at 1.71 V when the transistors are fast and hot, or slow with low resistance, because its cascode bias is an IR drop on a resistor that the corner moves the other way.
+The misses in bold stand in the pending list under ``crossings``. The slow, cold crossing is the hardest for the oscillator. Its tuning pairs flatten near 1.2 V there, so the gain falls to 130 MHz/V and the model's least bandwidth to 1.22 MHz, just inside the range. The same crossing had moved the detector's null to +20 ps until the complementary switch drive was tied together by weak cross-coupled pairs (doc/notes/pfd-null-slow-cold.md). The pump's up stack ran out of headroom at 1.71 V when the transistors were fast and hot, or slow with low resistance, until its cascode bias came from a diode at the cascodes' own density (doc/notes/pump-up-headroom.md).
+
+The pump, pfd_pump, model and loop runs of this table were made in one stretch of work in which the detector, the pump and the benches changed, so each cell names its run and what it ran with. The model runs of build/helper_search ran with the detector and pump as they stood in the tree at the time, some of them with the detector part way through its change.

@@ -114,7 +114,7 @@ The first loop as built was read again in three parts (the oscillator and feedba
    * - 14
      - Static phase error was set by detector timing, not pump mismatch. One ss_hot seed gave 35.3 ps from a systematic offset that moved 14 ps between corners and the spread of small output stages and kit buffers.
      - serious
-     - Output stages four times wider at the same ratios, flip-flops twice as wide, a sky130_fd_sc_hd__buf_4 on the reference, the feedback driven in the bench as in the top level, and the null centred over the corners by the keepers' balance.
+     - Output stages four times wider at the same ratios, flip-flops twice as wide, a sky130_fd_sc_hd__buf_4 on the reference, the feedback driven in the bench as in the top level, and the null centred over the corners by the keepers' balance. Weak cross-coupled pairs tie each switch drive to its complement and a MIM dummy matches the reference input's load to the feedback's, so the null also holds at ss and -40 °C (doc/crossings.rst).
      - pfd_pump row static_phase_error at ten seeds and three corners
    * - 15
      - The oscillator bench fed the tail an ideal 100 uA, and the bias gives 121 uA at ff_cold, so the tuning devices came within a few millivolts of their 1.95 V rating. Below 0.5 V of vtune, where the pump could pull it, the tuning oxide saw about 2.1 V. Every bias output follows 1/R of res_high_po.
@@ -135,7 +135,7 @@ The first loop as built was read again in three parts (the oscillator and feedba
      - The settling run held +15.8 ps where the detector bench's zero was -5.7 ps, with a largest time step of 1 ns across the switches' 200 ps tails.
      - serious
      - The judged window of the settling run is simulated with a step of at most 5 ps, and its signed mean is printed beside the detector bench's signed zero.
-     - loop figure settling_mean_ps against pfd_pump static_zero_ps; the gap at ff_cold is explained by the tank's load current in a note and stands in the pending list (loop_settling_zero)
+     - loop figure settling_mean_ps against pfd_pump static_zero_ps, 1.7 to 2.6 ps apart at the three corners once the tank's draw on vtune is read after its swing has come to rest (doc/notes/loop-settling-zero.md)
    * - 19
      - Only vtune had an initial value in the ten-cycle twins, so the nominal twin drifted 4.6 ps at tt and 13.4 ps at ff_cold.
      - serious

@@ -16,38 +16,38 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. Every figure in the tables is from one run of `make test` on a clean clone with an empty HOME on 2026-12-22, of the circuits and benches as committed here (later commits changed only documents, plots, the pending list and the divider bench's reading of a chain that does not divide), and `make test` reruns and judges them all. The plots in `doc/plots/` were drawn from the vco and loop runs of that same run.
+All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. Every figure in the tables is from one run of `make test` on a clean clone with an empty HOME on 2026-12-22, of the circuits and benches as committed here (later commits changed only documents, plots, the plots' titles and the pending list), and `make test` reruns and judges them all. The plots in `doc/plots/` were drawn from the vco and loop runs of that same run.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
-| Bandwidth, least and greatest over the bands that hold lock and the tracking window | 1.94 to 2.65 MHz | 1.90 to 2.46 MHz | 1.89 to 2.93 MHz | at 1.2 to 3 MHz | model bench (model) |
-| Phase margin, least | 65.1° | 63.3° | 66.2° | at least 55° | model bench (model) |
-| Largest difference of the model's correction from the transistors', of the transistors' at the tenth edge | 0.59 % | 1.32 % | 2.34 % | at most 20 % | loop bench: ten-cycle runs (transistors) against the model |
-| Settling time after a 1 ns feedback error, to within 50 ps | 1.44 us | 1.32 us | 0.52 us | at most 5 us | loop bench: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
-| Phase error held over the last 1 us | 8.2 ps | 5.1 ps | 3.0 ps | at most 25 ps | settling run |
-| Lowest vtune after the pump is enabled | 0.87 V | 0.84 V | 0.98 V | our own row, at least 0.5 V | settling run |
+| Bandwidth, least and greatest over the bands that hold lock and the tracking window | 1.98 to 2.70 MHz | 1.87 to 2.43 MHz | 1.86 to 2.94 MHz | at 1.2 to 3 MHz | model bench (model) |
+| Phase margin, least | 64.8° | 63.5° | 66.1° | at least 55° | model bench (model) |
+| Largest difference of the model's correction from the transistors', of the transistors' at the tenth edge | 0.32 % | 0.76 % | 0.51 % | at most 20 % | loop bench: ten-cycle runs (transistors) against the model |
+| Settling time after a 1 ns feedback error, to within 50 ps | 1.30 us | 1.54 us | 0.64 us | at most 5 us | loop bench: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
+| Phase error held over the last 1 us | 7.3 ps | 5.9 ps | 3.6 ps | at most 25 ps | settling run |
+| Lowest vtune after the pump is enabled | 0.86 V | 0.84 V | 0.92 V | our own row, at least 0.5 V | settling run |
 | Oscillator cycles in each of ten feedback cycles | 32, all ten | 32, all ten | 32, all ten | exactly 32 | ten-cycle run, every block as transistors |
-| Twin difference at the tenth reference edge over the first | 0.357 | 0.450 | 0.288 | 0 to 0.9 | ten-cycle run |
-| Drift of the nominal twin over the ten cycles | 1.97 ps | 1.39 ps | **12.1 ps, not met** | our own row, at most 6 ps | ten-cycle run |
-| Supply power in lock | 12.9 mW | 12.2 mW | 14.3 mW | at most 36 mW (tt) | ten-cycle run |
+| Twin difference at the tenth reference edge over the first | 0.347 | 0.441 | 0.277 | 0 to 0.9 | ten-cycle run |
+| Drift of the nominal twin over the ten cycles | 4.13 ps | 3.13 ps | 4.59 ps | our own row, at most 6 ps | ten-cycle run |
+| Supply power in lock | 13.0 mW | 12.3 mW | 14.4 mW | at most 36 mW (tt) | ten-cycle run |
 
-The settling run's signed held error is -8.2, -5.1 and +3.0 ps at tt, ss_hot and ff_cold, against a zero of -4.1, -1.1 and -4.6 ps in the pfd_pump bench, which holds the pump's output with a source. At ff_cold the two differ by 7.6 ps, which the 200 nA that the oscillating tank draws from vtune there accounts for as an estimate (`doc/notes/loop-settling-zero.md`). The ten-cycle runs start in lock at every corner, but at ff_cold the nominal twin still drifts by 12.1 ps, so twin_drift is listed. The model runs its twins 2600 to 4300 times faster than the ten-cycle transistor runs (simulated microseconds per minute), about 14 to 16 us a minute. A second run of the twins with vtune 5 mV off the pre-run's value (loop_offset bench, tt) moves the correction by 0.30 % of the step, within the 5 % that keeps the comparison with the model meaningful.
+The settling run's signed held error is -7.3, -5.7 and -3.6 ps at tt, ss_hot and ff_cold, against a zero of -4.7, -3.9 and -1.9 ps in the pfd_pump bench, which holds the pump's output with a source, so the two agree within 2.6 ps. The oscillating tank draws 10, 5 and 17 nA from vtune at the lock point, read once its swing has come to rest. The ten-cycle runs start in lock at every corner. The model runs its twins 6900 to 8500 times faster than the ten-cycle transistor runs (simulated microseconds per minute). A second run of the twins with vtune 5 mV off the pre-run's value (loop_offset bench, tt) moves the correction by 0.31 % of the step, within the 5 % that keeps the comparison with the model meaningful. The detector and pump gain row is judged at the nominal run. Over the ten seeds at ss_hot its error ranges from 5.4 to 15.4 %, so one seed lies just outside 15 %, and the reference spur misses the -45 dBc stretch goal in 7 of its 30 runs over the three corners, at worst -44.2 dBc at tt.
 
 | Block figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
-| Detector and pump gain near lock (+-20 ps), against the DC pump current | 107.7 of 120.0 uA (10.3 %) | 87.7 of 101.4 uA (13.6 %) | 132.2 of 143.6 uA (7.9 %) | our own row, within 15 % | pfd_pump bench |
-| Static phase error, worst of 10 seeds | 20.0 ps | 24.0 ps | 15.0 ps | at most 25 ps | pfd_pump bench |
-| Reference spur, worst of 10 seeds | -45.1 dBc | -45.7 dBc | -43.3 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench |
-| Pump up/down mismatch over 0.5 to 1.3 V, worst of 10 seeds | 1.26 % | 1.27 % | 1.44 % | at most 3 % | pump bench |
-| Pump floor with dn held on | 0.435 V | 0.436 V | 0.438 V | our own row, at least 0.4 V | pump bench |
+| Detector and pump gain near lock (+-20 ps), against the DC pump current, worst of the +-20 and +-100 ps fits | 112.7 of 120.0 uA (6.4 %) | 92.7 of 101.4 uA (9.4 %) | 137.2 of 143.7 uA (4.5 %) | our own row, within 15 % | pfd_pump bench |
+| Static phase error, worst of 10 seeds | 11.9 ps | 13.6 ps | 8.2 ps | at most 25 ps | pfd_pump bench |
+| Reference spur, worst of 10 seeds | -44.2 dBc | -45.4 dBc | -45.1 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench |
+| Pump up/down mismatch over 0.5 to 1.3 V, worst of 10 seeds | 1.22 % | 1.31 % | 1.26 % | at most 3 % | pump bench |
+| Pump floor with dn held on | 0.436 V | 0.439 V | 0.439 V | our own row, at least 0.4 V | pump bench |
 | Lowest and highest band frequency | 4483 to 5927 MHz | 4507 to 5837 MHz | 4444 to 5931 MHz | 4800 MHz inside | vco bench |
 | Overlap of adjacent bands, least | 185 % | 191 % | 169 % | at least 30 % of a step | vco bench |
 | Oscillator gain at the lock point, for each band that holds lock | 272 MHz/V (band 3), 296 MHz/V (band 4) | 264 MHz/V (band 3), 271 MHz/V (band 4) | 311 MHz/V (band 4), 246 MHz/V (band 5) | | vco bench |
 | Least over greatest local gain over 0.7 to 1.2 V, least band | 0.74 | 0.78 | 0.64 | our own row, at least 0.5 | vco bench |
-| Peak gate voltage of the tuning devices, with the pump at its floor | 1.76 V | 1.66 V | 1.85 V | our own row, at most 1.95 V | vco bench |
+| Peak gate voltage of the tuning devices, with the pump at its floor | 1.75 V | 1.65 V | 1.85 V | our own row, at most 1.95 V | vco bench |
 | Start-up margin of the tail | 3.21 | 2.28 | 3.77 | our own row, at least 2 | vco bench |
 | Division at 6.6 GHz | 32 | 32 | 32 | our own row, 32 | divider bench |
-| Pump current times the filter resistor, deviation from 1.905 V | 0.16 % | 0.73 % | 0.14 % | our own row, at most 10 % | bias bench |
+| Pump current times the filter resistor, deviation from 1.905 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench |
 
 The crossings of the ranges that the corners miss are recorded in `doc/crossings.rst`. Every row that is not met, and every part of the specification that is not built yet (the jitter estimate, the logic and its flow, the drift and hold runs, the drawn tank and the datasheet), stands in `signoff/pending` with its reason.
 
@@ -89,7 +89,7 @@ The tank's tail is an amplitude loop. A peak detector on both tank sides compare
 
 The fine tuning is split between an nfet_01v8 pair with its gates on the tank and a pfet_01v8 pair with its gates on vtune. Their C-V centres sit towards the two edges of the window, so the local gain over 0.7 to 1.2 V stays within a ratio of 0.64 to 0.78 of its greatest value in every band that can hold lock. The tank has no fixed capacitor. The thick-oxide one of the first build is gone, and the coil grew from 1 to 1.16 nH a half instead, which puts 4.80 GHz in bands 3 to 5 with room for the wiring that the drawn tank will add.
 
-The detector is a NAND tri-state detector of its own transistors with a reset delay of about 0.4 ns (three inverters at L = 0.25 um and a driver), so the reset follows the later edge and both pump switches are fully on before it fires. Each output drives its pump switch with matched complementary edges, a pass gate against an inverter. The pump steers about 120 uA between its mirrors and their cascodes. Long-channel keepers hold a few microamperes in each output cascode so that its source never floats while its switch is off, and half-size dummy switches cancel the charge that the switches release. As a result the detector and pump deliver 0.86 to 0.98 times the DC current per unit of phase near lock (pfd_pump and model benches). The output cascodes stay off until the pump's bias is ready, about 0.2 us after en, and a clamp holds the output at 0.44 V or above, so that vtune can't be pulled to a level where a tuning device would see vdd plus the swing. The reference enters the detector through a sky130_fd_sc_hd__buf_4.
+The detector is a NAND tri-state detector of its own transistors with a reset delay of about 0.4 ns (three inverters at L = 0.25 um and a driver), so the reset follows the later edge and both pump switches are fully on before it fires. Each output drives its pump switch with matched complementary edges, a pass gate against an inverter, and a weak cross-coupled pair ties each output to its complement so that the two edges cross together at every corner. A MIM dummy on the reference input matches the feedback input's load, so both flip-flops see the same edge rate. The pump steers about 120 uA between its mirrors and their cascodes. Long-channel keepers hold a few microamperes in each output cascode so that its source never floats while its switch is off, and half-size dummy switches cancel the charge that the switches release. As a result the detector and pump deliver 0.91 to 0.99 times the DC current per unit of phase near lock (pfd_pump and model benches). The up cascodes' gates are biased from a diode at the cascodes' own length and current density, so the up stack keeps headroom at 1.71 V from fast and hot to slow with low resistance. The output cascodes stay off until the pump's bias is ready, about 0.2 us after en, and a clamp holds the output at 0.44 V or above, so that vtune can't be pulled to a level where a tuning device would see vdd plus the swing. The reference enters the detector through a sky130_fd_sc_hd__buf_4.
 
 The filter is R = 15.9 kOhm (five res_high_po segments of the geometry that the bias block's pump reference shares, so Icp times R holds within 1 % over the corners), C1 = 37 pF and C2 = 0.58 pF of cap_mim_m3_1. These values come from the measured gains. With the detector gain that the pfd_pump bench measures and the oscillator gains of every band that can hold lock, they give a bandwidth of about 2 MHz at the geometric mean of each band's least and greatest gain, and C1 stays 30 or more times C2 plus the measured load of the oscillating tank and the pump on vtune.
 

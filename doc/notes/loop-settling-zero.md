@@ -7,3 +7,7 @@ The detector bench holds the pump's output with a voltage source, so nothing but
     0.2 uA x 6.67 ns / 134 uA = 10 ps
 
 at the detector gain that the pfd_pump bench measured there (133.6 uA per second of phase). The zero shifted by that amount is about +6 ps, within 3 ps of the settling run. This accounts for the difference in size and sign, but it is an estimate from figures of separate runs, not a run of the detector bench with the tank's load on its output, so the case stays in the pending list (loop_settling_zero).
+
+## Outcome
+
+The estimate was right in direction but the 200 nA was itself wrong: the model bench read it while the tank's swing still settled (doc/notes/loop-ten-cycle-start.md). Read from 28 to 40 ns, the tank draws 10, 5 and 17 nA at tt, ss_hot and ff_cold. In the clean-clone make test run of 2026-12-22 (schematic) the settling run held -7.3, -5.7 and -3.6 ps against the detector bench's zeros of -4.7, -3.9 and -1.9 ps, so the two agree within 2.6 ps at every corner.
