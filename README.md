@@ -16,7 +16,7 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. Every figure in the tables is from one run of `make test` on a clean clone with an empty HOME on 2026-12-22, of the circuits and benches as committed here (later commits changed only documents, plots, the plots' titles and the pending list), and `make test` reruns and judges them all. The plots in `doc/plots/` were drawn from the vco and loop runs of that same run.
+All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. Every figure in the tables is from one run of `make test` on a clean clone with an empty HOME on 2026-12-22, of the circuits and benches as committed here (later commits changed only documents, plots, the plots' titles and the pending list), and `make test` reruns and judges them all. A second run of `make test` on a clean clone later the same day, which gives the run times below, printed the same figures in every row of both tables. The plots in `doc/plots/` were drawn from the vco and loop runs of the first run.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -65,21 +65,21 @@ make test        # the unit tests, then signoff run on every configuration in si
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
 
-`make test` took 63 minutes on a clean clone with an empty HOME on 8 cores. `signoff run` simulates eight runs side by side, and the model and loop benches start up to three ngspice runs each. The time of each bench's run at each corner in that run, with the machine fully loaded, was:
+`make test` took 78 minutes on a clean clone with an empty HOME on 8 cores, on 2026-12-22: 61 minutes for `signoff run` of the specification's rows and 17 for the three faults, each of which reruns the bench that it aims at. `signoff run` simulates eight runs side by side, and the model and loop benches start up to three ngspice runs each. The time of each bench's run at each corner in that run, with the machine fully loaded, was:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 19.3 | 18.4 | 20.0 |
-| pfd_pump, longest of its runs | 5.4 | 3.9 | 3.2 |
-| pump, longest of its runs | 0.4 | 0.4 | 1.3 |
-| bias | 0.1 | 0.1 | 0.1 |
-| divider | 0.7 | 1.3 | 1.5 |
-| monitor | 12.4 | 12.6 | 11.7 |
-| model | 8.7 | 8.3 | 9.1 |
-| loop | 26.5 | 25.7 | 28.4 |
-| loop_offset | 27 | | |
+| vco | 14.0 | 13.4 | 14.4 |
+| pfd_pump, longest of its runs | 5.0 | 5.6 | 6.0 |
+| pump, longest of its runs | 2.1 | 1.1 | 6.1 |
+| bias | 0.0 | 0.0 | 0.0 |
+| divider | 1.7 | 1.4 | 0.7 |
+| monitor | 11.0 | 12.5 | 12.4 |
+| model | 11.0 | 11.0 | 11.0 |
+| loop | 30.8 | 30.6 | 30.9 |
+| loop_offset | 36.0 | | |
 
-The times are minutes, from the first to the last file that each run wrote. The loop bench is over the 20 minutes a corner that we aim at, mostly for its settling run with 5 ps steps through the judged microsecond, and the whole run over the 30 minutes.
+The times are minutes, from the first to the last file that each run wrote. Three figures are over what we aim at: the loop bench takes about 31 minutes a corner against 20, mostly for its settling run with 5 ps steps through the judged microsecond; the model bench 11 minutes against 10, on a fully loaded machine; and the whole run 78 minutes against 30.
 
 `make lock` and `make crossings` report the rows that a bench leaves open and go on, since their purpose is the record. While designing, one bench at one corner is run with `signoff sim signoff/rumelo.toml BENCH --corner tt`; its runs land in `build/signoff/rumelo.sim.BENCH/`.
 
