@@ -377,18 +377,6 @@ def reference_plan(feedback, warm, buffer_delay, lag, cycles=10, floor=0.8e-9):
 PRERUN_SETTLED = 10e6
 
 
-def settled_frequency(edges, begin, end, limit=PRERUN_SETTLED):
-    """Frequency from the rising crossings between begin and end, refused when the two halves of that
-    span differ by more than limit."""
-    inside = edges[(edges >= begin) & (edges <= end)]
-    middle = (begin + end) / 2
-    halves = [measure.frequency(inside[inside <= middle]), measure.frequency(inside[inside >= middle])]
-    if abs(halves[1] - halves[0]) > limit:
-        raise measure.MeasureError(f"the tank still moves from {halves[0] / 1e6:.1f} to {halves[1] / 1e6:.1f} MHz "
-                                   f"between {begin * 1e9:g} and {end * 1e9:g} ns")
-    return measure.frequency(inside)
-
-
 def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, window=4.5e-9, offset=0.0):
     """Free-running pre-runs that set vtune for 4.8 GHz, then the twin runs with and without a phase step.
 
@@ -412,7 +400,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
         table = top_run(bench, runner, f"prerun{len(tried)}", code, filter_start(vtune + dip[0], vtune), idle, 0, stop,
                         keep=detector)
         edges = measure.edge_times(table["time"], table["tank"], 0.0)
-        frequency = settled_frequency(edges, warm, stop)
+        frequency = measure.settled_frequency(edges, warm, stop, PRERUN_SETTLED)
         held = float(np.mean(table["vtune"][table["time"] > warm]))
         tried.append((vtune, frequency, table, held))
         return frequency

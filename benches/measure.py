@@ -82,6 +82,19 @@ def edge_times(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def settled_frequency(edges, begin, end, limit):
+    """Frequency from the rising edges between begin and end, refused when the two halves of that span
+    differ by more than limit, since a tank whose swing still settles moves its frequency."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= begin) & (edges <= end)]
+    middle = (begin + end) / 2
+    halves = [frequency(inside[inside <= middle]), frequency(inside[inside >= middle])]
+    if abs(halves[1] - halves[0]) > limit:
+        raise MeasureError(f"the tank still moves from {halves[0] / 1e6:.1f} to {halves[1] / 1e6:.1f} MHz "
+                           f"between {begin * 1e9:g} and {end * 1e9:g} ns")
+    return frequency(inside)
+
+
 def periods(edges):
     edges = np.asarray(edges, dtype=float)
     if len(edges) < 2:

@@ -130,12 +130,14 @@ def span_of(table, begin, end):
 
 def settled_frequency(table, begin, end, what):
     """Frequency of the tank from begin to end, refused when the two halves of that span differ by more than SETTLED."""
-    middle = (begin + end) / 2
-    halves = [tank_frequency(span_of(table, *part), settle=0.0)[0] for part in ((begin, middle), (middle, end))]
-    if abs(halves[1] - halves[0]) > SETTLED:
-        raise measure.MeasureError(f"{what} still moves from {halves[0] / 1e6:.1f} to {halves[1] / 1e6:.1f} MHz "
-                                   f"between {begin * 1e9:g} and {end * 1e9:g} ns")
-    return tank_frequency(span_of(table, begin, end), settle=0.0)[0]
+    span = span_of(table, begin, end)
+    edges = measure.edge_times(span["time"], span["outp"] - span["outn"], 0.0)
+    if len(edges) < 5:
+        raise measure.MeasureError(f"{what}: the tank gave {len(edges)} rising crossings between {begin * 1e9:g} and {end * 1e9:g} ns")
+    try:
+        return measure.settled_frequency(edges, begin, end, SETTLED)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{what}: {error}") from error
 
 
 def search(bench, runner):

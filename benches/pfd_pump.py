@@ -28,9 +28,11 @@ BANDS = 16
 PROBE_BANDS = (4, 10)
 TUNE_STEP_V = 0.1
 OSC_STEP = 3e-12
-# The tail's amplitude loop takes about 15 ns to bring the swing and the frequency to rest, and before
-# that the frequency reads up to 130 MHz off at ff_cold. Every frequency and load is therefore read after
-# OSC_SETTLE, and a gain run steps its vtune only once the swing has settled.
+# The tail's amplitude loop takes about 15 ns to bring the swing and the frequency to rest at the three
+# sign-off corners, and before that the frequency reads up to 130 MHz off at ff_cold. Every frequency and
+# load is therefore read after OSC_SETTLE, and a gain run steps its vtune only once the swing has settled.
+# At ss and -40 C, a crossing outside CI, the swing comes to rest only after about 26 ns (model bench), and
+# these readings are not checked for rest, so this bench's lock band and gain there may be off by a band.
 OSC_SETTLE = 16e-9
 OSC_SWITCH = 19.5e-9
 OSC_SKIP = 1.5e-9

@@ -155,8 +155,8 @@ def tank_edges(frequency_at, begin=0.0, end=40e-9):
 
 def test_settled_frequency_reads_a_steady_tank():
     edges = tank_edges(lambda time: 4.8e9)
-    assert loop.settled_frequency(edges, 28e-9, 32.5e-9) == pytest.approx(4.8e9, rel=1e-4)
-    assert loop.settled_frequency(edges, 28e-9, 32.5e-9) != pytest.approx(2.4e9, rel=0.1)
+    assert measure.settled_frequency(edges, 28e-9, 32.5e-9, loop.PRERUN_SETTLED) == pytest.approx(4.8e9, rel=1e-4)
+    assert measure.settled_frequency(edges, 28e-9, 32.5e-9, loop.PRERUN_SETTLED) != pytest.approx(2.4e9, rel=0.1)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -164,15 +164,15 @@ def test_settled_frequency_refuses_a_tank_that_still_moves_either_way(sign):
     # 60 MHz across the window, as the swing's recovery at ss and -40 C
     edges = tank_edges(lambda time: 4.8e9 + sign * (time - 16e-9) * 60e6 / 4.5e-9)
     with pytest.raises(measure.MeasureError):
-        loop.settled_frequency(edges, 16e-9, 20.5e-9)
+        measure.settled_frequency(edges, 16e-9, 20.5e-9, loop.PRERUN_SETTLED)
 
 
 def test_settled_frequency_passes_a_drift_below_the_limit():
     edges = tank_edges(lambda time: 4.8e9 + (time - 28e-9) * 2e6 / 4.5e-9)
-    assert loop.settled_frequency(edges, 28e-9, 32.5e-9) == pytest.approx(4.801e9, rel=2e-4)
+    assert measure.settled_frequency(edges, 28e-9, 32.5e-9, loop.PRERUN_SETTLED) == pytest.approx(4.801e9, rel=2e-4)
 
 
 def test_settled_frequency_refuses_a_span_without_edges():
     edges = tank_edges(lambda time: 4.8e9, end=20e-9)
     with pytest.raises(measure.MeasureError):
-        loop.settled_frequency(edges, 28e-9, 32.5e-9)
+        measure.settled_frequency(edges, 28e-9, 32.5e-9, loop.PRERUN_SETTLED)
