@@ -16,7 +16,7 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. Every figure in the tables is from one run of `make test` on a clean clone with an empty HOME on 2026-12-22, of the circuits and benches as committed here (later commits changed only documents, plots, the plots' titles and the pending list), and `make test` reruns and judges them all. A second run of `make test` on a clean clone later the same day, which gives the run times below, printed the same figures in every row of both tables. The plots in `doc/plots/` were drawn from the vco and loop runs of the first run.
+All figures below come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. Every figure in the tables is from a run of `make test` on a clean clone with an empty HOME on 2026-12-22, of the circuits and benches as committed here, the same run that gives the run times below, and `make test` reruns and judges them all. An earlier clean-clone run that day, before the rule for a frequency that has come to rest moved into `benches/measure.py` (which changed no reading), printed the same figures in every row of both tables, and the plots in `doc/plots/` were drawn from its vco and loop runs.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -65,21 +65,21 @@ make test        # the unit tests, then signoff run on every configuration in si
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
 
-`make test` took 78 minutes on a clean clone with an empty HOME on 8 cores, on 2026-12-22: 61 minutes for `signoff run` of the specification's rows and 17 for the three faults, each of which reruns the bench that it aims at. `signoff run` simulates eight runs side by side, and the model and loop benches start up to three ngspice runs each. The time of each bench's run at each corner in that run, with the machine fully loaded, was:
+`make test` took 79 minutes on a clean clone with an empty HOME on 8 cores, on 2026-12-22: 62 minutes for `signoff run` of the specification's rows and 17 for the three faults, each of which reruns the bench that it aims at. `signoff run` simulates eight runs side by side, and the model and loop benches start up to three ngspice runs each. The time of each bench's run at each corner in that run, with the machine fully loaded, was:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 14.0 | 13.4 | 14.4 |
-| pfd_pump, longest of its runs | 5.0 | 5.6 | 6.0 |
-| pump, longest of its runs | 2.1 | 1.1 | 6.1 |
+| vco | 12.9 | 12.6 | 13.6 |
+| pfd_pump, longest of its runs | 4.8 | 5.7 | 6.8 |
+| pump, longest of its runs | 1.9 | 1.1 | 6.7 |
 | bias | 0.0 | 0.0 | 0.0 |
-| divider | 1.7 | 1.4 | 0.7 |
-| monitor | 11.0 | 12.5 | 12.4 |
-| model | 11.0 | 11.0 | 11.0 |
-| loop | 30.8 | 30.6 | 30.9 |
-| loop_offset | 36.0 | | |
+| divider | 1.6 | 1.1 | 0.9 |
+| monitor | 12.7 | 13.6 | 13.4 |
+| model | 11.0 | 11.3 | 11.1 |
+| loop | 32.5 | 32.4 | 32.8 |
+| loop_offset | 37.4 | | |
 
-The times are minutes, from the first to the last file that each run wrote. Three figures are over what we aim at: the loop bench takes about 31 minutes a corner against 20, mostly for its settling run with 5 ps steps through the judged microsecond; the model bench 11 minutes against 10, on a fully loaded machine; and the whole run 78 minutes against 30.
+The times are minutes, from the first to the last file that each run wrote. Three figures are over what we aim at, and stand in `signoff/pending` as ci_time: the loop bench takes about 33 minutes a corner against 20, mostly for its settling run with 5 ps steps through the judged microsecond; the model bench 11 minutes against 10, on a fully loaded machine; and the whole run 79 minutes against 30.
 
 `make lock` and `make crossings` report the rows that a bench leaves open and go on, since their purpose is the record. While designing, one bench at one corner is run with `signoff sim signoff/rumelo.toml BENCH --corner tt`; its runs land in `build/signoff/rumelo.sim.BENCH/`.
 
