@@ -185,7 +185,7 @@ Cw_fb fb 0 20f
 Xref ref 0 0 vdd vdd refin {bench.buffer}
 Xpfd refin fb up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb en vtune ib_pump vdd 0 charge_pump
-Xfilter vtune 0 loop_filter
+Xfilter vtune vdd 0 loop_filter
 Cw_vtune vtune 0 10f
 Xpreset vtune preset vdd 0 tune_preset
 Xmonitor vtune vt_hi vt_lo ib_mon vdd 0 tune_monitor

@@ -146,7 +146,7 @@ def search(bench, runner):
     def run(code):
         name = f"search{code}"
         stop = CURVE_SETTLE + SEARCH_SPAN
-        tuning = "Xpreset vtune vdd vdd 0 tune_preset\nXfilter vtune 0 loop_filter\n"
+        tuning = "Xpreset vtune vdd vdd 0 tune_preset\nXfilter vtune vdd 0 loop_filter\n"
         control = (f"save v(outp) v(outn) v(vtune)\ntran 2p {stop:.4e} 0 2p\n"
                    f"wrdata {name}.txt v(outp) v(outn) v(vtune)")
         runner.simulate(name, bench.deck(f"band {code} at the preset, {bench.corner}", oscillator_body(bench, code, tuning), control))
@@ -385,7 +385,7 @@ def loads(bench, runner, vtune):
     body = f"""
 Vdd vdd 0 {bench.vdd}
 Vfilter vf 0 dc {vtune:.6f} ac 1
-Xfilter vf 0 loop_filter
+Xfilter vf vdd 0 loop_filter
 Vtune vt 0 dc {vtune:.6f} ac 1
 Xpump 0 vdd 0 vdd en vt ib_pump vdd 0 charge_pump
 {bench.logic("en", "en", 1, 1, 1e-9)}Xpreset vt preset vdd 0 tune_preset

@@ -28,7 +28,7 @@ xn in in vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps
 
 * filter impedance with everything else that sits on vtune: preset off, monitor,
 * and the pump enabled with its switches idle as between detector pulses
-xfilter_a fa 0 loop_filter
+xfilter_a fa vdd 0 loop_filter
 xpreset_a fa pa vdd 0 tune_preset
 xmonitor_a fa ha la iba vdd 0 tune_monitor
 xload_ha ha vdd 0 flop_load
@@ -52,7 +52,7 @@ rhold fa hold 100k
 vhold hold 0 0.95
 
 * preset: vtune starts at 0.5 V, preset rises at 5 us and falls at 60 us
-xfilter_b fb 0 loop_filter
+xfilter_b fb vdd 0 loop_filter
 xpreset_b fb pb vdd 0 tune_preset
 xmonitor_b fb hb lb ibb vdd 0 tune_monitor
 xload_hb hb vdd 0 flop_load
@@ -69,7 +69,7 @@ rpb pbs pb 1k
 
 * thresholds: slow vtune ramp up and down through 10 kOhm into the filter
 xmonitor_c mc hc lc ibc vdd 0 tune_monitor
-xfilter_c mc 0 loop_filter
+xfilter_c mc vdd 0 loop_filter
 xpreset_c mc pc vdd 0 tune_preset
 xload_hc hc vdd 0 flop_load
 xload_lc lc vdd 0 flop_load

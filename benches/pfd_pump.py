@@ -296,7 +296,7 @@ Xpfd refin fb up upb dn dnb vdd 0 pfd
 Ren vdd en 1k
 Xpump up upb dn dnb en out ib_pump vdd 0 charge_pump
 Vsense out vtune 0
-Xfilter vtune 0 loop_filter
+Xfilter vtune vdd 0 loop_filter
 Cload vtune 0 {load_f:.4g}
 {bias_users()}
 XMtail ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

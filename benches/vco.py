@@ -328,7 +328,7 @@ def pump_deck(environment, vdd, code):
     """The pump pulls vtune down through the loop filter with dn held on. The operating point sets vtune
     at the pump's floor before the tank starts."""
     lines = head("vco bench, stress at the pump's lowest output", environment) + fixture(vdd, code, pump=True)
-    lines += ["X_pump up upb dn dnb en vtune ib_pump vdd 0 charge_pump", "X_filter vtune 0 loop_filter"]
+    lines += ["X_pump up upb dn dnb en vtune ib_pump vdd 0 charge_pump", "X_filter vtune vdd 0 loop_filter"]
     for name, level in (("up", 0), ("upb", vdd), ("dn", vdd), ("dnb", 0), ("en", vdd)):
         lines += [f"V_{name} drive_{name} 0 {level}", f"R_{name} drive_{name} {name} 1k"]
     lines += [".control", f"tran {STEP_PS}p {PUMP_STOP_NS}n 0 {STEP_PS}p",

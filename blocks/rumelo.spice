@@ -18,7 +18,7 @@ Cw_fb fb vss 10f
 Xref ref vss vss vdd vdd refin sky130_fd_sc_hd__buf_4
 Xpfd refin fb up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb en vtune ib_pump vdd vss charge_pump
-Xfilter vtune vss loop_filter
+Xfilter vtune vdd vss loop_filter
 * vtune runs to the tank, the pump, the preset and the monitor
 Cw_vtune vtune vss 10f
 
