@@ -1,141 +1,21 @@
-# Loop bench runs: the settling run and the twin ten-cycle transistor runs
+#!/usr/bin/env python3
+# Loop bench: the fit at the corner, the settling run, the twin ten-cycle transistor runs and the comparison
+import argparse
 import math
-import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model  # noqa: E402
+from decks import EDGE, PERIOD, RATIO, ROOT, TARGET, SimulationError, figure  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# oscillator fit
 
-REFERENCE = 150e6
-RATIO = 32
-TARGET = REFERENCE * RATIO
-PERIOD = 1 / REFERENCE
-EDGE = 100e-12
-SOURCE_OHMS = 100
-COUNT_CYCLES = 1024
-
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                     r"no such command|is not a valid .* line|^Undefined parameter|Unable to open|"
-                     r"^Too (few|many) parameters|unknown subckt|could not find a valid modelname", re.M)
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def reference_buffer(path):
-    """Cell name of the reference buffer, from the Xref line of the top level."""
-    found = re.findall(r"(?im)^xref\s.*?(\S+)\s*$", Path(path).read_text())
-    if len(found) != 1:
-        raise SimulationError(f"{path} holds {len(found)} Xref lines")
-    return found[0]
-
-
-def output_stage(path, port="out"):
-    """Kit cell that drives a block's output port (the last node before the cell name of its instance)."""
-    found = re.findall(rf"(?im)^x\S*\s.*\s{port}\s+(sky130_fd_sc_\w+)\s*$", Path(path).read_text())
-    if len(found) != 1:
-        raise SimulationError(f"{path} holds {len(found)} kit cells driving {port}")
-    return found[0]
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-class Bench:
-    def __init__(self, oscillator, model):
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.corner = os.environ.get("SIGNOFF_CORNER", "")
-        self.oscillator = (ROOT / oscillator).resolve()
-        self.model = (ROOT / model).resolve()
-        self.times = {}
-        self.buffer = reference_buffer(ROOT / "blocks/rumelo.spice")
-        self.divider_output = output_stage(ROOT / "blocks/div4.spice")
-        self.cells = self._cells()
-
-    def _cells(self):
-        """The netlist, with the kit cells that the decks add where no block brought them."""
-        text = self.netlist.read_text()
-        lines = [f'.include "{self.netlist}"']
-        missing = sorted({cell for cell in (self.buffer, self.divider_output)
-                          if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)})
-        if missing:
-            kit = KIT_CELLS.read_text()
-            found = [re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", kit) for cell in missing]
-            if not all(found):
-                raise SimulationError(f"{KIT_CELLS} lacks one of {', '.join(missing)}")
-            path = self.folder / "kit_cells.spice"
-            path.write_text("\n".join(match[0] for match in found) + "\n")
-            lines.append(f'.include "{path}"')
-        return "\n".join(lines)
-
-    def deck(self, title, body, control, osdi=()):
-        loads = "".join(f"pre_osdi {path}\n" for path in osdi)
-        return (f"* {title}\n.include \"{self.header}\"\n{self.cells}\n{body}\n.option klu\n"
-                f".control\n{loads}set wr_singlescale\nset wr_vecnames\noption numdgt=12\n{control}\n.endc\n.end\n")
-
-    def simulate(self, name, text):
-        deck, log = self.folder / f"{name}.sp", self.folder / f"{name}.log"
-        deck.write_text(text)
-        start = time.time()
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
-        self.times[name] = time.time() - start
-        output = log.read_text(errors="replace")
-        problems = [line.strip() for line in output.split("\n") if FAILURE.search(line)]
-        if done.returncode or problems:
-            raise SimulationError(f"{name}: ngspice {done.returncode}: {'; '.join(problems[:3])}; see {log}")
-        return output
-
-    def waveforms(self, name):
-        path = self.folder / name
-        table = measure.read_waveforms(path)
-        return {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in table.items()}
-
-    # sources
-
-    def logic(self, name, node, level_from, level_to, at):
-        low, high = (self.vdd if level_from else 0), (self.vdd if level_to else 0)
-        return (f"V{name} {node}_source 0 pwl(0 {low} {at:.6e} {low} {at + EDGE:.6e} {high})\n"
-                f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
-
-    def reference(self, edges, stop, high=False):
-        points = [(0.0, 0.0)]
-        if high:
-            points = [(0.0, self.vdd), (0.3e-9, self.vdd), (0.3e-9 + EDGE, 0.0)]
-        for rising in edges:
-            for start, level in ((rising - EDGE / 2, 0.0), (rising + EDGE / 2, self.vdd),
-                                 (rising + PERIOD / 2 - EDGE / 2, self.vdd), (rising + PERIOD / 2 + EDGE / 2, 0.0)):
-                if start > points[-1][0]:
-                    points.append((start, level))
-        points.append((stop, points[-1][1]))
-        text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-        return f"Vref ref_source 0 pwl({text})\nRref ref_source ref {SOURCE_OHMS}\n"
-
-    def band_sources(self, code):
-        return "".join(f"Vband{bit} band{bit} 0 {self.vdd if code >> bit & 1 else 0}\n" for bit in range(4))
-
-
-# oscillator fits
-
-def divider_delay(table, vdd):
-    """Delay from the oscillator's rising crossing to the feedback edge, summed stage by stage."""
-    stages = [measure.edge_times(table["time"], table["outp"] - table["outn"], 0.0)]
-    stages += [measure.edge_times(table["time"], table[node], vdd / 2) for node in ("clk", "div2", "div4", "div8", "fb")]
-    return measure.chain_delay(stages)
+LEAK_CENTRE = 0.95
 
 
 def fit_band(voltages, frequencies, centre):
@@ -512,3 +392,109 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
         result["shift"], result["shift_edge"] = measure.twin_shift(difference[:10], moved[:10])
         result["offset_ratio"] = moved[9] / moved[0]
     return result
+
+
+# the loop bench's runs
+
+def settling(bench, runner, measured, stop_us, long_us):
+    parameters = measured["parameters"]
+    code = measured["code"]
+    freq = measured["bands"][code]
+    band, residual = fit_band(model.CURVE, freq, LEAK_CENTRE)
+    band["ileak0"], band["ileak1"] = parameters["vtune_leak"]
+    band["f_preset"] = measured["search"][code][0]
+    band["cin"] = measured["tank_load"]
+
+    # A settling time later than 2 us before the end asks for a longer run. A loop that never
+    # settles is given the run's length, which is past the specification's limit.
+    stop = stop_us * 1e-6
+    result = settle(bench, runner, band, parameters["divider_delay"], measured["buffer_delay"], stop)
+    if result["settled"] is not None and result["settled"] > stop - 2e-6:
+        stop = long_us * 1e-6
+        result = settle(bench, runner, band, parameters["divider_delay"], measured["buffer_delay"], stop)
+    if result["settled"] is None:
+        result["settled"] = stop
+    result["residual"] = residual
+    return result
+
+
+def cycles(bench, runner, measured, offset):
+    freq = measured["bands"][measured["code"]]
+    guess = measured["vtune"]
+    slope = measure.gain_at(model.CURVE, freq, guess)
+    parameters = measured["parameters"]
+    network = dict(parameters["filter"], load=parameters["vtune_load"])
+    result = ten_cycles(bench, runner, measured["code"], guess, slope, network, start_lag(parameters),
+                        warm=model.CURVE_SETTLE, offset=offset)
+    result["lag"] = start_lag(parameters)
+    return result
+
+
+def start_lag(parameters):
+    """Lag at which the measured detector charge supplies the current that vtune draws, as in the model's start."""
+    charge = {key: np.asarray(value, dtype=float) for key, value in parameters["detector_charge"].items()}
+    leak = parameters["vtune_leak"][0]
+    return model.loop_model.lock_lag(charge, leak, parameters["reference"])
+
+
+def main():
+    parser = model.options(argparse.ArgumentParser())
+    parser.add_argument("--settle-us", type=float, default=6.0)
+    parser.add_argument("--settle-long-us", type=float, default=8.0)
+    parser.add_argument("--offset-mv", type=float, default=0.0, help="only the transistor twins, repeated with vtune this far off")
+    settings = parser.parse_args()
+    bench, runner, log = model.open_bench(settings)
+    if settings.offset_mv:
+        result = cycles(bench, runner, model.fit(bench, runner, log), settings.offset_mv * 1e-3)
+        log(f"ten cycles: {result}")
+        figure("twin_offset_shift_pct", result["shift"])
+        figure("twin_ratio_nominal", result["ratio"])
+        figure("twin_ratio_offset", result["offset_ratio"])
+        return
+
+    # Benches share no results, so the loop bench makes its own fit.
+    measured = model.fit_and_print(bench, runner, log)
+
+    settled, twins = runner.together([
+        lambda: settling(bench, runner, measured, settings.settle_us, settings.settle_long_us),
+        lambda: cycles(bench, runner, measured, 0.0)])
+    log(f"settling: {settled}")
+    log(f"ten cycles: {twins}")
+    figure("settling_time_us", settled["settled"] * 1e6)
+    figure("settling_error_ps", settled["held"] * 1e12)
+    figure("settling_mean_ps", settled["mean"] * 1e12)
+    figure("settling_vtune_min_v", settled["vtune_min"])
+    figure("settling_step_ps", settled["largest_step"] * 1e12)
+    for count in twins["counts"]:
+        figure("cycles_count", count)
+    figure("cycles_error_ratio", twins["ratio"])
+    figure("cycles_step_first_ps", twins["first"] * 1e12)
+    figure("cycles_step_tenth_ps", twins["tenth"] * 1e12)
+    figure("cycles_vtune_v", twins["vtune"])
+    figure("cycles_offset_mhz", (twins["frequency"] - TARGET) / 1e6)
+    figure("cycles_power_mw", twins["power"] * 1e3)
+    figure("twin_drift_ps", twins["drift"] * 1e12)
+    figure("cycles_start_lag_ps", twins["lag"] * 1e12)
+
+    # model from the transistors' start
+    difference, speed = model.model_twins(bench, measured["parameters"], twins["vtune"], "twins")
+    transistors = twins["difference"]
+    error, edge = measure.correction_error_pct(difference[:model.CYCLES], transistors[:model.CYCLES])
+    np.savetxt(bench.folder / "model_twins.csv",
+               np.column_stack([np.arange(model.CYCLES + 1), transistors[:model.CYCLES + 1] * 1e12,
+                                difference[:model.CYCLES + 1] * 1e12]),
+               delimiter=",", header="edge,transistors_ps,model_ps", comments="", fmt="%.6g")
+    log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps, worst at edge {edge}")
+    transistor_speed = twins["simulated"] / (twins["seconds"] / 60)
+    figure("model_error_pct", error)
+    figure("model_speed_ratio", speed / transistor_speed)
+    for name, seconds in bench.times.items():
+        log(f"time {name}: {seconds:.1f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"{Path(sys.argv[0]).stem} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,29 +1,27 @@
 #!/usr/bin/env python3
-# Model and loop benches: block measurements at the corner, the fitted loop model and the transistor runs
+# Model bench: block measurements at the corner and the fitted loop model
 import argparse
 import json
 import math
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import decks  # noqa: E402
+from decks import figure  # noqa: E402
 import loop_model  # noqa: E402
 import measure  # noqa: E402
 
-REFERENCE = loop.REFERENCE
-RATIO = loop.RATIO
-TARGET = loop.TARGET
-PERIOD = loop.PERIOD
+REFERENCE = decks.REFERENCE
+RATIO = decks.RATIO
+TARGET = decks.TARGET
+PERIOD = decks.PERIOD
 CURVE = [round(0.5 + 0.1 * k, 2) for k in range(9)]
 WINDOW = (0.7, 1.2)
-LEAK_CENTRE = 0.95
 # The tail's amplitude loop brings the swing and the frequency to rest only after about 26 ns. At ss and
 # -40 C it pulls the swing down to 0.3 V at 14 ns and the frequency reads 110 MHz low there, and at
 # ff_cold it reads up to 130 MHz off before 15 ns. Every frequency is taken after CURVE_SETTLE, and a
@@ -49,43 +47,7 @@ STEP = 100e-12
 CYCLES = 10
 
 
-def figure(name, value):
-    loop.figure(name, value)
-
-
-class Runner:
-    """Runs a bench's ngspice decks, at most jobs of them at once."""
-
-    def __init__(self, bench, jobs):
-        self.bench = bench
-        self.slots = threading.Semaphore(jobs)
-
-    def simulate(self, name, text):
-        with self.slots:
-            return self.bench.simulate(name, text)
-
-    def together(self, calls):
-        """Call each of calls (functions of no argument) in its own thread and return their results in order."""
-        with ThreadPoolExecutor(max_workers=len(calls)) as pool:
-            futures = [pool.submit(call) for call in calls]
-            return [future.result() for future in futures]
-
-
 # decks
-
-def bias_loads(used):
-    """Input devices of the bias block's users that a deck leaves out."""
-    devices = {
-        "ib_tail": "XLtail ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6",
-        "ib_buf": "XLbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "ib_cml": "XLcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "ib_pump": "XLpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "ib_mon": "XLmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "ib_bank": "XLbank ib_bank ib_bank 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    }
-    lines = [device for node, device in devices.items() if node not in used]
-    return "Xbias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias\n" + "\n".join(lines) + "\n"
-
 
 def oscillator_body(bench, code, tuning, chain=False):
     """The oscillator with its output buffer and the divider's buffer, and the whole divider with the
@@ -103,7 +65,7 @@ Cadc_p adc_p 0 100f
 Cadc_n adc_n 0 100f
 Xbuf outp outn clk ib_buf vdd 0 vco_buf
 Xdiv1 clk div2 div2b vdd 0 tspc_div2
-{divider}{bias_loads(("ib_tail", "ib_bank", "ib_buf", "ib_cml"))}{tuning}Vdd vdd 0 {bench.vdd}
+{divider}{decks.bias_loads(("ib_tail", "ib_bank", "ib_buf", "ib_cml"))}{tuning}Vdd vdd 0 {bench.vdd}
 {bench.band_sources(code)}.ic v(outp)={bench.vdd + 0.02} v(outn)={bench.vdd - 0.02}
 """
 
@@ -157,8 +119,8 @@ def search(bench, runner):
     def count_of(code):
         if code not in found:
             run(code)
-        count = math.floor(found[code][0] / RATIO * loop.COUNT_CYCLES / REFERENCE)
-        return count * REFERENCE * RATIO / loop.COUNT_CYCLES
+        count = math.floor(found[code][0] / RATIO * decks.COUNT_CYCLES / REFERENCE)
+        return count * REFERENCE * RATIO / decks.COUNT_CYCLES
 
     def run_together(codes):
         calls = [lambda c=c: run(c) for c in codes if c not in found]
@@ -187,7 +149,7 @@ def curve(bench, runner, code):
     stop = starts[-1] + CURVE_LEVEL
     points = [(0.0, CURVE[0])]
     for begin, vtune in zip(starts[1:], CURVE[1:]):
-        points += [(begin, points[-1][1]), (begin + loop.EDGE, vtune)]
+        points += [(begin, points[-1][1]), (begin + decks.EDGE, vtune)]
     wave = " ".join(f"{t:.4e} {v:g}" for t, v in points)
     control = f"save v(outp) v(outn)\ntran 2p {stop:.4e} 0 2p\nwrdata {name}.txt v(outp) v(outn)"
     body = oscillator_body(bench, code, f"Vtune vtune 0 pwl({wave})\n")
@@ -253,7 +215,7 @@ def lock_run(bench, runner, code, vtune):
     table = bench.waveforms("lock_point.txt")
     (bench.folder / "lock_point.txt").unlink()
 
-    delay = loop.divider_delay(table, bench.vdd)
+    delay = decks.divider_delay(table, bench.vdd)
     half = bench.vdd / 2
     sources = measure.edge_times(table["time"], table["ref"], half)
     buffered = measure.edge_times(table["time"], table["refin"], half)
@@ -275,17 +237,6 @@ def lock_run(bench, runner, code, vtune):
 
 
 # detector and pump
-
-def pulse_source(bench, name, node, intervals, stop):
-    """A clock through the bench's source resistance, high over each (rise, fall) interval, with real edges."""
-    edge = loop.EDGE
-    points = [(0.0, 0.0)]
-    for rise, fall in intervals:
-        points += [(rise - edge / 2, 0.0), (rise + edge / 2, bench.vdd), (fall - edge / 2, bench.vdd), (fall + edge / 2, 0.0)]
-    points.append((stop, 0.0))
-    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    return f"V{name} {node}_source 0 pwl({text})\nR{name} {node}_source {node} {loop.SOURCE_OHMS}\n"
-
 
 def detector_plan():
     """Reference and feedback intervals: two cycles at each lag, the second one measured, then the pump held
@@ -311,14 +262,14 @@ def detector(bench, runner, vtune):
     reference, feedback, measured, (up, down), stop = detector_plan()
     body = f"""
 Vdd vdd 0 {bench.vdd}
-{pulse_source(bench, "ref", "ref", reference, stop)}{pulse_source(bench, "fb", "fb", feedback, stop)}
+{decks.pulse_source(bench, "ref", "ref", reference, stop)}{decks.pulse_source(bench, "fb", "fb", feedback, stop)}
 Xbref ref 0 0 vdd vdd refin {bench.buffer}
 Xbfb fb 0 0 vdd vdd fbin {bench.divider_output}
 * div4 ends in this kit cell with 10 fF of its own, and the top level adds 10 fF
 Cw_fb fbin 0 20f
 Xpfd refin fbin up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb en out ib_pump vdd 0 charge_pump
-{bench.logic("en", "en", 1, 1, 1e-9)}{bias_loads(("ib_pump",))}Vout out 0 {vtune:.6f}
+{bench.logic("en", "en", 1, 1, 1e-9)}{decks.bias_loads(("ib_pump",))}Vout out 0 {vtune:.6f}
 """
     vectors = "v(refin) v(fbin) v(up) v(dn) i(vout)"
     control = f"save {vectors}\ntran 2p {stop:.4e} 0 5p\nwrdata detector.txt {vectors}"
@@ -391,7 +342,7 @@ Xpump 0 vdd 0 vdd en vt ib_pump vdd 0 charge_pump
 {bench.logic("en", "en", 1, 1, 1e-9)}Xpreset vt preset vdd 0 tune_preset
 {bench.logic("preset", "preset", 0, 0, 1e-9)}Xmonitor vt vt_hi vt_lo ib_mon vdd 0 tune_monitor
 Cw_vtune vt 0 10f
-{bias_loads(("ib_pump", "ib_mon"))}"""
+{decks.bias_loads(("ib_pump", "ib_mon"))}"""
     control = """ac lin 1 1k 1k
 let low_susceptance = imag(-i(vfilter))
 print low_susceptance
@@ -517,128 +468,51 @@ def model_twins(bench, parameters, vtune, name):
     return difference, result["simulated"] / (result["seconds"] / 60)
 
 
-# the loop bench's runs
-
-def settling(bench, runner, measured, stop_us, long_us):
-    parameters = measured["parameters"]
-    code = measured["code"]
-    freq = measured["bands"][code]
-    band, residual = loop.fit_band(CURVE, freq, LEAK_CENTRE)
-    band["ileak0"], band["ileak1"] = parameters["vtune_leak"]
-    band["f_preset"] = measured["search"][code][0]
-    band["cin"] = measured["tank_load"]
-
-    # A settling time later than 2 us before the end asks for a longer run. A loop that never
-    # settles is given the run's length, which is past the specification's limit.
-    stop = stop_us * 1e-6
-    result = loop.settle(bench, runner, band, parameters["divider_delay"], measured["buffer_delay"], stop)
-    if result["settled"] is not None and result["settled"] > stop - 2e-6:
-        stop = long_us * 1e-6
-        result = loop.settle(bench, runner, band, parameters["divider_delay"], measured["buffer_delay"], stop)
-    if result["settled"] is None:
-        result["settled"] = stop
-    result["residual"] = residual
-    return result
-
-
-def cycles(bench, runner, measured, offset):
-    freq = measured["bands"][measured["code"]]
-    guess = measured["vtune"]
-    slope = measure.gain_at(CURVE, freq, guess)
-    parameters = measured["parameters"]
-    network = dict(parameters["filter"], load=parameters["vtune_load"])
-    result = loop.ten_cycles(bench, runner, measured["code"], guess, slope, network, start_lag(parameters),
-                             warm=CURVE_SETTLE, offset=offset)
-    result["lag"] = start_lag(parameters)
-    return result
-
-
-def start_lag(parameters):
-    """Lag at which the measured detector charge supplies the current that vtune draws, as in the model's start."""
-    charge = {key: np.asarray(value, dtype=float) for key, value in parameters["detector_charge"].items()}
-    leak = parameters["vtune_leak"][0]
-    return loop_model.lock_lag(charge, leak, parameters["reference"])
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--loop", action="store_true", help="go on to the settling run, the transistor twins and the comparison")
-    parser.add_argument("--offset-mv", type=float, default=0.0, help="only the transistor twins, repeated with vtune this far off")
+def options(parser):
+    """Command-line options that the model and loop benches share."""
     parser.add_argument("--oscillator", default="blocks/oscillator.spice", help="the oscillator level")
     parser.add_argument("--model", default="build/model", help="folder of the compiled Verilog-A models")
-    parser.add_argument("--settle-us", type=float, default=6.0)
-    parser.add_argument("--settle-long-us", type=float, default=8.0)
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
-    options = parser.parse_args()
+    return parser
 
-    bench = loop.Bench(options.oscillator, options.model)
-    runner = Runner(bench, options.jobs)
+
+def open_bench(settings):
+    """The bench, its runner and its step log, once the compiled models are found."""
+    bench = decks.Bench(settings.oscillator, settings.model)
+    runner = decks.Runner(bench, settings.jobs)
     for model in ("oscillator_model", "loop_filter_model"):
         if not (bench.model / f"{model}.osdi").exists():
-            raise loop.SimulationError(f"{bench.model / model}.osdi is missing; build the model first")
+            raise decks.SimulationError(f"{bench.model / model}.osdi is missing; build the model first")
     steps = open(bench.folder / "model_steps.log", "w")
 
     def log(text):
         print(text, file=steps, flush=True)
 
-    measured = fit(bench, runner, log)
-    if options.offset_mv:
-        result = cycles(bench, runner, measured, options.offset_mv * 1e-3)
-        log(f"ten cycles: {result}")
-        figure("twin_offset_shift_pct", result["shift"])
-        figure("twin_ratio_nominal", result["ratio"])
-        figure("twin_ratio_offset", result["offset_ratio"])
-        return
+    return bench, runner, log
 
+
+def fit_and_print(bench, runner, log):
+    """The fit at the corner with the model's figures printed."""
+    measured = fit(bench, runner, log)
     rows = print_model(measured)
     for code, label, at, kvco, bandwidth, margin in rows:
         log(f"band {code} {label}: {kvco / 1e6:.1f} MHz/V, {bandwidth / 1e6:.3f} MHz, {margin:.1f} deg (lock at {at:.3f} V)")
-    if not options.loop:
-        difference, speed = model_twins(bench, measured["parameters"], measured["vtune"], "twins")
-        log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps")
-        figure("twin_ratio", difference[CYCLES - 1] / difference[0])
-        figure("speed_us_per_min", speed * 1e6)
-        return
+    return measured
 
-    settled, twins = runner.together([
-        lambda: settling(bench, runner, measured, options.settle_us, options.settle_long_us),
-        lambda: cycles(bench, runner, measured, 0.0)])
-    log(f"settling: {settled}")
-    log(f"ten cycles: {twins}")
-    figure("settling_time_us", settled["settled"] * 1e6)
-    figure("settling_error_ps", settled["held"] * 1e12)
-    figure("settling_mean_ps", settled["mean"] * 1e12)
-    figure("settling_vtune_min_v", settled["vtune_min"])
-    figure("settling_step_ps", settled["largest_step"] * 1e12)
-    for count in twins["counts"]:
-        figure("cycles_count", count)
-    figure("cycles_error_ratio", twins["ratio"])
-    figure("cycles_step_first_ps", twins["first"] * 1e12)
-    figure("cycles_step_tenth_ps", twins["tenth"] * 1e12)
-    figure("cycles_vtune_v", twins["vtune"])
-    figure("cycles_offset_mhz", (twins["frequency"] - TARGET) / 1e6)
-    figure("cycles_power_mw", twins["power"] * 1e3)
-    figure("twin_drift_ps", twins["drift"] * 1e12)
-    figure("cycles_start_lag_ps", twins["lag"] * 1e12)
 
-    # model from the transistors' start
-    difference, speed = model_twins(bench, measured["parameters"], twins["vtune"], "twins")
-    transistors = twins["difference"]
-    error, edge = measure.correction_error_pct(difference[:CYCLES], transistors[:CYCLES])
-    np.savetxt(bench.folder / "model_twins.csv",
-               np.column_stack([np.arange(CYCLES + 1), transistors[:CYCLES + 1] * 1e12, difference[:CYCLES + 1] * 1e12]),
-               delimiter=",", header="edge,transistors_ps,model_ps", comments="", fmt="%.6g")
-    log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps, worst at edge {edge}")
-    transistor_speed = twins["simulated"] / (twins["seconds"] / 60)
-    figure("model_error_pct", error)
-    figure("model_speed_ratio", speed / transistor_speed)
-    for name, seconds in bench.times.items():
-        log(f"time {name}: {seconds:.1f} s")
+def main():
+    settings = options(argparse.ArgumentParser()).parse_args()
+    bench, runner, log = open_bench(settings)
+    measured = fit_and_print(bench, runner, log)
+    difference, speed = model_twins(bench, measured["parameters"], measured["vtune"], "twins")
+    log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps")
+    figure("twin_ratio", difference[CYCLES - 1] / difference[0])
+    figure("speed_us_per_min", speed * 1e6)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (loop.SimulationError, measure.MeasureError, OSError, KeyError) as error:
+    except (decks.SimulationError, measure.MeasureError, OSError, KeyError) as error:
         print(f"{Path(sys.argv[0]).stem} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
