@@ -300,6 +300,21 @@ def detector_gain(lags, charges):
     return float(np.polyfit(lags, charges, 1)[0])
 
 
+def detector_gain_near_lock(lags, charges, span=25e-12):
+    """Detector gain near lock: the least-squares slope of the charges whose lag, measured at the detector's
+    inputs, lies within span of zero. Three lags or more must lie there, with lags on both sides of zero."""
+    lags, charges = np.asarray(lags, dtype=float), np.asarray(charges, dtype=float)
+    if lags.ndim != 1 or lags.shape != charges.shape:
+        raise MeasureError("a detector gain needs one charge for each lag")
+    if span <= 0 or not np.all(np.isfinite(lags)):
+        raise MeasureError("the span must be positive and every lag finite")
+    inside = np.abs(lags) <= span
+    if inside.sum() < 3 or not (lags[inside].min() < 0 < lags[inside].max()):
+        raise MeasureError(f"{inside.sum()} lags lie within {span * 1e12:g} ps, and they must be three or more "
+                           "on both sides of zero")
+    return detector_gain(lags[inside], charges[inside])
+
+
 def tone_amplitude(time, signal, frequency):
     """Peak amplitude of the component at frequency, over the whole periods that the record holds."""
     time, signal = _checked(time, signal)
