@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "monitor.sp"
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+BENCH = BENCHES / "monitor.sp"
+TANK = BENCHES / "monitor_tank.sp"
 START = "* filter values from the impedance"
 END = "print filter_r_kohm filter_c1_pf filter_c2_pf"
 
@@ -54,8 +56,16 @@ def test_extraction_is_in_the_bench():
     assert "- xc1 /" in extraction()
 
 
-def section(begin, end):
-    text = BENCH.read_text()
+def test_tank_deck_reads_the_filter_as_the_bench_does():
+    # The tank deck takes C1 and C2 for the headroom from the same extraction, without printing them.
+    lines = [line for line in extraction().splitlines() if not line.startswith("print")]
+    tank = TANK.read_text()
+    assert all(line in tank for line in lines)
+    assert "print filter_r" not in tank and "print filter_c" not in tank
+
+
+def section(begin, end, deck=TANK):
+    text = deck.read_text()
     start = text.index(begin)
     return text[start:text.index(end, start)]
 
