@@ -167,6 +167,13 @@ def bandwidth_and_margin(parameters, kvco=None):
     return omega / (2 * math.pi), margin
 
 
+
+def closed_loop(parameters, kvco=None):
+    """Closed-loop -3 dB frequency (Hz) and peaking (dB) from reference phase to output phase."""
+    grid = np.logspace(3, 11, 4001)
+    return measure.closed_loop(grid, loop_gain(parameters, grid, kvco))
+
+
 # behavioural twin runs
 
 def band_fit(band, centre):

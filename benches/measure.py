@@ -4,6 +4,7 @@ import pathlib
 import re
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class MeasureError(ValueError):
@@ -93,6 +94,20 @@ def settled_frequency(edges, begin, end, limit):
         raise MeasureError(f"the tank still moves from {halves[0] / 1e6:.1f} to {halves[1] / 1e6:.1f} MHz "
                            f"between {begin * 1e9:g} and {end * 1e9:g} ns")
     return frequency(inside)
+
+
+def trapezoidal_frequency(frequency, step):
+    """Frequency of a tank that the trapezoidal rule at a fixed time step shows as frequency.
+
+    The rule turns a resonance by 2 atan(w h / 2) a step instead of w h, which reads 1.5 MHz low at
+    4.8 GHz and 2 ps, and 5.8 MHz low at 4 ps.
+    """
+    frequency, step = float(frequency), float(step)
+    if not (math.isfinite(frequency) and math.isfinite(step)) or frequency <= 0 or step <= 0:
+        raise MeasureError("the frequency and the time step must be positive")
+    if frequency * step >= 0.25:
+        raise MeasureError(f"{step * 1e12:g} ps is too long a step for {frequency / 1e6:g} MHz")
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
 
 
 def periods(edges):
@@ -285,6 +300,49 @@ def gain_at(vtune, freq, at, half=0.05):
     if half <= 0 or at - half < vtune[0] - 1e-9 or at + half > vtune[-1] + 1e-9:
         raise MeasureError(f"{at} V +- {half} V lies outside the curve")
     return float((np.interp(at + half, vtune, freq) - np.interp(at - half, vtune, freq)) / (2 * half))
+
+
+def point_gain(vtune, freq, at):
+    """Slope of a band curve at at (a voltage or an array of them), from a cubic spline through its points.
+
+    A chord over 0.1 V reads the bend of the curve as gain, by 10 % or more near the window's edges.
+    """
+    vtune, freq = _checked(vtune, freq)
+    if len(vtune) < 4:
+        raise MeasureError("a point gain needs four points of the curve or more")
+    points = np.asarray(at, dtype=float)
+    if not np.all(np.isfinite(points)):
+        raise MeasureError("a point for the gain is not finite")
+    if np.any(points < vtune[0] - 1e-9) or np.any(points > vtune[-1] + 1e-9):
+        raise MeasureError(f"a point lies outside the curve's {vtune[0]:g} to {vtune[-1]:g} V")
+    slope = CubicSpline(vtune, freq)(np.clip(points, vtune[0], vtune[-1]), 1)
+    return float(slope) if slope.ndim == 0 else slope
+
+
+def closed_loop(omega, open_loop):
+    """Closed-loop -3 dB frequency (Hz) and peaking (dB) of G / (1 + G), from the open-loop gain G sampled
+    at the rising angular frequencies omega. The grid must start where the loop gain is large and end
+    past the -3 dB point."""
+    omega = np.asarray(omega, dtype=float)
+    gain = np.asarray(open_loop, dtype=complex)
+    if omega.ndim != 1 or omega.shape != gain.shape or len(omega) < 3:
+        raise MeasureError("the open-loop gain needs a vector of frequencies and one gain each")
+    if not (np.all(np.isfinite(omega)) and np.all(np.isfinite(gain))):
+        raise MeasureError("a frequency or a gain is not finite")
+    if np.any(omega <= 0) or np.any(np.diff(omega) <= 0):
+        raise MeasureError("the frequencies must be positive and rise strictly")
+    if abs(gain[0]) < 100:
+        raise MeasureError(f"the loop gain at the first frequency is {abs(gain[0]):.3g}, not large")
+    level = 20 * np.log10(np.abs(gain / (1 + gain)))
+    level -= level[0]
+    above = np.nonzero(level >= -20 * math.log10(math.sqrt(2)))[0]
+    last = above[-1]
+    if last == len(omega) - 1:
+        raise MeasureError("the closed loop stays within 3 dB up to the last frequency")
+    low, high = level[last], level[last + 1]
+    share = (-20 * math.log10(math.sqrt(2)) - low) / (high - low)
+    corner = math.exp(math.log(omega[last]) + share * (math.log(omega[last + 1]) - math.log(omega[last])))
+    return corner / (2 * math.pi), float(max(level.max(), 0.0))
 
 
 def detector_gain(lags, charges):

@@ -12,31 +12,35 @@ from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
+import detector  # noqa: E402
 from decks import figure  # noqa: E402
 import loop_model  # noqa: E402
 import measure  # noqa: E402
+import window  # noqa: E402
 
 REFERENCE = decks.REFERENCE
 RATIO = decks.RATIO
 TARGET = decks.TARGET
 PERIOD = decks.PERIOD
 CURVE = [round(0.5 + 0.1 * k, 2) for k in range(9)]
-WINDOW = (0.7, 1.2)
+# The point gain is also read on WINDOW_POINTS across the window, and an extreme between the thresholds
+# that passes both of theirs by more than INSIDE is judged as well.
+WINDOW_POINTS = 61
+INSIDE = 2e-3
 # The tail's amplitude loop brings the swing and the frequency to rest only after about 26 ns. At ss and
 # -40 C it pulls the swing down to 0.3 V at 14 ns and the frequency reads 110 MHz low there, and at
 # ff_cold it reads up to 130 MHz off before 15 ns. Every frequency is taken after CURVE_SETTLE, and a
 # band curve holds its first point that long and then steps vtune, which moves the swing very little.
 # A reading whose two halves differ by more than SETTLED (two steps of the count) is refused.
 CURVE_SETTLE = 28e-9
+# Runs of the oscillator step at TANK_STEP, and their frequencies are corrected for the trapezoidal rule's
+# lag at that fixed step. At 4 ps they agree with 2 ps runs within 0.2 MHz, in half the time.
+TANK_STEP = 4e-12
+LOCK_STEP = 2e-12
 SEARCH_SPAN = 4.5e-9
 SETTLED = 10e6
 CURVE_LEVEL = 3.5e-9
 CURVE_SKIP = 1e-9
-# The reference and feedback paths into the detector differ by some tens of picoseconds, so the lags
-# run wide and are fine near the middle, and every figure takes the lag measured at the detector's inputs.
-LAGS = [k * 20e-12 for k in range(-8, 7)] + [k * 10e-12 for k in range(-7, 3, 2)]
-NEAR_LOCK = 25e-12
-HELD = 12e-9
 # The tank's mean draw on vtune is read from LEAK_SETTLE to LEAK_END. At ff_cold the swing's peak still
 # falls from 2.31 to 2.28 V between 16 and 28 ns, which moves charge of the tuning pair and read as 200 nA,
 # while a free run with vtune floating held vtune within 0.1 mV from 22 to 90 ns.
@@ -109,11 +113,12 @@ def search(bench, runner):
         name = f"search{code}"
         stop = CURVE_SETTLE + SEARCH_SPAN
         tuning = "Xpreset vtune vdd vdd 0 tune_preset\nXfilter vtune vdd 0 loop_filter\n"
-        control = (f"save v(outp) v(outn) v(vtune)\ntran 2p {stop:.4e} 0 2p\n"
+        control = (f"save v(outp) v(outn) v(vtune)\ntran {TANK_STEP:.3e} {stop:.4e} 0 {TANK_STEP:.3e}\n"
                    f"wrdata {name}.txt v(outp) v(outn) v(vtune)")
         runner.simulate(name, bench.deck(f"band {code} at the preset, {bench.corner}", oscillator_body(bench, code, tuning), control))
         table = bench.waveforms(f"{name}.txt")
-        frequency = settled_frequency(table, CURVE_SETTLE, stop, f"band {code} at the preset")
+        frequency = measure.trapezoidal_frequency(settled_frequency(table, CURVE_SETTLE, stop, f"band {code} at the preset"),
+                                                  TANK_STEP)
         found[code] = (frequency, float(np.mean(table["vtune"][table["time"] >= CURVE_SETTLE])))
 
     def count_of(code):
@@ -151,7 +156,7 @@ def curve(bench, runner, code):
     for begin, vtune in zip(starts[1:], CURVE[1:]):
         points += [(begin, points[-1][1]), (begin + decks.EDGE, vtune)]
     wave = " ".join(f"{t:.4e} {v:g}" for t, v in points)
-    control = f"save v(outp) v(outn)\ntran 2p {stop:.4e} 0 2p\nwrdata {name}.txt v(outp) v(outn)"
+    control = f"save v(outp) v(outn)\ntran {TANK_STEP:.3e} {stop:.4e} 0 {TANK_STEP:.3e}\nwrdata {name}.txt v(outp) v(outn)"
     body = oscillator_body(bench, code, f"Vtune vtune 0 pwl({wave})\n")
     runner.simulate(name, bench.deck(f"band {code} curve, {bench.corner}", body, control))
     table = bench.waveforms(f"{name}.txt")
@@ -168,37 +173,53 @@ def curve_readings(table, starts, stop, what):
             freq.append(settled_frequency(table, first, end, what))
         else:
             freq.append(tank_frequency(span_of(table, first, end), settle=0.0)[0])
-    return np.array(freq)
+    return np.array([measure.trapezoidal_frequency(value, TANK_STEP) for value in freq])
 
 
-def holds_lock(freq, low=WINDOW[0], high=WINDOW[1]):
+def tracking_window(bench, runner):
+    """vtune at which the tune monitor's vt_lo asserts on a falling ramp and vt_hi on a rising one."""
+    text = (f"* tune monitor thresholds, {bench.corner}\n.include \"{bench.header}\"\n{bench.cells}\n"
+            f"{window.threshold_body(bench.vdd)}\n.end\n")
+    return window.thresholds(runner.simulate("window", text))
+
+
+def holds_lock(freq, edges):
     """Whether the target lies within the band's frequencies at the window's edges."""
-    edges = np.interp([low, high], CURVE, freq)
-    return bool(edges.min() <= TARGET <= edges.max())
+    low, high = edges
+    if not CURVE[0] <= low < high <= CURVE[-1]:
+        raise measure.MeasureError(f"the window {low:.3f} to {high:.3f} V is not inside the band curve")
+    ends = np.interp([low, high], CURVE, freq)
+    return bool(ends.min() <= TARGET <= ends.max())
 
 
 def lock_point(freq):
     return measure.crossing(CURVE, freq, TARGET)
 
 
-def curves(bench, runner, code):
-    """Curves of the searched band and of its neighbours out to the first on each side that can't hold lock."""
-    found = {}
+def band_curves(bench, runner, codes):
+    """Curves of codes, run together."""
+    codes = [c for c in codes if 0 <= c < 16]
+    return dict(zip(codes, runner.together([lambda c=c: curve(bench, runner, c) for c in codes])))
 
-    def measure_codes(codes):
-        codes = [c for c in codes if 0 <= c < 16 and c not in found]
-        if not codes:
-            return
-        results = runner.together([lambda c=c: curve(bench, runner, c) for c in codes])
-        found.update(zip(codes, results))
 
-    measure_codes(range(code - 2, code + 3))
+def beyond(bands, code, edges):
+    """The next band on each side of code that is still to be measured, if the band before it holds lock."""
+    wanted = []
     for direction in (-1, 1):
-        reach = code + 2 * direction
-        while 0 <= reach < 16 and reach in found and holds_lock(found[reach]):
+        reach = code
+        while reach in bands and holds_lock(bands[reach], edges):
             reach += direction
-            measure_codes([reach])
-    return found
+        if 0 <= reach < 16 and reach not in bands:
+            wanted.append(reach)
+    return wanted
+
+
+def more_curves(bench, runner, bands, code, edges):
+    """The bands measured so far with their neighbours out to the first on each side that can't hold lock."""
+    bands = dict(bands)
+    while wanted := beyond(bands, code, edges):
+        bands.update(band_curves(bench, runner, wanted))
+    return bands
 
 
 # oscillator at the lock point: divider delay, reference buffer delay and the tank's capacitance on vtune
@@ -210,7 +231,7 @@ def lock_run(bench, runner, code, vtune):
     points = f"0 {vtune:.6f} {hold:.4e} {vtune:.6f} {hold + span:.4e} {vtune + RAMP:.6f} {stop:.4e} {vtune:.6f}"
     body = oscillator_body(bench, code, f"Vtune vtune 0 pwl({points})\n", chain=True)
     vectors = "v(outp) v(outn) i(vtune) v(clk) v(div2) v(div4) v(div8) v(fb) v(ref) v(refin)"
-    control = f"save {vectors}\ntran 2p {stop:.4e} 0 2p\nwrdata lock_point.txt {vectors}"
+    control = f"save {vectors}\ntran {LOCK_STEP:.3e} {stop:.4e} 0 {LOCK_STEP:.3e}\nwrdata lock_point.txt {vectors}"
     runner.simulate("lock_point", bench.deck(f"band {code} at its lock point, {bench.corner}", body, control))
     table = bench.waveforms("lock_point.txt")
     (bench.folder / "lock_point.txt").unlink()
@@ -238,95 +259,14 @@ def lock_run(bench, runner, code, vtune):
 
 # detector and pump
 
-def detector_plan():
-    """Reference and feedback intervals: two cycles at each lag, the second one measured, then the pump held
-    up and held down for the DC current."""
-    start = 2e-9
-    lags = [0.0, 0.0] + [lag for lag in LAGS for _ in range(2)]
-    reference = [(start + k * PERIOD, start + (k + 0.5) * PERIOD) for k in range(len(lags))]
-    feedback = [(rise + lag, fall + lag) for (rise, fall), lag in zip(reference, lags)]
-    measured = [start + (2 + 2 * k + 1) * PERIOD for k in range(len(LAGS))]
-
-    # up held: reference high, feedback late by HELD; down held: feedback high, reference late by HELD
-    up = start + len(lags) * PERIOD
-    reference.append((up, up + HELD + 1e-9))
-    feedback.append((up + HELD, up + HELD + 1e-9))
-    down = up + HELD + 4e-9
-    feedback.append((down, down + HELD + 1e-9))
-    reference.append((down + HELD, down + HELD + 1e-9))
-    stop = down + HELD + 3e-9
-    return reference, feedback, measured, (up, down), stop
-
-
-def detector(bench, runner, vtune):
-    reference, feedback, measured, (up, down), stop = detector_plan()
-    body = f"""
-Vdd vdd 0 {bench.vdd}
-{decks.pulse_source(bench, "ref", "ref", reference, stop)}{decks.pulse_source(bench, "fb", "fb", feedback, stop)}
-Xbref ref 0 0 vdd vdd refin {bench.buffer}
-Xbfb fb 0 0 vdd vdd fbin {bench.divider_output}
-* div4 ends in this kit cell with 10 fF of its own, and the top level adds 10 fF
-Cw_fb fbin 0 20f
-Xpfd refin fbin up upb dn dnb vdd 0 pfd
-Xpump up upb dn dnb en out ib_pump vdd 0 charge_pump
-{bench.logic("en", "en", 1, 1, 1e-9)}{decks.bias_loads(("ib_pump",))}Vout out 0 {vtune:.6f}
-"""
-    vectors = "v(refin) v(fbin) v(up) v(dn) i(vout)"
-    control = f"save {vectors}\ntran 2p {stop:.4e} 0 5p\nwrdata detector.txt {vectors}"
-    runner.simulate("detector", bench.deck(f"detector and pump at {vtune:.3f} V, {bench.corner}", body, control))
+def charge_run(bench, runner, vtune):
+    """Charge per cycle against lag, the held pump currents and the reset pulse, into vtune held at vtune."""
+    text = bench.deck(f"detector and pump at {vtune:.3f} V, {bench.corner}",
+                      detector.body(bench.vdd, vtune, bench.buffer, bench.divider_output), detector.control())
+    runner.simulate("detector", text)
     table = bench.waveforms("detector.txt")
     (bench.folder / "detector.txt").unlink()
-    return detector_figures(table, measured, (up, down), bench.vdd)
-
-
-def detector_figures(table, measured, held, vdd):
-    """Lag and net charge into the pump's output in each measured cycle, the DC pump current and the
-    width of the up and down pulses at zero lag."""
-    half = vdd / 2
-    time, current = table["time"], table["i(vout)"]
-    reference = measure.edge_times(time, table["refin"], half)
-    feedback = measure.edge_times(time, table["fbin"], half)
-    lags, charges = [], []
-    for edge in measured:
-        nearest = reference[np.argmin(np.abs(reference - edge))]
-        if abs(nearest - edge) > 2e-9:
-            raise measure.MeasureError(f"no reference edge near {edge * 1e9:.2f} ns")
-        lags.append(float(measure.phase_errors([nearest], feedback)[0]))
-        inside = (time >= nearest - PERIOD / 3) & (time <= nearest + 2 * PERIOD / 3)
-        charges.append(float(np.trapezoid(current[inside], time[inside])))
-
-    widths = []
-    zero = measured[int(np.argmin(np.abs(lags)))]
-    for node in ("up", "dn"):
-        rising = measure.edge_times(time, table[node], half)
-        falling = measure.edge_times(time, table[node], half, rising=False)
-        rising = rising[np.abs(rising - zero) < 2e-9]
-        if len(rising) != 1:
-            raise measure.MeasureError(f"{len(rising)} {node} pulses nearest zero lag")
-        after = falling[falling > rising[0]]
-        if len(after) == 0:
-            raise measure.MeasureError(f"the {node} pulse at zero lag never ends")
-        widths.append(after[0] - rising[0])
-
-    currents = []
-    for begin in held:
-        inside = (time >= begin + HELD / 2) & (time <= begin + HELD - 0.5e-9)
-        if inside.sum() < 2:
-            raise measure.MeasureError("the held pump current has no samples")
-        currents.append(float(np.mean(current[inside])))
-    if not (currents[0] > 0 > currents[1]):
-        raise measure.MeasureError(f"the held pump currents {currents} have the wrong signs")
-    order = np.argsort(lags)
-    return {"lag": np.asarray(lags)[order], "charge": np.asarray(charges)[order],
-            "pump_current": (currents[0] - currents[1]) / 2, "up_current": currents[0], "down_current": currents[1],
-            "reset_pulse": float(np.mean(widths))}
-
-
-def near_lock_gain(charge):
-    inside = np.abs(charge["lag"]) <= NEAR_LOCK
-    if inside.sum() < 3:
-        raise measure.MeasureError(f"{inside.sum()} measured lags lie within {NEAR_LOCK * 1e12:g} ps")
-    return measure.detector_gain(charge["lag"][inside], charge["charge"][inside])
+    return detector.figures(table, bench.vdd)
 
 
 # filter values and the other loads on vtune
@@ -380,47 +320,63 @@ def filter_values(low_susceptance, low_omega, high_admittance, high_omega):
 
 # loop gain over the bands
 
-def loop_figures(parameters, bands):
-    """Bandwidth and margin at the lock point and at the least and greatest gain in the window of each band."""
+def loop_figures(parameters, bands, edges):
+    """Bandwidth and margin of each band that holds lock, at its lock point, at both thresholds and at the
+    least and greatest point gain between them where that lies inside; the closed loop at the lock point."""
+    low, high = edges
+    grid = np.linspace(low, high, WINDOW_POINTS)
     rows = []
     for code, freq in sorted(bands.items()):
-        if not holds_lock(freq):
+        if not holds_lock(freq, edges):
             continue
         at = lock_point(freq)
-        least, greatest = measure.local_gains(CURVE, freq, *WINDOW)
+        gains = measure.point_gain(CURVE, freq, grid)
+        points = [("lock", at), ("vt_lo", low), ("vt_hi", high)]
+        ends = (gains[0], gains[-1])
+        if gains.min() < (1 - INSIDE) * min(ends):
+            points.append(("least", float(grid[np.argmin(gains)])))
+        if gains.max() > (1 + INSIDE) * max(ends):
+            points.append(("greatest", float(grid[np.argmax(gains)])))
         here = dict(parameters, band={"vtune": list(CURVE), "freq": list(freq)})
-        for label, kvco in (("lock", measure.gain_at(CURVE, freq, at)), ("least", least), ("greatest", greatest)):
+        for label, vtune in points:
+            kvco = measure.point_gain(CURVE, freq, vtune)
             bandwidth, margin = loop_model.bandwidth_and_margin(here, kvco=kvco)
-            rows.append((code, label, at, kvco, bandwidth, margin))
+            row = {"code": code, "label": label, "vtune": vtune, "kvco": kvco, "bandwidth": bandwidth, "margin": margin}
+            if label == "lock":
+                row["closed_loop"], row["peaking"] = loop_model.closed_loop(here, kvco=kvco)
+            rows.append(row)
     if not rows:
-        raise measure.MeasureError("no band holds 4.80 GHz within the tracking window")
+        raise measure.MeasureError(f"no band holds 4.80 GHz within the tracking window {low:.3f} to {high:.3f} V")
     return rows
 
 
 def fit(bench, runner, log):
     """Measures the blocks at the corner and returns the model's parameters with what the loop runs need."""
     started = time.time()
-    code, found = search(bench, runner)
+    (code, found), edges = runner.together([lambda: search(bench, runner), lambda: tracking_window(bench, runner)])
+    log(f"tracking window {edges[0]:.4f} to {edges[1]:.4f} V")
     log(f"search: band {code}, {', '.join(f'{c}: {f / 1e6:.2f} MHz at {v:.4f} V' for c, (f, v) in sorted(found.items()))}")
-    bands = curves(bench, runner, code)
-    for c, freq in sorted(bands.items()):
-        log(f"band {c}: " + ", ".join(f"{v:.1f} V {f / 1e6:.1f} MHz" for v, f in zip(CURVE, freq)))
-    freq = bands[code]
-    if not holds_lock(freq):
+    first = band_curves(bench, runner, (code - 1, code, code + 1))
+    freq = first[code]
+    if not holds_lock(freq, edges):
         raise measure.MeasureError(f"the searched band {code} does not hold 4.80 GHz within the tracking window")
     vtune = lock_point(freq)
 
-    (delay, buffer_delay, tank, leak), charge, (values, others) = runner.together([
+    # The bands further out run beside the lock point's runs, since they only add rows of figures.
+    bands, (delay, buffer_delay, tank, leak), charge, (values, others) = runner.together([
+        lambda: more_curves(bench, runner, first, code, edges),
         lambda: lock_run(bench, runner, code, vtune),
-        lambda: detector(bench, runner, vtune),
+        lambda: charge_run(bench, runner, vtune),
         lambda: loads(bench, runner, vtune)])
+    for c, curve_freq in sorted(bands.items()):
+        log(f"band {c}: " + ", ".join(f"{v:.1f} V {f / 1e6:.1f} MHz" for v, f in zip(CURVE, curve_freq)))
     parameters = {
         "reference": REFERENCE, "ratio": RATIO,
         "band": {"vtune": list(CURVE), "freq": [float(f) for f in freq]},
-        "kvco": measure.gain_at(CURVE, freq, vtune),
+        "kvco": measure.point_gain(CURVE, freq, vtune),
         "vtune_load": tank + others,
         "vtune_leak": [float(leak), 0.0],
-        "detector_gain": near_lock_gain(charge),
+        "detector_gain": detector.gains(charge)[0],
         "detector_charge": {"lag": [float(x) for x in charge["lag"]], "charge": [float(q) for q in charge["charge"]]},
         "pump_current": charge["pump_current"],
         "reset_pulse": charge["reset_pulse"],
@@ -432,7 +388,7 @@ def fit(bench, runner, log):
         f"up {charge['up_current'] * 1e6:.2f} uA, down {charge['down_current'] * 1e6:.2f} uA, "
         f"reference buffer {buffer_delay * 1e12:.1f} ps, blocks measured in {time.time() - started:.0f} s")
     return {"code": code, "vtune": vtune, "parameters": parameters, "bands": bands, "search": found,
-            "buffer_delay": buffer_delay, "tank_load": tank}
+            "buffer_delay": buffer_delay, "tank_load": tank, "window": edges}
 
 
 def print_model(measured):
@@ -449,11 +405,16 @@ def print_model(measured):
     figure("filter_r_kohm", parameters["filter"]["r"] / 1e3)
     figure("filter_c1_pf", parameters["filter"]["c1"] * 1e12)
     figure("filter_c2_pf", parameters["filter"]["c2"] * 1e12)
-    rows = loop_figures(parameters, measured["bands"])
-    for code, label, at, kvco, bandwidth, margin in rows:
-        print(f"# band {code}, {label} gain {kvco / 1e6:.1f} MHz/V (lock at {at:.3f} V)", flush=True)
-        figure("bandwidth_mhz", bandwidth / 1e6)
-        figure("phase_margin_deg", margin)
+    figure("window_low_v", measured["window"][0])
+    figure("window_high_v", measured["window"][1])
+    rows = loop_figures(parameters, measured["bands"], measured["window"])
+    for row in rows:
+        print(f"# band {row['code']}, {row['label']} at {row['vtune']:.3f} V, point gain {row['kvco'] / 1e6:.1f} MHz/V", flush=True)
+        figure("bandwidth_mhz", row["bandwidth"] / 1e6)
+        figure("phase_margin_deg", row["margin"])
+        if "closed_loop" in row:
+            figure("closed_loop_3db_mhz", row["closed_loop"] / 1e6)
+            figure("peaking_db", row["peaking"])
     return rows
 
 
@@ -495,8 +456,10 @@ def fit_and_print(bench, runner, log):
     """The fit at the corner with the model's figures printed."""
     measured = fit(bench, runner, log)
     rows = print_model(measured)
-    for code, label, at, kvco, bandwidth, margin in rows:
-        log(f"band {code} {label}: {kvco / 1e6:.1f} MHz/V, {bandwidth / 1e6:.3f} MHz, {margin:.1f} deg (lock at {at:.3f} V)")
+    for row in rows:
+        closed = f", closed loop {row['closed_loop'] / 1e6:.3f} MHz with {row['peaking']:.2f} dB" if "closed_loop" in row else ""
+        log(f"band {row['code']} {row['label']} at {row['vtune']:.3f} V: {row['kvco'] / 1e6:.1f} MHz/V, "
+            f"{row['bandwidth'] / 1e6:.3f} MHz, {row['margin']:.1f} deg{closed}")
     return measured
 
 

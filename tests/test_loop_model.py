@@ -64,6 +64,28 @@ def test_more_oscillator_gain_widens_the_loop_in_either_order():
     assert loop_model.bandwidth_and_margin(values, kvco=150e6) == low
 
 
+
+def test_closed_loop_of_a_second_order_loop():
+    # With C2, the load and the delays negligible, L(s) = K (R C1 s + 1) / (C1 s^2) with K = Kd Kvco / N,
+    # so wn^2 = K / C1 and 2 z wn = K R. Kd = 100 uA, Kvco = 320 MHz/V, N = 32 give K = 1000 A/(V s), and
+    # C1 = 25 pF and R = 8.944 kOhm make wn = 6.325 Mrad/s and z = 0.7071. The -3 dB point is then
+    # 2.0582 wn (2.0718 MHz), with 2.09 dB of peaking.
+    natural, damping = math.sqrt(1e3 / 25e-12), 1 / math.sqrt(2)
+    values = parameters(kvco=320e6, detector_gain=100e-6, vtune_load=0.0, divider_delay=0.0, reference=1e15,
+                        filter={"r": 2 * damping * natural / 1e3, "c1": 25e-12, "c2": 1e-21})
+    corner, peaking = loop_model.closed_loop(values)
+    assert corner == pytest.approx(2.0582 * natural / (2 * math.pi), rel=2e-3)
+    assert peaking == pytest.approx(2.09, abs=0.01)
+    # the closed loop reaches past the open loop's crossover
+    assert corner > 1.2 * loop_model.bandwidth_and_margin(values)[0]
+
+
+def test_closed_loop_peaks_more_with_less_margin():
+    wide = parameters(filter={"r": 16e3, "c1": 37e-12, "c2": 0.6e-12}, vtune_load=0.4e-12)
+    narrow = parameters(filter={"r": 16e3, "c1": 37e-12, "c2": 2.4e-12}, vtune_load=0.4e-12)
+    assert loop_model.closed_loop(narrow, kvco=300e6)[1] > loop_model.closed_loop(wide, kvco=300e6)[1] + 0.3
+
+
 # twin runs
 
 def test_twin_difference_decays_as_a_first_order_loop(tmp_path):

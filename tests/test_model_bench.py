@@ -68,10 +68,51 @@ def band(f_at_07, gain):
 
 def test_lock_point_and_holding_bands():
     rising = band(4.78e9, 200e6)
-    assert model.holds_lock(rising)
+    assert model.holds_lock(rising, (0.7, 1.2))
     assert model.lock_point(rising) == pytest.approx(0.8)
-    assert not model.holds_lock(band(4.81e9, 200e6))
-    assert not model.holds_lock(band(4.60e9, 200e6))
+    assert not model.holds_lock(band(4.81e9, 200e6), (0.7, 1.2))
+    assert not model.holds_lock(band(4.60e9, 200e6), (0.7, 1.2))
+
+
+def test_holding_bands_follow_the_measured_window():
+    # 4.80 GHz at 0.685 V lies inside the window at 1.71 V (0.667 V) and outside the one at 1.89 V (0.737 V)
+    low_lock = band(4.803e9, 200e6)
+    assert model.holds_lock(low_lock, (0.667, 1.146))
+    assert not model.holds_lock(low_lock, (0.737, 1.266))
+    high_lock = band(4.70e9, 200e6)
+    assert model.holds_lock(high_lock, (0.737, 1.266))
+    assert not model.holds_lock(high_lock, (0.667, 1.146))
+
+
+def steps_of(first, count, step=60e6):
+    """Band curves of count codes, each step above the one below, with 200 MHz/V of gain."""
+    return {code: band(first + step * code, 200e6) for code in range(count)}
+
+
+def test_bands_beyond_reach_out_while_a_band_holds_lock():
+    # 4.80 GHz lies within 0.7 to 1.2 V (100 MHz at 200 MHz/V) of codes 5 and 6 only
+    every = steps_of(4.42e9, 16)
+    assert [c for c in range(16) if model.holds_lock(every[c], (0.7, 1.2))] == [5, 6]
+    measured = {c: every[c] for c in (4, 5, 6)}
+    assert model.beyond(measured, 5, (0.7, 1.2)) == [7]
+    measured[7] = every[7]
+    assert model.beyond(measured, 5, (0.7, 1.2)) == []
+    measured = {c: every[c] for c in (5, 6, 7)}
+    assert model.beyond(measured, 6, (0.7, 1.2)) == [4]
+
+
+def test_bands_beyond_stop_at_the_ends_of_the_code():
+    every = steps_of(4.79e9, 16, step=5e6)
+    assert model.beyond({c: every[c] for c in (0, 1)}, 0, (0.7, 1.2)) == [2]
+    every = steps_of(4.72e9, 16, step=5e6)
+    assert model.beyond({c: every[c] for c in (14, 15)}, 15, (0.7, 1.2)) == [13]
+    assert model.beyond({c: every[c] for c in range(16)}, 15, (0.7, 1.2)) == []
+
+
+def test_holding_bands_refuse_a_window_off_the_curve():
+    for edges in ((0.45, 1.2), (0.7, 1.35), (1.2, 0.7)):
+        with pytest.raises(measure.MeasureError):
+            model.holds_lock(band(4.78e9, 200e6), edges)
 
 
 def test_tank_frequency_and_drawn_current():
@@ -158,7 +199,9 @@ def test_curve_readings_known_answer():
     starts, stop = curve_plan()
     levels = [4.70e9 + 30e6 * k for k in range(len(starts))]
     table = tank_table(*stepped(0.0, stop, list(zip(starts, levels))))
-    assert model.curve_readings(table, starts, stop, "band 2") == pytest.approx(levels, rel=1e-4)
+    expected = [measure.trapezoidal_frequency(level, model.TANK_STEP) for level in levels]
+    assert expected[0] - levels[0] > 5e6
+    assert model.curve_readings(table, starts, stop, "band 2") == pytest.approx(expected, rel=1e-4)
 
 
 def test_curve_readings_refuse_a_first_level_still_moving():
@@ -187,7 +230,9 @@ class SearchBench:
 
     def waveforms(self, name):
         code = int(name.removeprefix("search").removesuffix(".txt"))
-        return tank_table(*stepped(0.0, model.CURVE_SETTLE + model.SEARCH_SPAN, [(0.0, self.frequencies[code])]))
+        # the run shows the trapezoidal rule's lag at the bench's time step
+        shown = math.atan(math.pi * self.frequencies[code] * model.TANK_STEP) / (math.pi * model.TANK_STEP)
+        return tank_table(*stepped(0.0, model.CURVE_SETTLE + model.SEARCH_SPAN, [(0.0, shown)]))
 
 
 class SearchRunner:
@@ -223,86 +268,43 @@ def test_search_takes_two_rounds_and_the_successive_approximation_code(lowest):
     assert found[code][1] == pytest.approx(0.9)
 
 
-def test_loop_figures_take_every_gain_of_each_holding_band(monkeypatch):
+def stand_in_loop(monkeypatch):
     monkeypatch.setattr(model.loop_model, "bandwidth_and_margin", lambda parameters, kvco: (kvco / 100, 60.0))
+    monkeypatch.setattr(model.loop_model, "closed_loop", lambda parameters, kvco: (kvco / 50, 1.5))
+
+
+def test_loop_figures_read_point_gains_at_the_lock_point_and_thresholds(monkeypatch):
+    stand_in_loop(monkeypatch)
+    # slope 150 + 200 (v - 0.5) MHz/V rises over the window, so its extremes are the thresholds
     curved = np.array([4.70e9 + 150e6 * (v - 0.5) + 100e6 * (v - 0.5) ** 2 for v in model.CURVE])
     bands = {3: band(4.60e9, 200e6), 5: curved, 6: band(4.78e9, 200e6)}
-    rows = model.loop_figures({}, bands)
-    assert [row[0] for row in rows] == [5, 5, 5, 6, 6, 6]
-    assert [row[1] for row in rows] == ["lock", "least", "greatest"] * 2
-    least, greatest = measure.local_gains(model.CURVE, curved, 0.7, 1.2)
-    assert rows[1][3] == pytest.approx(least) and rows[2][3] == pytest.approx(greatest)
-    assert least < rows[0][3] < greatest
-    assert rows[3][4] == pytest.approx(2e6)
+    rows = model.loop_figures({}, bands, (0.667, 1.146))
+    assert [row["code"] for row in rows] == [5, 5, 5, 6, 6, 6]
+    assert [row["label"] for row in rows] == ["lock", "vt_lo", "vt_hi"] * 2
+    lock = model.lock_point(curved)
+    for row, vtune in zip(rows, (lock, 0.667, 1.146)):
+        assert row["vtune"] == pytest.approx(vtune)
+        assert row["kvco"] == pytest.approx(150e6 + 200e6 * (vtune - 0.5), rel=1e-6)
+        assert row["bandwidth"] == pytest.approx(row["kvco"] / 100)
+    assert rows[0]["closed_loop"] == pytest.approx(rows[0]["kvco"] / 50)
+    assert all("closed_loop" not in row for row in rows[1:3])
+    assert rows[3]["bandwidth"] == pytest.approx(2e6)
+
+
+def test_loop_figures_add_an_extreme_inside_the_window_in_either_direction(monkeypatch):
+    stand_in_loop(monkeypatch)
+    for sign, label in ((1, "greatest"), (-1, "least")):
+        # slope 250 - sign 600 (v - 0.95)^2 MHz/V, with its extreme at 0.95 V
+        peaked = np.array([4.80e9 + 250e6 * (v - 0.95) - sign * 200e6 * (v - 0.95) ** 3 for v in model.CURVE])
+        rows = model.loop_figures({}, {4: peaked}, (0.7, 1.2))
+        assert [row["label"] for row in rows] == ["lock", "vt_lo", "vt_hi", label]
+        assert rows[3]["vtune"] == pytest.approx(0.95, abs=0.005)
+        assert rows[3]["kvco"] == pytest.approx(250e6, rel=1e-3)
 
 
 def test_loop_figures_refuse_when_no_band_holds_lock():
     with pytest.raises(measure.MeasureError):
-        model.loop_figures({}, {3: band(4.60e9, 200e6)})
-
-
-# detector and pump
-
-def detector_table(current=120e-6, width=400e-12, gain=1.0, drop_zero_pulse=False, skew=0.0):
-    """Ideal detector and pump waveforms for the bench's plan: up from the reference edge and down from the
-    feedback edge, both until the later edge plus width, gain times current while one of them is on.
-    The feedback path is late by skew."""
-    reference, feedback, measured, held, stop = model.detector_plan()
-    feedback = [(rise + skew, fall + skew) for rise, fall in feedback]
-    time = np.arange(0, stop, 2e-12)
-    table = {name: np.zeros(len(time)) for name in ("refin", "fbin", "up", "dn", "i(vout)")}
-
-    def high(node, begin, end):
-        table[node][(time >= begin) & (time < end)] = 1.8
-
-    for (rise, fall), (fb_rise, fb_fall) in zip(reference, feedback):
-        high("refin", rise, fall)
-        high("fbin", fb_rise, fb_fall)
-        if fall - rise > model.PERIOD:
-            continue
-        end = max(rise, fb_rise) + width
-        if not (drop_zero_pulse and abs(rise - measured[model.LAGS.index(skew)]) < 1e-12):
-            high("up", rise, end)
-            high("dn", fb_rise, end)
-    table["i(vout)"] = gain * current * ((table["up"] > 0).astype(float) - (table["dn"] > 0).astype(float))
-    for begin, sign in zip(held, (1, -1)):
-        table["i(vout)"][(time >= begin) & (time < begin + model.HELD)] = sign * current
-    table["time"] = time
-    return table, measured, held
-
-
-def test_detector_figures_known_answer():
-    table, measured, held = detector_table()
-    result = model.detector_figures(table, measured, held, 1.8)
-    assert result["lag"] == pytest.approx(sorted(model.LAGS), abs=2e-12)
-    assert result["charge"] == pytest.approx(120e-6 * np.sort(model.LAGS), abs=0.3e-15)
-    assert result["pump_current"] == pytest.approx(120e-6, rel=1e-3)
-    assert result["reset_pulse"] == pytest.approx(400e-12, abs=3e-12)
-    assert model.near_lock_gain(result) == pytest.approx(120e-6, rel=0.03)
-
-
-def test_detector_figures_take_the_lags_at_the_detector():
-    table, measured, held = detector_table(skew=-40e-12)
-    result = model.detector_figures(table, measured, held, 1.8)
-    assert result["lag"] == pytest.approx(np.sort(np.asarray(model.LAGS) - 40e-12), abs=2e-12)
-    assert model.near_lock_gain(result) == pytest.approx(120e-6, rel=0.03)
-    assert result["reset_pulse"] == pytest.approx(400e-12, abs=3e-12)
-
-
-def test_detector_gain_follows_the_delivered_charge_not_the_dc_current():
-    table, measured, held = detector_table(gain=2.0)
-    result = model.detector_figures(table, measured, held, 1.8)
-    assert model.near_lock_gain(result) == pytest.approx(240e-6, rel=0.03)
-    assert result["pump_current"] == pytest.approx(120e-6, rel=1e-3)
-
-
-def test_detector_figures_refuse_a_missing_pulse_or_swapped_currents():
-    table, measured, held = detector_table(drop_zero_pulse=True)
-    with pytest.raises(measure.MeasureError):
-        model.detector_figures(table, measured, held, 1.8)
-    table, measured, held = detector_table()
-    with pytest.raises(measure.MeasureError):
-        model.detector_figures(table, measured, held[::-1], 1.8)
+        model.loop_figures({}, {3: band(4.60e9, 200e6)}, (0.7, 1.2))
 
 
 # deck helpers
