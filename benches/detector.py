@@ -14,6 +14,8 @@ HELD = 12e-9
 # The reference and feedback paths into the detector differ by some picoseconds, so the lags run wide and
 # fine near the middle, and every figure takes the lag measured at the detector's inputs.
 LAGS = tuple([k * 20e-12 for k in range(-8, 7)] + [k * 10e-12 for k in range(-7, 3, 2)])
+# Lags enough for the two gain fits alone, for a bench that needs no more of the charge curve
+GAIN_LAGS = tuple(k * 1e-12 for k in (-100, -60, -30, -20, -10, 0, 10, 20, 60, 80))
 NEAR_LOCK = 25e-12
 WIDE = 105e-12
 VECTORS = ("v(refin)", "v(fbin)", "v(up)", "v(dn)", "i(vout)")
@@ -61,14 +63,11 @@ def clock(name, intervals, vdd, stop):
     return f"V{name} {name}_source 0 pwl({text})\nR{name} {name}_source {name} {SOURCE_OHMS}"
 
 
-def body(vdd, vtune, reference_cell, feedback_cell, lags=LAGS):
-    """Netlist of the charge run: the reference and divider output stages into the detector, the pump into
-    vtune held at vtune by Vout, and the bias block. The caller adds the title, header and cells."""
-    reference, feedback, _, _, stop = plan(lags)
+def stages(vdd, reference_cell, feedback_cell):
+    """The reference and divider output stages into the detector, and the pump with its bias block, up to
+    the pump's output out. The clocks ref and fb and the load on out are the caller's."""
     loads = "\n".join(BIAS_LOADS.values())
     return f"""Vdd vdd 0 {vdd:.6g}
-{clock("ref", reference, vdd, stop)}
-{clock("fb", feedback, vdd, stop)}
 Xbref ref 0 0 vdd vdd refin {reference_cell}
 Xbfb fb 0 0 vdd vdd fbin {feedback_cell}
 * the divider's output stage has 10 fF of its own and the top level adds 10 fF
@@ -79,7 +78,16 @@ Ren en_source en {SOURCE_OHMS}
 Xpump up upb dn dnb en out ib_pump vdd 0 charge_pump
 Xbias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias
 {loads}
-Vout out 0 {vtune:.6f}
+"""
+
+
+def body(vdd, vtune, reference_cell, feedback_cell, lags=LAGS):
+    """Netlist of the charge run: the stages with the pump into vtune held at vtune by Vout. The caller adds
+    the title, header and cells."""
+    reference, feedback, _, _, stop = plan(lags)
+    return f"""{clock("ref", reference, vdd, stop)}
+{clock("fb", feedback, vdd, stop)}
+{stages(vdd, reference_cell, feedback_cell)}Vout out 0 {vtune:.6f}
 """
 
 

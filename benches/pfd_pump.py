@@ -8,35 +8,35 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import detector  # noqa: E402
 import measure  # noqa: E402
+import window  # noqa: E402
 from measure import printed  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-REFERENCE_HZ = 150e6
-PERIOD = 1 / REFERENCE_HZ
+REFERENCE_HZ = detector.REFERENCE_HZ
+PERIOD = detector.PERIOD
 FIRST_EDGE = 1e-9
 CYCLES = 3
 STEP = 2e-12
 PRESET_V = 0.95
-WINDOW_EDGES = (0.7, 1.2)
-NEAR_LAGS = (-20e-12, 0.0, 20e-12)
-FAR_LAGS = (-100e-12, -20e-12, 0.0, 20e-12, 100e-12)
-SOURCE_OHMS = 200
+BUFFER = "sky130_fd_sc_hd__buf_4"
 
 TARGET_HZ = 4.8e9
 BANDS = 16
 PROBE_BANDS = (4, 10)
-TUNE_STEP_V = 0.1
-OSC_STEP = 3e-12
+# Two copies of the lock band run POINT_V apart through the preset and the two thresholds, so each
+# difference is a point gain there and what is left of the settling cancels in it.
+POINT_V = 0.05
+OSC_STEP = 4e-12
 # The tail's amplitude loop takes about 15 ns to bring the swing and the frequency to rest at the three
 # sign-off corners, and before that the frequency reads up to 130 MHz off at ff_cold. Every frequency and
-# load is therefore read after OSC_SETTLE, and a gain run steps its vtune only once the swing has settled.
+# load is therefore read after OSC_SETTLE, and the copies step their vtune only once the swing has settled.
 # At ss and -40 C, a crossing outside CI, the swing comes to rest only after about 26 ns (model bench), and
 # these readings are not checked for rest, so this bench's lock band and gain there may be off by a band.
 OSC_SETTLE = 16e-9
-OSC_SWITCH = 19.5e-9
+OSC_COUNT = 2e-9
 OSC_SKIP = 1.5e-9
-OSC_STOP = 24.5e-9
 KICK_A = 2e-3
 
 
@@ -147,6 +147,74 @@ def nearer_neighbour(code, frequency, target, bands, frequencies):
     return best
 
 
+def schedule(levels):
+    """Step times and counting windows of a vtune staircase: the first level is held through OSC_SETTLE
+    and counted for OSC_COUNT, every later one is counted after OSC_SKIP."""
+    if len(levels) < 1:
+        raise MeasureError("a staircase needs a level")
+    steps, windows = [], [(OSC_SETTLE, OSC_SETTLE + OSC_COUNT)]
+    for _ in levels[1:]:
+        steps.append(windows[-1][1])
+        windows.append((steps[-1] + OSC_SKIP, steps[-1] + OSC_SKIP + OSC_COUNT))
+    return steps, windows
+
+
+def staircase(levels, offset, edge=0.2e-9):
+    """PWL text of vtune through the levels, each moved by offset."""
+    steps, windows = schedule(levels)
+    points = [(0.0, levels[0] + offset)]
+    for time, level in zip(steps, levels[1:]):
+        points += [(time, points[-1][1]), (time + edge, level + offset)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def hermite(levels, freqs, gains, at):
+    """Frequency and gain at at from the cubic Hermite curve through the levels' frequencies and gains."""
+    levels, freqs, gains = (np.asarray(x, dtype=float) for x in (levels, freqs, gains))
+    order = np.argsort(levels)
+    levels, freqs, gains = levels[order], freqs[order], gains[order]
+    if len(levels) < 2 or np.any(np.diff(levels) <= 0) or not np.all(np.isfinite(np.concatenate([freqs, gains]))):
+        raise MeasureError("a curve needs two distinct levels or more with finite readings")
+    if not levels[0] - 1e-9 <= at <= levels[-1] + 1e-9:
+        raise MeasureError(f"{at:g} V lies outside {levels[0]:g} to {levels[-1]:g} V")
+    k = min(int(np.searchsorted(levels, at, side="right")) - 1, len(levels) - 2)
+    width = levels[k + 1] - levels[k]
+    x = (at - levels[k]) / width
+    f0, f1, m0, m1 = freqs[k], freqs[k + 1], gains[k] * width, gains[k + 1] * width
+    value = (2 * x ** 3 - 3 * x ** 2 + 1) * f0 + (x ** 3 - 2 * x ** 2 + x) * m0 \
+        + (-2 * x ** 3 + 3 * x ** 2) * f1 + (x ** 3 - x ** 2) * m1
+    slope = ((6 * x ** 2 - 6 * x) * f0 + (3 * x ** 2 - 4 * x + 1) * m0
+             + (-6 * x ** 2 + 6 * x) * f1 + (3 * x ** 2 - 2 * x) * m1) / width
+    return float(value), float(slope)
+
+
+def greatest_gain(levels, freqs, gains, points=200):
+    """Greatest slope of the Hermite curve between the lowest and highest level, with its vtune."""
+    grid = np.linspace(min(levels), max(levels), points)
+    slopes = [hermite(levels, freqs, gains, at)[1] for at in grid]
+    index = int(np.argmax(slopes))
+    return float(slopes[index]), float(grid[index])
+
+
+def lock_point(levels, freqs, gains, target):
+    """vtune at which the curve reaches target, and the gain there. The curve must rise through target."""
+    low, high = min(levels), max(levels)
+    if not all(gain > 0 for gain in gains):
+        raise MeasureError("the band does not rise with vtune at every level")
+    below, above = hermite(levels, freqs, gains, low)[0], hermite(levels, freqs, gains, high)[0]
+    if not below <= target <= above:
+        raise MeasureError(f"the band runs from {below / 1e6:.1f} to {above / 1e6:.1f} MHz, not through "
+                           f"{target / 1e6:.1f} MHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if hermite(levels, freqs, gains, middle)[0] < target:
+            low = middle
+        else:
+            high = middle
+    at = (low + high) / 2
+    return at, hermite(levels, freqs, gains, at)[1]
+
+
 # ngspice
 
 class Bench:
@@ -155,11 +223,14 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.root = pathlib.Path.cwd().resolve()
+        self.root = pathlib.Path(__file__).resolve().parents[1]
 
-    def run(self, name, body, control):
-        deck = "\n".join([f"* pfd_pump bench, {name}", f".include \"{self.header}\"", f".include \"{self.netlist}\"",
-                          body, ".control", control, ".endc", ".end", ""])
+    def run(self, name, body, control=None):
+        """Runs a deck of body and control; a body that brings its own .control section passes None."""
+        lines = [f"* pfd_pump bench, {name}", f".include \"{self.header}\"", f".include \"{self.netlist}\"", body]
+        if control is not None:
+            lines += [".control", control, ".endc"]
+        deck = "\n".join(lines + [".end", ""])
         (self.folder / f"{name}.sp").write_text(deck)
         with open(self.folder / f"{name}.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
@@ -174,13 +245,6 @@ class Bench:
 
     def table(self, name, count):
         return measure.read_columns(self.folder / name, count)
-
-
-def bias_users():
-    return """Xbias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias
-XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
 
 
 def oscillator_deck(bench, instances):
@@ -217,108 +281,134 @@ def free_running(bench, name, instances, stop):
 
 def probe_bands(bench):
     """Frequency of the probe bands at the preset voltage."""
-    time, waves = free_running(bench, "osc_probe", [(code, PRESET_V) for code in PROBE_BANDS], OSC_SWITCH)
-    return [oscillation_frequency(time, wave, OSC_SETTLE, OSC_SWITCH) for wave, _ in waves]
+    stop = OSC_SETTLE + OSC_COUNT
+    time, waves = free_running(bench, "osc_probe", [(code, PRESET_V) for code in PROBE_BANDS], stop)
+    return [oscillation_frequency(time, wave, OSC_SETTLE, stop) for wave, _ in waves]
 
 
-def tuning_gain(bench, name, code, centre):
-    """Oscillator gain and vtune load of a band around centre, with the frequency below centre. Two
-    copies start alike and the second steps its vtune by TUNE_STEP_V once the swing has settled, so
-    what is left of the settling in both cancels."""
-    low, high = centre - TUNE_STEP_V / 2, centre + TUNE_STEP_V / 2
-    stepped = f"pwl(0 {low} {OSC_SWITCH} {low} {OSC_SWITCH + 0.2e-9} {high})"
-    time, waves = free_running(bench, name, [(code, low), (code, stepped)], OSC_STOP)
-    start = OSC_SWITCH + OSC_SKIP
-    held = oscillation_frequency(time, waves[0][0], start, OSC_STOP)
-    moved = oscillation_frequency(time, waves[1][0], start, OSC_STOP)
-    before = oscillation_frequency(time, waves[1][0], OSC_SETTLE, OSC_SWITCH)
+def band_points(bench, code, levels):
+    """Frequency and point gain of a band at each level, and the tank's load on vtune from the first step."""
+    steps, windows = schedule(levels)
+    copies = [(code, staircase(levels, -POINT_V / 2)), (code, staircase(levels, POINT_V / 2))]
+    time, waves = free_running(bench, f"osc_band{code:02d}", copies, windows[-1][1])
+    freqs, gains = [], []
+    for start, stop in windows:
+        low, high = (oscillation_frequency(time, wave, start, stop) for wave, _ in waves)
+        freqs.append((low + high) / 2)
+        gains.append((high - low) / POINT_V)
+
     # ngspice's source current flows into vtune, so the tank's charge rises as it falls
-    windows = ((OSC_SETTLE, OSC_SWITCH), (start, OSC_STOP))
-    load = step_load(time, waves[0][1], windows[0], windows[1], TUNE_STEP_V) \
-        - step_load(time, waves[1][1], windows[0], windows[1], TUNE_STEP_V)
-    return (moved - held) / TUNE_STEP_V, before, load
+    moved = levels[1] - levels[0]
+    load = -np.sign(moved) * np.mean([step_load(time, current, windows[0], windows[1], abs(moved))
+                                      for _, current in waves])
+    return freqs, gains, float(load)
 
 
-def oscillator_lock(bench):
-    """Lock band, oscillator gain at the lock point, lock voltage and the tank's load on vtune. Each step
-    goes to oscillator_steps.log in the run folder."""
+def oscillator_lock(bench, thresholds):
+    """Lock band, the band's frequency and point gain at the preset and the two thresholds, the lock point
+    and its gain, and the tank's load on vtune. Each step goes to oscillator_steps.log in the run folder."""
+    levels = [PRESET_V, thresholds[0], thresholds[1]]
     with open(bench.folder / "oscillator_steps.log", "w") as steps:
         probes = probe_bands(bench)
         print(", ".join(f"band {c}: {f / 1e6:.1f} MHz" for c, f in zip(PROBE_BANDS, probes)), file=steps)
 
         # band nearest the target at the preset, checked against its neighbour
-        measured, preset_hz = {}, {}
+        measured = {}
 
-        def at_preset(band):
-            measured[band] = tuning_gain(bench, f"osc_band{band:02d}", band, PRESET_V)
-            gain, below, _ = measured[band]
-            preset_hz[band] = below + gain * TUNE_STEP_V / 2
-            print(f"band {band}: {preset_hz[band] / 1e6:.1f} MHz at {PRESET_V} V, {gain / 1e6:.1f} MHz/V", file=steps)
+        def points(band):
+            measured[band] = band_points(bench, band, levels)
+            freqs, gains, load = measured[band]
+            print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f} MHz and {g / 1e6:.1f} MHz/V at {v:.4f} V"
+                                               for v, f, g in zip(levels, freqs, gains))
+                  + f", {load * 1e15:.1f} fF on vtune", file=steps)
 
         code = nearest_band(PROBE_BANDS, probes, TARGET_HZ)
-        at_preset(code)
-        other = nearer_neighbour(code, preset_hz[code], TARGET_HZ, PROBE_BANDS, probes)
+        points(code)
+        other = nearer_neighbour(code, measured[code][0][0], TARGET_HZ, PROBE_BANDS, probes)
         if other != code:
-            at_preset(other)
-            code = min(preset_hz, key=lambda band: abs(preset_hz[band] - TARGET_HZ))
+            points(other)
+            code = min(measured, key=lambda band: abs(measured[band][0][0] - TARGET_HZ))
 
-        # gain and load around the lock point
-        kvco, start_hz, tank_load = measured[code]
-        if kvco <= 0:
-            raise MeasureError(f"band {code} does not rise with vtune")
-        lock_v = PRESET_V - TUNE_STEP_V / 2 + (TARGET_HZ - start_hz) / kvco
-        if abs(lock_v - PRESET_V) > TUNE_STEP_V / 2:
-            centre = min(max(lock_v, 0.5 + TUNE_STEP_V / 2), 1.3 - TUNE_STEP_V / 2)
-            kvco, start_hz, tank_load = tuning_gain(bench, f"osc_band{code:02d}_lock", code, centre)
-            lock_v = centre - TUNE_STEP_V / 2 + (TARGET_HZ - start_hz) / kvco
-            print(f"band {code} around {centre:.3f} V: {kvco / 1e6:.1f} MHz/V", file=steps)
-        if kvco <= 0 or tank_load <= 0:
-            raise MeasureError(f"band {code} gives a gain of {kvco:g} Hz/V and a load of {tank_load:g} F")
-        print(f"lock in band {code} at {lock_v:.3f} V, {tank_load * 1e15:.1f} fF on vtune", file=steps)
-    return code, kvco, lock_v, tank_load
+        freqs, gains, load = measured[code]
+        try:
+            lock_v, kvco = lock_point(levels, freqs, gains, TARGET_HZ)
+        except MeasureError:
+            # A band that reaches 4.80 GHz only outside the window gets its lock point from the gain at
+            # the nearer threshold, and the runs below take place at that threshold.
+            end = int(np.argmin([abs(f - TARGET_HZ) for f in freqs[1:]])) + 1
+            kvco = gains[end]
+            if kvco <= 0:
+                raise
+            lock_v = levels[end] + (TARGET_HZ - freqs[end]) / kvco
+            print(f"band {code} reaches 4.80 GHz outside the window", file=steps)
+        if load <= 0:
+            raise MeasureError(f"band {code} gives a load of {load:g} F on vtune")
+        print(f"lock in band {code} at {lock_v:.4f} V, {kvco / 1e6:.1f} MHz/V", file=steps)
+    return {"code": code, "levels": levels, "freqs": freqs, "gains": gains, "lock_v": lock_v, "kvco": kvco,
+            "tank_load": load}
 
 
-def detector_body(bench, load_f):
+def thresholds(bench):
+    """The tune monitor's thresholds at this corner, measured in this run."""
+    return window.thresholds(bench.run("window", window.threshold_body(bench.vdd)))
+
+
+def held_charges(bench, vtune):
+    """The shared charge run into vtune held at vtune: its figures, the widths of the up and down pulses
+    nearest zero lag, and how much later the feedback reaches the detector than its source."""
+    lags = detector.GAIN_LAGS
+    bench.run("held", detector.body(bench.vdd, vtune, BUFFER, BUFFER, lags),
+              "set wr_singlescale\nset wr_vecnames\n" + detector.control(lags))
+    table = measure.read_waveforms(bench.folder / "detector.txt")
+    found = detector.figures(table, bench.vdd, lags)
+    measured = detector.plan(lags)[2]
+    found_lags = lags_by_edge(table, bench.vdd, measured)
+    nearest = measured[int(np.argmin(np.abs(found_lags)))]
+    widths = [pulse_width(table["time"], table[node], bench.vdd / 2, nearest - 2e-9, nearest + 2e-9)
+              for node in ("v(up)", "v(dn)")]
+    offset = float(np.median(np.asarray(found_lags) - np.asarray(lags)))
+    return found, widths, offset
+
+
+def lags_by_edge(table, vdd, measured):
+    """Lag at the detector's inputs of each measured cycle, in the plan's order."""
+    reference = measure.edge_times(table["time"], table["v(refin)"], vdd / 2)
+    feedback = measure.edge_times(table["time"], table["v(fbin)"], vdd / 2)
+    nearest = [reference[np.argmin(np.abs(reference - edge))] for edge in measured]
+    return [float(measure.phase_errors([edge], feedback)[0]) for edge in nearest]
+
+
+def filter_body(bench, load_f):
+    """The stages of the charge run with the pump into the loop filter and the other loads on vtune, and
+    clocks of one lag throughout."""
+    edge = detector.EDGE
+    high = PERIOD / 2 - edge
     return f""".param lag=0
 .param vtune={PRESET_V}
-Vvdd vdd 0 {{vdd}}
-
-Vref refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p {{{PERIOD}/2-50p}} {PERIOD})
-Vfb fbsrc 0 pulse(0 {{vdd}} {{{FIRST_EDGE}+lag}} 50p 50p {{{PERIOD}/2-50p}} {PERIOD})
-Rref refsrc refdrive {SOURCE_OHMS}
-Rfb fbsrc fbdrive {SOURCE_OHMS}
-Xref refdrive 0 0 vdd vdd refin sky130_fd_sc_hd__buf_4
-Cw_refin refin 0 5f
-Xfb fbdrive 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4
-Cw_fb fb 0 20f
-
-Xpfd refin fb up upb dn dnb vdd 0 pfd
-Ren vdd en 1k
-Xpump up upb dn dnb en out ib_pump vdd 0 charge_pump
-Vsense out vtune 0
+Vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE - edge / 2:.6g} {edge:.6g} {edge:.6g} {high:.6g} {PERIOD:.6g})
+Rref ref_source ref {detector.SOURCE_OHMS}
+Vfb fb_source 0 pulse(0 {{vdd}} {{{FIRST_EDGE - edge / 2:.6g}+lag}} {edge:.6g} {edge:.6g} {high:.6g} {PERIOD:.6g})
+Rfb fb_source fb {detector.SOURCE_OHMS}
+{detector.stages(bench.vdd, BUFFER, BUFFER)}Vsense out vtune 0
 Xfilter vtune vdd 0 loop_filter
 Cload vtune 0 {load_f:.4g}
-{bias_users()}
-XMtail ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbank ib_bank ib_bank 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 .ic v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uqb)={{vdd}} v(xpfd.dqb)={{vdd}} v(vtune)={{vtune}} v(xfilter.zero)={{vtune}}
 """
 
 
-def detector_runs(bench, load_f, runs):
-    """Net charge into vtune over the last reference cycle, and the waveforms, for each (name, vtune, lag)."""
+def filter_runs(bench, load_f, runs):
+    """Net charge into vtune over the last reference cycle, with the waveforms, for each (name, vtune, lag)."""
     stop = FIRST_EDGE + CYCLES * PERIOD
-    control = ["save v(refin) v(fb) v(up) v(dn) v(upb) v(dnb) v(vtune) i(vsense)", "set wr_singlescale", "set wr_vecnames"]
+    vectors = "v(refin) v(fbin) v(up) v(dn) v(vtune) i(vsense)"
+    control = [f"save {vectors}", "set wr_singlescale", "set wr_vecnames"]
     for name, vtune, lag in runs:
         control += [f"alterparam vtune = {vtune}", f"alterparam lag = {lag:.6g}", "reset",
-                    f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
-                    f"wrdata {name}.txt v(refin) v(fb) v(up) v(dn) v(upb) v(dnb) v(vtune) i(vsense)", "destroy all"]
-    bench.run("detector", detector_body(bench, load_f), "\n".join(control))
+                    f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}", f"wrdata {name}.txt {vectors}", "destroy all"]
+    bench.run("filter", filter_body(bench, load_f), "\n".join(control))
     results = {}
     start = FIRST_EDGE + (CYCLES - 1) * PERIOD - PERIOD / 4
     for name, vtune, lag in runs:
-        time, refin, fb, up, dn, upb, dnb, vtune_wave, current = bench.table(f"{name}.txt", 9)
+        time, refin, fb, up, dn, vtune_wave, current = bench.table(f"{name}.txt", 7)
         # ngspice's current is from out into the sense source, so it is the pump's output current
         charge = cycle_charge(time, current, start, start + PERIOD)
         half = bench.vdd / 2
@@ -347,9 +437,10 @@ def pulse_width(time, signal, level, start, stop):
     return float(after[0] - rising[0])
 
 
-def pump_dc(bench):
+def pump_dc(bench, vtune):
     """DC up and down currents into a held vtune, the leakage with the pump idle, and the pump's
     capacitance on vtune at the reference frequency."""
+    loads = "\n".join(detector.BIAS_LOADS.values())
     body = f"""Vvdd vdd 0 {{vdd}}
 .param upon=1
 .param dnon=0
@@ -362,11 +453,10 @@ Rupb upbsrc upb 1k
 Rdn dnsrc dn 1k
 Rdnb dnbsrc dnb 1k
 Ren vdd en 1k
-Vout out 0 dc {PRESET_V} ac 1
+Vout out 0 dc {vtune:.6f} ac 1
 Xpump up upb dn dnb en out ib_pump vdd 0 charge_pump
-{bias_users()}
-XMtail ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbank ib_bank ib_bank 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias
+{loads}
 """
     control = f"""op
 let iup = i(vout)
@@ -397,55 +487,58 @@ echo "cout_ff = $&cout_ff"
 def main():
     bench = Bench()
 
-    code, kvco, lock_v, tank_load = oscillator_lock(bench)
+    low_v, high_v = thresholds(bench)
+    lock = oscillator_lock(bench, (low_v, high_v))
+    lock_v = lock["lock_v"]
+    at = min(max(lock_v, low_v), high_v)
 
     # DC pump current and its load on vtune
-    up_ua, down_ua, pump_ff, idle_na = pump_dc(bench)
+    up_ua, down_ua, pump_ff, idle_na = pump_dc(bench, at)
     icp = (up_ua + down_ua) / 2 * 1e-6
-    load = tank_load + pump_ff * 1e-15
+    load = lock["tank_load"] + pump_ff * 1e-15
 
-    # charge against lag at the lock point, and at lag 0 at the window's edges
-    at = min(max(lock_v, WINDOW_EDGES[0]), WINDOW_EDGES[1])
-    runs = [(f"lag{round(lag * 1e12):+d}", at, lag) for lag in FAR_LAGS]
-    runs += [(f"edge{round(v * 100):03d}", v, 0.0) for v in WINDOW_EDGES]
-    results = detector_runs(bench, load, runs)
-    charge = {lag: results[f"lag{round(lag * 1e12):+d}"]["charge"] for lag in FAR_LAGS}
-    gain_near = measure.detector_gain(NEAR_LAGS, [charge[lag] for lag in NEAR_LAGS])
-    gain_far = measure.detector_gain(FAR_LAGS, [charge[lag] for lag in FAR_LAGS])
-    zero, slope = zero_lag(NEAR_LAGS, [charge[lag] for lag in NEAR_LAGS])
-    offset = results["lag+0"]["input_lag"]
+    # gains from the charge into a held vtune, the one method of the detector benches
+    found, (width_up, width_dn), offset = held_charges(bench, at)
+    gain_near, gain_wide = detector.gains(found)
+    near = np.abs(found["lag"]) <= detector.NEAR_LOCK
+    zero, _ = zero_lag(found["lag"][near], found["charge"][near])
 
-    # zero-charge run at the lock point, which also holds the locked ripple
-    locked = detector_runs(bench, load, [("locked", at, zero)])["locked"]
-    zero -= locked["charge"] / slope
-    zeros = [zero]
-    for v in WINDOW_EDGES:
-        zeros.append(-results[f"edge{round(v * 100):03d}"]["charge"] / slope)
-    static = [z + offset for z in zeros]
+    # zero-charge runs with the filter on vtune, at the lock point and at the window's edges
+    start_lag = zero - offset
+    runs = [("locked", at, start_lag), ("edge_low", low_v, start_lag), ("edge_high", high_v, start_lag)]
+    results = filter_runs(bench, load, runs)
+    static = [results[name]["input_lag"] - results[name]["charge"] / gain_near for name, _, _ in runs]
 
+    locked = results["locked"]
     chosen = locked["time"] >= locked["start"]
     time, vtune = locked["time"][chosen], locked["vtune"][chosen]
     trend = np.polyval(np.polyfit(time, vtune, 1), time)
     ripple = measure.tone_amplitude(time, vtune - trend, REFERENCE_HZ)
-    spur = measure.spur_dbc(kvco, ripple, REFERENCE_HZ)
 
-    base = results["lag+0"]
-    width_up = pulse_width(base["time"], base["up"], bench.vdd / 2, base["start"], base["start"] + PERIOD)
-    width_dn = pulse_width(base["time"], base["dn"], bench.vdd / 2, base["start"], base["start"] + PERIOD)
+    # The spur takes the greatest gain of the lock band between the thresholds, since the loop may sit
+    # anywhere in the window and the gain peaks inside it.
+    spur_kvco, spur_at = greatest_gain(lock["levels"], lock["freqs"], lock["gains"])
+    spur = measure.spur_dbc(spur_kvco, ripple, REFERENCE_HZ)
 
     figures = {
         "static_error_ps": worst_magnitude(static) * 1e12,
         "static_zero_ps": static[0] * 1e12,
         "gain_20_ua": gain_near * 1e6,
-        "gain_100_ua": gain_far * 1e6,
+        "gain_100_ua": gain_wide * 1e6,
         "icp_ua": icp * 1e6,
-        "gain_error_pct": gain_error_pct([gain_near, gain_far], icp),
+        "gain_error_pct": gain_error_pct([gain_near, gain_wide], icp),
         "spur_dbc": spur,
+        "spur_kvco_mhz_per_v": spur_kvco / 1e6,
+        "spur_kvco_at_v": spur_at,
         "ripple_uv": ripple * 1e6,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "lock_band": code,
+        "kvco_mhz_per_v": lock["kvco"] / 1e6,
+        "kvco_low_mhz_per_v": lock["gains"][1] / 1e6,
+        "kvco_high_mhz_per_v": lock["gains"][2] / 1e6,
+        "window_low_v": low_v,
+        "window_high_v": high_v,
+        "lock_band": lock["code"],
         "lock_v": lock_v,
-        "tank_load_ff": tank_load * 1e15,
+        "tank_load_ff": lock["tank_load"] * 1e15,
         "pump_load_ff": pump_ff,
         "pump_idle_na": idle_na,
         "pulse_up_ps": width_up * 1e12,

@@ -167,3 +167,88 @@ def test_table_refuses_a_missing_or_garbled_file(tmp_path, monkeypatch):
     (tmp_path / "garbled.txt").write_text("time v(out)\n0 1\n1e-9 oops\n")
     with pytest.raises(MeasureError):
         bench.table("garbled.txt", 2)
+
+
+# staircase of the lock band
+
+def test_schedule_counts_each_level_after_its_step():
+    steps, windows = pfd_pump.schedule([0.95, 0.70, 1.21])
+    assert windows[0] == pytest.approx((pfd_pump.OSC_SETTLE, pfd_pump.OSC_SETTLE + pfd_pump.OSC_COUNT))
+    assert steps == pytest.approx([windows[0][1], windows[1][1]])
+    for step, (start, stop) in zip(steps, windows[1:]):
+        assert start == pytest.approx(step + pfd_pump.OSC_SKIP)
+        assert stop - start == pytest.approx(pfd_pump.OSC_COUNT)
+
+
+def test_staircase_moves_every_level_by_the_offset():
+    text = pfd_pump.staircase([0.95, 0.70], -0.025)
+    values = [float(x) for x in text[4:-1].split()]
+    assert values[1] == pytest.approx(0.925) and values[-1] == pytest.approx(0.675)
+    times = values[0::2]
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def curve(vtune):
+    return 4.6e9 + 300e6 * (vtune - 0.7) - 200e6 * (vtune - 0.95) ** 2
+
+
+def slope(vtune):
+    return 300e6 - 400e6 * (vtune - 0.95)
+
+
+LEVELS = [0.95, 0.70, 1.21]
+
+
+def test_hermite_gives_a_quadratic_back_in_any_order():
+    freqs, gains = [curve(v) for v in LEVELS], [slope(v) for v in LEVELS]
+    for at in (0.7, 0.8, 1.0, 1.21):
+        value, gain = pfd_pump.hermite(LEVELS, freqs, gains, at)
+        assert value == pytest.approx(curve(at), abs=1e3)
+        assert gain == pytest.approx(slope(at), rel=1e-6)
+    order = [1, 0, 2]
+    assert pfd_pump.hermite([LEVELS[k] for k in order], [freqs[k] for k in order], [gains[k] for k in order],
+                            0.8)[0] == pytest.approx(curve(0.8), abs=1e3)
+
+
+def test_hermite_refuses_a_point_outside_or_garbled_levels():
+    freqs, gains = [curve(v) for v in LEVELS], [slope(v) for v in LEVELS]
+    with pytest.raises(MeasureError):
+        pfd_pump.hermite(LEVELS, freqs, gains, 1.3)
+    with pytest.raises(MeasureError):
+        pfd_pump.hermite([0.7, 0.7], freqs[:2], gains[:2], 0.7)
+    with pytest.raises(MeasureError):
+        pfd_pump.hermite(LEVELS, [freqs[0], np.nan, freqs[2]], gains, 0.8)
+
+
+def test_lock_point_on_a_known_curve():
+    freqs, gains = [curve(v) for v in LEVELS], [slope(v) for v in LEVELS]
+    target = curve(0.83)
+    at, gain = pfd_pump.lock_point(LEVELS, freqs, gains, target)
+    assert at == pytest.approx(0.83, abs=1e-6)
+    assert gain == pytest.approx(slope(0.83), rel=1e-6)
+
+
+def test_lock_point_outside_the_band_or_on_a_falling_band_fails():
+    freqs, gains = [curve(v) for v in LEVELS], [slope(v) for v in LEVELS]
+    with pytest.raises(MeasureError):
+        pfd_pump.lock_point(LEVELS, freqs, gains, curve(1.3))
+    with pytest.raises(MeasureError):
+        pfd_pump.lock_point(LEVELS, [-f for f in freqs], [-g for g in gains], -curve(0.83))
+
+
+def test_greatest_gain_inside_the_window_and_at_either_end():
+    # gain peaking at 0.95 V, between the thresholds
+    def peaked(v):
+        return 4.6e9 + 300e6 * (v - 0.95) - 400e6 * (v - 0.95) ** 3 / 3
+
+    def peaked_slope(v):
+        return 300e6 - 400e6 * (v - 0.95) ** 2
+
+    gain, at = pfd_pump.greatest_gain(LEVELS, [peaked(v) for v in LEVELS], [peaked_slope(v) for v in LEVELS])
+    assert gain == pytest.approx(300e6, rel=1e-3) and at == pytest.approx(0.95, abs=0.01)
+    for sign in (1, -1):
+        gains = [300e6 + sign * 100e6 * (v - 0.95) for v in LEVELS]
+        freqs = [4.8e9 + 300e6 * (v - 0.95) + sign * 50e6 * (v - 0.95) ** 2 for v in LEVELS]
+        gain, at = pfd_pump.greatest_gain(LEVELS, freqs, gains)
+        assert at == pytest.approx(1.21 if sign > 0 else 0.70)
+        assert gain == pytest.approx(300e6 + 100e6 * (0.26 if sign > 0 else 0.25), rel=1e-6)

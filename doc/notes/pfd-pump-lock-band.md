@@ -49,3 +49,5 @@ Schematic, no mismatch (--samples 0), one run at each corner.
 | Detector gain error (%) | 10.26 | 10.48 | 7.94 | 8.30 | 13.41 |
 
 The after runs are build/helper_pfd/tt, build/helper_pfd/ff_cold and build/helper_pfd/ss_hot. The band and the gain now agree with the oscillator bench at every corner (band 4 at 0.91, 0.88 and 1.05 V there with 296, 271 and 311 MHz/V). The spur moved by the ratio of the gains and by the ripple at the new lock voltage. It rose by 0.8 dB at tt, which leaves the nominal figure 0.1 dB short of the -45 dBc stretch goal, and fell by 1.1 dB at ff_cold. The zero moved by 1.5 ps at tt and 1.9 ps at ff_cold towards zero, since the detector now runs at the higher lock voltage with the smaller load.
+
+The band's gain run has since become a staircase through the preset and the monitor's thresholds, described in the note on the gain in the window.

@@ -1,0 +1,28 @@
+# pfd_pump bench: the oscillator gain over the tracking window
+
+The loop may sit anywhere between the tune monitor's thresholds (0.39 and 0.67 of vdd), so the reference spur must be judged with the greatest oscillator gain in that window, not with the gain at the lock point alone. The gain of a band bends over the window. At tt, band 4 gives 197 MHz/V at the low threshold, 307 MHz/V at the preset and 248 MHz/V at the high threshold, so its greatest gain lies inside the window.
+
+## Method
+
+The bench reads the thresholds in its own run with the window deck (benches/window.py), then runs two copies of the lock band POINT_V (50 mV) apart through three levels: the preset, the low threshold and the high threshold. The first level is held for 16 ns while the amplitude loop settles and counted over 2 ns. Each later level is counted over 2 ns after 1.5 ns. The difference of the two copies at a level is the point gain there, and what is left of the settling is alike in both and cancels. A cubic Hermite curve through the three frequencies and gains gives the lock point, the gain at the lock point and the greatest gain between the thresholds, which the spur uses. The bench prints the gains at both thresholds, the greatest gain and where it lies.
+
+The tank's load on vtune comes from the charge that each copy takes in its step from the preset to the low threshold, averaged over 2 ns windows on either side. It is the large-signal load over that step, about 0.38 pF at tt, where the monitor tank bench reads 0.43 and 0.32 pF at 0.7 and 0.95 V.
+
+## Run time
+
+The oscillator runs at 4 ps steps (52 steps a cycle), against 3 ps before. Frequencies read about 3 MHz lower than at 3 ps, which moves the lock point by about 10 mV. The probe now stops at 18 ns and the staircase at 25 ns, and the lock-point rerun of the earlier two-copy method is gone. At tt the oscillator part took 2.8 min against 3.8 min, and the whole run 4.4 min against 5.7 min, with the added held charge run of the detector (build/work/pfd/pp_tt1 before, pp_tt3 after, schematic, one run at a time on a shared machine).
+
+## Results at tt
+
+Schematic, no mismatch (build/work/pfd/pp_tt3).
+
+| Figure | Value |
+|---|---|
+| Thresholds | 0.6999 and 1.2063 V |
+| Lock band and point | 4, 0.918 V |
+| Gain at the low threshold, lock point, high threshold | 196.6, 300.0, 248.3 MHz/V |
+| Greatest gain in the window | 308.0 MHz/V at 0.98 V |
+| Ripple on vtune | 5199 uV |
+| Reference spur with the greatest gain | -45.45 dBc |
+
+With the gain at the lock point the spur would read 0.23 dB lower.
