@@ -12,15 +12,17 @@ MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 all: model
 
 # Python packages, pinned
-$(VENV)/ready: requirements.txt
+$(VENV)/ready: requirements.txt | tools
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 tools:
-	@for tool in ngspice openvaf signoff patch stdbuf; do \
+	@for tool in python3 ngspice openvaf signoff patch stdbuf; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
-	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+	@python3 -c "import ensurepip, venv" 2>/dev/null || { echo "python3-venv is not installed"; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds sky130A"; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT=$(PDK_ROOT) does not hold sky130A"; exit 1; }
 
 deps: $(VENV)/ready tools
 

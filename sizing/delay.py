@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from gmid import CORNERS, LIBRARY, SPICEINIT, TABLES, WORK
+from gmid import CORNERS, SPICEINIT, TABLES, WORK, library
 
 WIDTHS = [0.42, 0.84, 1.68, 3.36]
 RATIO = 2.0
@@ -28,7 +28,7 @@ def inverter(name, input_node, output_node, width):
 def deck(corner):
     vdd, temp = CORNERS[corner]
     half = PERIOD_NS / 2
-    lines = [f"FO4 inverter delay at {corner}", f".lib {LIBRARY} {corner}", f".temp {temp}",
+    lines = [f"FO4 inverter delay at {corner}", f".lib {library()} {corner}", f".temp {temp}",
              f"vsupply vdd 0 {vdd}",
              f"vin src 0 pulse(0 {vdd} 0.2n 50p 50p {half - 0.05}n {PERIOD_NS}n)"]
     measures = []

@@ -12,7 +12,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "sizing"
 TABLES = Path(__file__).resolve().parent / "tables"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"]
 
@@ -28,6 +27,16 @@ COLUMNS = ["l_um", "vgs_v", "id_w_ua_um", "gm_id_per_v", "gm_gds", "ft_ghz", "vd
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=8\n"
 
 
+def library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not path.is_file():
+        sys.exit(f"PDK_ROOT does not hold sky130A: {path} is missing")
+    return path
+
+
 def instance(index):
     return f"xd{index}"
 
@@ -38,7 +47,7 @@ def probe(device, index, quantity):
 
 def deck(corner):
     vdd, temp = CORNERS[corner]
-    lines = [f"gm/ID sweep at {corner}", f".lib {LIBRARY} {corner}", f".temp {temp}",
+    lines = [f"gm/ID sweep at {corner}", f".lib {library()} {corner}", f".temp {temp}",
              f"vds dn 0 {vdd / 2}", "vgs gn 0 0",
              f"vdp dp 0 {-vdd / 2}", "egp gp 0 gn 0 -1"]
     probes = []
