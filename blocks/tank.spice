@@ -15,6 +15,9 @@ X_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=10 ad=5.8
 * Sized for about 260 MHz/V near 1 V at tt, about 2.2 bank steps over the tracking window.
 X_tune_np vtune outp vtune vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=15 ad=8.7 as=8.7 pd=64.35 ps=64.35
 X_tune_nn vtune outn vtune vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=15 ad=8.7 as=8.7 pd=64.35 ps=64.35
+* L = 0.35 um: at 0.15 um the same gate area swings only 2:1 over vtune 0.3 to 1.4 V against 3.3:1
+* here, since overlap and fringe stay fixed. The longer channel costs Q: with NQS on, a pfet reads
+* a Q near 2 at vtune 0.9 to 1.0 V and 4.8 GHz (AC run of one device at tt, schematic).
 X_tune_pp outp vtune outp outp sky130_fd_pr__pfet_01v8 L=0.35 W=24 nf=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
 X_tune_pn outn vtune outn outn sky130_fd_pr__pfet_01v8 L=0.35 W=24 nf=6 ad=3.48 as=3.48 pd=25.74 ps=25.74
 * n-well of each pfet to the substrate, about 4.8 by 6.6 um
