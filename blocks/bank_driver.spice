@@ -1,5 +1,5 @@
 * bank_driver
-.subckt bank_driver band0 band1 band2 band3 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 ibias vdd vss
+.subckt bank_driver band0 band1 band2 band3 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vtune ready ibias vdd vss
 
 * bias
 * 20 uA reference and a PMOS copy for the pull-up sources
@@ -15,9 +15,11 @@ X_level_source bias_low bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2
 X_level_mirror bias_low bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * 8 um at L = 0.5 puts the level near 0.7 V with 20 uA
 X_level low low vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The on level tunes the tank as vtune does, so it is held by 3.6 pF against supply and substrate noise
-X_level_hold1 low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-X_level_hold2 low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The on level tunes the tank as vtune does, so it is held by 3.6 pF against substrate noise.
+* The hold returns to vdd, the centre tap's supply, so that supply noise moves the level with the tank
+* instead of tuning it. The met3 bottom plate (c1) is the vdd side.
+X_level_hold1 low vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_level_hold2 low vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * thermometer decoder
 * Line b(i) goes to vdd (unit off) for every code above i, so frequency rises with the code.
@@ -134,81 +136,168 @@ X_command14_nb command14_mid three7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.8
 
 * slew-limited line drivers
 * about 0.2 uA each way into 1.8 pF and the units, 1.1 V in about 10 us
+* Each line's capacitor returns to vdd as the on level's hold does, so a line at either level follows
+* the supply with the tank. A line therefore starts at vdd on power-up, which leaves its units off.
 X_up_source0 up0 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch0 b0 command0 up0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch0 b0 command0 down0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink0 down0 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap0 b0 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap0 b0 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source1 up1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch1 b1 command1 up1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch1 b1 command1 down1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink1 down1 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap1 b1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap1 b1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source2 up2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch2 b2 command2 up2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch2 b2 command2 down2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink2 down2 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap2 b2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap2 b2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source3 up3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch3 b3 command3 up3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch3 b3 command3 down3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink3 down3 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap3 b3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap3 b3 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source4 up4 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch4 b4 command4 up4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch4 b4 command4 down4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink4 down4 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap4 b4 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap4 b4 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source5 up5 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch5 b5 command5 up5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch5 b5 command5 down5 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink5 down5 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap5 b5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap5 b5 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source6 up6 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch6 b6 command6 up6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch6 b6 command6 down6 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink6 down6 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap6 b6 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap6 b6 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source7 up7 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch7 b7 command7 up7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch7 b7 command7 down7 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink7 down7 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap7 b7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap7 b7 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source8 up8 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch8 b8 command8 up8 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch8 b8 command8 down8 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink8 down8 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap8 b8 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap8 b8 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source9 up9 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch9 b9 command9 up9 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch9 b9 command9 down9 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink9 down9 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap9 b9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap9 b9 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source10 up10 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch10 b10 command10 up10 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch10 b10 command10 down10 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink10 down10 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap10 b10 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap10 b10 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source11 up11 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch11 b11 command11 up11 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch11 b11 command11 down11 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink11 down11 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap11 b11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap11 b11 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source12 up12 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch12 b12 command12 up12 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch12 b12 command12 down12 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink12 down12 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap12 b12 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap12 b12 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source13 up13 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch13 b13 command13 up13 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch13 b13 command13 down13 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink13 down13 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap13 b13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap13 b13 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X_up_source14 up14 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch14 b14 command14 up14 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch14 b14 command14 down14 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink14 down14 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_line_cap14 b14 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_line_cap14 b14 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* power-up ready
+* ready enables the tail. It sets once every line that holds a unit on has come within about
+* 0.25 V of the on level and vtune has come down from vdd. Only a lost supply clears it, so a bank
+* step never stops the tank. The set path overrides the latch, so an operating point with the lines
+* and vtune at their levels finds ready high.
+
+* on level less one Vgs
+* A hundred times the width of a sense device, so a sense device whose line stands at the on level
+* carries 40 nA and fifteen of them stay well below the 2 uA pull-up. The 4 uA sink takes the
+* pull-up's whole current when a line is busy.
+X_follower vdd low sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=42 nf=10 ad=5.8 as=6.38 pd=46.9 ps=51.58
+X_follower_sink sense_low ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* lines still above the on level
+* A line that is commanded on pulls lines_ok low until it is within about 0.25 V of the level.
+* Lines commanded off need no sense, since their capacitors hold them at vdd from the start.
+X_lines_pullup lines_ok bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_sense_on0 lines_ok command0 sense0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense0 sense0 b0 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on1 lines_ok command1 sense1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense1 sense1 b1 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on2 lines_ok command2 sense2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense2 sense2 b2 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on3 lines_ok command3 sense3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense3 sense3 b3 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on4 lines_ok command4 sense4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense4 sense4 b4 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on5 lines_ok command5 sense5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense5 sense5 b5 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on6 lines_ok command6 sense6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense6 sense6 b6 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on7 lines_ok command7 sense7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense7 sense7 b7 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on8 lines_ok command8 sense8 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense8 sense8 b8 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on9 lines_ok command9 sense9 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense9 sense9 b9 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on10 lines_ok command10 sense10 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense10 sense10 b10 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on11 lines_ok command11 sense11 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense11 sense11 b11 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on12 lines_ok command12 sense12 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense12 sense12 b12 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on13 lines_ok command13 sense13 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense13 sense13 b13 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense_on14 lines_ok command14 sense14 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_sense14 sense14 b14 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vtune below 0.8 vdd
+* The preset pulls vtune down from vdd, where the filter's capacitors start it. A comparator against
+* a tap at 0.8 vdd, well above any level that a bench starts vtune at, tells that the preset has taken it.
+* 2 uA each in the divider and the pair. An nfet pair, since both inputs sit near vdd.
+X_tap_top vdd tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
+X_tap1 tap tap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
+X_tap2 tap1 tap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
+X_tap3 tap2 tap3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
+X_tap4 tap3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
+X_tune_in tune_ok vtune tune_common vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X_tune_ref tune_mirror tap tune_common vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X_tune_mirror tune_mirror tune_mirror vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 30 fF to vdd keeps the load off while the supply ramps
+X_tune_mirror_start tune_mirror vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+X_tune_load tune_ok tune_mirror vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X_tune_sink tune_common ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* set-dominant latch
+* The comparator's low output stops near its common source, about 0.65 V, so the two conditions
+* pass through a gate before they reach the latch. The latch's pull-up is long, so the set device
+* overrides it. ready_b starts high with the supply, since its pull-up is the only device on while
+* ready is low.
+X_set_nand_pa set_b lines_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_set_nand_pb set_b tune_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_set_nand_na set_b lines_ok set_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_set_nand_nb set_mid tune_ok vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_set_p set set_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_set_n set set_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_set ready_b set vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_hold_up ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_hold_down ready_b ready vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_ready_p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_ready_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 50 fF each way, so a fast supply ramp also leaves the latch clear
+X_ready_b_start ready_b vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+X_ready_start ready vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wiring inside the driver
 * The bias lines run past all fifteen drivers.
@@ -301,6 +390,34 @@ Cw_up13 up13 vss 1f
 Cw_down13 down13 vss 1f
 Cw_up14 up14 vss 1f
 Cw_down14 down14 vss 1f
+
+* ready
+Cw_sense_low sense_low vss 10f
+Cw_lines_ok lines_ok vss 20f
+Cw_sense0 sense0 vss 1f
+Cw_sense1 sense1 vss 1f
+Cw_sense2 sense2 vss 1f
+Cw_sense3 sense3 vss 1f
+Cw_sense4 sense4 vss 1f
+Cw_sense5 sense5 vss 1f
+Cw_sense6 sense6 vss 1f
+Cw_sense7 sense7 vss 1f
+Cw_sense8 sense8 vss 1f
+Cw_sense9 sense9 vss 1f
+Cw_sense10 sense10 vss 1f
+Cw_sense11 sense11 vss 1f
+Cw_sense12 sense12 vss 1f
+Cw_sense13 sense13 vss 1f
+Cw_sense14 sense14 vss 1f
+Cw_tap tap vss 2f
+Cw_tune_common tune_common vss 1f
+Cw_tune_mirror tune_mirror vss 1f
+Cw_tune_ok tune_ok vss 2f
+Cw_set_b set_b vss 1f
+Cw_set_mid set_mid vss 1f
+Cw_set set vss 1f
+Cw_ready_b ready_b vss 2f
+Cw_ready ready vss 10f
 
 * wiring to the tank
 Cw_b0 b0 vss 10f

@@ -1,0 +1,306 @@
+# power_up bench
+import os
+import pathlib
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+RAMPS_NS = {"fast": 100, "slow": 2000}
+UNITS = 15
+CODE = 8
+LIMIT_US = 40
+QUIET_STEP_NS = 20
+STEP_PS = 3.5
+RUN_NS = 240
+SETTLE_WINDOW_NS = 40
+SETTLE_TOLERANCE = 0.02
+PERIOD_PS = 208
+SEED_A = 10e-6
+DRIVE_OHMS = 1000
+PRESET_OHMS = 10000
+TAIL_ID = "@m.x_osc.x_tail.x_source.msky130_fd_pr__nfet_01v8[id]"
+LINES = [f"x_osc.b{i}" for i in range(UNITS)]
+WAVES = ["outp", "outn", "vtune", "x_osc.tail", "x_osc.ready"] + LINES
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# measurements
+
+def checked(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("a waveform needs two points or more")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    out = []
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise MeasureError("a signal and its time differ in length")
+        if not np.all(np.isfinite(signal)):
+            raise MeasureError("a waveform holds a value that is not finite")
+        out.append(signal)
+    return time, out
+
+
+def rise_time(time, signal, level):
+    """First time that signal crosses level going up, interpolated; a signal that never does fails."""
+    time, (signal,) = checked(time, signal)
+    above = signal >= level
+    if above[0]:
+        raise MeasureError("the signal starts above the level")
+    if not above.any():
+        raise MeasureError("the signal never rises through the level")
+    k = int(np.argmax(above))
+    return float(time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1]))
+
+
+def pair_oxide(outp, outn, tail):
+    """Largest gate-to-source or gate-to-drain voltage of either pair device, as a magnitude."""
+    outp, outn, tail = (np.asarray(v, dtype=float) for v in (outp, outn, tail))
+    return float(max(np.abs(outn - tail).max(), np.abs(outp - tail).max(), np.abs(outp - outn).max()))
+
+
+def tune_oxide(outp, outn, vtune):
+    """Largest gate-to-channel voltage of the tuning devices, tank side against vtune, as a magnitude."""
+    outp, outn, vtune = (np.asarray(v, dtype=float) for v in (outp, outn, vtune))
+    return float(max(np.abs(outp - vtune).max(), np.abs(outn - vtune).max()))
+
+
+def unit_oxide(outp, outn, lines):
+    """Largest gate-to-channel voltage of any bank unit, tank side against its own line."""
+    outp, outn = np.asarray(outp, dtype=float), np.asarray(outn, dtype=float)
+    if len(lines) == 0:
+        raise MeasureError("no bank line was given")
+    worst = 0.0
+    for line in lines:
+        line = np.asarray(line, dtype=float)
+        if line.shape != outp.shape:
+            raise MeasureError("a line and the tank differ in length")
+        worst = max(worst, float(np.abs(outp - line).max()), float(np.abs(outn - line).max()))
+    return worst
+
+
+def cycle_mean(time, signal, period):
+    """Mean of signal over the period that ends at each point of a uniform grid of period/20."""
+    time, (signal,) = checked(time, signal)
+    if period <= 0 or time[-1] - time[0] < 2 * period:
+        raise MeasureError("the record is shorter than two periods")
+    grid = np.arange(time[0], time[-1], period / 20)
+    values = np.interp(grid, time, signal)
+    kernel = np.ones(20) / 20
+    return grid[19:], np.convolve(values, kernel, mode="valid")
+
+
+def start_over_running(time, current, period, window):
+    """Largest cycle mean of the tail current over its mean in the last window."""
+    grid, mean = cycle_mean(time, current, period)
+    last = grid >= grid[-1] - window
+    running = float(mean[last].mean())
+    if running <= 0:
+        raise MeasureError("the tail carries no running current")
+    return float(mean.max()) / running, running
+
+
+def swing_settled(time, outp, outn, window, tolerance):
+    """Differential peak in the last window and in the one before, and whether they agree within tolerance."""
+    time, (outp, outn) = checked(time, outp, outn)
+    end = time[-1]
+    if end - time[0] < 2 * window:
+        raise MeasureError("the run is shorter than two settling windows")
+    last = time >= end - window
+    before = (time >= end - 2 * window) & ~last
+    difference = np.abs(outp - outn)
+    peak_last, peak_before = float(difference[last].max()), float(difference[before].max())
+    if peak_last < 0.1:
+        raise MeasureError(f"the tank is not oscillating, peak {peak_last:.3g} V")
+    return peak_last, peak_before, abs(peak_last - peak_before) <= tolerance * peak_last
+
+
+def read_raw(path):
+    """Names and values of a binary ngspice raw file of one real transient."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name} was not written")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path.name} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    try:
+        count = int(re.search(r"^No\. Variables:\s*(\d+)", header, re.M)[1])
+        points = int(re.search(r"^No\. Points:\s*(\d+)", header, re.M)[1])
+    except TypeError:
+        raise MeasureError(f"{path.name} has no variable or point count") from None
+    start = re.search(r"^Variables:", header, re.M)
+    if start is None:
+        raise MeasureError(f"{path.name} lists no variables")
+    listed = header[start.end():].strip().splitlines()
+    names = [line.split()[1] for line in listed]
+    if len(names) != count:
+        raise MeasureError(f"{path.name} lists {len(names)} of {count} variables")
+    body = np.frombuffer(data[marker + 8:], dtype=np.float64)
+    if body.size != count * points or points < 2:
+        raise MeasureError(f"{path.name} holds {body.size} values for {count} variables and {points} points")
+    values = body.reshape(points, count)
+    return {name.lower(): values[:, k] for k, name in enumerate(names)}
+
+
+# decks
+
+def head(title, environment):
+    return [f"* {title}", f".include {environment['header']}", f".include {environment['netlist']}",
+            f".include {environment['root']}/blocks/oscillator.spice", ".option method=trap"]
+
+
+def fixture(supply):
+    """The IP's analog blocks from vtune down, loaded as in the IP. supply is the source of vdd and of
+    every logic high, a ramp or a level."""
+    lines = ["X_osc outp outn vtune band0 band1 band2 band3 ib_tail ib_bank vdd 0 oscillator",
+             "X_bias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias",
+             "X_buf outp outn clk ib_buf vdd 0 vco_buf",
+             "X_first clk q qb vdd 0 tspc_div2",
+             "X_cml outp outn adc_p adc_n ib_cml vdd 0 cml_out",
+             "C_adc_p adc_p 0 100f",
+             "C_adc_n adc_n 0 100f",
+             "X_pump up upb dn dnb en vtune ib_pump vdd 0 charge_pump",
+             "X_filter vtune vdd 0 loop_filter",
+             "X_preset vtune preset vdd 0 tune_preset",
+             "X_monitor vtune vt_hi vt_lo ib_mon vdd 0 tune_monitor",
+             "Cw_vtune vtune 0 10f",
+             f"V_supply vdd 0 {supply}",
+             f"V_high high 0 {supply}"]
+    # pump off and idle as before lock, preset held on by the logic
+    for name, high in (("up", False), ("upb", True), ("dn", False), ("dnb", True), ("en", False)):
+        lines.append(f"R_{name} {'high' if high else '0'} {name} {DRIVE_OHMS}")
+    lines.append(f"R_preset high preset {PRESET_OHMS}")
+    for i in range(4):
+        lines.append(f"R_band{i} {'high' if (CODE >> i) & 1 else '0'} band{i} {DRIVE_OHMS}")
+    return lines
+
+
+def quiet_deck(environment, vdd, ramp_ns):
+    """From zero supply until ready rises, in long steps, then the whole state into a raw file."""
+    supply = f"pwl(0 0 {ramp_ns}n {vdd})"
+    lines = head(f"power_up bench, {ramp_ns} ns ramp until ready", environment) + fixture(supply)
+    lines += [".control", "save all", f"stop when v(x_osc.ready) > {vdd / 2:.4f}",
+              f"tran {QUIET_STEP_NS}n {LIMIT_US}u 0 {QUIET_STEP_NS}n", "write quiet.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def state_lines(state, sources):
+    """.ic lines for every node of the quiet run's last point, except nodes that a source drives and the
+    coil's inner nodes, which an inductor ties to the tank."""
+    lines = []
+    for name, values in state.items():
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match is None:
+            continue
+        node = match[1]
+        if "#" in node or node in sources or node.startswith("x_osc.x_coil."):
+            continue
+        lines.append(f".ic v({node})={values[-1]:.9g}")
+    if not lines:
+        raise MeasureError("the quiet run left no node voltages")
+    return lines
+
+
+def running_deck(environment, vdd, state):
+    """From the quiet run's last point with the supply at its level, 50 steps a cycle until the swing settles."""
+    lines = head("power_up bench, soft start from ready", environment) + fixture(f"{vdd}")
+    lines += state_lines(state, {"vdd", "high"})
+    # A few fC each 10 ns seed the tank as its noise would, so it starts once the tail allows.
+    lines.append(f"I_seed outn outp pulse(0 {SEED_A:.3g} 0 20p 20p 60p 10n)")
+    vectors = " ".join(f"v({name})" for name in WAVES)
+    lines += [".control", f"save {vectors} {TAIL_ID}",
+              f"tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p", "write running.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def simulate(folder, name, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or "simulation(s) aborted" in text or "\nError" in text:
+        raise MeasureError(f"ngspice failed on {name}.sp in {folder.name}, see {name}.log")
+    return text
+
+
+# runs
+
+def stresses(table):
+    lines = [table[f"v({line})"] for line in LINES]
+    return {"pair": pair_oxide(table["v(outp)"], table["v(outn)"], table["v(x_osc.tail)"]),
+            "tune": tune_oxide(table["v(outp)"], table["v(outn)"], table["v(vtune)"]),
+            "unit": unit_oxide(table["v(outp)"], table["v(outn)"], lines)}
+
+
+def named(table):
+    """The raw file's node vectors under v(node), whichever form the file uses."""
+    return {(name if name.startswith(("v(", "i(", "@")) or name == "time" else f"v({name})"): values
+            for name, values in table.items()}
+
+
+def ramp_run(environment, folder, vdd, ramp_ns):
+    # ngspice can't change its largest step within a run, so the quiet part until ready runs in long
+    # steps and hands its state to a second run that steps 50 times a cycle or more.
+    simulate(folder, "quiet", quiet_deck(environment, vdd, ramp_ns))
+    quiet = read_raw(folder / "quiet.raw")
+    table = named(quiet)
+    ready_s = rise_time(table["time"], table["v(x_osc.ready)"], vdd / 2)
+    if ready_s < ramp_ns * 1e-9:
+        raise MeasureError(f"ready rose at {ready_s * 1e6:.3g} us, before the ramp's end")
+    quiet_stress = stresses(table)
+
+    simulate(folder, "running", running_deck(environment, vdd, quiet))
+    table = named(read_raw(folder / "running.raw"))
+    time = table["time"]
+    running_stress = stresses(table)
+    peak, before, settled = swing_settled(time, table["v(outp)"], table["v(outn)"], SETTLE_WINDOW_NS * 1e-9,
+                                          SETTLE_TOLERANCE)
+    if not settled:
+        raise MeasureError(f"the swing has not settled by {RUN_NS} ns after ready: {before:.4g} then {peak:.4g} V")
+    current = table.get(f"i({TAIL_ID})", table.get(TAIL_ID))
+    if current is None:
+        raise MeasureError("the running run did not keep the tail current")
+    ratio, running = start_over_running(time, current, PERIOD_PS * 1e-12, SETTLE_WINDOW_NS * 1e-9)
+    worst = {key: max(quiet_stress[key], running_stress[key]) for key in quiet_stress}
+    return {"ready_us": ready_s * 1e6, "start_ratio": ratio, "running_ma": running * 1e3, "swing_v": peak,
+            "pair_v": worst["pair"], "tune_v": worst["tune"], "unit_v": worst["unit"]}
+
+
+def main():
+    environment = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                   "root": str(pathlib.Path.cwd().resolve())}
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    with ThreadPoolExecutor(max_workers=len(RAMPS_NS)) as pool:
+        jobs = {name: pool.submit(ramp_run, environment, folder / name, vdd, ramp) for name, ramp in RAMPS_NS.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    for name, result in results.items():
+        for key in ("ready_us", "start_ratio", "running_ma", "swing_v", "pair_v", "tune_v", "unit_v"):
+            print(f"{name}_{key} = {result[key]:.6g}")
+    for key in ("pair_v", "tune_v", "unit_v"):
+        print(f"{key.replace('_v', '_oxide_v')} = {max(result[key] for result in results.values()):.6g}")
+    print(f"start_ratio = {max(result['start_ratio'] for result in results.values()):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"power_up bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
