@@ -1,6 +1,6 @@
 * Bias currents, pump current times the filter resistor, and bias power
 
-.param icpr_design=1.905
+.param icpr_design=1.524
 
 * Supplies, ramped so that the start-up circuits must act
 Vbias vddb 0 pwl(0 0 5u {vdd})
@@ -33,13 +33,12 @@ Ren vdd en 1k
 Vout out 0 0.9
 Xpump up upb dn dnb en out pump vdd 0 charge_pump
 
-* Replica of the filter resistor, five segments as in the loop filter
+* Replica of the filter resistor, four segments as in the loop filter
 Vr rtop 0 1
 XRr1 rtop r1 0 sky130_fd_pr__res_high_po w=1.41 l=12.56
 XRr2 r1 r2 0 sky130_fd_pr__res_high_po w=1.41 l=12.56
 XRr3 r2 r3 0 sky130_fd_pr__res_high_po w=1.41 l=12.56
-XRr4 r3 r4 0 sky130_fd_pr__res_high_po w=1.41 l=12.56
-XRr5 r4 0 0 sky130_fd_pr__res_high_po w=1.41 l=12.56
+XRr4 r3 0 0 sky130_fd_pr__res_high_po w=1.41 l=12.56
 
 .tran 20n 40u
 

@@ -1,13 +1,14 @@
 * loop_filter: second-order passive filter on vtune
 .subckt loop_filter vtune vdd vss
 
-* zero resistor, 15.9 kOhm in five folds
+* zero resistor, 12.7 kOhm in four folds
 * w 1.41, which the pump bias resistor must share for Icp*R to track
+* Four segments put the crossover at the tt lock points near 2 MHz. Five gave 2.5 to 2.6 MHz there
+* and 2.96 MHz at ff_cold's greatest gain.
 xr1 vtune r1 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
-xr4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
-xr5 r4 zero vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+xr4 r3 zero vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 
 * integrating capacitor, 37 pF as 21 plates of 29.55 um
 * C1 and C2 return to vdd, the centre tap's supply, so that supply noise above the loop's

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "bias.sp"
+DESIGN = float(re.search(r"^\.param icpr_design=(\S+)", BENCH.read_text(), re.M).group(1))
 FIGURES = ["i_up", "i_dn", "i_r", "ib_tail_ua", "ib_buf_ua", "ib_cml_ua", "ib_mon_ua", "ib_bank_ua",
            "bias_power_mw", "icp_ua", "filter_r_kohm", "icpr_v", "icpr_error_pct"]
 
@@ -58,14 +59,15 @@ def test_icp_times_r_of_known_sources(tmp_path, up_ua, down_ua, r_kohm):
     assert values["icp_ua"] == pytest.approx(icp, rel=1e-3)
     assert values["filter_r_kohm"] == pytest.approx(r_kohm, rel=1e-3)
     assert values["icpr_v"] == pytest.approx(icpr, rel=1e-3)
-    assert values["icpr_error_pct"] == pytest.approx(100 * abs(icpr / 1.905 - 1), abs=2e-3)
+    assert values["icpr_error_pct"] == pytest.approx(100 * abs(icpr / DESIGN - 1), abs=2e-3)
 
 
 def test_error_is_read_on_both_sides_of_the_design_value(tmp_path):
-    low = run(tmp_path, netlist(120, 120, 14.0))["icpr_error_pct"]
-    high = run(tmp_path, netlist(120, 120, 17.75))["icpr_error_pct"]
-    assert low == pytest.approx(100 * (1 - 1.68 / 1.905), rel=1e-3)
-    assert high == pytest.approx(100 * (2.13 / 1.905 - 1), rel=1e-3)
+    # 12 % low and 11.8 % high of the design value
+    low = run(tmp_path, netlist(120, 120, 0.88 * DESIGN / 0.12))["icpr_error_pct"]
+    high = run(tmp_path, netlist(120, 120, 1.118 * DESIGN / 0.12))["icpr_error_pct"]
+    assert low == pytest.approx(12.0, rel=1e-3)
+    assert high == pytest.approx(11.8, rel=1e-3)
 
 
 def test_bias_currents_and_power(tmp_path):

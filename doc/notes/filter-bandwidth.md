@@ -1,17 +1,27 @@
-# Filter: resistor set from the measured detector gain
+# Filter: resistor set from the measured gains
 
-The first filter (12.7 kOhm, 37 pF, 0.9 pF) was sized for a detector that delivers Icp of charge per unit of phase. The redesigned detector and pump deliver 89 to 134 µA near lock against a DC pump current of 101 to 144 µA (gain_20_ua, schematic, pfd_pump runs at tt, ss_hot and ff_cold), so the product of detector gain and filter resistor is about 1.3 V rather than the 1.52 V of Icp times R. With four segments our loop-gain calculation put the bandwidth at 1.7 to 1.8 MHz at the geometric mean of the tracking window's least and greatest oscillator gain at tt.
+The zero resistor is four res_high_po segments (w = 1.41, l = 12.56), 12.7 kOhm at tt, in series with C1 = 37 pF, and C2 = 0.58 pF sits across both. The bias block's pump reference is fourteen segments of the same geometry, so the pump current times R holds its design value of 1.524 V within 0.15 % at tt, 0.74 % at ss_hot and 0.16 % at ff_cold (bias bench, schematic, 2026-12-23).
 
-The resistor is now five res_high_po segments of the same geometry (15.9 kOhm at tt), which brings that figure to 2.1 to 2.2 MHz. C1 stays at 21 plates, and C2 shrank for the reason given in the note on capacitance on vtune. The pump's reference resistor in the bias block must follow the filter to five segments, so that Icp times R still tracks over the corners.
+## How R was chosen
 
-## Loop gain over the corners
+Near the crossover the loop gain falls as Kd R Kvco / (N w), since the crossover lies three to seven times above the filter's zero. The bandwidth is therefore nearly proportional to R, and C1 hardly moves it: at ss_hot's lower threshold, C1 at 0.9 or 1.15 times its value moves the crossover from 1.252 MHz to 1.254 or 1.251 MHz. So R alone sets where the bandwidth sits, and C1 only sets the margin and the ratio to the loads on vtune.
 
-The figures below come from `bandwidth_and_margin` of the loop model on block-bench figures (schematic). The oscillator gains are the least, the lock-point and the greatest gain in 0.7 to 1.2 V for every band that holds 4.80 GHz there (vco bench, build/model/vco). The detector gains are gain_20_ua from the pfd_pump bench, the vtune load is the oscillator bench's worst tank load plus the pump's output capacitance, and the filter values are those of the monitor bench for four segments, scaled to five. The sampling delay of half a reference period and 0.7 ns of divider delay are included.
+The first filter (12.7 kOhm, 37 pF, 0.9 pF) was sized for a detector that delivers Icp of charge per unit of phase. When the detector was redesigned, R grew to five segments from the pfd_pump bench's gains of 89 to 134 uA. Those came from runs with the filter on the pump's output, which read about 5 % below what the detector delivers into a held vtune. Both benches now use the held-vtune charge run, and the model bench reads 118.5, 97.0 and 143.5 uA at tt, ss_hot and ff_cold. The model bench in the monitor's real window then read 2.48 and 2.61 MHz at the tt lock points with five segments, and up to 2.96 MHz at ff_cold (see the note on the tracking window).
 
-| Corner | Bandwidth | Phase margin | C1/(C2 + loads) |
-|---|---|---|---|
-| tt | 1.82 to 2.50 MHz | 64.9 to 67.7° | 32.9 |
-| ss_hot | 1.72 to 2.24 MHz | 63.9 to 67.0° | 33.5 |
-| ff_cold | 1.74 to 2.74 MHz | 65.3 to 67.2° | 31.2 |
+The bandwidth at the tt lock points, within 10 % of 2 MHz, needs R at most 4.1 segments, and the lowest bandwidth, at ss_hot's lower threshold, would stay 10 % above 1.2 MHz only with 4.2 segments or more. Both can't hold, because the oscillator's point gain spans 175 to 326 MHz/V over the corners and bands. Four segments keep the tt lock points near 2 MHz and leave ss_hot's lower threshold 4.6 % above the limit. C1 stays at 21 plates.
 
-With the resistor built from two of its five segments (the fault filter_half_resistor), the same calculation gives 0.82 to 1.34 MHz and a margin down to 43° at ff_cold, so both rows fail.
+## Loop figures
+
+Model bench, schematic, 2026-12-23, four segments. Bandwidth is the open-loop unity-gain crossover, read at each holding band's lock point, at both monitor thresholds and at the greatest point gain between them. The closed-loop -3 dB and peaking are at the lock points.
+
+| Corner | Bands | Bandwidth over the window | At the lock points | Least phase margin | Closed loop at the lock points |
+|---|---|---|---|---|---|
+| tt | 3, 4 | 1.42 to 2.25 MHz | 2.03, 2.14 MHz | 67.7° | 2.98 MHz, 1.06 dB; 3.17 MHz, 1.02 dB |
+| ss_hot | 3, 4 | 1.26 to 2.03 MHz | 1.91, 1.89 MHz | 67.5° | 2.85 MHz, 0.88 dB; 2.82 MHz, 0.89 dB |
+| ff_cold | 4, 5 | 1.48 to 2.42 MHz | 2.32, 1.79 MHz | 65.5° | 3.39 MHz, 1.21 dB; 2.55 MHz, 1.47 dB |
+
+The lowest bandwidth is 1.255 MHz, at band 3's lower threshold at ss_hot (174.9 MHz/V at 0.665 V), 4.6 % above the 1.2 MHz limit. The highest is 2.42 MHz at ff_cold, 19 % below 3 MHz. The ff_cold run read the window with a local change that takes vt_hi's release from its last falling edge (see the note on the tracking window). C1/(C2 + loads on vtune) stays at 34.8 at tt, 35.9 at ss_hot and 34.6 at ff_cold.
+
+## Fault
+
+The fault filter_half_resistor builds the resistor from two of its four segments, which halves R and the bandwidth with it. With the patch applied to a copy of the tree, the model bench at tt read 6.34 kOhm and a bandwidth of 0.88 to 1.28 MHz with a margin down to 49.1°, so both the bandwidth and the phase margin rows failed (signoff sim, schematic, 2026-12-23).
