@@ -35,8 +35,9 @@ def threshold_control(vdd):
 * A DC sweep loses the hysteresis branch here: inside the band ngspice's Newton step fails now and
 * then, the fallback operating point starts afresh and lands in either state, and the sweep's
 * predictor then flips the state at every point. A slow ramp keeps each comparator in its state.
+* Gear at 20 ns, since at 100 ns steps vt_hi rang at its edge in some mismatch samples.
 option method=gear
-tran 100n {stop:.6g}
+tran 20n {stop:.6g}
 meas tran window_high_rise find v(window_tune) when v(window_hi)={half:.6g} rise=1
 meas tran window_high_fall find v(window_tune) when v(window_hi)={half:.6g} fall=1
 meas tran window_low_rise find v(window_tune) when v(window_lo)={half:.6g} fall=1

@@ -8,7 +8,9 @@ Inside the band both states of the comparator are valid operating points. ngspic
 
 ## Fix
 
-The window deck ramps vtune up and back at 2.5 mV/us, the rate of the monitor bench's threshold run, with Gear integration at 100 ns steps. The capacitances hold each comparator in its state until it really switches. The deck holds only the bias block, the monitor and their loads, so the 620 us ramp costs about 3 s of ngspice. `window.thresholds` refuses a reading whose release lies outside the window, which is what a lost branch shows.
+The window deck ramps vtune up and back at 2.5 mV/us, the rate of the monitor bench's threshold run, with Gear integration at 20 ns steps. The capacitances hold each comparator in its state until it really switches. The deck holds only the bias block, the monitor and their loads, so the 620 us ramp costs about 15 s of ngspice. `window.thresholds` refuses a reading whose release lies outside the window, which is what a lost branch shows.
+
+A first version used 100 ns steps. In two of ten mismatch samples at ff_cold (samples 4 and 8 of a pfd_pump run) vt_hi then toggled three times at its rising edge, within 1 us, so the release read 0.15 mV above the assert level and the bench stopped. With 20 ns steps sample 4 shows one edge each way (assert 1.2786 V, release 1.2396 V), as the monitor bench's own note on chatter found for trapezoidal steps.
 
 | Threshold at tt (schematic) | window deck | monitor preset bench |
 |---|---|---|
@@ -17,4 +19,4 @@ The window deck ramps vtune up and back at 2.5 mV/us, the rate of the monitor be
 | vt_lo releases, rising vtune | 0.7382 V | 0.7382 V |
 | vt_hi releases, falling vtune | 1.1696 V | 1.1696 V |
 
-The window deck's figures come from the pfd_pump run build/work/pfd/pp_tt2 and the monitor's from build/work/pfd/mp_tt0.
+The window deck's figures (100 ns steps) come from the pfd_pump run build/work/pfd/pp_tt2 and the monitor's from build/work/pfd/mp_tt0.
