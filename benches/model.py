@@ -33,8 +33,9 @@ INSIDE = 2e-3
 # band curve holds its first point that long and then steps vtune, which moves the swing very little.
 # A reading whose two halves differ by more than SETTLED (two steps of the count) is refused.
 CURVE_SETTLE = 28e-9
-# Runs of the oscillator step at TANK_STEP, and their frequencies are corrected for the trapezoidal rule's
-# lag at that fixed step. At 4 ps they agree with 2 ps runs within 0.2 MHz, in half the time.
+# The search and the curves step at TANK_STEP, and their frequencies are corrected for the trapezoidal
+# rule's lag at that fixed step. At 4 ps they agree with 2 ps runs within 0.2 MHz, in half the time. The
+# lock-point run keeps LOCK_STEP, since at 4 ps the tank's mean draw on vtune read 25 nA against 10 nA.
 TANK_STEP = 4e-12
 LOCK_STEP = 2e-12
 SEARCH_SPAN = 4.5e-9
