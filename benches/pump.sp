@@ -3,6 +3,8 @@
 .param upon=1
 .param rsource=1k
 .param enon=1
+.param lost=0
+.param rout=1m
 
 * Supply and bias
 Vvdd vdd 0 {vdd}
@@ -16,8 +18,9 @@ XMbank ib_bank ib_bank 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 
 * Switch drive through a gate-driver impedance
 Vup upsrc 0 {upon*vdd}
 Vupb upbsrc 0 {(1-upon)*vdd}
-Vdn dnsrc 0 {(1-upon)*vdd}
-Vdnb dnbsrc 0 {upon*vdd}
+* In the lost-reference case dn rises at 10 ns, so the DC value is the final one otherwise
+Vdn dnsrc 0 pwl(0 {(1-upon)*(1-lost)*vdd} 10n {(1-upon)*(1-lost)*vdd} 10.1n {(1-upon)*vdd})
+Vdnb dnbsrc 0 pwl(0 {vdd-(1-upon)*(1-lost)*vdd} 10n {vdd-(1-upon)*(1-lost)*vdd} 10.1n {vdd-(1-upon)*vdd})
 Ven ensrc 0 {enon*vdd}
 Rup upsrc up {rsource}
 Rupb upbsrc upb {rsource}
@@ -25,10 +28,18 @@ Rdn dnsrc dn {rsource}
 Rdnb dnbsrc dnb {rsource}
 Ren ensrc en {rsource}
 
-* Output held at the tuning voltage
-Vout out 0 0.9
+* Output held at the tuning voltage, and let go (1 TOhm) for the lost-reference case
+Vout outsrc 0 1.0
+Rout outsrc out {rout}
+Xfilter out vdd 0 loop_filter
+.ic v(out)=1.0 v(xfilter.zero)=1.0
 
 Xdut up upb dn dnb en out ibias vdd 0 charge_pump
+
+* Source stepping alone. Gmin stepping failed at nearly every sweep point, which made a run take
+* up to 7 minutes, and in one ff_cold seed it settled on a state with the pump's input at 0.64 V
+* and no current, which a supply ramp never reaches.
+.option gminsteps=0
 
 .control
 save all
@@ -67,7 +78,7 @@ let ioff = abs(i(vout))
 alterparam upon=0
 alterparam enon=1
 reset
-dc vout 0.3 0.6 0.002
+dc vout 0.35 0.55 0.002
 meas dc floor_v when i(vout)=0
 setplot dc3
 
@@ -98,6 +109,16 @@ echo "drop_down_switch_mv = $&d2"
 echo "off_current_na = $&leak"
 print mismatch dc1.mup_source dc1.mup_cascode dc1.dup_switch
 print dc2.mdn_source dc2.mdn_cascode dc2.ddn_switch
+
+* Lost reference, dn held from 1.0 V through the loop filter
+alterparam upon=0
+alterparam lost=1
+alterparam rout=1e12
+reset
+delete all
+save out
+tran 0.1n 1.01u
+meas tran lost_reference_min_v min v(out) from=10n to=1.01u
 .endc
 
 .end

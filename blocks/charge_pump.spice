@@ -113,14 +113,16 @@ XCGN ngate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCGP pgate vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * Output floor
-* An amplifier compares out with 0.45 V and drives an NMOS follower from vdd, which sources what
-* the down side sinks below the floor. The reference is a copy of the pump current through
-* res_high_po of the filter resistor's width, so it holds over corners as Icp*R does.
-XMFR floorref vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=36 nf=5 ad=3.132 as=4.176 pd=36.58 ps=46.16
+* An amplifier compares out with floorref (about 0.46 V) and drives an NMOS follower from vdd,
+* which sources what the down side sinks below the floor. The reference is a copy of the pump
+* current through res_high_po of the filter resistor's width, so it holds over corners as Icp*R does.
+XMFR floorref vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=38 nf=5 ad=3.306 as=4.408 pd=38.58 ps=48.16
 XRF1 floorref rf1 vss sky130_fd_pr__res_high_po w=1.41 l=45
 XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po w=1.41 l=45
 XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=1.41 l=45
 XRF4 rf3 vss vss sky130_fd_pr__res_high_po w=1.41 l=45
+* Holds floorref while vtune's fall disturbs vpm, which lowered the floor by up to 30 mV for 40 ns.
+XCFR floorref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 2.2 uA tail
 XMFT ftail vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFA fdiode floorref ftail vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -128,13 +130,72 @@ XMFB fgate out ftail vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd
 XMFD fdiode fdiode vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFM fgate fdiode vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The amplifier's output is the loop's one slow pole. Without this 0.1 pF a kick on out rang at
-* about 50 MHz, since the mirror and tail nodes add delay near the follower's own pole.
-XCF fgate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* about 50 MHz, since the mirror and tail nodes add delay near the follower's own pole. It returns
+* to varm, which is quiet in small signal, so it is shorted out rather than charged when armed.
+XCF fgate varm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * follower held off until ready
 XMFOFF fgate readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * A follower rather than a switch from vdd. The PMOS clamp driven through inverters, with the
 * filter and tank on out, cycled with a 20 ns period and took vtune down to 0.13 V.
 XMFC vdd fgate out vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* Floor arming
+* The amplifier slews the follower's gate on 2.2 uA, so on its own it let vtune fall to 0.06 V
+* for tens of ns when dn was held from 1 V. While dn is held longer than a lock pulse, the
+* follower's gate is switched to varm, a replica of the follower at the full pump current with
+* its source on a copy of floorref. The follower then takes over at the floor as soon as vtune
+* gets there. varm's 1 pF supplies the gate charge.
+XMFV varm vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=38 nf=5 ad=3.306 as=4.408 pd=38.58 ps=48.16
+* 6 uA/um, the follower's density at 120 uA
+XMR varm varm vrep vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.67 nf=1 ad=0.48 as=0.48 pd=3.92 ps=3.92
+XRV1 vrep rv1 vss sky130_fd_pr__res_high_po w=1.41 l=45
+XRV2 rv1 rv2 vss sky130_fd_pr__res_high_po w=1.41 l=45
+XRV3 rv2 rv3 vss sky130_fd_pr__res_high_po w=1.41 l=45
+XRV4 rv3 vss vss sky130_fd_pr__res_high_po w=1.41 l=45
+XCVR vrep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCV varm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Arming delay
+* 1.2 to 2.2 ns, so lock pulses of 0.4 to 0.6 ns never arm (dslow peaks at 0.72 V at ff_cold).
+XRD dn dslow vss sky130_fd_pr__res_high_po w=0.35 l=45
+XCDL dslow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMDR dslow dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI1P dsb dslow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1N dsb dslow vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI2P ds dsb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2N ds dsb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Arming window
+* Arming ends 80 to 170 ns into a held dn, after vtune's fall has stopped disturbing vpm, and the
+* amplifier takes the gate over from there. So the DC sweeps, which hold dn, see the amplifier
+* alone, and the replica never loads out in lock. With a 40 ns window vtune dipped to 0.397 V
+* after the handover in one ff_cold seed, since floorref had not yet recovered.
+XRW dn dwin vss sky130_fd_pr__res_high_po w=0.35 l=400
+XCW dwin vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XMWR dwin dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI3P dwinb dwin vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3N dwinb dwin vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Arm gate, dn and delayed dn and window and ready
+XMNAP1 armb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAP2 armb ds vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAP3 armb ready vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAP4 armb dwinb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAN1 armb dn na1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAN2 na1 ds na2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAN3 na2 ready na3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAN4 na3 dwinb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMARM fgate armb varm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* Matching loads on up and upb
+* so that the detector drives equal loads on both sides
+XRDU up uslow vss sky130_fd_pr__res_high_po w=0.35 l=45
+XCDU uslow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XRWU up uwin vss sky130_fd_pr__res_high_po w=0.35 l=400
+XCWU uwin vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XMUP vdd up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUN vss up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUBR vss upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
 
 * Wire loads
 Cw_out out vss 15f
@@ -145,5 +206,9 @@ Cw_floorref floorref vss 2f
 Cw_fgate fgate vss 2f
 Cw_rsense rsense vss 1f
 Cw_ready ready vss 3f
+Cw_varm varm vss 2f
+Cw_armb armb vss 2f
+Cw_dslow dslow vss 1f
+Cw_dwin dwin vss 1f
 
 .ends charge_pump

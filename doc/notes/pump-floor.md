@@ -1,26 +1,47 @@
-# The pump could pull vtune to ground
+# The pump's floor
 
-With dn held on, the first pump pulled vtune down until its own stack ran out of headroom, close to 0 V. The tuning devices have their gates or channels on vtune and the tank near vdd, so at ff_cold a tuning device would see vdd plus the swing less vtune, about 2.3 V on 1.8 V oxide.
+The pump holds its output at about 0.46 V or above, so that vtune can't be pulled to a level where a tuning device (gates on vtune, tank near vdd) sees vdd plus the swing. Two paths drive one NMOS source follower (XMFC, lvt) from vdd to out.
 
-The pump now has a floor. An amplifier with a PMOS input pair compares out with a reference near 0.45 V and drives the gate of an NMOS source follower (XMFC, lvt) from vdd. Below the reference the follower sources what the down side sinks, and above it the amplifier pulls the follower's gate to ground, so the follower is off by several hundred millivolts inside the tuning window. The reference is a copy of the pump current (XMFR on vpm) through four res_high_po segments of the filter resistor's width, so it holds over corners in the same way that Icp times R does. The amplifier has gate inputs, so it draws nothing from out. Until the pump's bias is ready, readyb holds the follower's gate at ground.
+The slow path is a linear loop. An amplifier with a PMOS input pair compares out with floorref and drives the follower's gate. floorref is a copy of the pump current through four res_high_po segments of the filter resistor's width, so it holds over corners in the same way that Icp times R does. Above the floor the amplifier pulls the gate to ground, and the follower is off by several hundred millivolts. The amplifier has gate inputs, so it draws nothing from out, and a 0.1 pF MIM capacitor on the gate (XCF) makes the amplifier's output the loop's dominant pole.
 
-Our first try was a single NMOS with its gate on out against a small current source. Its trip followed the threshold voltage and spread from 0.36 to 0.60 V over ss_hot and ff_cold for one size, which either lost the floor or left the clamp on inside the 0.5 to 1.3 V window.
+The fast path arms the follower while dn is held. A copy of the follower (XMR, at the follower's current density for 120 uA) sits on its own copy of the floorref ladder and sets varm, the gate voltage at which the follower sources the full pump current with its source at floorref. When dn has been high for 1.2 to 2.2 ns, a PMOS switch (XMARM) ties the follower's gate to varm, so the follower is already biased when vtune arrives at the floor. Lock pulses last 0.4 to 0.6 ns and never arm it. The arming ends 80 to 170 ns into a held dn, and the amplifier, whose output has been held at varm, takes over from there. The delay and the window are RC nodes on dn that dnb discharges at once, so every long dn pulse arms the floor again.
 
-## The floor oscillated
+| Signal | Role in the floor |
+|---|---|
+| dn, dnb | arm the follower after 1.2 to 2.2 ns of dn, for 80 to 170 ns |
+| ready | no arming, and the follower held off, until the pump's bias is ready |
+| varm | armed gate level, with 1 pF of MIM to supply the gate charge |
+| floorref | the amplifier's reference, with 1 pF of MIM |
 
-The second version drove a PMOS clamp from vdd through two inverters after the comparator, so the clamp was either fully off or fully on. In the oscillator bench's pump run (the pump with dn held on, the loop filter and the oscillating tank on vtune) the floor never settled. The clamp charged the 0.9 pF on vtune within a few nanoseconds, the comparator and inverters turned it off a little late, and the down current then pulled vtune through the filter resistor far below the trip before the clamp came back. Vtune cycled with a period of about 20 ns between 0.17 and 0.64 V at tt and down to 0.13 V at ff_cold, so the tuning gate stress reached 2.02 V at tt and 2.15 V at ff_cold against the 1.95 V rating.
+Every DC sweep of the pump bench holds dn for longer than the window, so it sees the amplifier alone, and the replica never loads vtune in lock. up and upb carry the same resistors, capacitors and gate loads as dn and dnb, so that the detector drives equal loads.
 
-The follower makes the floor a linear loop. Its output impedance is low, so the pole at vtune sits far above the amplifier's, and a 0.1 pF MIM capacitor on the follower's gate (XCF) sets the amplifier's output as the dominant pole. Without that capacitor a 0.5 pC kick on vtune at the floor rang at about 50 MHz in a scratch run (the pump with the filter and 0.4 pF on vtune), because the mirror and tail nodes add delay near the follower's pole. With it the same kick recovered without ringing at tt, ss_hot and ff_cold.
+## How the floor came to be
 
-One case is still slow. When dn is switched on and held while vtune is well above the floor, vtune falls by Icp times R within a few nanoseconds and the follower's gate must first slew up from ground. In the same scratch run vtune then dipped to about 0.11 V for 60 to 110 ns before the floor took over. In the locked loop dn pulses last a fraction of a reference period, so we accept this transient.
+The first pump pulled vtune down until its own stack ran out of headroom, close to 0 V, where a tuning device at ff_cold would see about 2.3 V on 1.8 V oxide. A single NMOS with its gate on out against a small current source was tried first as a floor. Its trip followed the threshold voltage and spread from 0.36 to 0.60 V over ss_hot and ff_cold.
+
+A PMOS clamp from vdd driven through a comparator and two inverters then gave a floor that never settled. With the filter and the oscillating tank on vtune it charged vtune within a few nanoseconds, turned off a little late, and the down current pulled vtune far below the trip before it came back. Vtune cycled with a period of about 20 ns between 0.17 and 0.64 V at tt and down to 0.13 V at ff_cold. The follower turned the floor into a linear loop. Without XCF a 0.5 pC kick on vtune at the floor rang at about 50 MHz, because the mirror and tail nodes add delay near the follower's pole.
+
+The linear loop alone was slow. Its gate slewed up from ground on the amplifier's 2.2 uA tail, so with dn switched on and held from 1.0 V (a lost reference, or the feedback early when the pump is enabled) vtune fell to 0.06 V at tt and stayed below 0.40 V for about 84 ns. Holding the gate just below conduction would not have been enough, because from there the gate still has to rise by 0.27 to 0.37 V to carry the pump current (a DC sweep of the follower at the three corners). A standing bias nearer conduction would load vtune at 0.5 V, where the mismatch is read. So the gate is switched to the full replica level, and only while dn is held.
+
+Four details came from runs of that case.
+
+- With XCF returned to vss, the gate charge came out of varm's capacitor and pulled varm down by 150 mV. Returned to varm, XCF is shorted rather than charged when the switch closes.
+- With the replica in series with the floorref ladder, the dip of varm pulled floorref down as well. The replica now has its own ladder.
+- When vtune falls by half a volt, vpm rises by about 20 mV for about 40 ns, and every copy of the pump current on vpm (floorref and varm among them) drops by up to 25 %. We did not trace the path. A capacitor on the up cascodes' bias (vcp) did not change it. The 1 pF capacitors on floorref and on the replica's ladder reduce the dip, and floorref was raised from 0.44 to 0.46 V (XMFR and XMFV at W = 38 um).
+- A window of 40 ns handed the gate back to the amplifier while floorref was still low. In one ff_cold mismatch seed vtune then dipped to 0.397 V. The window now lasts until vpm has recovered.
 
 ## Figures
 
-| Run | Corner | Floor (V) | Lowest vtune (V) | Tuning gate stress (V) |
+Every figure comes from the schematic.
+
+| Run | Corner | Floor, dn held (V) | Lowest output, dn held 1 us from 1.0 V (V) | Mismatch, worst of 10 seeds (%) |
 |---|---|---|---|---|
-| vco bench, pump run | tt | 0.435 | 0.433 | 1.755 |
-| vco bench, pump run | ff_cold | 0.438 | 0.436 | 1.846 |
+| pump bench (build/work/pump/final_tt) | tt | 0.458 | 0.456 | 1.72 |
+| pump bench (build/work/pump/final_ss_hot) | ss_hot | 0.461 | 0.461 | 1.74 |
+| pump bench (build/work/pump/final_ff_cold) | ff_cold | 0.460 | 0.454 | 1.80 |
 
-The oscillator bench figures come from the schematic (build/pump2/vco_tt and build/pump2/vco_ff_cold), where the floor is the mean of vtune after the amplitude loop has settled. The pump bench reads the floor from a DC sweep of out from 0.3 to 0.6 V with dn held on, as the voltage where the follower's current meets the down current. Our own row holds pump.floor_v at 0.4 V or more. The pump bench (schematic, build/pump2/pump_final) gave 0.435 V at tt, 0.436 V at ss_hot and 0.438 V at ff_cold, and no lower than 0.420 V in ten mismatch samples at each corner.
+The pump bench reads the floor from a DC sweep of out from 0.35 to 0.55 V with dn held on, as the voltage where the follower's current meets the down current. Its lost-reference case switches dn on at 10 ns with the output at 1.0 V through the loop filter (ports vtune, vdd, vss) and reads the lowest output over the next microsecond. Both rows are judged at the nominal run. Over the ten mismatch seeds the floor ranged from 0.425 to 0.473 V and the lost-reference case's lowest output from 0.422 to 0.473 V (0.423 to 0.467 V at tt, 0.430 to 0.473 V at ss_hot, 0.422 to 0.465 V at ff_cold). The DC floor spreads by about 15 mV (one sigma) over the seeds, and the lost-reference case's lowest output follows it. At tt the worst seed's mismatch is 1.72 % at 0.5 V and 1.21 % at 1.3 V, about the slope of the nominal run, which reads 0.34 % at 0.5 V as it did before the arming was added.
 
-The follower's source adds about 8 fF to out. In the detector and pump bench at tt without mismatch (build/pump2/pfd_pump_tt) the pump's load on vtune rose from 88 fF with the PMOS clamp (build/pump/final_tt) to 96 fF, the static phase error from 5.7 to 6.0 ps, the gain error from 9.1 to 10.3% and the reference spur from -47.7 to -45.7 dBc.
+In scratch runs of the same case with 20 ps steps (build/work/pump/scratch, nominal, one corner each), vtune took 1.10 ns at tt, 0.94 ns at ss_hot and 0.84 ns at ff_cold from passing 0.5 V to falling slower than 5 mV/ns, and it stopped at 0.476, 0.490 and 0.466 V. The lowest point of the microsecond came later, at 0.456, 0.461 and 0.454 V. The same runs with 0.6 ns dn pulses every 6.67 ns never armed the floor, since the delayed dn node peaked at 0.72 V at ff_cold, against an inverter threshold near half the supply.
+
+The follower's source adds about 8 fF to out, and the arming adds no load on vtune. The new loads on dn and up have not been run in the detector and pump bench.
