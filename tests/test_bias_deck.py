@@ -15,6 +15,10 @@ class DeckFailed(Exception):
     pass
 
 
+def design_v():
+    return float(re.search(r"^\.param icpr_design=(\S+)", BENCH.read_text(), re.M).group(1))
+
+
 def measurements():
     """The bench's design value, transient and measure lines."""
     lines = [line for line in BENCH.read_text().splitlines()
@@ -51,7 +55,7 @@ def run(tmp_path, deck_netlist, lines=None):
     return {name: float(values[name]) for name in FIGURES}
 
 
-@pytest.mark.parametrize("up_ua, down_ua, r_kohm", [(124, 116, 15.5), (116, 124, 16.5), (120, 120, 15.875)])
+@pytest.mark.parametrize("up_ua, down_ua, r_kohm", [(124, 116, 12.5), (116, 124, 16.5), (120, 120, 15.875)])
 def test_icp_times_r_of_known_sources(tmp_path, up_ua, down_ua, r_kohm):
     values = run(tmp_path, netlist(up_ua, down_ua, r_kohm))
     icp = (up_ua + down_ua) / 2
