@@ -14,4 +14,4 @@ The loop settles in about 25 ns after the operating point, so every band-curve r
 
 The start-up margin is now read from the impedance across the tank at the operating point of the lowest band at 0.5 V, where the swing is zero and the clamp sets the tail current. At the frequency where that impedance is real, the admittance is the tank's loss less gm/2 of one pair device, so the margin is gm over twice that loss. With a 64 um tail and a 30 um pair the margin was 2.63 at tt and 1.83 at ss_hot (vco bench, schematic), where the clamp let only 3.5 mA flow against 2.4 mA in steady state. With the 80 um tail and the 40 um pair it is 3.21 at tt, 2.28 at ss_hot and 3.77 at ff_cold, from 7.5, 4.3 and 11.0 mA at the start.
 
-The clamp does not stop an overshoot when the tank starts. In a scratch run at ff_cold (band 0, vtune at 0.5 V, from the operating point) the tank nodes peaked at 3.15 V for about 5 ns before the loop pulled the tail down. The stress rows judge the tank after the loop has settled, so this transient is not covered by them.
+The clamp alone did not stop an overshoot when the tank started. In a scratch run at ff_cold (band 0, vtune at 0.5 V, from the operating point) the tank nodes peaked at 3.15 V for about 5 ns before the loop pulled the tail down. The tail now stays off until the bank driver's ready and then starts softly, which the power-up bench judges from a supply ramp (see the note on the oscillator's power-up). A bench that starts from an operating point still starts at the clamp's full current, because the soft start's capacitor is charged there.
