@@ -683,12 +683,15 @@ def write_nqs_cells(environment, folder):
 # simulation
 
 def simulate(folder, name, deck):
+    """Run a deck and return what it printed. Its notes and errors go to a file of their own, because
+    ngspice writes them unbuffered and they would otherwise split printed lines."""
     (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or "simulation(s) aborted" in text or "\nError" in text:
-        raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
+    both = text + "\n" + (folder / f"{name}.err").read_text(errors="replace")
+    if done.returncode != 0 or "simulation(s) aborted" in both or "\nError" in both:
+        raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log and {name}.err")
     return text
 
 
