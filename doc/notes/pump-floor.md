@@ -44,4 +44,4 @@ The pump bench reads the floor from a DC sweep of out from 0.35 to 0.55 V with d
 
 In scratch runs of the same case with 20 ps steps (build/work/pump/scratch, nominal, one corner each), vtune took 1.10 ns at tt, 0.94 ns at ss_hot and 0.84 ns at ff_cold from passing 0.5 V to falling slower than 5 mV/ns, and it stopped at 0.476, 0.490 and 0.466 V. The lowest point of the microsecond came later, at 0.456, 0.461 and 0.454 V. The same runs with 0.6 ns dn pulses every 6.67 ns never armed the floor, since the delayed dn node peaked at 0.72 V at ff_cold, against an inverter threshold near half the supply.
 
-The follower's source adds about 8 fF to out, and the arming adds no load on vtune. The new loads on dn and up have not been run in the detector and pump bench.
+The follower's source adds about 8 fF to out, and the arming adds no load on vtune. In the detector and pump bench at tt without mismatch (build/work/pump/pfd_new, against build/work/pump/pfd_base with the pump before the arming, schematic), the static phase error moved from 10.3 to 11.3 ps and its signed zero from -7.2 to -8.2 ps, the gain error from 1.56 to 1.50 % and the reference spur from -45.1 to -45.2 dBc. That bench has not been run over its seeds or at the other corners with the new pump.
