@@ -18,9 +18,9 @@ The bank driver holds a power-up latch whose output, ready, enables the tail. It
 | vtune has come down from vdd | comparator against a tap at 0.8 vdd of an xhigh_po divider | vtune below 1.31 V (ss, 1.71 V, -40 C) to 1.47 V (ff_cold), from DC sweeps |
 | set | both conditions through a NAND gate | the latch sets and stays set until the supply is lost |
 
-The set device overrides the latch's long pull-up, so an operating point with the lines and vtune at their levels finds ready high, and every bench that starts from an operating point sees a running tail. The latch's own capacitors and its pull-up bring it up clear on a ramp. Lines commanded off need no sense, since their capacitors hold them at vdd from the start. A bank step moves the lines after ready has set, and nothing clears it then.
+The set device overrides the latch's long pull-up, so an operating point with the lines and vtune at their levels finds ready high and the tail running (the vco bench at tt starts that way). The latch's own capacitors and its pull-up bring it up clear on a ramp. Lines commanded off need no sense, since their capacitors hold them at vdd from the start. A bank step moves the lines after ready has set, and nothing clears it then.
 
-Until ready rises, the tail's gate and the clamp's reference are held at vss. The reference then follows the reference diode through 25 kOhm of res_high_po into a 2.9 pF MIM plate, about 75 ns, so it rises over about 160 ns. The clamp starts at a few hundred microamperes, and the amplitude loop takes the tail over well before the clamp's full current. At an operating point the reference sits at the diode and the clamp bounds the gate as before, so the start-up margin of the vco bench is read at the same current.
+Until ready rises, the tail's gate and the clamp's reference are held at vss. The reference then follows the reference diode through 25 kOhm of res_high_po into a 2.9 pF MIM plate, about 75 ns from the nominal values, so it rises over about 160 ns. The clamp starts near |Vtp| above vss, and the amplitude loop takes the tail over well before the clamp's full current. At an operating point the reference sits at the diode and the clamp bounds the gate as before, so the start-up margin of the vco bench is read at the same current.
 
 ## Power-up bench
 
