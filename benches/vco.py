@@ -38,7 +38,6 @@ TC_VTUNE = 0.95
 TC_SHIFT_C = 20
 PUMP_STOP_NS = 120
 START_FREQUENCIES = (3e9, 7e9, 2001)
-STEP_CODE = 7
 STEP_START_US = 2
 STEP_STOP_US = 60
 EDGE_US = 1e-4
@@ -547,7 +546,7 @@ def startup_tag(code, vtune):
     return f"{code:02d}_{int(round(vtune * 100)):03d}"
 
 
-def step_times(vdd):
+def step_times():
     return STEP_START_US, STEP_START_US + STEP_STOP_US / 2, STEP_START_US + STEP_STOP_US
 
 
@@ -555,7 +554,7 @@ def step_deck(environment, vdd, code):
     """The driver and its tank with the tail off, since the 60 us step can't resolve the oscillation. The
     code steps up by one at the start and back at the middle."""
     before, after = code_levels(code, vdd), code_levels(code + 1, vdd)
-    up, down, stop = step_times(vdd)
+    up, down, stop = step_times()
     lines = [f"* vco bench, one-unit band step from {code}", f".include {environment['header']}",
              f".include {environment['netlist']}", ".option method=trap",
              "X_driver band0 band1 band2 band3 " + " ".join(f"b{i}" for i in range(UNITS)) + " vtune ready ib_bank vdd 0 bank_driver",
@@ -768,13 +767,13 @@ def startup_reading(folder, text, code, vtune):
     return margin, tail, resonance
 
 
-def step_reading(folder, text, code, vdd):
+def step_reading(folder, text, code):
     """Line levels, the slews of the moving line, the lines that move in each step and the snapshots
     of every line along each step (before, during, after)."""
     high, low = printed(text, "line_high"), printed(text, "line_low")
     columns = read_columns(folder / f"step{code:02d}.txt", UNITS + 1)
     time, lines = columns[0], columns[1:]
-    up, down, stop = (moment * 1e-6 for moment in step_times(vdd))
+    up, down, stop = (moment * 1e-6 for moment in step_times())
     moved, snapshots = [], []
     for start, end in ((up, down), (down, stop)):
         moved.append(lines_moved(time, lines, start, end, high - low))
@@ -822,7 +821,7 @@ class Bench:
 
     @functools.cached_property
     def steps(self):
-        return {code: step_reading(self.folder, self.texts[f"step{code:02d}"], code, self.vdd) for code in STEP_CODES}
+        return {code: step_reading(self.folder, self.texts[f"step{code:02d}"], code) for code in STEP_CODES}
 
     def plan(self):
         environment, vdd = self.environment, self.vdd

@@ -17,3 +17,7 @@ Over the whole tank the loss grows by less than that suggests, because the pfet 
 | ff_cold | 3.52 (band 0, 0.8 V) | 3.77 | 0.81 to 0.90 V | 1.58, 1.82 and 0.96 V |
 
 Every figure comes from the schematic with the estimated wire loads. The NQS rows at ss_hot and ff_cold are from `signoff sim` runs of vco_nqs (build/work/vco/nqs_ss_hot and nqs_ff_cold2) on the circuits with the tail's ready and the lines' capacitors on vdd. The tt row ran before that change (build/work/vco/nqs1), with the tail starting from the operating point and the lines' capacitors on vss. The margins without NQS are the vco bench's at tt (build/work/vco/new_tt) and, at ss_hot and ff_cold, those of the clean-clone run of make test of 2026-12-22 in the README. Every NQS row holds at the three corners. The least margin, 2.13 at ss_hot, is 7 % below the figure without NQS and leaves little room for the drawn tank's wiring.
+
+## A printed line split by a note
+
+The first ff_cold run of the variant stopped with gm_p_15_120 not printed, although the start-up deck had run. ngspice writes its notes (here on gmin stepping in the operating points of band 15) unbuffered to stderr, and with both streams in one log a note landed inside the printed line. The bench now keeps each deck's notes and errors in a file of its own (NAME.err) and still checks both files for errors.
