@@ -30,6 +30,10 @@ Four details came from runs of that case.
 - When vtune falls by half a volt, vpm rises by about 20 mV for about 40 ns, and every copy of the pump current on vpm (floorref and varm among them) drops by up to 25 %. We did not trace the path. A capacitor on the up cascodes' bias (vcp) did not change it. The 1 pF capacitors on floorref and on the replica's ladder reduce the dip, and floorref was raised from 0.44 to 0.46 V (XMFR and XMFV at W = 38 um).
 - A window of 40 ns handed the gate back to the amplifier while floorref was still low. In one ff_cold mismatch seed vtune then dipped to 0.397 V. The window now lasts until vpm has recovered.
 
+## Open case: enabled with the feedback early
+
+The arming covers a lost reference, when the pump has long been enabled. When the pump is enabled with the feedback 3 ns early, it sees 3.4 ns dn pulses from the moment ready rises, and the floor does not hold. In a scratch run of the pump, bias and filter with a constant 3 ns error (build/work/pump/scratch, schematic) vtune fell to 0.21 V at tt and 0.17 V at ff_cold, and it spent 72 and 56 ns below 0.40 V within the first 250 ns after ready. Two things add up. varm follows vpm, and vpm is the last node to settle after en, so varm is still at about 0.1 V when ready rises and takes another 200 ns to charge its 2 pF. Each pulse also arms the floor only 1.2 to 2.2 ns after it starts, when vtune has already fallen by 0.2 to 0.3 V. A hold that kept the floor armed between long pulses did not change the result while varm was still low. A fix needs varm charged by the time ready rises (or ready held until it is) and the arming held between long pulses, and then the runs of this note again.
+
 ## Figures
 
 Every figure comes from the schematic.
