@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import decks  # noqa: E402
 import model  # noqa: E402
 from decks import EDGE, PERIOD, RATIO, ROOT, TARGET, SimulationError, figure  # noqa: E402
 
@@ -134,15 +135,25 @@ def filter_start(vtune, zero):
 
 
 def top_body(bench, code, start, reference, enabled, stop, state="", high=False):
+    """The top level on transistors. enabled is 0 or 1 for a pump held off or on, or the time at which
+    the pump is enabled and the preset released. reference is a list of reference edges or a source."""
     nodes = " ".join(f"v({node})={value:.7f}" for node, value in start.items())
+    if isinstance(reference, str):
+        source = reference
+    else:
+        source = bench.reference(reference, stop, high=high)
+    if enabled in (0, 1):
+        controls = bench.logic("en", "en", enabled, enabled, 0) + bench.logic("preset", "preset", 0, 0, 0)
+    else:
+        controls = bench.logic("en", "en", 0, 1, enabled) + bench.logic("preset", "preset", 1, 0, enabled)
     return f"""
 .include "{bench.oscillator}"
 .include "{ROOT / 'blocks/rumelo.spice'}"
-Xtop ref band0 band1 band2 band3 en preset vt_hi vt_lo fb adc_p adc_n vdd 0 rumelo
+{TOP}
 Cadc_p adc_p 0 100f
 Cadc_n adc_n 0 100f
 Vdd vdd 0 {bench.vdd}
-{bench.band_sources(code)}{bench.logic("en", "en", enabled, enabled, 0)}{bench.logic("preset", "preset", 0, 0, 0)}{bench.reference(reference, stop, high=high)}
+{bench.band_sources(code)}{controls}{source}
 .ic {nodes} v(xtop.outp)={bench.vdd + 0.02} v(xtop.outn)={bench.vdd - 0.02}
 {state}"""
 
@@ -165,28 +176,33 @@ def read_state(path):
         raise measure.MeasureError(f"{path} holds a value that is not a number") from None
 
 
+TOP = "Xtop ref band0 band1 band2 band3 en preset vt_hi vt_lo fb adc_p adc_n vdd 0 rumelo"
+
 # Nodes that hold the state of the divider chain and the detector
 STATE = re.compile(r"^v\((xtop\.(xbuf|xdiv\d|xpfd)\.[^)]+|xtop\.(clk|div\d+b?|up|upb|dn|dnb)|fb)\)$")
 
 
 
-def top_run(bench, runner, name, code, start, reference, enabled, stop, state=None, high=False, keep=()):
-    """A transistor run of the top level; with state=None it also writes its starting state. The node
-    voltages named in keep come back under their names."""
+def top_run(bench, runner, name, code, start, reference, enabled, stop, state=None, high=False, keep=(), step=1e-12,
+            starting=True):
+    """A transistor run of the top level with time steps of at most step; with state=None and starting set
+    it also writes its starting state. The node voltages named in keep come back under their names."""
     lines = "" if state is None else "".join(f".ic v({node})={value:.6f}\n" for node, value in state.items())
     body = top_body(bench, code, start, reference, enabled, stop, lines, high)
     vectors = "v(xtop.refin) v(fb) v(xtop.outp) v(xtop.outn) v(xtop.vtune) v(xtop.xfilter.zero) v(xtop.up) v(xtop.dn) i(vdd)"
     vectors += "".join(f" v({node})" for node in keep if node not in ("xtop.up", "xtop.dn"))
-    control = f"save {vectors}\ntran 1p {stop:.4e} 0 1p\nwrdata {name}_wave.txt {vectors}"
-    if state is None:
+    control = f"save {vectors}\ntran {step:.4g} {stop:.4e} 0 {step:.4g}\nwrdata {name}_wave.txt {vectors}"
+    starting = starting and state is None
+    if starting:
         control += f"\nsave all\ntran 1p 1p\nset filetype=ascii\nwrite {name}_state.raw"
     runner.simulate(name, bench.deck(f"{name} at {bench.corner}", body, control))
     table = bench.waveforms(f"{name}_wave.txt")
     result = {"time": table["time"], "refin": table["xtop.refin"], "fb": table["fb"], "up": table["xtop.up"], "dn": table["xtop.dn"],
               "tank": table["xtop.outp"] - table["xtop.outn"], "vtune": table["xtop.vtune"], "zero": table["xtop.xfilter.zero"],
-              "supply": -table["i(vdd)"]}
+              "supply": -table["i(vdd)"], "xtop.outp": table["xtop.outp"], "xtop.outn": table["xtop.outn"],
+              "xtop.vtune": table["xtop.vtune"]}
     result.update({node: table[node] for node in keep})
-    if state is None:
+    if starting:
         every = read_state(bench.folder / f"{name}_state.raw")
         result["state"] = {match[1]: value for node, value in every.items() if (match := STATE.match(node))}
         (bench.folder / f"{name}_state.raw").unlink()
@@ -255,9 +271,23 @@ def reference_plan(feedback, warm, buffer_delay, lag, cycles=10, floor=0.8e-9):
 # At ss and -40 C the tail's amplitude loop pulls the swing down to 0.3 V at 14 ns and the frequency
 # reads 110 MHz low there, so a pre-run read before the swing has come to rest sets vtune far off.
 PRERUN_SETTLED = 10e6
+# Pre-runs at 3.5 ps hold the twin figures at tt (see the note on the pre-runs' step); they stay at 1 ps
+# until the same comparison has been made at ss_hot and ff_cold.
+PRERUN_STEP = 1e-12
+TWIN_STEP = 1e-12
 
 
-def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, window=4.5e-9, offset=0.0):
+def at_step(frequency, times, step, target):
+    """Frequency and tank-driven edge times of a run at a fixed step, as a run at the target step gives them."""
+    true = measure.trapezoidal_frequency(frequency, step)
+    if not (math.isfinite(target) and 0 < target < 0.25 / true):
+        raise measure.MeasureError(f"{target:g} s is no time step for {true / 1e6:g} MHz")
+    shown = math.atan(math.pi * true * target) / (math.pi * target)
+    return shown, np.asarray(times, dtype=float) * frequency / shown
+
+
+def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, window=4.5e-9, offset=0.0,
+               prerun_step=PRERUN_STEP):
     """Free-running pre-runs that set vtune for 4.8 GHz, then the twin runs with and without a phase step.
 
     The pre-runs hold the pump off. The twin runs keep it on from the operating point, so that the
@@ -278,13 +308,15 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
 
     def free(vtune, stop=stop):
         table = top_run(bench, runner, f"prerun{len(tried)}", code, filter_start(vtune + dip[0], vtune), idle, 0, stop,
-                        keep=detector)
+                        keep=detector, step=prerun_step)
         edges = measure.edge_times(table["time"], table["tank"], 0.0)
         frequency = measure.settled_frequency(edges, warm, stop, PRERUN_SETTLED)
         held = float(np.mean(table["vtune"][table["time"] > warm]))
-        tried.append((vtune, frequency, table, held))
+        tried.append((vtune, at_step(frequency, [], prerun_step, TWIN_STEP)[0], table, held, frequency))
         return frequency
 
+    # The pre-runs' longer steps slow the tank by about 4 MHz (the trapezoidal rule's phase lag), so their
+    # frequencies and feedback edges are taken as the twin runs' 1 ps steps would give them.
     # The first pre-run shows the dip, and every later one starts vtune above its inner node by that much.
     # Newton steps use the mean of vtune in the window, on the fitted gain or on the last two pre-runs
     # where they lie far enough apart, since the frequency of a short pre-run scatters by a few tenths of a megahertz.
@@ -301,7 +333,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
             if 0.3 * slope < secant < 3 * slope:
                 gain = secant
         free(min(max(tried[-1][3] + (TARGET - tried[-1][1]) / gain, 0.3), 1.6))
-    vtune, frequency, table, _ = min(tried[1:], key=lambda item: abs(item[1] - TARGET))
+    vtune, frequency, table, _, raw = min(tried[1:], key=lambda item: abs(item[1] - TARGET))
     start = filter_start(vtune + dip[0], vtune)
 
     # Feedback edges after the pre-run are extrapolated from its last one and its frequency. A slow
@@ -310,7 +342,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     feedback = measure.edge_times(table["time"], table["fb"], half)
     if len(feedback) == 0:
         free(vtune, stop + PERIOD)
-        vtune, frequency, table, _ = tried[-1]
+        vtune, frequency, table, _, raw = tried[-1]
         feedback = measure.edge_times(table["time"], table["fb"], half)
     if len(feedback) == 0:
         raise measure.MeasureError("the pre-run gave no feedback edge")
@@ -320,7 +352,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     # The detector can leave the operating point with up or down set, which with the pump on would
     # pull vtune until the first edges. The twin runs start it from an idle point of the pre-run.
     state = dict(table["state"])
-    later = feedback[-1] + np.arange(1, 16) * RATIO / frequency
+    later = feedback[-1] + np.arange(1, 16) * RATIO / raw
     idle_values, reference_high = idle_detector(table, detector + ["up", "dn"], bench.vdd)
 
     # The pre-run's reference edges keep one phase to the feedback. Where they fall in the half period
@@ -330,7 +362,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     if repeated:
         length = float(table["time"][-1])
         edges = idle_reference(np.concatenate([feedback, later]), warm, buffer_delay, lag, length)
-        again = top_run(bench, runner, "prerun_idle", code, start, edges, 0, length, keep=detector)
+        again = top_run(bench, runner, "prerun_idle", code, start, edges, 0, length, keep=detector, step=prerun_step)
         # A divider that came out of the operating point in another state moves the feedback by whole tank periods.
         moved = measure.phase_errors(feedback, measure.edge_times(again["time"], again["fb"], half))
         if np.max(np.abs(moved)) > 0.5 / TARGET:
@@ -344,7 +376,8 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     # At ff_cold the first feedback edge comes at 0.6 ns, and a feedback edge without its reference
     # edge holds dn for a whole period, so the first reference edge may come as early as the source allows.
     floor = 0.3e-9 + 2 * EDGE if reference_high else EDGE
-    aligned, first = reference_plan(np.concatenate([feedback, later]), warm, buffer_delay, lag, floor=floor)
+    _, twin_feedback = at_step(raw, np.concatenate([feedback, later]), prerun_step, TWIN_STEP)
+    aligned, first = reference_plan(twin_feedback, warm, buffer_delay, lag, floor=floor)
     stop = aligned[-1] + 1e-9
     stepped = [edge + (100e-12 if k >= first else 0.0) for k, edge in enumerate(aligned)]
 
@@ -394,7 +427,198 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     return result
 
 
+# stress runs of the settling loop
+
+STRESS_LEAD = 3e-9
+# The pump's own ready comes about 200 to 250 ns after its enable, and the floor catches vtune within
+# about 100 ns of the first pulses after that.
+STRESS_SPAN = 400e-9
+STRESS_STEP = 3.5e-12
+STRESS_MOVE = 50e-3
+STRESS_AFTER = 100e-9
+
+
+def netlist_lines(text):
+    """SPICE lines with continuations joined, comments dropped, in lower case."""
+    lines = []
+    for line in text.lower().split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(text, name):
+    found = [line.split()[2:] for line in netlist_lines(text) if line.split()[:2] == [".subckt", name]]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} definitions of {name}")
+    return found[0]
+
+
+def instance_nodes(text, cell):
+    """Nodes of the one instance of cell in a netlist."""
+    found = [line.split() for line in netlist_lines(text) if line.startswith("x") and cell in line.split()]
+    found = [words[1:words.index(cell)] for words in found]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} instances of {cell}")
+    return found[0]
+
+
+def tuning_devices(tank, oscillator, top):
+    """Gate and channel nodes of the tank's tuning devices (its X_tune instances, drain, gate, source and
+    body in that order), named as in a deck that holds the top level as Xtop."""
+    levels = [(subckt_ports(tank, "tank"), instance_nodes(oscillator, "tank"), "xtop.xosc.x_tank"),
+              (subckt_ports(oscillator, "oscillator"), instance_nodes(top, "oscillator"), "xtop.xosc"),
+              (subckt_ports(top, "rumelo"), TOP.lower().split()[1:-1], "xtop")]
+
+    def lifted(node):
+        for ports, nodes, inside in levels:
+            if node not in ports:
+                return f"{inside}.{node}"
+            node = nodes[ports.index(node)]
+        return node
+
+    devices = []
+    for line in netlist_lines(tank):
+        words = line.split()
+        if words[0].startswith("x_tune"):
+            if len(words) < 6:
+                raise measure.MeasureError(f"the tuning device {words[0]} has too few nodes")
+            drain, gate, source = (lifted(node) for node in words[1:4])
+            devices.append((gate, sorted({drain, source})))
+    if not devices:
+        raise measure.MeasureError("the tank holds no tuning devices")
+    return devices
+
+
+def stress_figures(table, devices, begin):
+    """Lowest vtune and the largest gate-to-channel voltage of the tuning devices from begin on."""
+    time = np.asarray(table["time"], dtype=float)
+    inside = time >= begin
+    if inside.sum() < 2:
+        raise measure.MeasureError(f"the stress run holds no samples after {begin * 1e9:g} ns")
+
+    def node(name):
+        if name == "0":
+            return np.zeros(int(inside.sum()))
+        if name not in table:
+            raise measure.MeasureError(f"the stress run lacks v({name})")
+        values = np.asarray(table[name], dtype=float)[inside]
+        if not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"v({name}) holds a value that is not a number")
+        return values
+
+    tune = max(float(np.max(np.abs(node(gate) - node(channel)))) for gate, channels in devices for channel in channels)
+    return {"vtune_min": float(node("xtop.vtune").min()), "tune": tune}
+
+
+def pump_start(time, vtune, enable, move):
+    """First time after enable at which vtune stands move away from its value at the enable, or None."""
+    time, vtune = np.asarray(time, dtype=float), np.asarray(vtune, dtype=float)
+    at = np.searchsorted(time, enable)
+    if at >= len(time):
+        raise measure.MeasureError("the run ends before the enable")
+    away = np.nonzero(np.abs(vtune[at:] - vtune[at]) > move)[0]
+    return float(time[at + away[0]]) if len(away) else None
+
+
+def stress_trace(table, devices, begin, width):
+    """Lowest vtune and peak tuning-device voltage in each slice of width from begin on, for plots."""
+    rows = []
+    time = np.asarray(table["time"], dtype=float)
+    for left in np.arange(begin, time[-1], width):
+        inside = (time >= left) & (time < left + width)
+        if inside.sum() < 2:
+            continue
+        part = {key: np.asarray(value)[inside] for key, value in table.items() if np.ndim(value) == 1}
+        figures = stress_figures(part, devices, left)
+        rows.append(((left - begin) * 1e9, figures["vtune_min"], figures["tune"]))
+    return np.array(rows)
+
+
+def stress_plan(feedback, warm, buffer_delay, lead, span):
+    """Reference pulses for a stress run and the time at which it enables the pump.
+
+    From the first feedback edge that lets the enable come after warm, the reference reaches the detector lead after the
+    feedback (a positive lead leaves the feedback early). Two short pulses between the two feedback edges
+    before it leave the detector idle whatever state it starts in, so the first edges that it sees after
+    the enable are the pair with the lead. The pump is enabled 0.5 ns before the earlier of those two,
+    and the run stops span after that.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    later = np.nonzero(feedback + min(lead, 0.0) - 0.5e-9 > warm)[0]
+    if len(later) == 0 or later[0] < 2:
+        raise measure.MeasureError(f"the stress pre-run has no two feedback edges before and one after {warm * 1e9:g} ns")
+    first = later[0]
+    before, last, anchor = feedback[first - 2], feedback[first - 1], feedback[first]
+    if abs(lead) > 0.45 * PERIOD or last - before < 5e-9 or before - buffer_delay < 2 * EDGE:
+        raise measure.MeasureError("the stress run's reference does not fit between the feedback edges")
+    enable = min(anchor, anchor + lead) - 0.5e-9
+    stop = enable + span
+    pulses = [(before + 1.0e-9, before + 1.8e-9), (before + 2.8e-9, before + 3.6e-9)]
+    edge = anchor + lead
+    while edge + PERIOD / 2 + EDGE < stop:
+        pulses.append((edge, edge + PERIOD / 2))
+        edge += PERIOD
+    source = [(rise - buffer_delay, fall - buffer_delay) for rise, fall in pulses]
+    return source, enable, stop
+
+
+def stress(bench, runner, measured, span=STRESS_SPAN):
+    """The pump enabled with the preset band's feedback STRESS_LEAD early and late: lowest vtune and the
+    tuning devices' gate-to-channel voltage from the enable on, for each of the two runs."""
+    code = measured["code"]
+    held = measured["search"][code][1]
+    start = filter_start(held, held)
+    warm = model.CURVE_SETTLE
+    devices = tuning_devices(*((ROOT / "blocks" / name).read_text() for name in ("tank.spice", "oscillator.spice", "rumelo.spice")))
+
+    # The preset holds vtune until the enable, so the pre-run gives the feedback edges of the stress runs until then.
+    length = warm + PERIOD + STRESS_LEAD + 1e-9
+    table = top_run(bench, runner, "stress_prerun", code, start, [], length + 1e-9, length, step=STRESS_STEP,
+                    starting=False)
+    half = bench.vdd / 2
+    feedback = measure.edge_times(table["time"], table["fb"], half)
+    (bench.folder / "stress_prerun_wave.txt").unlink()
+
+    def run(label, lead):
+        pulses, enable, stop = stress_plan(feedback, warm, measured["buffer_delay"], lead, span)
+        source = decks.pulse_source(bench, "ref", "ref", pulses, stop)
+        name = f"stress_{label}"
+        result = top_run(bench, runner, name, code, start, source, enable, stop, step=STRESS_STEP, starting=False)
+        (bench.folder / f"{name}_wave.txt").unlink()
+        at = np.searchsorted(result["time"], enable)
+        if max(result["up"][at], result["dn"][at]) > 0.1 * bench.vdd:
+            raise measure.MeasureError(f"{name}: the detector is not idle when the pump is enabled")
+        reference = measure.edge_times(result["time"], result["refin"], half)
+        edges = measure.edge_times(result["time"], result["fb"], half)
+        reference = reference[reference > enable][:1]
+        if len(reference) == 0:
+            raise measure.MeasureError(f"{name}: no reference edge after the enable")
+        reached = float(measure.phase_errors(reference, edges)[0])
+        if abs(reached + lead) > 0.3e-9:
+            raise measure.MeasureError(f"{name}: the feedback stands {-reached * 1e9:.2f} ns ahead at the enable, "
+                                       f"not {lead * 1e9:.2f} ns")
+        figures = stress_figures(result, devices, enable)
+        moved = pump_start(result["time"], result["vtune"], enable, STRESS_MOVE)
+        if moved is None or moved > stop - STRESS_AFTER:
+            raise measure.MeasureError(f"{name}: the pump does not move vtune by {STRESS_MOVE * 1e3:g} mV "
+                                       f"{STRESS_AFTER * 1e9:g} ns before the run ends")
+        inside = result["time"] >= enable
+        figures.update(lead=-reached, enable=enable, moved=moved - enable,
+                       lowest_at=float(result["time"][inside][np.argmin(result["vtune"][inside])] - enable))
+        np.savetxt(bench.folder / f"{name}.csv", stress_trace(result, devices, enable, 1e-9), delimiter=",",
+                   header="time_ns,vtune_min_v,tune_peak_v", comments="", fmt="%.6g")
+        return figures
+
+    early, late = runner.together([lambda: run("early", STRESS_LEAD), lambda: run("late", -STRESS_LEAD)])
+    return {"early": early, "late": late}
+
+
 # the loop bench's runs
+
+OFFSET = 5e-3
 
 def settling(bench, runner, measured, stop_us, long_us):
     parameters = measured["parameters"]
@@ -441,25 +665,21 @@ def main():
     parser = model.options(argparse.ArgumentParser())
     parser.add_argument("--settle-us", type=float, default=6.0)
     parser.add_argument("--settle-long-us", type=float, default=8.0)
-    parser.add_argument("--offset-mv", type=float, default=0.0, help="only the transistor twins, repeated with vtune this far off")
     settings = parser.parse_args()
     bench, runner, log = model.open_bench(settings)
-    if settings.offset_mv:
-        result = cycles(bench, runner, model.fit(bench, runner, log), settings.offset_mv * 1e-3)
-        log(f"ten cycles: {result}")
-        figure("twin_offset_shift_pct", result["shift"])
-        figure("twin_ratio_nominal", result["ratio"])
-        figure("twin_ratio_offset", result["offset_ratio"])
-        return
 
     # Benches share no results, so the loop bench makes its own fit.
     measured = model.fit_and_print(bench, runner, log)
 
-    settled, twins = runner.together([
+    # The twins' method is judged at the typical corner, where they run again with vtune off.
+    offset = OFFSET if bench.corner == "tt" else 0.0
+    settled, twins, stressed = runner.together([
         lambda: settling(bench, runner, measured, settings.settle_us, settings.settle_long_us),
-        lambda: cycles(bench, runner, measured, 0.0)])
+        lambda: cycles(bench, runner, measured, offset),
+        lambda: stress(bench, runner, measured)])
     log(f"settling: {settled}")
     log(f"ten cycles: {twins}")
+    log(f"stress: {stressed}")
     figure("settling_time_us", settled["settled"] * 1e6)
     figure("settling_error_ps", settled["held"] * 1e12)
     figure("settling_mean_ps", settled["mean"] * 1e12)
@@ -475,6 +695,13 @@ def main():
     figure("cycles_power_mw", twins["power"] * 1e3)
     figure("twin_drift_ps", twins["drift"] * 1e12)
     figure("cycles_start_lag_ps", twins["lag"] * 1e12)
+    if offset:
+        figure("twin_offset_shift_pct", twins["shift"])
+        figure("twin_ratio_offset", twins["offset_ratio"])
+    for label in ("early", "late"):
+        print(f"# feedback {stressed[label]['lead'] * 1e9:+.2f} ns ahead at the enable", flush=True)
+        figure("stress_vtune_min_v", stressed[label]["vtune_min"])
+        figure("stress_tune_v", stressed[label]["tune"])
 
     # model from the transistors' start
     difference, speed = model.model_twins(bench, measured["parameters"], twins["vtune"], "twins")

@@ -4,4 +4,19 @@ The whole loop on transistors is about 660 devices and 2900 circuit equations. W
 
 We now set `.option klu` in every deck of the loop bench. On a 1.5 ns slice of the pre-run the transient went from 11.5 s to 7.1 s with the same 1517 time points and the same iteration count. Device bypass (`bypass=1`) saved another 13%, but at ff_cold it left an operating point that needed gmin stepping with 1.4 mA flowing from a forced vtune into a tank that draws 1.4 pA without it, so bypass is not used. The pre-runs were also cut to 7.5 ns (3 ns of start-up and 4.5 ns of frequency measurement, enough for one divider edge), and feedback edges after a pre-run are extrapolated from its last edge and its measured frequency, so that no pre-run has to wait for a second divider edge.
 
-A clean-clone run of `make test` on 2026-12-22 (the one whose times stand in the README) took 79 minutes on 8 cores: about 33 minutes a corner for the loop bench, 37 for loop_offset, 11 for the model bench and 13 to 14 for the vco bench. The loop bench is still over its 20 minute aim, mainly for the settling run's 5 ps steps through the judged microsecond, and the model bench is a minute over its 10 minute aim on a fully loaded machine. These stay open.
+A clean-clone run of `make test` on 2026-12-22 took 79 minutes on 8 cores, with about 33 minutes a corner for the loop bench and 37 for a second bench that repeated the loop bench's fit, pre-runs and twins at tt for the twins' offset check. That check now runs inside the loop bench at tt, and the second bench is gone.
+
+## Where the time goes
+
+One loop bench run at tt (schematic, run build/work/loop/base_tt, two ngspice runs at a time on a machine loaded with about 5 to 10 other runs) took 35 minutes from its first file to its last. A second run on the same blocks with the offset twins, the stress runs and 3.5 ps pre-runs (build/work/loop/new_tt, load 10 to 12) was stopped by signoff's 60 minute limit while its last three twins waited for a slot.
+
+| Run | Steps | Minutes each, base run | Minutes each, second run |
+|---|---|---|---|
+| fit (search, band curves, lock point, detector, loads) | | 8 | 10.5 |
+| pre-run, 32.5 ns, two in each run | 1 ps / 3.5 ps | 4.2 and 4.6 | 2.0 and 2.0 |
+| settling run, 6 us | 5 ps near the judged edges | 13.0 | 23.0 |
+| twin, 96 ns, two (four at tt) | 1 ps | 14.1 and 14.3 | 10.0 |
+| stress pre-run, 35 ns | 3.5 ps | | 2.5 |
+| stress run, 428 ns, two | 3.5 ps | | 24.8 and 15.0 |
+
+The twins and the stress runs now hold most of the transistor time. The stress runs wait about 225 ns for the pump's own ready after its enable, and the twins spend 28 of their 96 ns on the tank's start at 1 ps. With two runs at a time the bench takes about 70 minutes at tt and about 50 at the other corners, and with more slots it is bounded by the fit and one twin after the pre-runs (about 35 minutes at tt). It is therefore still over its 20 minute aim at every corner.

@@ -1,0 +1,31 @@
+# Loop: pre-runs at 3.5 ps
+
+The ten-cycle twins start from free-running pre-runs of the whole top level, which set vtune for 4.80 GHz and give the twins their starting state and their reference edges. Each pre-run lasts 32.5 ns, and a bench makes two to five of them one after another. At steps of 1 ps one pre-run took 4.2 to 4.6 minutes at tt on a loaded machine, and at 3.5 ps it takes about 2 minutes under a heavier load. The twins themselves keep their 1 ps steps.
+
+## The trapezoidal rule slows the tank
+
+The trapezoidal rule turns an LC resonance by 2 atan(ωh/2) a step instead of ωh, so a tank integrated at a fixed step h runs slow by about (ωh)²/12. At 4.8 GHz that is 0.36 MHz at 1 ps and 4.5 MHz at 3.5 ps. We ran one pre-run deck of the loop bench (tt, schematic, run build/work/loop/base_tt, its second pre-run) again at 2 and 3.5 ps (build/work/loop/disp).
+
+| Step | Tank frequency from 28 to 32.5 ns | Corrected to a vanishing step | Feedback edge near 29.2 ns |
+|---|---|---|---|
+| 1 ps | 4800.05 MHz | 4800.41 MHz | |
+| 2 ps | 4798.97 MHz | 4800.42 MHz | 29.1959 ns |
+| 3.5 ps | 4796.05 MHz | 4800.50 MHz | 29.2134 ns |
+
+The steps stayed at the ceiling for 99.9 % of the run, so the correction of a fixed step holds. Without it a pre-run at 3.5 ps would set vtune about 14 mV high (4 MHz at 293 MHz/V), and its feedback edges would come about 25 ps late by the start of the ten cycles, which the twins would meet as a phase error at their first judged edge. The bench therefore converts each pre-run's frequency to the frequency that a 1 ps run shows, through the same correction that the model bench uses (measure.trapezoidal_frequency), and scales the pre-run's feedback edges by the same ratio before it plans the twins' reference edges. A repeat of a pre-run for an idle detector is compared with the pre-run in its own 3.5 ps terms.
+
+## Comparison with 1 ps pre-runs
+
+We compared the two steps in loop bench runs at tt on 2026-12-23 (schematic, the blocks of the commit that moved the decks into their own module). Both runs made the same fit, so only the pre-runs' step differs. Run build/work/loop/base_tt had 1 ps pre-runs. Run build/work/loop/new_tt had 3.5 ps pre-runs with the correction above, and its twins were finished by hand from the decks that the bench wrote, since signoff stopped the bench at its 60 minute limit.
+
+| Figure | 1 ps pre-runs | 3.5 ps pre-runs | Move | Allowed move |
+|---|---|---|---|---|
+| pre-runs made | 2 | 2 | | |
+| vtune set by the pre-runs | 0.89752 V | 0.89714 V | 0.37 mV | |
+| first error of the nominal twin | -2.14 ps | -1.54 ps | 0.60 ps | |
+| loop.twin_drift_ps | 4.129 ps | 3.623 ps | 0.506 ps | 0.5 ps |
+| loop.model_error_pct | 0.3216 % | 0.3232 % | 0.002 % | 0.5 % |
+| loop.cycles_error_ratio | 0.3472 | 0.3474 | | |
+
+The model error holds, but the twin drift moves by just over the 0.5 ps that we allow, because the corrected pre-runs still leave vtune 0.37 mV low (about 0.1 MHz, the residual of the correction in the table above) and the nominal twin's first edge 0.6 ps off. The comparison has not been made at ss_hot or ff_cold. The bench therefore keeps its pre-runs at 1 ps (PRERUN_STEP), with the correction in place, so that a change of that one constant switches them once a comparison at every corner holds.
+
