@@ -288,7 +288,7 @@ def probe_bands(bench):
 
 def band_points(bench, code, levels):
     """Frequency and point gain of a band at each level, and the tank's load on vtune from the first step."""
-    steps, windows = schedule(levels)
+    windows = schedule(levels)[1]
     copies = [(code, staircase(levels, -POINT_V / 2)), (code, staircase(levels, POINT_V / 2))]
     time, waves = free_running(bench, f"osc_band{code:02d}", copies, windows[-1][1])
     freqs, gains = [], []

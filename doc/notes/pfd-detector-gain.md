@@ -28,3 +28,15 @@ The model bench read 118.5 uA at tt with its own copy of this deck before the mo
 The pfd_pump bench still runs its zero-charge and ripple runs with the loop filter and the tank's load on vtune, now with the same stages and sources as the held run, so that its static phase error and spur see the loop as it locks.
 
 The shared stages leave the reference input without the 5 fF of wiring that the pfd_pump deck used to add, as at the top level, where the reference buffer drives the detector directly. At tt this moved the static phase error at the lock point from -4.7 to -8.7 ps and the worst of the lock point and the two thresholds from 7.8 to 11.8 ps (build/work/pfd/pp_tt1 and pp_tt3, schematic). The new reading follows the top level more closely.
+
+## Seeds
+
+The pfd_pump bench at ten mismatch seeds, schematic (build/work/pfd/pp_tt_s, pp_ss_hot_s and pp_ff_cold_s, samples 4 and 8 at ff_cold rerun after the window deck's step was shortened).
+
+| Corner | Near-lock gain | DC pump current | Gain error, worst |
+|---|---|---|---|
+| tt | 112.9 to 120.4 uA | 116.0 to 123.6 uA | 5.2 % (sample 1) |
+| ss_hot | 91.0 to 99.1 uA | 98.0 to 104.3 uA | 9.2 % (sample 5) |
+| ff_cold | 138.8 to 145.6 uA | 139.1 to 148.2 uA | 4.1 % (sample 1) |
+
+At ss_hot sample 5 the old filter-loaded reading gave 15.4 %. Two seeds gave no figure, ss_hot sample 6 and tt sample 10, with the pump's armed output floor in the netlist. Near lock their charge falls with the lag (at tt sample 10, +47 fC at -91 ps down to +3.7 fC at +19 ps), so the detector has no zero and the bench stops. Before the arming, ss_hot sample 6 gave 99.0 uA against 102.8 uA of held pump current (scratch run build/work/pfd/exp5).
