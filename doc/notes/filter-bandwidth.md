@@ -18,9 +18,9 @@ Model bench, schematic, 2026-12-23, four segments. Bandwidth is the open-loop un
 |---|---|---|---|---|---|
 | tt | 3, 4 | 1.42 to 2.25 MHz | 2.03, 2.14 MHz | 67.7° | 2.98 MHz, 1.06 dB; 3.17 MHz, 1.02 dB |
 | ss_hot | 3, 4 | 1.26 to 2.03 MHz | 1.91, 1.89 MHz | 67.5° | 2.85 MHz, 0.88 dB; 2.82 MHz, 0.89 dB |
-| ff_cold | 4, 5 | 1.48 to 2.42 MHz | 2.32, 1.79 MHz | 65.5° | 3.39 MHz, 1.21 dB; 2.55 MHz, 1.47 dB |
+| ff_cold | 4, 5 | 1.47 to 2.42 MHz | 2.32, 1.79 MHz | 65.5° | 3.39 MHz, 1.21 dB; 2.55 MHz, 1.47 dB |
 
-The lowest bandwidth is 1.255 MHz, at band 3's lower threshold at ss_hot (174.9 MHz/V at 0.665 V), 4.6 % above the 1.2 MHz limit. The highest is 2.42 MHz at ff_cold, 19 % below 3 MHz. The ff_cold run read the window with a local change that takes vt_hi's release from its last falling edge (see the note on the tracking window). C1/(C2 + loads on vtune) stays at 34.8 at tt, 35.9 at ss_hot and 34.6 at ff_cold.
+The lowest bandwidth is 1.255 MHz, at band 3's lower threshold at ss_hot (174.9 MHz/V at 0.665 V), 4.6 % above the 1.2 MHz limit. The highest is 2.42 MHz at ff_cold, 19 % below 3 MHz. The ff_cold figures come from a run whose threshold deck steps at 20 ns and reads the window as 0.734 to 1.267 V. C1/(C2 + loads on vtune) stays at 34.8 at tt, 35.9 at ss_hot and 34.6 at ff_cold.
 
 ## Fault
 
