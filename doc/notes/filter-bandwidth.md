@@ -6,7 +6,7 @@ The zero resistor is four res_high_po segments (w = 1.41, l = 12.56), 12.7 kOhm 
 
 Near the crossover the loop gain falls as Kd R Kvco / (N w), since the crossover lies three to seven times above the filter's zero. The bandwidth is therefore nearly proportional to R, and C1 hardly moves it: at ss_hot's lower threshold, C1 at 0.9 or 1.15 times its value moves the crossover from 1.252 MHz to 1.254 or 1.251 MHz. So R alone sets where the bandwidth sits, and C1 only sets the margin and the ratio to the loads on vtune.
 
-The first filter (12.7 kOhm, 37 pF, 0.9 pF) was sized for a detector that delivers Icp of charge per unit of phase. When the detector was redesigned, R grew to five segments from the pfd_pump bench's gains of 89 to 134 uA. Those came from runs with the filter on the pump's output, which read about 5 % below what the detector delivers into a held vtune. Both benches now use the held-vtune charge run, and the model bench reads 118.5, 97.0 and 143.5 uA at tt, ss_hot and ff_cold. The model bench in the monitor's real window then read 2.48 and 2.61 MHz at the tt lock points with five segments, and up to 2.96 MHz at ff_cold (see the note on the tracking window).
+The first filter (12.7 kOhm, 37 pF, 0.9 pF) was sized for a detector that delivers Icp of charge per unit of phase. When the detector was redesigned, R grew to five segments from the pfd_pump bench's gains of 89 to 134 uA. Those came from runs with the filter on the pump's output, which read about 5 % below what the detector delivers into a held vtune. Both benches now use the held-vtune charge run. The model bench reads 118.5, 97.0 and 143.5 uA at tt, ss_hot and ff_cold, and the pfd_pump bench's nominal runs 118.8, 97.2 and 143.6 uA at its own lock points, within 0.3 % of them. The model bench in the monitor's real window then read 2.48 and 2.61 MHz at the tt lock points with five segments, and up to 2.96 MHz at ff_cold (see the note on the tracking window).
 
 The bandwidth at the tt lock points, within 10 % of 2 MHz, needs R at most 4.1 segments, and the lowest bandwidth, at ss_hot's lower threshold, would stay 10 % above 1.2 MHz only with 4.2 segments or more. Both can't hold, because the oscillator's point gain spans 175 to 326 MHz/V over the corners and bands. Four segments keep the tt lock points near 2 MHz and leave ss_hot's lower threshold 4.6 % above the limit. C1 stays at 21 plates.
 
