@@ -1,0 +1,19 @@
+# Oscillator: one bank step, its lines and its frequency
+
+The bank is a thermometer of 15 units, so each step of the band code should move exactly one line. The vco bench checks this on the bank driver and the tank with the tail replaced by a resistor, because a 60 us run can't resolve the oscillation. The code steps up by one at 2 us and back at 32 us, from 7 (the carry of all four bits) and from 3 (a carry of three). All 15 lines are saved, and a line counts as moving when it leaves its level by more than 10 % of the full step (line_high_v less line_low_v). Each of the four steps prints its own step_lines_moved, which our own row holds at exactly 1.
+
+The frequency during a step comes from snapshots of the lines. The bench takes the 15 line voltages at the start, at 25, 50 and 75 % of the moving line's travel and at the end of each step, and runs the oscillator with its tail on and every line forced to those voltages in turn (held 7 ns each, as the band curves hold vtune, at vtune 0.9 V). step_excursion_mhz is the largest distance from the frequency before the step, and step_excursion_share that distance over the settled step. A clean thermometer step reads a share of 1. A carry that passes through extra units on the way reads more.
+
+## In the tracking window
+
+When vtune reaches a monitor threshold the tracker steps the bank, and the lock point must land well inside the window again. The bench measures the monitor's thresholds in its own run (window_low_v and window_high_v, the tune monitor fed from the bias block), and for each band whose 4.80 GHz point lies between them it takes the move of that point to each neighbouring band. A neighbour that does not reach 4.80 GHz inside 0.5 to 1.3 V is extended along the slope of its last segment. step_window_ratio is the largest move over the window, our own row at most 0.7.
+
+## Results
+
+At tt and ss_hot every one of the four steps moves exactly one line, and no other line moves by more than about 2 mV. At tt the line moves from 0.70 to 1.80 V in 9.4 us and back in 10.7 us (15.1 and 16.9 us at ss_hot). The frequency at vtune 0.9 V runs from 5007 to 5084 MHz across the step from 7 and from 4731 to 4796 MHz across the step from 3 at tt, and from 5004 to 5074 MHz and 4745 to 4806 MHz at ss_hot. It is monotonic in both directions, so the excursion is the step itself (76.7 MHz at tt and 70.9 MHz at ss_hot, share 1.00).
+
+| Corner | Window (monitor thresholds) | Bands locking inside it | Largest move for one step | Share of the window |
+|---|---|---|---|---|
+| tt | 0.700 to 1.206 V | 3 (1.136 V), 4 (0.913 V) | 0.298 V | 0.59 |
+| ss_hot | 0.665 to 1.146 V | 3 (1.097 V), 4 (0.875 V) | 0.285 V | 0.59 |
+The figures come from the schematic, at ss_hot from `signoff sim` of the vco bench (build/work/vco/new_ss_hot) and at tt from build/work/vco/new_tt, read as the pushing note describes. ff_cold was not run.
