@@ -16,4 +16,5 @@ At tt and ss_hot every one of the four steps moves exactly one line, and no othe
 |---|---|---|---|---|
 | tt | 0.700 to 1.206 V | 3 (1.136 V), 4 (0.913 V) | 0.298 V | 0.59 |
 | ss_hot | 0.665 to 1.146 V | 3 (1.097 V), 4 (0.875 V) | 0.285 V | 0.59 |
+
 The figures come from the schematic, at ss_hot from `signoff sim` of the vco bench (build/work/vco/new_ss_hot) and at tt from build/work/vco/new_tt, read as the pushing note describes. ff_cold was not run.
