@@ -4,7 +4,7 @@ The whole loop on transistors is about 660 devices and 2900 circuit equations. W
 
 We now set `.option klu` in every deck of the loop bench. On a 1.5 ns slice of the pre-run the transient went from 11.5 s to 7.1 s with the same 1517 time points and the same iteration count. Device bypass (`bypass=1`) saved another 13%, but at ff_cold it left an operating point that needed gmin stepping with 1.4 mA flowing from a forced vtune into a tank that draws 1.4 pA without it, so bypass is not used. The pre-runs were also cut to 7.5 ns (3 ns of start-up and 4.5 ns of frequency measurement, enough for one divider edge), and feedback edges after a pre-run are extrapolated from its last edge and its measured frequency, so that no pre-run has to wait for a second divider edge.
 
-A clean-clone run of `make test` on 2026-12-22 took 79 minutes on 8 cores, with about 33 minutes a corner for the loop bench and 37 for a second bench that repeated the loop bench's fit, pre-runs and twins at tt for the twins' offset check. That check now runs inside the loop bench at tt, and the second bench is gone.
+A clean-clone run of `make test` on 2026-12-22 took 79 minutes on 8 cores, with about 33 minutes a corner for the loop bench and 37 for a second bench that repeated the loop bench's fit, pre-runs and twins at tt for the twins' offset check. That check now runs inside the loop bench at tt, and the second bench is gone. In run build/work/loop/new_tt (tt, schematic, twins finished by hand from the bench's decks) the twins with vtune 5 mV off moved the correction by 0.32 % of the step (loop.twin_offset_shift_pct, at most 5 %), with an error ratio of 0.344 against 0.347 for the nominal twins.
 
 ## Where the time goes
 
