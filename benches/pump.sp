@@ -5,6 +5,7 @@
 .param enon=1
 .param lost=0
 .param rout=1m
+.param early=0
 
 * Supply and bias
 Vvdd vdd 0 {vdd}
@@ -16,19 +17,25 @@ XMmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=
 XMbank ib_bank ib_bank 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Switch drive through a gate-driver impedance
-Vup upsrc 0 {upon*vdd}
-Vupb upbsrc 0 {(1-upon)*vdd}
+Vup upsrc uppulse {upon*vdd}
+Vupb upbsrc upbpulse {(1-upon)*vdd}
 * In the lost-reference case dn rises at 10 ns, so the DC value is the final one otherwise
-Vdn dnsrc 0 pwl(0 {(1-upon)*(1-lost)*vdd} 10n {(1-upon)*(1-lost)*vdd} 10.1n {(1-upon)*vdd})
-Vdnb dnbsrc 0 pwl(0 {vdd-(1-upon)*(1-lost)*vdd} 10n {vdd-(1-upon)*(1-lost)*vdd} 10.1n {vdd-(1-upon)*vdd})
-Ven ensrc 0 {enon*vdd}
+Vdn dnsrc dnpulse pwl(0 {(1-upon)*(1-lost)*(1-early)*vdd} 10n {(1-upon)*(1-lost)*(1-early)*vdd} 10.1n {(1-upon)*(1-early)*vdd})
+Vdnb dnbsrc dnbpulse pwl(0 {vdd-(1-upon)*(1-lost)*(1-early)*vdd} 10n {vdd-(1-upon)*(1-lost)*(1-early)*vdd} 10.1n {vdd-(1-upon)*(1-early)*vdd})
+* The enable case has the detector's pulses for a feedback 3 ns early (dn 3.4 ns and up 0.4 ns
+* every reference period) from 10 ns, and en rising at 20 ns. They are zero in every other case.
+Vuppulse uppulse 0 pulse(0 {early*vdd} 13n 50p 50p 0.4n 6.667n)
+Vupbpulse upbpulse 0 pulse(0 {-early*vdd} 13n 50p 50p 0.4n 6.667n)
+Vdnpulse dnpulse 0 pulse(0 {early*vdd} 10n 50p 50p 3.4n 6.667n)
+Vdnbpulse dnbpulse 0 pulse(0 {-early*vdd} 10n 50p 50p 3.4n 6.667n)
+Ven ensrc 0 pwl(0 {(1-early)*enon*vdd} 20n {(1-early)*enon*vdd} 20.1n {enon*vdd})
 Rup upsrc up {rsource}
 Rupb upbsrc upb {rsource}
 Rdn dnsrc dn {rsource}
 Rdnb dnbsrc dnb {rsource}
 Ren ensrc en {rsource}
 
-* Output held at the tuning voltage, and let go (1 TOhm) for the lost-reference case
+* Output held at the tuning voltage, and let go (1 TOhm) for the lost-reference and enable cases
 Vout outsrc 0 1.0
 Rout outsrc out {rout}
 Xfilter out vdd 0 loop_filter
@@ -119,6 +126,15 @@ delete all
 save out
 tran 0.1n 1.01u
 meas tran lost_reference_min_v min v(out) from=10n to=1.01u
+
+* Enabled with the feedback early, from 1.0 V through the loop filter
+alterparam lost=0
+alterparam early=1
+reset
+delete all
+save out
+tran 0.05n 1.02u
+meas tran enable_early_min_v min v(out) from=20n to=1.02u
 .endc
 
 .end

@@ -123,6 +123,10 @@ XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=1.41 l=45
 XRF4 rf3 vss vss sky130_fd_pr__res_high_po w=1.41 l=45
 * Holds floorref while vtune's fall disturbs vpm, which lowered the floor by up to 30 mV for 40 ns.
 XCFR floorref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Until ready a resistor from vdd holds floorref near its level (0.44 V at ff_cold), since the
+* copy on vpm charges this 1 pF only after ready, when early dn pulses are already arriving.
+XMPF pf1 ready vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRPF pf1 floorref vss sky130_fd_pr__res_high_po w=0.35 l=134
 * 2.2 uA tail
 XMFT ftail vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFA fdiode floorref ftail vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -154,6 +158,12 @@ XRV3 rv2 rv3 vss sky130_fd_pr__res_high_po w=1.41 l=45
 XRV4 rv3 vss vss sky130_fd_pr__res_high_po w=1.41 l=45
 XCVR vrep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCV varm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Replica bias until ready. vpm is the last node to settle after en, so without this varm stood
+* at 0.74 V and vrep at 0.11 V when the first dn pulses came, and vtune fell to 0.19 V at ff_cold.
+* The resistor puts about 11 uA through the replica, so varm and vrep stand near their levels
+* before en and the copy on vpm takes over at ready.
+XMPV pv1 ready vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRPV pv1 varm vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * Arming delay
 * 1.2 to 2.2 ns, so lock pulses of 0.4 to 0.6 ns never arm (dslow peaks at 0.72 V at ff_cold).
@@ -185,7 +195,28 @@ XMNAN1 armb dn na1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMNAN2 na1 ds na2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNAN3 na2 ready na3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNAN4 na3 dwinb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMARM fgate armb varm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* Arming hold
+* Every long dn pulse charges hold, which keeps the floor armed for about 30 ns after the pulse.
+* With 3.4 ns pulses each reference period (feedback 3 ns early) the arming then lasts between
+* pulses instead of starting over 1.2 to 2.2 ns into each one.
+XMAI arm armb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN arm armb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHC hold armb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRH hold vss vss sky130_fd_pr__res_high_po w=0.35 l=400
+XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XMOP1 no1 arm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOP2 armg hold no1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMON1 armg arm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMON2 armg hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMGI armn armg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN armn armg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Arm switch
+* A transmission gate, since the PMOS alone (body on vdd) passes a varm of about 1 V poorly. With
+* varm at 0.75 V it left the follower's gate below 0.3 V for more than 20 ns of arming.
+XMARM fgate armg varm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMARMN fgate armn varm vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Matching loads on up and upb
 * so that the detector drives equal loads on both sides
@@ -210,5 +241,9 @@ Cw_varm varm vss 2f
 Cw_armb armb vss 2f
 Cw_dslow dslow vss 1f
 Cw_dwin dwin vss 1f
+Cw_hold hold vss 1f
+Cw_armg armg vss 2f
+Cw_armn armn vss 2f
+Cw_arm arm vss 1f
 
 .ends charge_pump

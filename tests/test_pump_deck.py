@@ -9,7 +9,8 @@ BENCH = Path(__file__).resolve().parents[1] / "benches" / "pump.sp"
 DEVICE = re.compile(r"@m\.xdut\.(\w+)\.msky130_fd_pr__\w+\[(\w+)\]")
 FIGURES = ["mismatch_pct", "up_current_min_ua", "down_current_min_ua", "margin_up_source_mv",
            "margin_up_cascode_mv", "margin_down_source_mv", "margin_down_cascode_mv",
-           "drop_up_switch_mv", "drop_down_switch_mv", "off_current_na", "floor_v", "lost_reference_min_v"]
+           "drop_up_switch_mv", "drop_down_switch_mv", "off_current_na", "floor_v", "lost_reference_min_v",
+           "enable_early_min_v"]
 
 
 class DeckFailed(Exception):
@@ -41,21 +42,33 @@ def readings(order):
     return "\n".join(f"B{name} {name} 0 V = {value}" for name, value in lines.items())
 
 
-def netlist(order=1, lost_dip_ns=(50, 900), lost_low_v=(0.43, 0.46), drop=()):
+def dips(times_ns, lows_v, ramp_ns=20):
+    """A pwl of out at 1.0 V with a 2 ns dip to each low at each time."""
+    points = ["0, 1.0"]
+    for time, low in zip(times_ns, lows_v):
+        points += [f"{time - ramp_ns}n, 1.0", f"{time}n, {low}", f"{time + 2}n, {low}",
+                   f"{time + 2 + ramp_ns}n, 1.0"]
+    return f"pwl(time, {', '.join(points)}, 2u, 1.0)"
+
+
+def netlist(order=1, lost_dip_ns=(50, 900), lost_low_v=(0.43, 0.46), early_dip_ns=(40, 300, 950),
+            early_low_v=(0.44, 0.42, 0.45), drop=()):
     """Ideal pump: up and down currents that differ by a known line, a leak when disabled, a floor
-    that sources 10 mS below 0.47 V, and in the lost-reference case a known waveform on out."""
+    that sources 10 mS below 0.47 V, and in the lost-reference and enable cases known waveforms on out."""
     skew = f"(3u * {order} * (v(out) - 0.9) + 1.5u)"
-    early, late = lost_dip_ns
-    early_v, late_v = lost_low_v
-    wave = (f"pwl(time, 0, 1.0, {early - 20}n, 1.0, {early}n, {early_v}, {early + 2}n, {early_v}, {early + 22}n, 1.0, "
-            f"{late - 20}n, 1.0, {late}n, {late_v}, {late + 2}n, {late_v}, {late + 22}n, 1.0, 2u, 1.0)")
+    # a dip before en rises at 20 ns, which the enable case must not count
+    before = dips((12,), (0.2,), ramp_ns=5)[len("pwl(time, "):-len(", 2u, 1.0)")]
+    early = dips(early_dip_ns, early_low_v).replace("pwl(time, 0, 1.0", f"pwl(time, {before}", 1)
     parts = {
-        "params": ".param upon=1\n.param rsource=1k\n.param enon=1\n.param lost=0\n.param rout=1m\n.param vdd=1.8",
+        "params": (".param upon=1\n.param rsource=1k\n.param enon=1\n.param lost=0\n.param rout=1m\n"
+                   ".param early=0\n.param vdd=1.8"),
         "supply": "Vvdd vdd 0 {vdd}",
         "out": "Vout outsrc 0 1.0\nRout outsrc out {rout}",
-        "pump": ("Bpump 0 out I = (1 - lost) * (enon * (upon * (120u + " + skew + ") - (1 - upon) * 120u"
+        "pump": ("Bpump 0 out I = (1 - lost) * (1 - early) * (enon * (upon * (120u + " + skew + ") - (1 - upon) * 120u"
                  " + (1 - upon) * 10m * max(0.47 - v(out), 0)) - (1 - enon) * (2n + 3n * (v(out) - 0.5)))"),
-        "lost": "Rlost out 0 {1e12 - lost * (1e12 - 1k)}\nBlost 0 out I = lost * " + wave + " / 1k",
+        "lost": ("Rlost out 0 {1e12 - (lost + early) * (1e12 - 1k)}\n"
+                 f"Blost 0 out I = lost * {dips(lost_dip_ns, lost_low_v)} / 1k\n"
+                 f"Bearly 0 out I = early * {early} / 1k"),
         "readings": readings(order),
     }
     return "\n".join(text for name, text in parts.items() if name not in drop)
@@ -121,14 +134,24 @@ def test_lost_reference_lowest_output_over_the_whole_hold(tmp_path, dips, lows, 
     assert values["lost_reference_min_v"] == pytest.approx(lowest, abs=2e-3)
 
 
+@pytest.mark.parametrize("lows, lowest", [((0.44, 0.42, 0.45), 0.42), ((0.41, 0.46, 0.43), 0.41),
+                                          ((0.46, 0.45, 0.405), 0.405)])
+def test_enable_early_lowest_output_after_en(tmp_path, lows, lowest):
+    values = run(tmp_path, netlist(early_low_v=lows))
+    assert values["enable_early_min_v"] == pytest.approx(lowest, abs=2e-3)
+    assert values["lost_reference_min_v"] == pytest.approx(0.43, abs=2e-3)
+
+
 @pytest.mark.parametrize("part", ["readings", "out", "pump"])
 def test_missing_input_fails(tmp_path, part):
     with pytest.raises(DeckFailed):
         run(tmp_path, netlist(drop=(part,)))
 
 
-def test_failed_transient_gives_no_figure(tmp_path):
-    broken = control().replace("tran 0.1n 1.01u", "tran 0.1n 1.01u 2u")
+@pytest.mark.parametrize("transient", ["tran 0.1n 1.01u", "tran 0.05n 1.02u"])
+def test_failed_transient_gives_no_figure(tmp_path, transient):
+    assert transient in control()
+    broken = control().replace(transient, transient + " 2u")
     with pytest.raises(DeckFailed):
         run(tmp_path, netlist(), broken)
 
