@@ -24,4 +24,4 @@ The first stress runs were made in loop bench run build/work/loop/new_tt (tt, sc
 | feedback 3 ns early | 223 ns | 0.169 V, 27 ns later | 2.019 V |
 | feedback 3 ns late | about 223 ns | 0.879 V | 1.295 V |
 
-In the early run vtune fell from 0.944 V to 0.415 V within 7 ns of the pump's first pulses and reached 0.169 V 20 ns later. It then recovered over the next 150 ns, dipping with every dn pulse (0.22, 0.28, 0.35, 0.43, 0.50, 0.57 and 0.63 V at the bottom of successive dips), and was falling again in the last 5 ns of the run (0.41 V at its end), so a later dip may go lower than this run shows. In the late run vtune rose to 1.49 V and came back to 0.95 V by the end. Both rows miss at tt. This is the fault that the design review found with the feedback 2.5 ns ahead: the floor follower's gate slews up from ground on 2.2 uA, so the floor takes over only after vtune has fallen well below it. The fix is in the pump (the floor armed while dn is held longer than a lock pulse), and the rows stay in the pending list until the stress runs have been made on it at every corner.
+In the early run vtune fell from 0.944 V to 0.415 V within 7 ns of the pump's first pulses and reached 0.169 V 20 ns later. It then recovered over the next 150 ns, dipping with every dn pulse (0.22, 0.28, 0.35, 0.43, 0.50, 0.57 and 0.63 V at the bottom of successive dips), and was falling again in the last 5 ns of the run (0.41 V at its end), so a later dip may go lower than this run shows. In the late run vtune rose to 1.49 V and came back to 0.95 V by the end. Both rows miss at tt. This is the fault that the design review found with the feedback 2.5 ns ahead: the floor follower's gate slews up from ground on 2.2 uA, so the floor takes over only after vtune has fallen well below it. The fix is in the pump, whose floor is now armed while dn is held longer than a lock pulse. One scratch run of the early stress deck on the blocks with the armed floor (build/work/loop/main_stress, tt, schematic, with the band and preset level of the fit above rather than a fit of its own) still gave 0.222 V and 1.963 V, 23 ns after the pump first moved vtune at 228 ns. The rows stay in the pending list until the stress runs pass on the final pump at every corner.
