@@ -306,23 +306,23 @@ def step_excursion(freqs):
     return excursion, excursion / abs(settled)
 
 
-def neighbour_moves(curves, target, low, high):
-    """For each band that holds the target with vtune inside low to high, the move of that lock point
-    to each neighbouring band, as (band, neighbour, volts). A neighbour that misses the target inside
-    its swept vtune is extended along its end slope."""
+def tracker_moves(curves, target, low, high):
+    """For each band that holds the target with vtune inside low to high, the move of the operating point
+    when the tracker steps the bank: up a band from the high threshold and down a band from the low one,
+    as (band, neighbour, volts)."""
     moves = []
-    for band, where in lock_points(curves, target, low, high):
+    for band, _ in lock_points(curves, target, low, high):
+        vtune, freq = (np.asarray(values, dtype=float) for values in curves[band])
         for neighbour in (band - 1, band + 1):
             if not 0 <= neighbour < len(curves):
                 continue
-            vtune, freq = (np.asarray(values, dtype=float) for values in curves[neighbour])
-            if freq[0] <= target <= freq[-1]:
-                other = float(np.interp(target, freq, vtune))
-            else:
-                end = 0 if target < freq[0] else -2
-                slope = (freq[end + 1] - freq[end]) / (vtune[end + 1] - vtune[end])
-                other = float(vtune[end] + (target - freq[end]) / slope)
-            moves.append((band, neighbour, abs(other - where)))
+            # a step to a faster band starts from the high threshold
+            start = high if np.mean(curves[neighbour][1]) > freq.mean() else low
+            held = float(np.interp(start, vtune, freq))
+            other_vtune, other_freq = (np.asarray(values, dtype=float) for values in curves[neighbour])
+            if not other_freq[0] <= held <= other_freq[-1]:
+                raise MeasureError(f"band {neighbour} does not reach {held:.1f} MHz inside its sweep")
+            moves.append((band, neighbour, abs(float(np.interp(held, other_freq, other_vtune)) - start)))
     if not moves:
         raise MeasureError("no band with a neighbour holds the target inside the window")
     return moves
@@ -909,7 +909,7 @@ class Bench:
 
         # lock point's move for one step against the monitor's window
         low_v, high_v = window.thresholds(texts["window"])
-        moves = neighbour_moves(curves, TARGET_MHZ, low_v, high_v)
+        moves = tracker_moves(curves, TARGET_MHZ, low_v, high_v)
         largest_move = max(move for _, _, move in moves)
 
         preset_swing = swings[chosen][VTUNE.index(0.9)]

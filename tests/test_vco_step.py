@@ -100,26 +100,33 @@ def band(centre, gain=250.0):
     return vtune, centre + gain * (vtune - 0.9)
 
 
-def test_moves_to_each_neighbour():
-    # steps of 60 and 80 MHz at 250 MHz/V move the lock point by 0.24 and 0.32 V
+def test_moves_from_each_threshold():
+    # steps of 60 and 80 MHz at 250 MHz/V move the operating point by 0.24 and 0.32 V
     curves = [band(4740), band(4800), band(4880)]
-    moves = vco.neighbour_moves(curves, 4800, 0.7, 1.2)
-    assert sorted((band_, other) for band_, other, _ in moves) == [(0, 1), (1, 0), (1, 2)]
-    found = {(band_, other): move for band_, other, move in moves}
+    found = {(band_, other): move for band_, other, move in vco.tracker_moves(curves, 4800, 0.7, 1.2)}
+    assert sorted(found) == [(0, 1), (1, 0), (1, 2)]
     assert found[(1, 0)] == pytest.approx(0.24)
     assert found[(1, 2)] == pytest.approx(0.32)
-    assert max(found.values()) == pytest.approx(0.32)
-    reversed_moves = vco.neighbour_moves([band(4880), band(4800), band(4740)], 4800, 0.7, 1.2)
+    reversed_moves = vco.tracker_moves([band(4880), band(4800), band(4740)], 4800, 0.7, 1.2)
     assert max(move for _, _, move in reversed_moves) == pytest.approx(0.32)
 
 
-def test_a_neighbour_past_the_sweep_is_extended():
-    # band 2 reaches 4800 MHz only at 0.9 - 0.5 = 0.4 V, below the swept 0.5 V
-    curves = [band(4700), band(4800), band(4925)]
-    found = {(band_, other): move for band_, other, move in vco.neighbour_moves(curves, 4800, 0.7, 1.2)}
-    assert found[(1, 2)] == pytest.approx(0.5)
+def test_moves_follow_the_curve_at_the_threshold():
+    # the band above is flat below 0.8 V, which a step from the high threshold never reaches
+    vtune = np.linspace(0.5, 1.3, 9)
+    flat = (vtune, 4830 + np.where(vtune < 0.8, 20 * (vtune - 0.8), 250 * (vtune - 0.8)))
+    curves = [band(4800), flat]
+    found = {(band_, other): move for band_, other, move in vco.tracker_moves(curves, 4800, 0.7, 1.2)}
+    # band 0 at 1.2 V runs at 4875 MHz, which the band above reaches at 0.98 V
+    assert found[(0, 1)] == pytest.approx(0.22)
+
+
+def test_a_neighbour_that_misses_the_frequency_fails():
+    curves = [band(4800), band(5200)]
+    with pytest.raises(vco.MeasureError):
+        vco.tracker_moves(curves, 4800, 0.7, 1.2)
 
 
 def test_moves_need_a_band_in_the_window():
     with pytest.raises(vco.MeasureError):
-        vco.neighbour_moves([band(4500), band(4600)], 4800, 0.7, 1.2)
+        vco.tracker_moves([band(4500), band(4600)], 4800, 0.7, 1.2)

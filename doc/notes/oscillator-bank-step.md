@@ -6,15 +6,18 @@ The frequency during a step comes from snapshots of the lines. The bench takes t
 
 ## In the tracking window
 
-When vtune reaches a monitor threshold the tracker steps the bank, and the lock point must land well inside the window again. The bench measures the monitor's thresholds in its own run (window_low_v and window_high_v, the tune monitor fed from the bias block), and for each band whose 4.80 GHz point lies between them it takes the move of that point to each neighbouring band. A neighbour that does not reach 4.80 GHz inside 0.5 to 1.3 V is extended along the slope of its last segment. step_window_ratio is the largest move over the window, our own row at most 0.7.
+When vtune reaches a monitor threshold the tracker steps the bank, and the lock point must land well inside the window again. The bench measures the monitor's thresholds in its own run (window_low_v and window_high_v, the tune monitor fed from the bias block). For each band whose 4.80 GHz point lies between them it takes the frequency of that band at the high threshold and finds the vtune at which the next band up runs at it, and likewise from the low threshold to the band below. step_move_v is the largest of these moves and step_window_ratio that move over the window, our own row at most 0.7. A neighbour that does not reach the frequency inside 0.5 to 1.3 V fails the bench.
+
+A first reading took the move between the 4.80 GHz points of neighbouring bands instead. At ff_cold band 6 reaches 4.80 GHz only below 0.5 V, where its curve is flat (about 100 MHz/V), so that reading put the step from band 5 at 0.51 V (0.96 of the window). The tracker never makes that step, since it steps up only from the high threshold, where the move is 0.26 V.
 
 ## Results
 
-At tt and ss_hot every one of the four steps moves exactly one line, and no other line moves by more than about 2 mV. At tt the line moves from 0.70 to 1.80 V in 9.4 us and back in 10.7 us (15.1 and 16.9 us at ss_hot). The frequency at vtune 0.9 V runs from 5007 to 5084 MHz across the step from 7 and from 4731 to 4796 MHz across the step from 3 at tt, and from 5004 to 5074 MHz and 4745 to 4806 MHz at ss_hot. It is monotonic in both directions, so the excursion is the step itself (76.7 MHz at tt and 70.9 MHz at ss_hot, share 1.00).
+At tt, ss_hot and ff_cold every one of the four steps moves exactly one line, and no other line moves by more than about 2 mV. At tt the line moves from 0.70 to 1.80 V in 9.4 us and back in 10.7 us (15.1 and 16.9 us at ss_hot). The frequency at vtune 0.9 V runs from 5007 to 5084 MHz across the step from 7 and from 4731 to 4796 MHz across the step from 3 at tt, and from 5004 to 5074 MHz and 4745 to 4806 MHz at ss_hot. It is monotonic in both directions, so the excursion is the step itself (76.7 MHz at tt and 70.9 MHz at ss_hot, share 1.00).
 
 | Corner | Window (monitor thresholds) | Bands locking inside it | Largest move for one step | Share of the window |
 |---|---|---|---|---|
-| tt | 0.700 to 1.206 V | 3 (1.136 V), 4 (0.913 V) | 0.298 V | 0.59 |
-| ss_hot | 0.665 to 1.146 V | 3 (1.097 V), 4 (0.875 V) | 0.285 V | 0.59 |
+| tt | 0.700 to 1.206 V | 3 (1.136 V), 4 (0.913 V) | 0.248 V | 0.49 |
+| ss_hot | 0.665 to 1.146 V | 3 (1.097 V), 4 (0.875 V) | 0.257 V | 0.53 |
+| ff_cold | 0.734 to 1.267 V | 4 (1.051 V), 5 (0.812 V) | 0.262 V | 0.49 |
 
-The figures come from the schematic, at ss_hot from `signoff sim` of the vco bench (build/work/vco/new_ss_hot) and at tt from build/work/vco/new_tt, read as the pushing note describes. ff_cold was not run.
+The figures come from the schematic, at ss_hot and ff_cold from `signoff sim` of the vco bench (build/work/vco/new_ss_hot and new_ff_cold) and at tt from build/work/vco/new_tt, read as the pushing note describes. The moves in the table were read by the bench's code from those runs' files after the change of reading, without a new simulation.

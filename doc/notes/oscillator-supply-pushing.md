@@ -22,7 +22,8 @@ The fit takes out the slow drift of the tank's start-up and of vtune's own leaka
 |---|---|---|---|---|
 | tt | -537 MHz/V | +24.6 MHz/V | 295.6 MHz/V (band 4, 0.913 V) | 0.083 |
 | ss_hot | -554 MHz/V | +37.6 MHz/V | 270.7 MHz/V (band 4, 0.875 V) | 0.139 |
+| ff_cold | -450 MHz/V | +23.9 MHz/V | 311.1 MHz/V (band 4, 1.051 V) | 0.077 |
 
-Both rows come from the schematic. The ss_hot row is from `signoff sim` of the vco bench (build/work/vco/new_ss_hot). The tt row is from the vco bench at tt (build/work/vco/new_tt), with the zero resistor still at 15.9 kOhm. That run reached the bench's time limit on a fully loaded machine before its last snapshot deck had run, so that deck was run by hand in the same folder and the figures were read from the folder's files by the bench's own code. ff_cold was not run.
+Both rows come from the schematic. The ss_hot and ff_cold rows are from `signoff sim` of the vco bench (build/work/vco/new_ss_hot and new_ff_cold). The tt row is from the vco bench at tt (build/work/vco/new_tt), with the zero resistor still at 15.9 kOhm. That run reached the bench's time limit on a fully loaded machine before its last snapshot deck had run, so that deck was run by hand in the same folder and the figures were read from the folder's files by the bench's own code.
 
 With C1 and C2 on vdd but the line capacitors and the on level's hold still on vss, an earlier run at tt read -327 MHz/V at 10 MHz (ratio 1.11). Returning those to vdd as well brought it to the figure above. At 10 MHz vtune follows vdd to within about 2 mV of the 20 mV ripple (ripple_vtune_mv, 2.06 mV at tt and 2.04 mV at ss_hot).
