@@ -132,7 +132,10 @@ XMFT ftail vpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=1
 XMFA fdiode floorref ftail vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFB fgate out ftail vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFD fdiode fdiode vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFM fgate fdiode vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFM fgm fdiode vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The amplifier's pull-down is cut while the floor is armed. Between early dn pulses it pulled
+* about 2 uA out of varm through the arm switch, and varm sagged by 65 mV at ff_cold.
+XMFS fgate armg fgm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The amplifier's output is the loop's one slow pole. Without this 0.1 pF a kick on out rang at
 * about 50 MHz, since the mirror and tail nodes add delay near the follower's own pole. It returns
 * to varm, which is quiet in small signal, so it is shorted out rather than charged when armed.
@@ -235,6 +238,7 @@ Cw_vnm vnm vss 10f
 Cw_follow follow vss 2f
 Cw_floorref floorref vss 2f
 Cw_fgate fgate vss 2f
+Cw_fgm fgm vss 1f
 Cw_rsense rsense vss 1f
 Cw_ready ready vss 3f
 Cw_varm varm vss 2f

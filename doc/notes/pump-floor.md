@@ -4,7 +4,7 @@ The pump holds its output at about 0.46 V or above, so that vtune can't be pulle
 
 The slow path is a linear loop. An amplifier with a PMOS input pair compares out with floorref and drives the follower's gate. floorref is a copy of the pump current through four res_high_po segments of the filter resistor's width, so it holds over corners in the same way that Icp times R does. Above the floor the amplifier pulls the gate to ground, and the follower is off by several hundred millivolts. The amplifier has gate inputs, so it draws nothing from out, and a 0.1 pF MIM capacitor on the gate (XCF) makes the amplifier's output the loop's dominant pole.
 
-The fast path arms the follower while dn is held. A copy of the follower (XMR, at the follower's current density for 120 uA) sits on its own copy of the floorref ladder and sets varm, the gate voltage at which the follower sources the full pump current with its source at floorref. When dn has been high for 1.2 to 2.2 ns, a transmission gate (XMARM, XMARMN) ties the follower's gate to varm, so the follower is already biased when vtune arrives at the floor. Lock pulses last 0.4 to 0.6 ns and never arm it. Each arming also charges a hold node, which keeps the floor armed for about 30 ns after dn falls, so a train of long pulses keeps it armed between pulses. The arming ends 80 to 170 ns into a held dn (plus the hold), and the amplifier, whose output has been held at varm, takes over from there. The delay and the window are RC nodes on dn that dnb discharges at once, so every long dn pulse arms the floor again.
+The fast path arms the follower while dn is held. A copy of the follower (XMR, at the follower's current density for 120 uA) sits on its own copy of the floorref ladder and sets varm, the gate voltage at which the follower sources the full pump current with its source at floorref. When dn has been high for 1.2 to 2.2 ns, a transmission gate (XMARM, XMARMN) ties the follower's gate to varm, so the follower is already biased when vtune arrives at the floor. Lock pulses last 0.4 to 0.6 ns and never arm it. While it is armed, a switch (XMFS) cuts the amplifier's pull-down, so the amplifier draws nothing from varm. Each arming also charges a hold node, which keeps the floor armed for about 30 ns after dn falls, so a train of long pulses keeps it armed between pulses. The arming ends 80 to 170 ns into a held dn (plus the hold), and the amplifier, whose output has been held at varm, takes over from there. The delay and the window are RC nodes on dn that dnb discharges at once, so every long dn pulse arms the floor again.
 
 Until the pump's bias is ready, two resistors from vdd (XRPF, XRPV, switched off by ready) hold floorref and the replica near their levels, because the copies on vpm only charge those nodes once vpm has settled, which is the last thing to happen after en. So varm and floorref stand at about their levels before the pump is enabled (varm 1.19 V and floorref 0.44 V at ff_cold, against 1.21 and 0.47 V once ready, in scratch runs of build/work/pump2/s), and the early dn pulses that come right after ready find the floor biased. By their values the two resistors draw about 24 uA while the pump is disabled, and they draw nothing once it is ready.
 
@@ -35,13 +35,14 @@ Four details came from runs of that case.
 
 ## Enabled with the feedback early
 
-The arming at first covered only a lost reference, when the pump has long been enabled. When the pump is enabled with the feedback 3 ns early, it sees 3.4 ns dn pulses from the moment ready rises. Each pulse takes vtune down by 0.3 to 0.4 V on the filter's small capacitor, so the floor has to catch every pulse within a nanosecond or two. In a scratch run of the pump, bias and filter with a constant 3 ns error (schematic), vtune fell to 0.21 V at tt and 0.17 V at ff_cold and spent 72 and 56 ns below 0.40 V in the first 250 ns after ready. Three things added up, and each was seen in scratch runs at ff_cold (build/work/pump2/s, schematic).
+The arming at first covered only a lost reference, when the pump has long been enabled. When the pump is enabled with the feedback 3 ns early, it sees 3.4 ns dn pulses from the moment ready rises. Each pulse takes vtune down by 0.3 to 0.4 V on the filter's small capacitor, so the floor has to catch every pulse within a nanosecond or two. In a scratch run of the pump, bias and filter with a constant 3 ns error (schematic), vtune fell to 0.21 V at tt and 0.17 V at ff_cold and spent 72 and 56 ns below 0.40 V in the first 250 ns after ready. Four things added up, and each was seen in scratch runs at ff_cold (build/work/pump2/s, schematic).
 
 - varm and floorref follow vpm, which settles last after en. At ready varm stood at 0.74 V and vrep at 0.11 V, so even a fully armed follower sourced only about 30 uA at 0.2 V. The resistors that hold them until ready fixed this.
 - XMARM was a PMOS alone, with its body on vdd. With varm at 0.75 V the follower's gate stayed below 0.3 V for more than 20 ns of arming. A parallel NMOS made it a transmission gate, and the gate then followed varm within the first nanosecond.
 - Each pulse armed the floor only 1.2 to 2.2 ns after it began, and the arming ended with the pulse. The hold node keeps it armed between pulses.
+- Between pulses vtune is above floorref, so the amplifier pulled the armed gate down with its 2.2 uA, which came out of varm through the arm switch. varm and vrep sagged by about 65 and 50 mV over the pulse train at ff_cold. XMFS cuts the pull-down while armed, and in the same scratch run the lowest output rose from 0.431 to 0.475 V.
 
-With the hold and the transmission gate but varm still uncharged, vtune fell to 0.19 V at ff_cold. With all three it stopped at 0.43 V. The same runs with 0.6 ns dn pulses every 6.67 ns never armed the floor (the hold node stayed below 3 mV at ff_cold and ss_hot).
+With the hold and the transmission gate but varm still uncharged, vtune fell to 0.19 V at ff_cold. With the resistors as well it stopped at 0.43 V, and with the pull-down cut at 0.475 V. The same runs with 0.6 ns dn pulses every 6.67 ns never armed the floor (the hold node stayed below 3 mV at ff_cold and ss_hot).
 
 ## Figures
 
@@ -49,13 +50,13 @@ Every figure comes from the schematic.
 
 | Run | Corner | Floor, dn held (V) | Lowest output, dn held 1 us from 1.0 V (V) | Lowest output, enabled with the feedback early (V) | Mismatch, worst of 10 seeds (%) |
 |---|---|---|---|---|---|
-| pump bench (build/work/pump2/final_tt) | tt | 0.458 | 0.457 | 0.438 | 1.72 |
-| pump bench (build/work/pump2/final_ss_hot) | ss_hot | 0.462 | 0.461 | 0.456 | 1.74 |
-| pump bench (build/work/pump2/final_ff_cold) | ff_cold | 0.460 | 0.454 | 0.430 | 1.80 |
+| pump bench (build/work/pump2/cut_tt, cut_tt_seeds) | tt | 0.460 | 0.457 | 0.470 | 1.72 |
+| pump bench (build/work/pump2/cut_ss_hot, final_ss_hot) | ss_hot | 0.464 | 0.461 | 0.467 | 1.74 |
+| pump bench (build/work/pump2/cut_ff_cold) | ff_cold | 0.462 | 0.458 | 0.476 | 1.80 |
 
 The pump bench reads the floor from a DC sweep of out from 0.35 to 0.55 V with dn held on, as the voltage where the follower's current meets the down current. Its lost-reference case switches dn on at 10 ns with the output at 1.0 V through the loop filter (ports vtune, vdd, vss) and reads the lowest output over the next microsecond. Its enable case starts from the same 1.0 V with en low, drives the detector's pulses for a feedback 3 ns early (3.4 ns of dn and 0.4 ns of up every 6.67 ns, from 10 ns, through 1 kOhm), raises en at 20 ns and reads the lowest output over the next microsecond. The floor and lost-reference rows are judged at the nominal run, and the enable row at every seed.
 
-Over the ten mismatch seeds the floor ranged from 0.414 to 0.479 V, the lost-reference case's lowest output from 0.414 to 0.479 V and the enable case's from 0.392 to 0.466 V (0.404 to 0.458 V at tt, 0.427 to 0.466 V at ss_hot, 0.392 to 0.453 V at ff_cold). The DC floor spreads by about 16 mV (one sigma) over the seeds, and both cases follow it. The enable case sits 25 to 35 mV below the DC floor of its seed, and ff_cold sample 2, whose DC floor is the lowest (0.415 V), reads 0.392 V, so that row is still open. In the scratch runs at ff_cold varm and vrep sagged by about 65 and 50 mV during the pulse train, and we expect that the amplifier, which pulls the armed gate down between pulses, draws this from the replica. That has not been checked. The seed draws changed when devices were added to the pump, so these ranges can't be compared seed by seed with earlier runs.
+At ff_cold over the ten mismatch seeds the floor ranged from 0.416 to 0.480 V, the lost-reference case's lowest output from 0.413 to 0.475 V and the enable case's from 0.469 to 0.484 V. At tt the enable case read 0.463 to 0.477 V over the seeds (cut_tt_seeds). The DC floor spreads by about 16 mV (one sigma) over the seeds, and the lost-reference case follows it. The enable case spreads by only 5 mV, because the armed follower is set by the replica rather than by the amplifier. The ss_hot seeds (final_ss_hot) ran before XMFS was added, and read 0.427 to 0.466 V in the enable case, when the same version read 0.392 to 0.453 V at ff_cold. The seed draws changed when devices were added to the pump, so these ranges can't be compared seed by seed with earlier runs. The mismatch and margin figures are DC sweeps that the arming doesn't touch, and they read as before.
 
 In scratch runs of the lost-reference case with 20 ps steps (build/work/pump/scratch, nominal, one corner each, with the floor before the hold, the transmission gate and the resistors that hold varm and floorref until ready), vtune took 1.10 ns at tt, 0.94 ns at ss_hot and 0.84 ns at ff_cold from passing 0.5 V to falling slower than 5 mV/ns, and it stopped at 0.476, 0.490 and 0.466 V. The lowest point of the microsecond came later, at 0.456, 0.461 and 0.454 V. The same runs with 0.6 ns dn pulses every 6.67 ns never armed the floor, since the delayed dn node peaked at 0.72 V at ff_cold, against an inverter threshold near half the supply.
 
