@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all deps tools model lock plots crossings test pytest signoff clean
+.PHONY: all deps tools model lock plots crossings stress test pytest signoff clean
 
 all: model
 
@@ -50,7 +50,7 @@ plots: deps
 # Crossings of the ranges that the corners miss, outside CI. A bench that misses a row there
 # still records its figures, so its verdict is printed and the target goes on.
 CROSSINGS := build/crossings
-CROSSING_BENCHES := divider monitor pump bias vco pfd_pump model loop
+CROSSING_BENCHES := divider monitor monitor_preset monitor_tank pump bias vco vco_nqs power_up pfd_pump model loop
 
 crossings: model
 	@for bench in $(CROSSING_BENCHES); do \
@@ -59,6 +59,13 @@ crossings: model
 	  signoff sim benches/crossings.toml $$bench --samples 0 --corner ss_lowrc --out $(CROSSINGS)/$$bench/ss_lowrc || echo "$$bench ss with low R and C: rows open"; \
 	  signoff sim benches/crossings.toml $$bench --samples 0 --corner ff_highrc --out $(CROSSINGS)/$$bench/ff_highrc || echo "$$bench ff with high R and C: rows open"; \
 	done
+
+# Stress runs of the loop at the enable, outside CI for their time. A miss is recorded and the
+# target goes on.
+STRESS := build/stress
+
+stress: model
+	signoff sim benches/stress.toml loop_stress --corner tt,ss_hot,ff_cold --out $(STRESS) || echo "loop_stress: rows open, see above"
 
 # Tests: unit tests, then sign-off of every configuration
 test: pytest signoff

@@ -665,21 +665,33 @@ def main():
     parser = model.options(argparse.ArgumentParser())
     parser.add_argument("--settle-us", type=float, default=6.0)
     parser.add_argument("--settle-long-us", type=float, default=8.0)
+    parser.add_argument("--stress", action="store_true",
+                        help="only the stress runs, with the feedback 3 ns early and late at the enable")
     settings = parser.parse_args()
     bench, runner, log = model.open_bench(settings)
 
     # Benches share no results, so the loop bench makes its own fit.
     measured = model.fit_and_print(bench, runner, log)
 
+    # The stress runs are a bench of their own, since with them the loop bench outgrows CI's time.
+    if settings.stress:
+        stressed = stress(bench, runner, measured)
+        log(f"stress: {stressed}")
+        for label in ("early", "late"):
+            print(f"# feedback {stressed[label]['lead'] * 1e9:+.2f} ns ahead at the enable", flush=True)
+            figure("stress_vtune_min_v", stressed[label]["vtune_min"])
+            figure("stress_tune_v", stressed[label]["tune"])
+        for name, seconds in bench.times.items():
+            log(f"time {name}: {seconds:.1f} s")
+        return
+
     # The twins' method is judged at the typical corner, where they run again with vtune off.
     offset = OFFSET if bench.corner == "tt" else 0.0
-    settled, twins, stressed = runner.together([
+    settled, twins = runner.together([
         lambda: settling(bench, runner, measured, settings.settle_us, settings.settle_long_us),
-        lambda: cycles(bench, runner, measured, offset),
-        lambda: stress(bench, runner, measured)])
+        lambda: cycles(bench, runner, measured, offset)])
     log(f"settling: {settled}")
     log(f"ten cycles: {twins}")
-    log(f"stress: {stressed}")
     figure("settling_time_us", settled["settled"] * 1e6)
     figure("settling_error_ps", settled["held"] * 1e12)
     figure("settling_mean_ps", settled["mean"] * 1e12)
@@ -698,11 +710,6 @@ def main():
     if offset:
         figure("twin_offset_shift_pct", twins["shift"])
         figure("twin_ratio_offset", twins["offset_ratio"])
-    for label in ("early", "late"):
-        print(f"# feedback {stressed[label]['lead'] * 1e9:+.2f} ns ahead at the enable", flush=True)
-        figure("stress_vtune_min_v", stressed[label]["vtune_min"])
-        figure("stress_tune_v", stressed[label]["tune"])
-
     # model from the transistors' start
     difference, speed = model.model_twins(bench, measured["parameters"], twins["vtune"], "twins")
     transistors = twins["difference"]
