@@ -687,6 +687,9 @@ def main():
 
     # The twins' method is judged at the typical corner, where they run again with vtune off.
     offset = OFFSET if bench.corner == "tt" else 0.0
+    # The offset twins would otherwise queue behind the others and make tt the last corner to finish.
+    if offset:
+        runner = decks.Runner(bench, settings.jobs + 2)
     settled, twins = runner.together([
         lambda: settling(bench, runner, measured, settings.settle_us, settings.settle_long_us),
         lambda: cycles(bench, runner, measured, offset)])

@@ -16,12 +16,12 @@ Each reading of the architecture hunted one kind of failure and worked concrete 
      - With a binary bank, a tracker step across code 7 to 8 lets the slewed lines cross their switching points at different times. For about 0.6 us the tank carries up to seven extra units (400 MHz against a fine range of 174 MHz) and the loop slips four to six cycles.
      - blocker
      - Thermometer bank. The driver decodes band[3:0] into 15 equal units on their own lines, so one code step moves one line.
-     - vco bench one-unit step (step_slew_us, step_excursion_mhz); model drift run (pending)
+     - vco rows bank_step_slew and bank_step_lines (exactly one line moves in each of four steps), with the excursion from snapshots printed as step_excursion_mhz; model drift run (pending)
    * - 2
      - An LVT tuning pair crosses threshold near 1.15 V, so the gain is 0 to 50 MHz/V at the bottom of the window and 310 to 450 MHz/V at the top. Bandwidth and phase margin fail at both window edges.
      - blocker
      - nfet_01v8 tuning pair with its C-V centre near 0.96 V, tracking window 0.7 to 1.2 V, preset at the C-V centre.
-     - vco bench gain at both monitor thresholds at every corner; model rows bandwidth and phase_margin (pending)
+     - model rows bandwidth and phase_margin at the point gains at both monitor thresholds that the model bench measures, at every corner; vco row gain_flatness
    * - 3
      - A divide-by-8 prescaler ahead of the counter makes one count 0.78 % of frequency. The search can end a band off, and a loss of lock needs nine slipped cycles before it is flagged.
      - serious
@@ -51,7 +51,7 @@ Each reading of the architecture hunted one kind of failure and worked concrete 
      - In the ten-cycle run a 1 MHz oscillator offset moves the feedback edge by 14 ps, 28 % of the correction, so the model comparison would fail a sound design.
      - serious
      - Twin runs on one netlist with and without the phase step, the correction taken as their difference, and the start set by a free-running pre-run to within 0.2 MHz.
-     - loop bench (cycles_error_ratio); loop_offset bench row twin_offset_shift (5 mV off the pre-run's vtune moves the correction by 3.3 % at tt); model comparison (pending)
+     - loop rows lock_sign, twin_offset_shift (the loop bench at tt reruns the twins with vtune 5 mV off the pre-run's value) and model_agreement
    * - 9
      - A bank line slewed in 1 us still leaves a 0.3 ns detector error, and a lock point at the window centre lands no step in the drift run, so its rows pass vacuously.
      - minor
@@ -164,10 +164,85 @@ The first loop as built was read again in three parts (the oscillator and feedba
    * - 24
      - The supply tunes the oscillator through the centre tap and the bank's undecoupled on level.
      - minor
-     - The on level is decoupled with 3.6 pF. The pushing figure comes with the drawn tank.
-     - supply pushing listed in the pending list (oscillator_pushing)
+     - The on level is decoupled with 3.6 pF, returned to vdd since case 28.
+     - vco row oscillator_pushing (case 28)
    * - 25
      - 4 ps steps gave 44.7 steps a cycle at 5.6 GHz, monitor.sp added the series branch's susceptance instead of subtracting it, the detector bench passed a failed measure, the windowed-mean test could not tell the window from the record, and this page said that people read the plan.
      - minor
      - 3.5 ps steps, the sign fixed, a failed measure fails the bench, a window test whose answer depends on the window, and plain wording.
      - tests/test_monitor_filter.py, tests/test_pfd_pump.py, tests/test_measure.py
+
+Review of the loop at every corner
+----------------------------------
+
+The loop as designed from its measured gains was read again in three parts (its dynamics and the model, the oscillator and the tank's departure from the architecture, the benches and CI's time), from its netlists, benches, measurement code, the pending list and a clean-clone CI run, with five short ngspice runs at tt and ff_cold for the open questions. The tank's departure (no fixed capacitance, 1.16 nH a half) was accepted on the conditions in cases 16, 27, 28 and 37. Figures below are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - When the pump was enabled with the feedback early, or dn stayed on with the reference lost, vtune fell to 0.11 to 0.22 V for 46 to 110 ns before the floor acted, because the floor follower's gate slewed from ground on 2.2 uA. The tuning devices then saw about 1.96 V.
+     - serious
+     - The floor is armed at a replica level (varm) whenever dn stays on longer than a lock pulse, and stays armed about 30 ns after each long pulse. Resistors hold the replica and its reference near their levels until the pump's bias is ready, so the floor holds from the first pulse after the enable.
+     - pump rows pump_lost_reference (dn held 1 us from 1.0 V) and pump_enable_early (3.4 ns dn pulses from the enable, ten seeds); the loop's stress runs with the feedback 3 ns early and late are a make target outside CI (pending, loop_stress)
+   * - 27
+     - The tail started before the bank lines and vtune stood at their levels. From the operating point at ff_cold it started at 11 mA and the tank peaked at 3.28 V, and after a supply ramp the bank units saw 2.2 to 2.36 V for microseconds.
+     - serious
+     - A set-dominant ready latch in the bank driver sets once every line commanded on is within about 0.25 V of the on level and vtune is below 0.8 vdd, and clears only when the supply is lost. The tail and its clamp's reference are held at vss until ready, and the reference then rises through an RC of about 75 ns.
+     - power_up rows power_up_pair_oxide, power_up_tuning_oxide and power_up_bank_oxide over a 100 ns and a 2 us ramp at every corner, with the start over running current printed
+   * - 28
+     - Every capacitor between a tank control and vss turned supply noise into tuning, since the centre tap is on vdd. At 20 mV on vdd the pushing was -526 MHz/V against a gain of +299 MHz/V at tt.
+     - serious
+     - C1, C2, the bank lines' capacitors and the on level's hold return to vdd.
+     - vco row oscillator_pushing (the 10 MHz pushing with vtune held by the filter alone, at most half the lock-point gain), with the DC pushing printed; the jitter estimate's supply term (pending)
+   * - 29
+     - Bandwidth was judged over 0.7 to 1.2 V, from slopes over 0.1 V, while the monitor's thresholds sit at 0.39 and 0.67 of vdd. Over the real window the crossover reached 1.54 MHz at ss_hot, and the spur used the lock-point gain only.
+     - serious
+     - Each bench that judges something in the window measures the thresholds itself, with the tune monitor fed from the bias block. The model bench reads point gains from a spline of each band curve at both thresholds and the lock point. The pfd_pump bench takes the spur at the greatest gain in its window.
+     - model rows bandwidth and phase_margin; pfd_pump row reference_spur; the crossings (pending)
+   * - 30
+     - The model and pfd_pump benches differed by 5 % on the detector gain, because one held vtune and the other drove the filter. Bandwidth was not defined, and the tt lock points crossed over at 2.43 and 2.58 MHz.
+     - serious
+     - One held-vtune charge run and one near-lock fit serve both benches. Bandwidth is the open-loop unity-gain crossover, and the closed loop's -3 dB and peaking are printed beside it. The filter resistor is four segments (12.7 kOhm at tt).
+     - pfd_pump row detector_gain_error; model rows bandwidth and phase_margin; bias row pump_icp_r
+   * - 31
+     - Row 1 named a step excursion that no bench printed, and the one-unit step saved only one line.
+     - serious
+     - The step saves all 15 lines and counts those that move by more than 10 % of the step. The frequency along the step comes from snapshots of the lines with the tail on.
+     - vco row bank_step_lines for steps 7 to 8, 8 to 7, 3 to 4 and 4 to 3, with step_excursion_mhz printed
+   * - 32
+     - The crossings record was of older circuits.
+     - serious
+     - Every crossing is rerun on the final circuits before release, each cell naming its run.
+     - make crossings (pending, crossings)
+   * - 33
+     - The detector gain row was judged at the nominal run while every seed printed a figure, and one seed read 15.4 % against 15 %.
+     - serious
+     - The row is judged at ten seeds at every corner.
+     - pfd_pump row detector_gain_error
+   * - 34
+     - The deck measurements had no tests, so a halved formula or a dropped sign would pass.
+     - minor
+     - Each deck's measurement lines run on ideal sources with known answers, in both orders where a worst is picked, and a missing vector fails.
+     - tests/test_pump_deck.py, tests/test_bias_deck.py, tests/test_monitor_deck.py, tests/test_vco_stress.py
+   * - 35
+     - A fresh machine was not set up by the README's commands (python3-venv missing, a fallback to a fixed kit path).
+     - minor
+     - .ci/run installs every package that the Makefile uses, and the Makefile and scripts stop on an unset PDK_ROOT.
+     - .ci/run on a clean clone with an empty HOME
+   * - 36
+     - make test took 79 of CI's 120 minutes with much of the specification still to come.
+     - serious
+     - The monitor bench is split into three decks, the offset twins run inside the loop bench at tt, each pfd_pump run probes the oscillator for less, and the model bench runs its band curves at 4 ps. The twins' warm-ups stay at 1 ps, since 3.5 ps moved the twin drift by 0.506 ps at tt.
+     - the run times in the README (pending, ci_time)
+   * - 37
+     - No row held one bank step inside the tracking window.
+     - minor
+     - The vco bench reads the move that the tracker makes, from a threshold to the neighbouring band, against the window between the thresholds it measures.
+     - vco row bank_step_in_window
