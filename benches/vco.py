@@ -37,6 +37,7 @@ LOAD_HOLD_NS = 6
 TC_VTUNE = 0.95
 TC_SHIFT_C = 20
 PUMP_STOP_NS = 120
+PUMP_FLOOR_HINT_V = 0.46
 START_FREQUENCIES = (3e9, 7e9, 2001)
 STEP_START_US = 2
 STEP_STOP_US = 60
@@ -515,6 +516,9 @@ def pump_deck(environment, vdd, code):
     lines += ["X_pump up upb dn dnb en vtune ib_pump vdd 0 charge_pump", "X_filter vtune vdd 0 loop_filter"]
     for name, level in (("up", 0), ("upb", vdd), ("dn", vdd), ("dnb", 0), ("en", vdd)):
         lines += [f"V_{name} drive_{name} 0 {level}", f"R_{name} drive_{name} {name} 1k"]
+    # Without a hint the operating point fails gmin and source stepping at ff_cold and the transient
+    # op then runs for tens of minutes. The hint sits near the floor and does not move the result.
+    lines += [f".nodeset v(vtune)={PUMP_FLOOR_HINT_V}"]
     lines += [".control", f"tran {STEP_PS}p {PUMP_STOP_NS}n 0 {STEP_PS}p",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata pump.txt v(outp) v(outn) v(x_osc.tail) v(x_osc.b0) v(x_osc.b14) v(vtune)", ".endc", ".end"]
