@@ -50,7 +50,7 @@ plots: deps
 # Crossings of the ranges that the corners miss, outside CI. A bench that misses a row there
 # still records its figures, so its verdict is printed and the target goes on.
 CROSSINGS := build/crossings
-CROSSING_BENCHES := divider monitor monitor_preset monitor_tank pump bias vco vco_nqs power_up pfd_pump model loop
+CROSSING_BENCHES := divider monitor monitor_preset monitor_tank pump bias vco pfd_pump model loop
 
 crossings: model
 	@for bench in $(CROSSING_BENCHES); do \
@@ -60,12 +60,14 @@ crossings: model
 	  signoff sim benches/crossings.toml $$bench --samples 0 --corner ff_highrc --out $(CROSSINGS)/$$bench/ff_highrc || echo "$$bench ff with high R and C: rows open"; \
 	done
 
-# Stress runs of the loop at the enable, outside CI for their time. A miss is recorded and the
-# target goes on.
+# Event runs outside CI for their time: the loop's stress runs, the supply ramps and the NQS tank.
+# A miss is recorded and the target goes on.
 STRESS := build/stress
 
 stress: model
-	signoff sim benches/stress.toml loop_stress --corner tt,ss_hot,ff_cold --out $(STRESS) || echo "loop_stress: rows open, see above"
+	@for bench in loop_stress power_up vco_nqs; do \
+	  signoff sim benches/stress.toml $$bench --corner tt,ss_hot,ff_cold --out $(STRESS)/$$bench || echo "$$bench: rows open, see above"; \
+	done
 
 # Tests: unit tests, then sign-off of every configuration
 test: pytest signoff
