@@ -35,7 +35,7 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 | Supply power in lock | 13.0 mW | 12.4 mW | 14.5 mW | at most 36 mW (tt) | ten-cycle run |
 | Move of the twins' correction with vtune 5 mV off the pre-run's value | 0.30 % | | | our own row, at most 5 % | ten-cycle runs at tt |
 
-The loop bench's run at ff_cold had not finished when these tables were written. The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.206 V at tt, 0.665 to 1.146 V at ss_hot, 0.734 to 1.267 V at ff_cold) and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The least bandwidth, 1.255 MHz at ss_hot (band 3 at vt_lo, 175 MHz/V), leaves 4.6 % above the limit, under the 10 % we aim at. No segment count of the filter resistor gives both that margin and the nominal 2.0 MHz within 10 % at the tt lock points, so the margin is listed in `signoff/pending`.
+The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.206 V at tt, 0.665 to 1.146 V at ss_hot, 0.734 to 1.267 V at ff_cold) and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The least bandwidth, 1.255 MHz at ss_hot (band 3 at vt_lo, 175 MHz/V), leaves 4.6 % above the limit, under the 10 % we aim at. No segment count of the filter resistor gives both that margin and the nominal 2.0 MHz within 10 % at the tt lock points, so the margin is listed in `signoff/pending`.
 
 | Block figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The clean-clone run of `make test` on 2026-12-23 on 8 cores took 115 minutes for
 | divider | 1.9 | 2.2 | 1.6 |
 | monitor, monitor_preset, monitor_tank | 0.7, 2.2, 5.1 | 0.5, 1.5, 4.8 | 0.8, 1.4, 0.7 |
 | model | 15.9 | 15.1 | 16.7 |
-| loop | about 72 | 57.2 | about 75 |
+| loop | 70.5 | 57.2 | 70.6 |
 
 The loop bench is the longest pole: it starts only after the vco, pfd_pump and pump runs have taken their slots (43 minutes in), and at tt it carries the offset twins, which now get two more slots. The supply-ramp and NQS benches moved to `make stress` after that run, with the loop's stress runs. No whole run of `make test` has been timed since. This is far over the 40 minutes that we aim at for today's parts, to leave room for the logic and its long runs (5 minutes), the jitter estimate (4), the drawn tank (8) and the flow (3), 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
 
