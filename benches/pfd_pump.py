@@ -18,7 +18,9 @@ REFERENCE_HZ = detector.REFERENCE_HZ
 PERIOD = detector.PERIOD
 FIRST_EDGE = 1e-9
 CYCLES = 3
-STEP = 2e-12
+# At 3 ps the static errors of tt sample 5 moved by 0.016 ps at most and the spur by 0.002 dB against
+# 2 ps; at 4 ps the static errors moved by 0.11 ps.
+STEP = 3e-12
 PRESET_V = 0.95
 BUFFER = "sky130_fd_sc_hd__buf_4"
 
@@ -28,7 +30,12 @@ PROBE_BANDS = (4, 10)
 # Two copies of the lock band run POINT_V apart through the preset and the two thresholds, so each
 # difference is a point gain there and what is left of the settling cancels in it.
 POINT_V = 0.05
-OSC_STEP = 4e-12
+# The oscillator runs at 8 ps, and every frequency is mapped onto what trap reads at 4 ps, the step of
+# 50 a cycle that the figures were set at. Against a run at 4 ps (tt sample 5 and ff_cold sample 1) the
+# mapped frequencies moved by 0.5 MHz at most, the point gains by 2.5 MHz/V, the lock point by 1.8 mV,
+# the greatest gain by 2 MHz/V (0.05 dB of spur) and the tank's load by 0.2 fF.
+OSC_STEP = 8e-12
+MAPPED_STEP = 4e-12
 # The tail's amplitude loop takes about 15 ns to bring the swing and the frequency to rest at the three
 # sign-off corners, and before that the frequency reads up to 130 MHz off at ff_cold. Every frequency and
 # load is therefore read after OSC_SETTLE, and the copies step their vtune only once the swing has settled.
@@ -37,7 +44,18 @@ OSC_STEP = 4e-12
 OSC_SETTLE = 16e-9
 OSC_COUNT = 2e-9
 OSC_SKIP = 1.5e-9
+# The probes only pick the band, whose own run then decides, so they are counted from 12 ns. There the
+# probes of ff_cold sample 1 read within 3 MHz of their values at 16 ns, against 21 MHz at 10 ns.
+PROBE_SETTLE = 12e-9
+# A neighbour predicted within this much of the band's own distance from the target is run as well,
+# so a near tie is settled by two measured bands.
+NEIGHBOUR_MARGIN = 2e6
 KICK_A = 2e-3
+# Both runs start with the detector's flip-flops reset. Left to the operating point, the flip-flops can
+# settle with dn held (tt sample 6). The pump's dump node then sits near vdd, and until it has come back
+# (about 100 ns) every up pulse carries extra charge out of the up source's drain, so the first lags of the
+# held run read up to 60 fC high.
+DETECTOR_RESET = ".ic v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uqb)={vdd} v(xpfd.dqb)={vdd}"
 
 
 # measurements
@@ -114,6 +132,17 @@ def oscillation_frequency(time, signal, start, stop, least=8):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def trap_mapped(frequency, step, mapped_step):
+    """Frequency that trap would read at mapped_step for an oscillation that it reads at step. Trap turns a
+    true frequency f into atan(pi f h) / (pi h) at step h."""
+    if not (math.isfinite(frequency) and frequency > 0 and step > 0 and mapped_step > 0):
+        raise MeasureError("the frequency and the steps must be positive")
+    if frequency * step >= 0.5:
+        raise MeasureError(f"{frequency:g} Hz lies beyond what a {step:g} s step can resolve")
+    true = math.tan(math.pi * frequency * step) / (math.pi * step)
+    return math.atan(math.pi * true * mapped_step) / (math.pi * mapped_step)
+
+
 def band_frequency(bands, frequencies, code):
     """Frequency of a band code predicted from two probe bands. Every code switches one more equal bank
     unit, so the tank's capacitance and with it 1/f**2 run straight with the code."""
@@ -135,10 +164,10 @@ def nearest_band(bands, frequencies, target):
     return int(np.argmin([abs(f - target) for f in predicted]))
 
 
-def nearer_neighbour(code, frequency, target, bands, frequencies):
-    """The code, or the neighbour that lies nearer target when the code measures frequency, with the
-    band step that the probes predict."""
-    best, distance = code, abs(frequency - target)
+def nearer_neighbour(code, frequency, target, bands, frequencies, margin=0.0):
+    """The code, or the neighbour that lies nearer target (or less than margin farther) when the code
+    measures frequency, with the band step that the probes predict."""
+    best, distance = code, abs(frequency - target) + margin
     for other in (code - 1, code + 1):
         if 0 <= other < BANDS:
             moved = frequency + band_frequency(bands, frequencies, other) - band_frequency(bands, frequencies, code)
@@ -279,11 +308,15 @@ def free_running(bench, name, instances, stop):
     return data[0], [(data[1 + 3 * k] - data[2 + 3 * k], data[3 + 3 * k]) for k in range(count)]
 
 
+def frequency_read(time, wave, start, stop):
+    return trap_mapped(oscillation_frequency(time, wave, start, stop), OSC_STEP, MAPPED_STEP)
+
+
 def probe_bands(bench):
     """Frequency of the probe bands at the preset voltage."""
-    stop = OSC_SETTLE + OSC_COUNT
+    stop = PROBE_SETTLE + OSC_COUNT
     time, waves = free_running(bench, "osc_probe", [(code, PRESET_V) for code in PROBE_BANDS], stop)
-    return [oscillation_frequency(time, wave, OSC_SETTLE, stop) for wave, _ in waves]
+    return [frequency_read(time, wave, PROBE_SETTLE, stop) for wave, _ in waves]
 
 
 def band_points(bench, code, levels):
@@ -293,7 +326,7 @@ def band_points(bench, code, levels):
     time, waves = free_running(bench, f"osc_band{code:02d}", copies, windows[-1][1])
     freqs, gains = [], []
     for start, stop in windows:
-        low, high = (oscillation_frequency(time, wave, start, stop) for wave, _ in waves)
+        low, high = (frequency_read(time, wave, start, stop) for wave, _ in waves)
         freqs.append((low + high) / 2)
         gains.append((high - low) / POINT_V)
 
@@ -324,7 +357,7 @@ def oscillator_lock(bench, thresholds):
 
         code = nearest_band(PROBE_BANDS, probes, TARGET_HZ)
         points(code)
-        other = nearer_neighbour(code, measured[code][0][0], TARGET_HZ, PROBE_BANDS, probes)
+        other = nearer_neighbour(code, measured[code][0][0], TARGET_HZ, PROBE_BANDS, probes, NEIGHBOUR_MARGIN)
         if other != code:
             points(other)
             code = min(measured, key=lambda band: abs(measured[band][0][0] - TARGET_HZ))
@@ -357,7 +390,7 @@ def held_charges(bench, vtune):
     """The shared charge run into vtune held at vtune: its figures, the widths of the up and down pulses
     nearest zero lag, and how much later the feedback reaches the detector than its source."""
     lags = detector.GAIN_LAGS
-    bench.run("held", detector.body(bench.vdd, vtune, BUFFER, BUFFER, lags),
+    bench.run("held", detector.body(bench.vdd, vtune, BUFFER, BUFFER, lags) + DETECTOR_RESET + "\n",
               "set wr_singlescale\nset wr_vecnames\n" + detector.control(lags))
     table = measure.read_waveforms(bench.folder / "detector.txt")
     found = detector.figures(table, bench.vdd, lags)
@@ -392,7 +425,7 @@ Rfb fb_source fb {detector.SOURCE_OHMS}
 {detector.stages(bench.vdd, BUFFER, BUFFER)}Vsense out vtune 0
 Xfilter vtune vdd 0 loop_filter
 Cload vtune 0 {load_f:.4g}
-.ic v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uqb)={{vdd}} v(xpfd.dqb)={{vdd}} v(vtune)={{vtune}} v(xfilter.zero)={{vtune}}
+{DETECTOR_RESET} v(vtune)={{vtune}} v(xfilter.zero)={{vtune}}
 """
 
 

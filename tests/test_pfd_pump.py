@@ -252,3 +252,59 @@ def test_greatest_gain_inside_the_window_and_at_either_end():
         gain, at = pfd_pump.greatest_gain(LEVELS, freqs, gains)
         assert at == pytest.approx(1.21 if sign > 0 else 0.70)
         assert gain == pytest.approx(300e6 + 100e6 * (0.26 if sign > 0 else 0.25), rel=1e-6)
+
+
+def trapezoidal_frequency(frequency, step, cycles=40):
+    """Frequency of x'' = -w**2 x integrated by the trapezoidal rule, from its rising zero crossings."""
+    omega = 2 * np.pi * frequency
+    count = int(cycles / (frequency * step))
+    update = np.linalg.solve([[1, -step / 2], [omega ** 2 * step / 2, 1]], [[1, step / 2], [-omega ** 2 * step / 2, 1]])
+    state, trace = np.array([0.0, 1.0]), np.empty(count)
+    for k in range(count):
+        state = update @ state
+        trace[k] = state[0]
+    return pfd_pump.oscillation_frequency(np.arange(1, count + 1) * step, trace, 0.0, count * step)
+
+
+def test_trap_mapped_onto_a_finer_step():
+    coarse, fine = trapezoidal_frequency(4.8e9, 8e-12), trapezoidal_frequency(4.8e9, 4e-12)
+    # trap reads 4.8 GHz about 24 MHz low at 8 ps and 6 MHz low at 4 ps
+    assert 4.8e9 - coarse == pytest.approx(24e6, rel=0.1)
+    assert pfd_pump.trap_mapped(coarse, 8e-12, 4e-12) == pytest.approx(fine, abs=0.2e6)
+    assert pfd_pump.trap_mapped(fine, 4e-12, 8e-12) == pytest.approx(coarse, abs=0.2e6)
+    assert pfd_pump.trap_mapped(4.8e9, 4e-12, 4e-12) == pytest.approx(4.8e9)
+    with pytest.raises(MeasureError):
+        pfd_pump.trap_mapped(70e9, 8e-12, 4e-12)
+    with pytest.raises(MeasureError):
+        pfd_pump.trap_mapped(float("nan"), 8e-12, 4e-12)
+
+
+def test_nearer_neighbour_within_the_margin():
+    probes = (bank_frequency(4), bank_frequency(10))
+    # band 4 steps 62 MHz up: at 4.770 GHz band 5 is predicted at 4.832 GHz, 2 MHz farther than band 4
+    assert pfd_pump.nearer_neighbour(4, 4.770e9, 4.8e9, (4, 10), probes) == 4
+    assert pfd_pump.nearer_neighbour(4, 4.770e9, 4.8e9, (4, 10), probes, margin=3e6) == 5
+    assert pfd_pump.nearer_neighbour(4, 4.765e9, 4.8e9, (4, 10), probes, margin=3e6) == 5
+    assert pfd_pump.nearer_neighbour(4, 4.790e9, 4.8e9, (4, 10), probes, margin=3e6) == 4
+
+
+def test_both_charge_runs_start_with_the_detector_reset():
+    assert pfd_pump.DETECTOR_RESET.startswith(".ic ")
+    for node in ("xpfd.uq)=0", "xpfd.dq)=0", "xpfd.uqb)={vdd}", "xpfd.dqb)={vdd}"):
+        assert node in pfd_pump.DETECTOR_RESET
+    assert pfd_pump.DETECTOR_RESET in pfd_pump.filter_body(type("B", (), {"vdd": 1.8})(), 400e-15)
+
+
+def test_held_run_starts_with_the_detector_reset():
+    class Captured(Exception):
+        pass
+
+    class Bench:
+        vdd = 1.8
+
+        def run(self, name, body, control=None):
+            raise Captured(body)
+
+    with pytest.raises(Captured) as caught:
+        pfd_pump.held_charges(Bench(), 0.92)
+    assert pfd_pump.DETECTOR_RESET in str(caught.value)

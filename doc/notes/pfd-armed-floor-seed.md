@@ -1,11 +1,19 @@
-# Detector and pump: a seed without a zero on the armed floor
+# Detector and pump: a seed without a zero
 
-Since the pump's floor was armed at a replica level for long dn pulses, the pfd_pump bench finds no detector zero at some mismatch seeds. The charge into the held vtune does not rise with the lag near lock, so the bench stops and that seed gives no static error, spur or gain. With the first armed floor ss_hot sample 6 and tt sample 10 failed this way. With the floor as committed (the pull-down cut while armed, the arming held after long pulses) those two read 0.7 and 1.2 % gain error, and tt sample 6 fails instead (clean-clone run of make test, 2026-12-23, schematic). Before the arming every seed gave figures.
+In the clean-clone run of make test on 2026-12-23 the pfd_pump bench found no detector zero at tt sample 6. The charge into the held vtune fell as the lag rose near lock (49 fC at -89 ps down to 3.8 fC at +31 ps, against -10.7 to +3.8 fC at sample 5), so the bench stopped and that seed gave no static error, spur or gain. Earlier versions of the pump failed the same way at ss_hot sample 6 and tt sample 10. The armed floor was suspected at first, because the failures began with it, but it is not the cause.
 
 ## Cause
 
-Not found. The reset pulse near lock is 0.42 to 0.73 ns over the corners, and the arming delay is 1.2 to 2.2 ns at nominal values, so the arming should not fire in lock. Two things remain to be checked on that seed: whether the delay's RC with mismatch arms on the longer pulses at negative lag, and whether the matching loads added on up and upb change the switch edges.
+The held charge run started from a plain operating point, and with both clocks low the detector's flip-flops have more than one DC solution. At tt sample 6 the operating point has dn held high. With dn held, the down current goes to out while the up current is still steered into the dump, so the dump node rises to 1.79 V and the up source's drain sits near vdd. Once the first reference edge resets the detector, the dump comes back slowly (still at 1.23 V 77 ns later), and every up pulse meanwhile carries extra charge out of the up source's drain into out. The first lag read about 60 fC high, and the excess decayed over some 50 ns, which is the whole near-lock part of the sweep, since the lags run from -100 ps upwards two cycles each.
 
-## Status
+The floor never armed in that run. A rerun of the held deck with the pump's internal nodes saved (build/work/pfd/held6, schematic, tt sample 6) kept the arm gate off and the follower's gate within 5 mV of ground throughout. The dn-held operating point appears only at some seeds, and the seed draws changed whenever devices were added to the pump, so the failing seed moved between versions.
 
-Not mended. The rows static_phase_error, reference_spur and detector_gain_error stand in the pending list for that seed, with the other 29 seeds at 12.5 ps, -43.9 dBc and 8.7 % at worst.
+## Fix
+
+The bench now starts the held charge run, like the filter runs, with both flip-flops reset (.ic on the flip-flops' outputs). With that one line, the same deck at tt sample 6 gives a charge that rises straight through zero (-10.9 fC at -89 ps to +10.9 fC at +91 ps, 122 uA near lock against a pump current of 123 uA). The circuit is unchanged.
+
+The model bench builds the same charge run from the shared detector module, and it should start from the same state, so that the two benches keep one method. Until that module carries the reset, the pfd_pump bench adds it to the deck itself.
+
+## The dump after a held dn
+
+The slow return of the dump is a property of the pump and not only of the bench. Any dn held longer than a few nanoseconds (a lost reference, or the feedback early when the pump is enabled) pushes the dump to vdd, and for roughly 100 ns afterwards the up pulses deliver more charge than the up current times their width. In the loop this acts as an up error of up to about 0.5 ns that dies out within some 15 reference cycles. The loop's runs that start with the feedback early contain it, and no figure is known to suffer from it, but it has not been measured in the loop on its own. A dump that is held near out in both directions (a sink that follows out as the source follower does) would remove it.
