@@ -271,9 +271,9 @@ def reference_plan(feedback, warm, buffer_delay, lag, cycles=10, floor=0.8e-9):
 # At ss and -40 C the tail's amplitude loop pulls the swing down to 0.3 V at 14 ns and the frequency
 # reads 110 MHz low there, so a pre-run read before the swing has come to rest sets vtune far off.
 PRERUN_SETTLED = 10e6
-# Pre-runs at 3.5 ps hold the twin figures at tt (see the note on the pre-runs' step); they stay at 1 ps
-# until the same comparison has been made at ss_hot and ff_cold.
-PRERUN_STEP = 1e-12
+# Pre-runs at 2 ps, corrected to the twins' step, read the tank within 0.01 MHz of 1 ps pre-runs (see the
+# note on the pre-runs' step). At 3.5 ps the residual of the correction moved the twins' drift by 0.5 ps.
+PRERUN_STEP = 2e-12
 TWIN_STEP = 1e-12
 
 
@@ -287,7 +287,7 @@ def at_step(frequency, times, step, target):
 
 
 def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, window=4.5e-9, offset=0.0,
-               prerun_step=PRERUN_STEP):
+               prerun_step=PRERUN_STEP, twin_step=TWIN_STEP):
     """Free-running pre-runs that set vtune for 4.8 GHz, then the twin runs with and without a phase step.
 
     The pre-runs hold the pump off. The twin runs keep it on from the operating point, so that the
@@ -312,7 +312,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
         edges = measure.edge_times(table["time"], table["tank"], 0.0)
         frequency = measure.settled_frequency(edges, warm, stop, PRERUN_SETTLED)
         held = float(np.mean(table["vtune"][table["time"] > warm]))
-        tried.append((vtune, at_step(frequency, [], prerun_step, TWIN_STEP)[0], table, held, frequency))
+        tried.append((vtune, at_step(frequency, [], prerun_step, twin_step)[0], table, held, frequency))
         return frequency
 
     # The pre-runs' longer steps slow the tank by about 4 MHz (the trapezoidal rule's phase lag), so their
@@ -376,7 +376,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     # At ff_cold the first feedback edge comes at 0.6 ns, and a feedback edge without its reference
     # edge holds dn for a whole period, so the first reference edge may come as early as the source allows.
     floor = 0.3e-9 + 2 * EDGE if reference_high else EDGE
-    _, twin_feedback = at_step(raw, np.concatenate([feedback, later]), prerun_step, TWIN_STEP)
+    _, twin_feedback = at_step(raw, np.concatenate([feedback, later]), prerun_step, twin_step)
     aligned, first = reference_plan(twin_feedback, warm, buffer_delay, lag, floor=floor)
     stop = aligned[-1] + 1e-9
     stepped = [edge + (100e-12 if k >= first else 0.0) for k, edge in enumerate(aligned)]
@@ -386,7 +386,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
         shifted = filter_start(vtune + dip[0] + offset, vtune + offset)
         plans += [("cycles_offset", shifted, aligned), ("cycles_offset_step", shifted, stepped)]
     tables = runner.together([lambda plan=plan: top_run(bench, runner, plan[0], code, plan[1], plan[2], 1, stop, state=state,
-                                                        high=reference_high) for plan in plans])
+                                                        high=reference_high, step=twin_step) for plan in plans])
     runs = {plan[0]: table for plan, table in zip(plans, tables)}
 
     errors, counts, power = {}, None, None
@@ -687,9 +687,6 @@ def main():
 
     # The twins' method is judged at the typical corner, where they run again with vtune off.
     offset = OFFSET if bench.corner == "tt" else 0.0
-    # The offset twins would otherwise queue behind the others and make tt the last corner to finish.
-    if offset:
-        runner = decks.Runner(bench, settings.jobs + 2)
     settled, twins = runner.together([
         lambda: settling(bench, runner, measured, settings.settle_us, settings.settle_long_us),
         lambda: cycles(bench, runner, measured, offset)])

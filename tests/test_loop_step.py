@@ -48,3 +48,18 @@ def test_at_step_refuses_nonsense():
                                     (4.8e9, 1e-10, 1e-12), (4.8e9, 3.5e-12, 0.0), (4.8e9, 3.5e-12, float("nan"))):
         with pytest.raises(measure.MeasureError):
             loop.at_step(frequency, [], step, target)
+
+
+def test_at_step_known_answer_at_the_bench_step():
+    # the same pre-run deck read 4798.97 MHz at 2 ps and 4800.05 MHz at 1 ps (tt, schematic)
+    frequency, _ = loop.at_step(4798.97e6, [], 2e-12, 1e-12)
+    assert frequency == pytest.approx(4800.05e6, abs=0.03e6)
+    assert frequency != pytest.approx(4798.97e6, abs=0.5e6)
+
+
+def test_bench_prerun_step_maps_onto_the_twin_step():
+    coarse, fine = trapezoidal_tank(4.8e9, loop.PRERUN_STEP), trapezoidal_tank(4.8e9, loop.TWIN_STEP)
+    frequency, edges = loop.at_step(measure.frequency(coarse), coarse, loop.PRERUN_STEP, loop.TWIN_STEP)
+    assert frequency == pytest.approx(measure.frequency(fine), rel=1e-6)
+    count = min(len(edges), len(fine))
+    assert np.max(np.abs(edges[:count] - fine[:count])) < 0.1e-12

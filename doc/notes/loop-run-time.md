@@ -20,3 +20,36 @@ One loop bench run at tt (schematic, run build/work/loop/base_tt, two ngspice ru
 | stress run, 428 ns, two | 3.5 ps | | 24.8 and 15.0 |
 
 The twins and the stress runs now hold most of the transistor time. The stress runs wait about 225 ns for the pump's own ready after its enable, and the twins spend 28 of their 96 ns on the tank's start at 1 ps. With two runs at a time the bench takes about 70 minutes at tt and about 50 at the other corners, and with more slots it is bounded by the fit and one twin after the pre-runs (about 35 minutes at tt). It is therefore still over its 20 minute aim at every corner.
+
+## Run alone at tt
+
+Run build/work/loop/p2_tt (signoff sim at tt, schematic, 2 ps pre-runs, three ngspice runs at a time, with one other bench on the machine) took 24 minutes from its first file to its last, and its ngspice runs summed to 51 CPU minutes.
+
+| Run | Minutes |
+|---|---|
+| fit (window, six searches, four curves, loads, detector, lock point), 3 slots | 3.0 wall, 7.3 summed |
+| settling run, 6 us | 9.5 |
+| pre-runs, 2 ps, two | 1.3 and 1.4 |
+| twins, 1 ps | 8.1 and 7.9 |
+| offset twins at tt, 1 ps | 7.5 and 7.6 |
+
+The twins hold 31 of the 51 CPU minutes at tt and 16 of about 36 at the other corners. The same runs took 2.2 (twins) to 6.9 (band curves) times as long in the clean-clone run of `make test`, whose load set much of its 70 minutes a corner.
+
+## Settling run
+
+The settling run's time goes into the judged microsecond rather than its length. A 3.5 us copy of the clean-clone run's tt deck (build/work/loop/set35) took 265 000 time points, of which 213 000 lie in its last microsecond, and the 6 us run took 314 000. Each breakpoint of the 5 ps grid starts a new step at a tenth of the grid spacing, so the grid costs about four time points for every 5 ps. The blocks cost 1.7 ms a time point against 4.8 ms for the whole top level. The 3.5 us run held 8.75 ps over its last microsecond against 8.19 ps over the last microsecond of the 6 us run, with the same settling time (1.175 us) and lowest vtune (0.858 V), so the run keeps its 6 us.
+
+## Twins at 2 ps
+
+The bench's pre-runs and twins were run at 2 ps on the clean-clone run's tt fit by a scratch script (build/work/loop/c22, the bench's own functions). Each twin took about 3.8 minutes against 8 at 1 ps, but the figures moved by more than their last digit.
+
+| Figure | Twins at 1 ps (clean-clone run) | Twins at 2 ps |
+|---|---|---|
+| loop.cycles_error_ratio | 0.4247 | 0.4234 |
+| loop.twin_drift_ps | 4.11 ps | 4.32 ps |
+| loop.model_error_pct | 0.41 % | 0.49 % |
+| loop.twin_offset_shift_pct | 0.297 % | 0.313 % |
+| loop.cycles_vtune_v | 0.8976 V | 0.9013 V |
+| loop.cycles_power_mw | 13.01 mW | 13.01 mW |
+
+The vtune of the 2 ps twins lies 3.6 mV high because the tank runs 1.1 MHz slower at 2 ps than at 1 ps, so the twins keep 1 ps.
