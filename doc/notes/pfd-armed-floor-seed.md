@@ -12,6 +12,18 @@ The floor never armed in that run. A rerun of the held deck with the pump's inte
 
 The bench now starts the held charge run, like the filter runs, with both flip-flops reset (.ic on the flip-flops' outputs). With that one line, the same deck at tt sample 6 gives a charge that rises straight through zero (-10.9 fC at -89 ps to +10.9 fC at +91 ps, 122 uA near lock against a pump current of 123 uA). The circuit is unchanged.
 
+The reset also moved one seed that had passed. At tt sample 4 the operating point held up, and the gain near lock read 116.5 uA where it now reads 119.4 uA (gain error 1.08 % before, 1.37 % now). The other seeds moved by 0.2 ps of static error and 0.05 dBc of spur at most.
+
+With the reset every seed gives figures (signoff sim of the pfd_pump bench with 10 samples at each corner, build/work/pfd/tt10 and build/work/pfd/corners10, schematic).
+
+| Corner | Static phase error, worst (ps) | Reference spur, worst (dBc) | Gain error, worst (%) |
+|---|---|---|---|
+| tt | 12.44 (sample 10) | -43.93 (sample 1) | 6.53 (sample 1) |
+| ss_hot | 11.56 (sample 10) | -44.31 (sample 5) | 8.75 (sample 1) |
+| ff_cold | 8.45 | -45.40 | 5.37 |
+
+tt sample 6 reads 7.89 ps, -44.72 dBc and 3.42 %.
+
 The model bench builds the same charge run from the shared detector module, and it should start from the same state, so that the two benches keep one method. Until that module carries the reset, the pfd_pump bench adds it to the deck itself.
 
 ## The dump after a held dn

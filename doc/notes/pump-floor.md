@@ -60,4 +60,4 @@ At ff_cold over the ten mismatch seeds the floor ranged from 0.416 to 0.480 V, t
 
 In scratch runs of the lost-reference case with 20 ps steps (build/work/pump/scratch, nominal, one corner each, with the floor before the hold, the transmission gate and the resistors that hold varm and floorref until ready), vtune took 1.10 ns at tt, 0.94 ns at ss_hot and 0.84 ns at ff_cold from passing 0.5 V to falling slower than 5 mV/ns, and it stopped at 0.476, 0.490 and 0.466 V. The lowest point of the microsecond came later, at 0.456, 0.461 and 0.454 V. The same runs with 0.6 ns dn pulses every 6.67 ns never armed the floor, since the delayed dn node peaked at 0.72 V at ff_cold, against an inverter threshold near half the supply.
 
-The follower's source adds about 8 fF to out, and the arming adds no load on vtune. In the detector and pump bench at tt without mismatch (build/work/pump/pfd_new, against build/work/pump/pfd_base with the pump before the arming, schematic), the static phase error moved from 10.3 to 11.3 ps and its signed zero from -7.2 to -8.2 ps, the gain error from 1.56 to 1.50 % and the reference spur from -45.1 to -45.2 dBc. That bench has not been run over its seeds or at the other corners with the armed floor, and it has not been run at all with the hold and the transmission gate.
+The follower's source adds about 8 fF to out, and the arming adds no load on vtune. In the detector and pump bench at tt without mismatch (build/work/pump/pfd_new, against build/work/pump/pfd_base with the pump before the arming, schematic), the static phase error moved from 10.3 to 11.3 ps and its signed zero from -7.2 to -8.2 ps, the gain error from 1.56 to 1.50 % and the reference spur from -45.1 to -45.2 dBc. With the floor as it stands, that bench gives figures at every seed once its held charge run starts with the detector reset. The seed that failed there (tt sample 6) failed because its operating point held dn, not because of the floor, which never armed in that run (see the note "Detector and pump: a seed without a zero").
