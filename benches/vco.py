@@ -25,10 +25,11 @@ TARGET_MHZ = 4800.0
 PRESET_V = 0.95
 STEP_PS = 3.5
 SETTLE_NS = 30
+CURVE_SETTLE_NS = 24
 RAMP_NS = 1
 HOLD_NS = 6
 MEASURE_NS = 4
-PROCESSES = 2
+PROCESSES = 3
 KICK_A = 2e-3
 LOAD_POINTS = (0.5, 0.95, 1.3)
 LOAD_STEP_V = 0.05
@@ -36,7 +37,8 @@ LOAD_CYCLES = 20
 LOAD_HOLD_NS = 6
 TC_VTUNE = 0.95
 TC_SHIFT_C = 20
-PUMP_STOP_NS = 120
+TEMPERATURE_SETTLE_NS = 26
+PUMP_STOP_NS = 60
 PUMP_FLOOR_HINT_V = 0.46
 START_FREQUENCIES = (3e9, 7e9, 2001)
 STEP_START_US = 2
@@ -50,6 +52,19 @@ STEP_CODES = (7, 3)
 LINE_MOVE_SHARE = 0.1
 SNAPSHOT_SHARES = (0.25, 0.5, 0.75)
 STEP_VTUNE = 0.9
+# Shorter runs against the 30 ns settle, the 120 ns pump run and nine levels on every band, at tt from the
+# same circuit: lowest and highest 4483.1 and 5926.8 MHz (were 4482.9 and 5927.2), overlap 184.2 % (185.1),
+# lock-point gains 272.4 and 295.6 MHz/V (272.4 and 295.6), flatness 0.742 (0.742), pushing -536.9 and
+# +27.3 MHz/V (the same), step move 0.490 of the window, tuning stress 1.730 V, every move below the last
+# digit that the figure is quoted to. The temperature runs settle 26 ns, which moved pushing at DC by
+# 0.2 MHz/V at ss_hot, and the pump's vtune and stress read the same to five digits over 60 ns as over 120.
+# The ripple run keeps its 30 ns, since 24 ns moved its vtune tone by 0.1 mV at ss_hot.
+# Bands 2 to 6 hold 4.80 GHz inside 0.5 to 1.3 V at every corner, with a neighbour on each side, and get
+# the full staircase. The others only set the range, the overlap, the swing and the stress, so they are
+# swept at three levels with slower ramps. A band outside this set that reaches 4.80 GHz stops the bench.
+FULL_BANDS = (2, 3, 4, 5, 6)
+ENDS_VTUNE = (0.5, 0.9, 1.3)
+ENDS_RAMP_NS = 4
 NQS_BANDS = (0, 5, 10, 15)
 NQS_VTUNE = (0.5, 0.9, 1.3)
 NQS_DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
@@ -101,7 +116,13 @@ def overlaps(curves):
     ordered = sorted(curves, key=lambda band: np.mean(band[1]))
     shares = []
     for (low_v, low_f), (high_v, high_f) in zip(ordered, ordered[1:]):
-        step = np.mean(high_f) - np.mean(low_f)
+        # the step is taken over the levels that both bands were measured at
+        low_v, low_f, high_v, high_f = (np.asarray(values, dtype=float) for values in (low_v, low_f, high_v, high_f))
+        common = np.intersect1d(np.round(low_v, 6), np.round(high_v, 6))
+        if common.size == 0:
+            raise MeasureError("two bands share no tuning voltage")
+        step = (np.mean(high_f[np.isin(np.round(high_v, 6), common)])
+                - np.mean(low_f[np.isin(np.round(low_v, 6), common)]))
         if step <= 0:
             raise MeasureError("two bands have the same frequency")
         shares.append(100 * (np.max(low_f) - np.min(high_f)) / step)
@@ -416,32 +437,32 @@ def pwl(corners):
     return "pwl(" + " ".join(f"{time * 1e-9:.6g} {level:.4g}" for time, level in corners) + ")"
 
 
-def sweep_corners(levels=VTUNE):
+def sweep_corners(levels=VTUNE, settle=SETTLE_NS, ramp=RAMP_NS):
     """A settling hold at the first level, then a ramp and a hold for each next one."""
-    corners = [(0, levels[0]), (SETTLE_NS, levels[0])]
+    corners = [(0, levels[0]), (settle, levels[0])]
     for level in levels[1:]:
         time = corners[-1][0]
-        corners += [(time + RAMP_NS, level), (time + RAMP_NS + HOLD_NS, level)]
+        corners += [(time + ramp, level), (time + ramp + HOLD_NS, level)]
     return corners
 
 
-def measure_windows(levels=VTUNE):
-    return [(time - MEASURE_NS, time) for time, _ in sweep_corners(levels)[1::2]]
+def measure_windows(levels=VTUNE, settle=SETTLE_NS, ramp=RAMP_NS):
+    return [(time - MEASURE_NS, time) for time, _ in sweep_corners(levels, settle, ramp)[1::2]]
 
 
-def write_band(code, vdd, levels):
+def write_band(code, vdd, levels, settle=SETTLE_NS, ramp=RAMP_NS):
     alters = [f"alter v_band{i} = {level}" for i, level in enumerate(code_levels(code, vdd))]
-    return alters + [f"tran {STEP_PS}p {sweep_corners(levels)[-1][0]}n 0 {STEP_PS}p",
+    return alters + [f"tran {STEP_PS}p {sweep_corners(levels, settle, ramp)[-1][0]}n 0 {STEP_PS}p",
                      f"wrdata curve{code:02d}.txt v(outp) v(outn) v(x_osc.tail) v(x_osc.b0) v(x_osc.b14) v(vtune)",
                      "destroy all"]
 
 
-def curves_deck(environment, vdd, codes, levels=VTUNE):
+def curves_deck(environment, vdd, codes, levels=VTUNE, settle=SETTLE_NS, ramp=RAMP_NS):
     lines = head("vco bench, band curves", environment) + fixture(environment, vdd, codes[0])
-    lines.append(f"V_tune vtune 0 {pwl(sweep_corners(levels))}")
+    lines.append(f"V_tune vtune 0 {pwl(sweep_corners(levels, settle, ramp))}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        lines += write_band(code, vdd, levels)
+        lines += write_band(code, vdd, levels, settle, ramp)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -482,7 +503,7 @@ def temperature_deck(environment, vdd, code, temperature):
             ("shifted", shifted_temperature(temperature), vdd))
     for name, value, supply in runs:
         lines += [f"option temp={value}", f"alter v_supply = {supply:.6g}", f"save v(outp) v(outn) {TAIL_ID}",
-                  f"tran {STEP_PS}p {SETTLE_NS + MEASURE_NS}n 0 {STEP_PS}p",
+                  f"tran {STEP_PS}p {TEMPERATURE_SETTLE_NS + MEASURE_NS}n 0 {STEP_PS}p",
                   f"wrdata temperature_{name}.txt v(outp) v(outn) {TAIL_ID}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -589,8 +610,8 @@ def snapshot_deck(environment, vdd, code, snapshots):
     lines = head(f"vco bench, snapshots of the step from {code}", environment) + fixture(environment, vdd, code)
     lines.append(f"V_tune vtune 0 {STEP_VTUNE}")
     for unit in range(UNITS):
-        lines.append(f"V_line{unit} x_osc.b{unit} 0 {pwl(sweep_corners([levels[unit] for levels in snapshots]))}")
-    stop = sweep_corners([0] * len(snapshots))[-1][0]
+        lines.append(f"V_line{unit} x_osc.b{unit} 0 {pwl(sweep_corners([levels[unit] for levels in snapshots], CURVE_SETTLE_NS))}")
+    stop = sweep_corners([0] * len(snapshots), CURVE_SETTLE_NS)[-1][0]
     lines += [".control", "save v(outp) v(outn)", f"tran {STEP_PS}p {stop}n 0 {STEP_PS}p",
               "set wr_singlescale", "set wr_vecnames", f"wrdata snapshots{code:02d}.txt v(outp) v(outn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -722,13 +743,13 @@ def simulate_plan(folder, plan, workers=PROCESSES):
 
 # runs
 
-def band_curves(folder, stress, codes=range(BANDS), levels=VTUNE):
+def band_curves(folder, stress, codes=range(BANDS), levels=VTUNE, settle=SETTLE_NS, ramp=RAMP_NS):
     """Frequency and swing at each vtune of each band, and the stress over every window."""
     curves, swings = {}, {}
     for code in codes:
         time, outp, outn, tail, line_off, line_on, vtune = read_columns(folder / f"curve{code:02d}.txt", 7)
         freq, swing = [], []
-        for (begin, end), level in zip(measure_windows(levels), levels):
+        for (begin, end), level in zip(measure_windows(levels, settle, ramp), levels):
             begin, end = begin * 1e-9, end * 1e-9
             window = (time >= begin) & (time <= end)
             middle = (begin + end) / 2
@@ -797,7 +818,7 @@ def snapshot_plan(snapshots):
 def snapshot_reading(folder, code, count):
     time, outp, outn = read_columns(folder / f"snapshots{code:02d}.txt", 3)
     freqs = []
-    for begin, end in measure_windows([0] * count):
+    for begin, end in measure_windows([0] * count, CURVE_SETTLE_NS):
         begin, end = begin * 1e-9, end * 1e-9
         middle = (begin + end) / 2
         if not starts(time, outp - outn, (begin, middle), (middle, end)):
@@ -815,13 +836,30 @@ class Bench:
         self.stress = {"unit": 0.0, "tune": 0.0, "pair": 0.0}
 
     @functools.cached_property
+    def lock(self):
+        """Preset band and its lock point, from the bands with the full staircase."""
+        curves, _ = band_curves(self.folder, self.stress, FULL_BANDS, VTUNE, CURVE_SETTLE_NS)
+        ordered = [curves[code] for code in FULL_BANDS]
+        chosen = FULL_BANDS[lock_band(ordered, TARGET_MHZ, PRESET_V)]
+        vtune, freq = curves[chosen]
+        return {"chosen": chosen, "where": float(np.interp(TARGET_MHZ, freq, vtune))}
+
+    @functools.cached_property
     def curves(self):
-        curves, swings = band_curves(self.folder, self.stress)
+        ends = [code for code in range(BANDS) if code not in FULL_BANDS]
+        curves, swings = band_curves(self.folder, self.stress, FULL_BANDS, VTUNE, CURVE_SETTLE_NS)
+        more, more_swings = band_curves(self.folder, self.stress, ends, ENDS_VTUNE, CURVE_SETTLE_NS, ENDS_RAMP_NS)
+        curves.update(more)
+        swings.update(more_swings)
+        for code in ends:
+            if curves[code][1][0] <= TARGET_MHZ <= curves[code][1][-1]:
+                raise MeasureError(f"band {code} reaches {TARGET_MHZ:g} MHz but has no full staircase")
         ordered = [curves[code] for code in range(BANDS)]
         chosen = lock_band(ordered, TARGET_MHZ, PRESET_V)
-        vtune, freq = ordered[chosen]
-        where = float(np.interp(TARGET_MHZ, freq, vtune))
-        return {"curves": ordered, "swings": [swings[code] for code in range(BANDS)], "chosen": chosen, "where": where}
+        if chosen != self.lock["chosen"]:
+            raise MeasureError(f"the preset band is {chosen} over every band and {self.lock['chosen']} over the staircases")
+        return {"curves": ordered, "swings": [swings[code] for code in range(BANDS)], "chosen": chosen,
+                "where": self.lock["where"]}
 
     @functools.cached_property
     def steps(self):
@@ -829,20 +867,24 @@ class Bench:
 
     def plan(self):
         environment, vdd = self.environment, self.vdd
-        halves = [list(range(0, BANDS, 2)), list(range(1, BANDS, 2))]
-        plan = {f"curves{index}": ((), lambda texts, codes=codes: curves_deck(environment, vdd, codes))
-                for index, codes in enumerate(halves)}
-        curves = tuple(plan)
-        plan["ripple"] = (curves, lambda texts: ripple_deck(environment, vdd, self.curves["chosen"], self.curves["where"]))
-        plan["pump"] = (curves, lambda texts: pump_deck(environment, vdd, self.curves["chosen"]))
+        # Decks are listed in order of preference, the staircases first since the preset band's decks wait for them.
+        staircases = [[2, 5], [3, 4], [6]]
+        plan = {f"curves{index}": ((), lambda texts, codes=codes: curves_deck(environment, vdd, codes, VTUNE, CURVE_SETTLE_NS))
+                for index, codes in enumerate(staircases)}
+        full = tuple(plan)
         for code in STEP_CODES:
             plan[f"step{code:02d}"] = ((), lambda texts, code=code: step_deck(environment, vdd, code))
-        plan["temperature"] = (curves, lambda texts: temperature_deck(environment, vdd, self.curves["chosen"], self.temperature))
-        plan["load"] = (curves, lambda texts: load_deck(environment, vdd, self.curves["chosen"]))
-        for code in STEP_CODES:
-            plan[f"snapshots{code:02d}"] = ((f"step{code:02d}",), lambda texts, code=code: self.snapshot_deck(texts, code))
         plan["startup"] = ((), lambda texts: startup_points(environment, vdd, [(0, 0.5)]))
         plan["window"] = ((), lambda texts: window_deck(environment, vdd))
+        plan["ripple"] = (full, lambda texts: ripple_deck(environment, vdd, self.lock["chosen"], self.lock["where"]))
+        plan["temperature"] = (full, lambda texts: temperature_deck(environment, vdd, self.lock["chosen"], self.temperature))
+        plan["load"] = (full, lambda texts: load_deck(environment, vdd, self.lock["chosen"]))
+        plan["pump"] = (full, lambda texts: pump_deck(environment, vdd, self.lock["chosen"]))
+        for index, codes in enumerate([[0, 1, 7], [8, 9, 10], [11, 12, 13], [14, 15]]):
+            plan[f"ends{index}"] = ((), lambda texts, codes=codes: curves_deck(environment, vdd, codes, ENDS_VTUNE,
+                                                                            CURVE_SETTLE_NS, ENDS_RAMP_NS))
+        for code in STEP_CODES:
+            plan[f"snapshots{code:02d}"] = ((f"step{code:02d}",), lambda texts, code=code: self.snapshot_deck(texts, code))
         return plan
 
     def snapshot_deck(self, texts, code):
@@ -867,6 +909,9 @@ class Bench:
         locked = lock_points(curves, TARGET_MHZ, *WINDOW)
         if not locked:
             raise MeasureError("no band holds 4.8 GHz inside the tracking window")
+        for code, _ in locked:
+            if any(0 <= other < BANDS and other not in FULL_BANDS for other in (code - 1, code, code + 1)):
+                raise MeasureError(f"band {code} holds the target, but it or a neighbour has no full staircase")
         gains = []
         for code, point in locked:
             least, greatest = measure.local_gains(*curves[code], *WINDOW)
@@ -886,9 +931,9 @@ class Bench:
         shifted = {}
         for name in ("corner", "pushed", "shifted"):
             time, outp, outn, tail_current = read_columns(folder / f"temperature_{name}.txt", 4)
-            shifted[name] = frequency(time, outp - outn, SETTLE_NS * 1e-9) / 1e6
+            shifted[name] = frequency(time, outp - outn, TEMPERATURE_SETTLE_NS * 1e-9) / 1e6
             if name == "corner":
-                tail_ma = float(tail_current[time >= SETTLE_NS * 1e-9].mean()) * 1e3
+                tail_ma = float(tail_current[time >= TEMPERATURE_SETTLE_NS * 1e-9].mean()) * 1e3
         tc = (shifted["shifted"] - shifted["corner"]) / (shifted_temperature(self.temperature) - self.temperature)
         pushing_dc = (shifted["pushed"] - shifted["corner"]) / PUSH_STEP_V
 

@@ -79,6 +79,26 @@ def test_overlap_negative_for_a_gap():
     assert vco.overlaps([band(4700), band(5000)])[0] == pytest.approx(-100 / 3)
 
 
+def test_overlap_step_over_the_shared_levels():
+    # a bent band swept at three levels next to its staircase neighbour: the step is 100 MHz at every level
+    def bent(centre, vtune):
+        return vtune, centre + 250 * (vtune - 0.9) + 400 * (vtune - 0.9) ** 2
+    full = bent(4800, np.linspace(0.5, 1.3, 9))
+    ends = bent(4700, np.array([0.5, 0.9, 1.3]))
+    overlap = 100 * (ends[1].max() - full[1].min()) / 100
+    assert vco.overlaps([ends, full]) == pytest.approx([overlap])
+    assert vco.overlaps([full, ends]) == pytest.approx([overlap])
+    with pytest.raises(vco.MeasureError):
+        vco.overlaps([bent(4700, np.array([0.5, 1.3])), bent(4800, np.array([0.7, 0.9]))])
+
+
+def test_sweep_holds_and_windows():
+    corners = vco.sweep_corners([0.5, 0.9, 1.3], 24, 4)
+    assert corners == [(0, 0.5), (24, 0.5), (28, 0.9), (34, 0.9), (38, 1.3), (44, 1.3)]
+    assert vco.measure_windows([0.5, 0.9, 1.3], 24, 4) == [(20, 24), (30, 34), (40, 44)]
+    assert vco.measure_windows([0.5, 0.6])[-1] == (33, 37)
+
+
 def test_overlap_needs_two_distinct_bands():
     with pytest.raises(vco.MeasureError):
         vco.overlaps([band(4800)])
