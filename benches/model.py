@@ -29,10 +29,17 @@ WINDOW_POINTS = 61
 INSIDE = 2e-3
 # The tail's amplitude loop brings the swing and the frequency to rest only after about 26 ns. At ss and
 # -40 C it pulls the swing down to 0.3 V at 14 ns and the frequency reads 110 MHz low there, and at
-# ff_cold it reads up to 130 MHz off before 15 ns. Every frequency is taken after CURVE_SETTLE, and a
+# ff_cold it reads up to 130 MHz off before 15 ns. Runs of the tank are read after CURVE_SETTLE, and a
 # band curve holds its first point that long and then steps vtune, which moves the swing very little.
 # A reading whose two halves differ by more than SETTLED (two steps of the count) is refused.
 CURVE_SETTLE = 28e-9
+# The search and the curves read the frequency after FIT_SETTLE only. Band 4 at the preset read within
+# 0.6 MHz of its value after CURVE_SETTLE from 18 ns on at tt, ss_hot and ff_cold (an eighth of the
+# count's step). Against runs at CURVE_SETTLE, every bandwidth moved by at most 5.3 kHz, the closed
+# loop by 8 kHz and every margin by 0.02 deg at the three corners, with the same band and lock point
+# within 0.1 mV. The lock-point run keeps LEAK_SETTLE, since its mean current needs the swing fully at
+# rest: at tt it read 26.4, 14.7 and 9.6 nA over 3, 6 and 12 ns from 28 ns.
+FIT_SETTLE = 20e-9
 # The search and the curves step at TANK_STEP, and their frequencies are corrected for the trapezoidal
 # rule's lag at that fixed step. At 4 ps they agree with 2 ps runs within 0.2 MHz, in half the time. The
 # lock-point run keeps LOCK_STEP, since at 4 ps the tank's mean draw on vtune read 25 nA against 10 nA.
@@ -112,15 +119,15 @@ def search(bench, runner):
 
     def run(code):
         name = f"search{code}"
-        stop = CURVE_SETTLE + SEARCH_SPAN
+        stop = FIT_SETTLE + SEARCH_SPAN
         tuning = "Xpreset vtune vdd vdd 0 tune_preset\nXfilter vtune vdd 0 loop_filter\n"
         control = (f"save v(outp) v(outn) v(vtune)\ntran {TANK_STEP:.3e} {stop:.4e} 0 {TANK_STEP:.3e}\n"
                    f"wrdata {name}.txt v(outp) v(outn) v(vtune)")
         runner.simulate(name, bench.deck(f"band {code} at the preset, {bench.corner}", oscillator_body(bench, code, tuning), control))
         table = bench.waveforms(f"{name}.txt")
-        frequency = measure.trapezoidal_frequency(settled_frequency(table, CURVE_SETTLE, stop, f"band {code} at the preset"),
+        frequency = measure.trapezoidal_frequency(settled_frequency(table, FIT_SETTLE, stop, f"band {code} at the preset"),
                                                   TANK_STEP)
-        found[code] = (frequency, float(np.mean(table["vtune"][table["time"] >= CURVE_SETTLE])))
+        found[code] = (frequency, float(np.mean(table["vtune"][table["time"] >= FIT_SETTLE])))
 
     def count_of(code):
         if code not in found:
@@ -151,7 +158,7 @@ def search(bench, runner):
 def curve(bench, runner, code):
     """Frequency of a band at each point of CURVE, from one run that steps vtune."""
     name = f"curve{code}"
-    starts = [0.0] + [CURVE_SETTLE + k * CURVE_LEVEL for k in range(len(CURVE) - 1)]
+    starts = [0.0] + [FIT_SETTLE + k * CURVE_LEVEL for k in range(len(CURVE) - 1)]
     stop = starts[-1] + CURVE_LEVEL
     points = [(0.0, CURVE[0])]
     for begin, vtune in zip(starts[1:], CURVE[1:]):
@@ -354,21 +361,26 @@ def loop_figures(parameters, bands, edges):
 def fit(bench, runner, log):
     """Measures the blocks at the corner and returns the model's parameters with what the loop runs need."""
     started = time.time()
-    (code, found), edges = runner.together([lambda: search(bench, runner), lambda: tracking_window(bench, runner)])
-    log(f"tracking window {edges[0]:.4f} to {edges[1]:.4f} V")
+    code, found = search(bench, runner)
     log(f"search: band {code}, {', '.join(f'{c}: {f / 1e6:.2f} MHz at {v:.4f} V' for c, (f, v) in sorted(found.items()))}")
     first = band_curves(bench, runner, (code - 1, code, code + 1))
     freq = first[code]
-    if not holds_lock(freq, edges):
-        raise measure.MeasureError(f"the searched band {code} does not hold 4.80 GHz within the tracking window")
     vtune = lock_point(freq)
 
-    # The bands further out run beside the lock point's runs, since they only add rows of figures.
-    bands, (delay, buffer_delay, tank, leak), charge, (values, others) = runner.together([
-        lambda: more_curves(bench, runner, first, code, edges),
+    # The window and the bands further out run beside the lock point's runs, which take longest. The
+    # window used to hold up the third search run by the window's whole run.
+    def window_and_curves():
+        edges = tracking_window(bench, runner)
+        return edges, more_curves(bench, runner, first, code, edges)
+
+    (edges, bands), (delay, buffer_delay, tank, leak), charge, (values, others) = runner.together([
+        window_and_curves,
         lambda: lock_run(bench, runner, code, vtune),
         lambda: charge_run(bench, runner, vtune),
         lambda: loads(bench, runner, vtune)])
+    log(f"tracking window {edges[0]:.4f} to {edges[1]:.4f} V")
+    if not holds_lock(freq, edges):
+        raise measure.MeasureError(f"the searched band {code} does not hold 4.80 GHz within the tracking window")
     for c, curve_freq in sorted(bands.items()):
         log(f"band {c}: " + ", ".join(f"{v:.1f} V {f / 1e6:.1f} MHz" for v, f in zip(CURVE, curve_freq)))
     parameters = {
