@@ -47,3 +47,5 @@ At 2 ps the correction leaves 0.01 MHz where 3.5 ps leaves 0.09 MHz (table above
 | loop.cycles_power_mw | 13.008 mW | 13.008 mW | |
 
 The nominal twin's error falls by about 0.4 ps a cycle in both runs, because the pre-runs stop once the tank is within 0.2 MHz of 4.8 GHz and that offset stays in the twins. A pre-run frequency 0.03 MHz apart (0.1 mV of vtune) therefore moves the drift by about 0.2 ps, which is what the two runs show. Each 2 ps pre-run took 80 s at tt in that run, on a machine shared with another bench.
+
+At ss_hot (run build/work/loop/p2_ss_hot against the same clean-clone run) the 2 ps pre-runs set vtune 0.09 mV lower again, and the figures moved as at tt: loop.cycles_error_ratio 0.50488 to 0.50492, loop.twin_drift_ps 3.241 to 3.137 ps, loop.model_error_pct 0.656 to 0.659 % and loop.cycles_power_mw 12.346 mW in both. The comparison has not been made at ff_cold, where the clean-clone run needed five pre-runs.
