@@ -52,19 +52,15 @@ STEP_CODES = (7, 3)
 LINE_MOVE_SHARE = 0.1
 SNAPSHOT_SHARES = (0.25, 0.5, 0.75)
 STEP_VTUNE = 0.9
-# Shorter runs against the 30 ns settle, the 120 ns pump run and nine levels on every band, at tt from the
-# same circuit: lowest and highest 4483.1 and 5926.8 MHz (were 4482.9 and 5927.2), overlap 184.2 % (185.1),
-# lock-point gains 272.4 and 295.6 MHz/V (272.4 and 295.6), flatness 0.742 (0.742), pushing -536.9 and
-# +27.3 MHz/V (the same), step move 0.490 of the window, tuning stress 1.730 V, every move below the last
-# digit that the figure is quoted to. The temperature runs settle 26 ns, which moved pushing at DC by
-# 0.2 MHz/V at ss_hot, and the pump's vtune and stress read the same to five digits over 60 ns as over 120.
-# The ripple run keeps its 30 ns, since 24 ns moved its vtune tone by 0.1 mV at ss_hot.
-# Bands 2 to 6 hold 4.80 GHz inside 0.5 to 1.3 V at every corner, with a neighbour on each side, and get
-# the full staircase. The others only set the range, the overlap, the swing and the stress, so they are
-# swept at three levels with slower ramps. A band outside this set that reaches 4.80 GHz stops the bench.
-FULL_BANDS = (2, 3, 4, 5, 6)
-ENDS_VTUNE = (0.5, 0.9, 1.3)
-ENDS_RAMP_NS = 4
+# Shorter runs against the 30 ns settle and the 120 ns pump run, at tt from the same circuit: lowest band
+# 4483.1 MHz (was 4482.9), lock-point gains 272.4 and 295.6 MHz/V (272.4 and 295.6), flatness 0.742, pushing
+# -536.9 and +27.3 MHz/V (the same), step move 0.490 of the window, tuning stress 1.730 V. The temperature runs
+# settle 26 ns, which moved pushing at DC by 0.2 MHz/V at ss_hot, and the pump's vtune and stress read the same
+# to five digits over 60 ns as over 120. The ripple run keeps its 30 ns, since 24 ns moved its vtune tone by
+# 0.1 mV at ss_hot. Every band keeps the full staircase, because three levels with 4 ns ramps read the top
+# band 3.4 MHz low and the overlap 2.9 % low at ss_hot.
+# Bands 2 to 6 hold 4.80 GHz at every corner and run first, so the preset band's decks can start on them.
+LOCK_BANDS = (2, 3, 4, 5, 6)
 NQS_BANDS = (0, 5, 10, 15)
 NQS_VTUNE = (0.5, 0.9, 1.3)
 NQS_DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
@@ -837,27 +833,20 @@ class Bench:
 
     @functools.cached_property
     def lock(self):
-        """Preset band and its lock point, from the bands with the full staircase."""
-        curves, _ = band_curves(self.folder, self.stress, FULL_BANDS, VTUNE, CURVE_SETTLE_NS)
-        ordered = [curves[code] for code in FULL_BANDS]
-        chosen = FULL_BANDS[lock_band(ordered, TARGET_MHZ, PRESET_V)]
+        """Preset band and its lock point, from the bands that run first."""
+        curves, _ = band_curves(self.folder, self.stress, LOCK_BANDS, VTUNE, CURVE_SETTLE_NS)
+        ordered = [curves[code] for code in LOCK_BANDS]
+        chosen = LOCK_BANDS[lock_band(ordered, TARGET_MHZ, PRESET_V)]
         vtune, freq = curves[chosen]
         return {"chosen": chosen, "where": float(np.interp(TARGET_MHZ, freq, vtune))}
 
     @functools.cached_property
     def curves(self):
-        ends = [code for code in range(BANDS) if code not in FULL_BANDS]
-        curves, swings = band_curves(self.folder, self.stress, FULL_BANDS, VTUNE, CURVE_SETTLE_NS)
-        more, more_swings = band_curves(self.folder, self.stress, ends, ENDS_VTUNE, CURVE_SETTLE_NS, ENDS_RAMP_NS)
-        curves.update(more)
-        swings.update(more_swings)
-        for code in ends:
-            if curves[code][1][0] <= TARGET_MHZ <= curves[code][1][-1]:
-                raise MeasureError(f"band {code} reaches {TARGET_MHZ:g} MHz but has no full staircase")
+        curves, swings = band_curves(self.folder, self.stress, range(BANDS), VTUNE, CURVE_SETTLE_NS)
         ordered = [curves[code] for code in range(BANDS)]
         chosen = lock_band(ordered, TARGET_MHZ, PRESET_V)
         if chosen != self.lock["chosen"]:
-            raise MeasureError(f"the preset band is {chosen} over every band and {self.lock['chosen']} over the staircases")
+            raise MeasureError(f"the preset band is {chosen} over every band and {self.lock['chosen']} over bands 2 to 6")
         return {"curves": ordered, "swings": [swings[code] for code in range(BANDS)], "chosen": chosen,
                 "where": self.lock["where"]}
 
@@ -867,7 +856,7 @@ class Bench:
 
     def plan(self):
         environment, vdd = self.environment, self.vdd
-        # Decks are listed in order of preference, the staircases first since the preset band's decks wait for them.
+        # Decks are listed in order of preference, bands 2 to 6 first since the preset band's decks wait for them.
         staircases = [[2, 5], [3, 4], [6]]
         plan = {f"curves{index}": ((), lambda texts, codes=codes: curves_deck(environment, vdd, codes, VTUNE, CURVE_SETTLE_NS))
                 for index, codes in enumerate(staircases)}
@@ -880,9 +869,8 @@ class Bench:
         plan["temperature"] = (full, lambda texts: temperature_deck(environment, vdd, self.lock["chosen"], self.temperature))
         plan["load"] = (full, lambda texts: load_deck(environment, vdd, self.lock["chosen"]))
         plan["pump"] = (full, lambda texts: pump_deck(environment, vdd, self.lock["chosen"]))
-        for index, codes in enumerate([[0, 1, 7], [8, 9, 10], [11, 12, 13], [14, 15]]):
-            plan[f"ends{index}"] = ((), lambda texts, codes=codes: curves_deck(environment, vdd, codes, ENDS_VTUNE,
-                                                                            CURVE_SETTLE_NS, ENDS_RAMP_NS))
+        for index, codes in enumerate([[0, 1, 7], [8, 9, 10], [11, 12, 13], [14, 15]], start=len(staircases)):
+            plan[f"curves{index}"] = ((), lambda texts, codes=codes: curves_deck(environment, vdd, codes, VTUNE, CURVE_SETTLE_NS))
         for code in STEP_CODES:
             plan[f"snapshots{code:02d}"] = ((f"step{code:02d}",), lambda texts, code=code: self.snapshot_deck(texts, code))
         return plan
@@ -909,9 +897,6 @@ class Bench:
         locked = lock_points(curves, TARGET_MHZ, *WINDOW)
         if not locked:
             raise MeasureError("no band holds 4.8 GHz inside the tracking window")
-        for code, _ in locked:
-            if any(0 <= other < BANDS and other not in FULL_BANDS for other in (code - 1, code, code + 1)):
-                raise MeasureError(f"band {code} holds the target, but it or a neighbour has no full staircase")
         gains = []
         for code, point in locked:
             least, greatest = measure.local_gains(*curves[code], *WINDOW)
