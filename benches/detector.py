@@ -83,11 +83,15 @@ Xbias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias
 
 def body(vdd, vtune, reference_cell, feedback_cell, lags=LAGS):
     """Netlist of the charge run: the stages with the pump into vtune held at vtune by Vout. The caller adds
-    the title, header and cells."""
+    the title, header and cells.
+
+    Both flip-flops start reset. With both clocks low the detector has more than one operating point, and
+    one that holds dn steers the up current into the dump, whose slow return spoils the first charges."""
     reference, feedback, _, _, stop = plan(lags)
     return f"""{clock("ref", reference, vdd, stop)}
 {clock("fb", feedback, vdd, stop)}
 {stages(vdd, reference_cell, feedback_cell)}Vout out 0 {vtune:.6f}
+.ic v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uqb)={vdd:.6g} v(xpfd.dqb)={vdd:.6g}
 """
 
 

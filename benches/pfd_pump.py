@@ -390,7 +390,7 @@ def held_charges(bench, vtune):
     """The shared charge run into vtune held at vtune: its figures, the widths of the up and down pulses
     nearest zero lag, and how much later the feedback reaches the detector than its source."""
     lags = detector.GAIN_LAGS
-    bench.run("held", detector.body(bench.vdd, vtune, BUFFER, BUFFER, lags) + DETECTOR_RESET + "\n",
+    bench.run("held", detector.body(bench.vdd, vtune, BUFFER, BUFFER, lags),
               "set wr_singlescale\nset wr_vecnames\n" + detector.control(lags))
     table = measure.read_waveforms(bench.folder / "detector.txt")
     found = detector.figures(table, bench.vdd, lags)

@@ -307,4 +307,6 @@ def test_held_run_starts_with_the_detector_reset():
 
     with pytest.raises(Captured) as caught:
         pfd_pump.held_charges(Bench(), 0.92)
-    assert pfd_pump.DETECTOR_RESET in str(caught.value)
+    body = str(caught.value)
+    assert ".ic v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uqb)=1.8 v(xpfd.dqb)=1.8" in body
+    assert "Vout out 0 0.920000" in body
