@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import vco
+
 RAMPS_NS = {"fast": 100, "slow": 2000}
 UNITS = 15
 CODE = 8
@@ -163,12 +165,7 @@ def fixture(supply):
     """The IP's analog blocks from vtune down, loaded as in the IP. supply is the source of vdd and of
     every logic high, a ramp or a level."""
     lines = ["X_osc outp outn vtune band0 band1 band2 band3 ib_tail ib_bank vdd 0 oscillator",
-             "X_bias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias",
-             "X_buf outp outn clk ib_buf vdd 0 vco_buf",
-             "X_first clk q qb vdd 0 tspc_div2",
-             "X_cml outp outn adc_p adc_n ib_cml vdd 0 cml_out",
-             "C_adc_p adc_p 0 100f",
-             "C_adc_n adc_n 0 100f",
+             *vco.OSCILLATOR_LOADS,
              "X_pump up upb dn dnb en vtune ib_pump vdd 0 charge_pump",
              "X_filter vtune vdd 0 loop_filter",
              "X_preset vtune preset vdd 0 tune_preset",

@@ -392,16 +392,19 @@ def code_levels(code, vdd):
     return [vdd if (code >> i) & 1 else 0 for i in range(4)]
 
 
+# bias and the tank's loads in the IP
+OSCILLATOR_LOADS = ["X_bias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias",
+                    "X_buf outp outn clk ib_buf vdd 0 vco_buf",
+                    "X_first clk q qb vdd 0 tspc_div2",
+                    "X_cml outp outn adc_p adc_n ib_cml vdd 0 cml_out",
+                    "C_adc_p adc_p 0 100f",
+                    "C_adc_n adc_n 0 100f"]
+
+
 def fixture(environment, vdd, code, pump=False, supply="{vdd}", code_from_supply=False, monitor=False):
     """Oscillator level fed from the bias block and loaded as in the IP, band code through 1 kOhm."""
     lines = [f"X_osc outp outn vtune band0 band1 band2 band3 ib_tail ib_bank vdd 0 {environment['oscillator']}",
-             "X_bias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias",
-             "X_buf outp outn clk ib_buf vdd 0 vco_buf",
-             "X_first clk q qb vdd 0 tspc_div2",
-             "X_cml outp outn adc_p adc_n ib_cml vdd 0 cml_out",
-             "C_adc_p adc_p 0 100f",
-             "C_adc_n adc_n 0 100f",
-             f"V_supply vdd 0 {supply}"]
+             *OSCILLATOR_LOADS, f"V_supply vdd 0 {supply}"]
     if monitor:
         lines += ["X_monitor vtune vt_hi vt_lo ib_mon vdd 0 tune_monitor", "C_hi vt_hi 0 2f", "C_lo vt_lo 0 2f"]
     else:
