@@ -67,7 +67,11 @@ rband3 band3 vss 1k
 ikick outn outp pulse(0 2m 10p 20p 20p 100p 1)
 .ends tank_fixture
 
-xtank vtune_osc vdd 0 tank_fixture
+* The tank is off for the AC runs and on for the transient. With the tank powered, no operating point
+* of the filter's section converged at ff_cold (gmin and source stepping both failed), and the
+* transient fallback ran for over 15 minutes. The two sections share nothing but the supply.
+vsupply_tank vdd_tank 0 {vdd * (1 - ac_on)}
+xtank vtune_osc vdd_tank 0 tank_fixture
 * 20 mV steps at 0.7, 0.95 and 1.2 V, the first after 20 ns for the swing to settle
 vtune_osc vtune_osc 0 pwl(0 0.69 20n 0.69 20.05n 0.71 24n 0.71 25n 0.94 31n 0.94
 + 31.05n 0.96 35n 0.96 36n 1.19 42n 1.19 42.05n 1.21 46n 1.21)
