@@ -39,9 +39,9 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 
 | Block figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
-| Static phase error, worst of 10 seeds | 12.5 ps (9 seeds) | 11.6 ps | 8.4 ps | at most 25 ps | pfd_pump bench, make test |
-| Reference spur with the greatest oscillator gain in the window, worst of 10 seeds | -43.9 dBc (9 seeds) | -44.4 dBc | -45.4 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench, make test |
-| Detector and pump gain error against the DC pump current, worst of 10 seeds | 6.5 % (9 seeds) | 8.7 % | 5.4 % | our own row, within 15 % | pfd_pump bench, make test |
+| Static phase error, worst of 10 seeds | 12.4 ps | 11.6 ps | 8.5 ps | at most 25 ps | pfd_pump bench, signoff sim of 10 seeds at each corner |
+| Reference spur with the greatest oscillator gain in the window, worst of 10 seeds | -43.9 dBc | -44.3 dBc | -45.4 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench, signoff sim of 10 seeds at each corner |
+| Detector and pump gain error against the DC pump current, worst of 10 seeds | 6.5 % | 8.8 % | 5.4 % | our own row, within 15 % | pfd_pump bench, signoff sim of 10 seeds at each corner |
 | Pump up/down mismatch over 0.5 to 1.3 V, worst of 10 seeds | 1.72 % | 1.74 % | 1.80 % | at most 3 % | pump bench, make test |
 | Pump floor with dn held on, least of 10 seeds | 0.416 V | 0.421 V | 0.416 V | our own row, at least 0.4 V | pump bench, make test |
 | Lowest output with dn held 1 us from 1.0 V (lost reference), least of 10 seeds | 0.413 V | 0.419 V | 0.413 V | our own row, at least 0.4 V | pump bench, make test |
@@ -60,7 +60,7 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 | Start over running tail current after ready, from a supply ramp | 1.01 | 1.01 | 1.16 | printed only | power_up bench (make stress), make test (ff_cold: signoff sim) |
 | Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, signoff sim |
 
-At tt sample 6 the pfd_pump bench finds no detector zero: with the pump's armed floor the charge into the held vtune does not rise with the lag near lock. That seed gives no static error, spur or gain, so the three rows stand in `signoff/pending` with the figures of the other 29 seeds. The reference spur misses the -45 dBc stretch goal in 12 of the 29 seeds that gave a value.
+The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds.
 
 The supply-ramp and NQS benches ran in that make test, and have run outside CI since, as `make stress`, because that run went past CI's 120 minutes. The stress runs of the loop, with the feedback 3 ns early and 3 ns late when the pump is enabled, take about 20 minutes each on transistors and also run as `make stress`. Their last run, at tt before the floor's last change, gave 0.222 V lowest vtune and 1.963 V on the tuning devices against 0.40 and 1.95 V. The pump bench's enable case above now holds 0.46 V in the same event, but the stress runs have not been rerun on that pump.
 
@@ -83,7 +83,7 @@ make crossings   # the benches at the four crossings of doc/crossings.rst, outsi
 
 `make lock`, `make stress` and `make crossings` report the rows that a bench leaves open and go on, since their purpose is the record. While designing, one bench at one corner is run with `PATH=build/venv/bin:$PATH signoff sim signoff/rumelo.toml BENCH --corner tt` (the benches import the project's packages, so the venv comes first, as the Makefile sets it); its runs land in `build/signoff/rumelo.sim.BENCH/`.
 
-The clean-clone run of `make test` on 2026-12-23 on 8 cores took 115 minutes for the specification's rows alone, with the three faults after them (each reruns the bench that it aims at), so it ran past CI's 120 minutes. `signoff run` simulates eight runs side by side, and the vco, model and loop benches start two to five ngspice runs each, so the machine carried about 18 runs on its 8 cores and every bench ran slower than alone. The time of each bench's run at each corner in that run, from the first to the last file that it wrote, was:
+A second clean-clone run of `make test` on 2026-12-23, after the cuts of shorter settles, 2 ps pre-runs and 8 ps oscillator probes, took 88 minutes on 8 cores: 76 for the specification's rows and 12 for the three faults. Its one miss was the monitor_tank bench at ff_cold, whose operating point did not converge with the tank powered; the tank is now off for that bench's AC runs, and a signoff sim at the three corners read the same tt figures and met the row at ff_cold. Bench minutes a corner in that run: vco 30 to 32, loop 25 to 36, model 9.4 to 9.9, pfd_pump 6 to 8 a seed, pump about 2 a run, monitor_tank 2, all others under 2. The table below is from the first run, before those cuts.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -98,7 +98,7 @@ The clean-clone run of `make test` on 2026-12-23 on 8 cores took 115 minutes for
 | model | 15.9 | 15.1 | 16.7 |
 | loop | 70.5 | 57.2 | 70.6 |
 
-The loop bench is the longest pole: it starts only after the vco, pfd_pump and pump runs have taken their slots (43 minutes in), and at tt it carries the offset twins, which now get two more slots. The supply-ramp and NQS benches moved to `make stress` after that run, with the loop's stress runs. No whole run of `make test` has been timed since. This is far over the 40 minutes that we aim at for today's parts, to leave room for the logic and its long runs (5 minutes), the jitter estimate (4), the drawn tank (8) and the flow (3), 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
+The loop bench is the longest pole: it starts only after the vco, pfd_pump and pump runs have taken their slots (43 minutes in), and at tt it carries the offset twins in its own three slots. The supply-ramp and NQS benches moved to `make stress` after that run, with the loop's stress runs. This is far over the 40 minutes that we aim at for today's parts, to leave room for the logic and its long runs (5 minutes), the jitter estimate (4), the drawn tank (8) and the flow (3), 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
 
 ## Design notes
 
