@@ -127,6 +127,12 @@ let tank_load_pf = (tank_high + tank_load_120_pf + abs(tank_high - tank_load_120
 print osc_swing_v tank_load_070_pf tank_load_095_pf tank_load_120_pf tank_load_pf
 
 * room left on vtune with C1/C2 at 30, after the pump, preset, monitor and tank
+* A tank that does not oscillate (or stays unpowered) loads vtune less, so the room is printed only
+* with the swing of a running tank.
 let filter_vtune_headroom_pf = ac2.filter_c1_pf / 30 - ac2.filter_c2_pf - tank_load_pf
-print filter_vtune_headroom_pf
+if osc_swing_v > 0.3
+  print filter_vtune_headroom_pf
+else
+  echo "the tank is not oscillating in the transient, so no headroom is printed"
+end
 .endc
