@@ -16,7 +16,7 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23, of the circuits and benches as committed except the vco bench's pump deck. Its operating point failed at ff_cold in that run and the bench timed out there, so the deck has a hint near the floor since, and the vco figures at ff_cold come from a signoff sim of the bench with it. "signoff sim" is a run of that bench alone at that corner on the same day, on the blocks of that day.
+Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a clean clone with an empty HOME, on 2026-12-23, of the benches as committed at that time (see Time in CI). Its monitor_tank bench has changed since, with the same figures at tt. "signoff sim" is a run of that bench alone at that corner on the same day. Figures of the supply-ramp and NQS benches come from the first clean-clone run of that day, before those benches moved to `make stress`.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -24,40 +24,40 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 | Bandwidth at the lock points | 2.03 MHz (band 3), 2.14 MHz (band 4) | 1.91, 1.89 MHz | 2.32 MHz (band 4), 1.79 MHz (band 5) | 2.0 MHz nominal | model bench, make test (model) |
 | Closed-loop -3 dB and peaking at the lock points | 2.98 MHz, 1.06 dB; 3.17 MHz, 1.02 dB | 2.85 MHz, 0.88 dB; 2.82 MHz, 0.89 dB | 3.39 MHz, 1.21 dB; 2.55 MHz, 1.47 dB | printed only | model bench, make test (model) |
 | Phase margin, least | 67.6° | 67.5° | 65.5° | at least 55° | model bench, make test (model) |
-| Detector and pump gain near lock, model bench against pfd_pump bench (one method) | 118.6 and 118.8 uA | 97.0 and 97.2 uA | 143.5 and 143.6 uA | within 2 % of each other | model bench, make test; pfd_pump bench's nominal run, signoff sim |
-| Settling time after a 1 ns feedback error, to within 50 ps | 1.18 us | 1.46 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
-| Phase error held over the last 1 us | 8.2 ps | 5.4 ps | 3.3 ps | at most 25 ps | settling run |
+| Detector and pump gain near lock, model bench against pfd_pump bench (one method) | 118.6 and 118.8 uA | 97.0 and 97.2 uA | 143.5 and 143.6 uA | within 2 % of each other | model bench, make test; pfd_pump bench's nominal run, signoff sim of the day before the charge run's reset |
+| Settling time after a 1 ns feedback error, to within 50 ps | 1.19 us | 1.44 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
+| Phase error held over the last 1 us | 8.4 ps | 5.4 ps | 3.3 ps | at most 25 ps | settling run |
 | Lowest vtune after the pump is enabled | 0.86 V | 0.83 V | 0.92 V | our own row, at least 0.5 V | settling run |
 | Oscillator cycles in each of ten feedback cycles | 32, all ten | 32, all ten | 32, all ten | exactly 32 | ten-cycle run, every block as transistors |
 | Twin difference at the tenth reference edge over the first | 0.425 | 0.505 | 0.364 | 0 to 0.9 | ten-cycle run |
-| Drift of the nominal twin over the ten cycles | 4.11 ps | 3.24 ps | 4.94 ps | our own row, at most 6 ps | ten-cycle run |
-| Largest difference of the model's correction from the transistors' | 0.41 % | 0.66 % | 0.45 % | at most 20 % | ten-cycle runs against the model |
+| Drift of the nominal twin over the ten cycles | 3.93 ps | 3.12 ps | 4.80 ps | our own row, at most 6 ps | ten-cycle run |
+| Largest difference of the model's correction from the transistors' | 0.41 % | 0.64 % | 0.49 % | at most 20 % | ten-cycle runs against the model |
 | Supply power in lock | 13.0 mW | 12.4 mW | 14.5 mW | at most 36 mW (tt) | ten-cycle run |
 | Move of the twins' correction with vtune 5 mV off the pre-run's value | 0.30 % | | | our own row, at most 5 % | ten-cycle runs at tt |
 
-The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.206 V at tt, 0.665 to 1.146 V at ss_hot, 0.734 to 1.267 V at ff_cold) and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The least bandwidth, 1.255 MHz at ss_hot (band 3 at vt_lo, 175 MHz/V), leaves 4.6 % above the limit, under the 10 % we aim at. No segment count of the filter resistor gives both that margin and the nominal 2.0 MHz within 10 % at the tt lock points, so the margin is listed in `signoff/pending`.
+The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.206 V at tt, 0.665 to 1.146 V at ss_hot, 0.734 to 1.267 V at ff_cold) and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The least bandwidth, 1.249 MHz at ss_hot (band 3 at vt_lo, 175 MHz/V), leaves 4.1 % above the limit, under the 10 % we aim at. No segment count of the filter resistor gives both that margin and the nominal 2.0 MHz within 10 % at the tt lock points, so the margin is listed in `signoff/pending`.
 
 | Block figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
-| Static phase error, worst of 10 seeds | 12.4 ps | 11.6 ps | 8.5 ps | at most 25 ps | pfd_pump bench, signoff sim of 10 seeds at each corner |
-| Reference spur with the greatest oscillator gain in the window, worst of 10 seeds | -43.9 dBc | -44.3 dBc | -45.4 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench, signoff sim of 10 seeds at each corner |
-| Detector and pump gain error against the DC pump current, worst of 10 seeds | 6.5 % | 8.8 % | 5.4 % | our own row, within 15 % | pfd_pump bench, signoff sim of 10 seeds at each corner |
+| Static phase error, worst of 10 seeds | 12.4 ps | 11.6 ps | 8.4 ps | at most 25 ps | pfd_pump bench, make test |
+| Reference spur with the greatest oscillator gain in the window, worst of 10 seeds | -43.9 dBc | -44.3 dBc | -45.4 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench, make test |
+| Detector and pump gain error against the DC pump current, worst of 10 seeds | 6.5 % | 8.7 % | 5.4 % | our own row, within 15 % | pfd_pump bench, make test |
 | Pump up/down mismatch over 0.5 to 1.3 V, worst of 10 seeds | 1.72 % | 1.74 % | 1.80 % | at most 3 % | pump bench, make test |
 | Pump floor with dn held on, least of 10 seeds | 0.416 V | 0.421 V | 0.416 V | our own row, at least 0.4 V | pump bench, make test |
 | Lowest output with dn held 1 us from 1.0 V (lost reference), least of 10 seeds | 0.413 V | 0.419 V | 0.413 V | our own row, at least 0.4 V | pump bench, make test |
 | Lowest output with 3.4 ns dn pulses from the enable (feedback 3 ns early), least of 10 seeds | 0.463 V | 0.462 V | 0.469 V | our own row, at least 0.4 V | pump bench, make test |
-| Lowest and highest band frequency | 4483 to 5927 MHz | 4507 to 5837 MHz | 4444 to 5931 MHz | 4800 MHz inside | vco bench, make test (ff_cold: signoff sim) |
-| Overlap of adjacent bands, least | 185 % | 191 % | 169 % | at least 30 % of a step | vco bench, make test (ff_cold: signoff sim) |
-| Oscillator gain at the lock point, for each band that holds lock | 272 MHz/V (band 3), 296 MHz/V (band 4) | 264 MHz/V (band 3), 271 MHz/V (band 4) | 311 MHz/V (band 4), 246 MHz/V (band 5) | | vco bench, make test (ff_cold: signoff sim) |
-| Least over greatest local gain over 0.7 to 1.2 V, least band | 0.74 | 0.78 | 0.64 | our own row, at least 0.5 | vco bench, make test (ff_cold: signoff sim) |
-| Supply pushing at DC (vtune held) and for 10 MHz on vdd (vtune held by the filter), and the latter over the lock-point gain | -537 and +27 MHz/V, 0.09 | -554 and +38 MHz/V, 0.14 | -450 and +24 MHz/V, 0.08 | our own row, at most 0.5 | vco bench, make test (ff_cold: signoff sim) |
-| Lines that move in a one-unit step (7 to 8, 8 to 7, 3 to 4, 4 to 3) | 1 in each | 1 in each | 1 in each | our own row, exactly 1 | vco bench, make test (ff_cold: signoff sim) |
-| Lock point's move for one bank step as the tracker makes it, over the monitor's window | 0.49 | 0.53 | 0.49 | our own row, at most 0.7 | vco bench, make test (ff_cold: signoff sim) |
-| Peak gate voltage of the tuning devices, with the pump at its floor | 1.73 V | 1.63 V | 1.82 V | our own row, at most 1.95 V | vco bench, make test (ff_cold: signoff sim) |
-| Start-up margin of the tail | 3.21 | 2.28 | 3.77 | our own row, at least 2 | vco bench, make test (ff_cold: signoff sim) |
-| Start-up margin with the tank's MOS capacitors on NQS models, least over bands and vtune | 3.00 | 2.13 | 3.52 | our own row, at least 2 | vco_nqs bench (make stress), make test |
-| Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.20, 1.24 V | 1.03, 1.15, 1.10 V | 0.96, 1.25, 1.37 V | our own rows, at most 1.95 V | power_up bench (make stress), make test (ff_cold: signoff sim) |
-| Start over running tail current after ready, from a supply ramp | 1.01 | 1.01 | 1.16 | printed only | power_up bench (make stress), make test (ff_cold: signoff sim) |
+| Lowest and highest band frequency | 4483 to 5927 MHz | 4507 to 5837 MHz | 4444 to 5931 MHz | 4800 MHz inside | vco bench, make test |
+| Overlap of adjacent bands, least | 185 % | 191 % | 169 % | at least 30 % of a step | vco bench, make test |
+| Oscillator gain at the lock point, for each band that holds lock | 272 MHz/V (band 3), 296 MHz/V (band 4) | 264 MHz/V (band 3), 271 MHz/V (band 4) | 311 MHz/V (band 4), 246 MHz/V (band 5) | | vco bench, make test |
+| Least over greatest local gain over 0.7 to 1.2 V, least band | 0.74 | 0.78 | 0.64 | our own row, at least 0.5 | vco bench, make test |
+| Supply pushing at DC (vtune held) and for 10 MHz on vdd (vtune held by the filter), and the latter over the lock-point gain | -537 and +27 MHz/V, 0.09 | -554 and +38 MHz/V, 0.14 | -450 and +24 MHz/V, 0.08 | our own row, at most 0.5 | vco bench, make test |
+| Lines that move in a one-unit step (7 to 8, 8 to 7, 3 to 4, 4 to 3) | 1 in each | 1 in each | 1 in each | our own row, exactly 1 | vco bench, make test |
+| Lock point's move for one bank step as the tracker makes it, over the monitor's window | 0.49 | 0.53 | 0.49 | our own row, at most 0.7 | vco bench, make test |
+| Peak gate voltage of the tuning devices, with the pump at its floor | 1.73 V | 1.63 V | 1.82 V | our own row, at most 1.95 V | vco bench, make test |
+| Start-up margin of the tail | 3.21 | 2.28 | 3.77 | our own row, at least 2 | vco bench, make test |
+| Start-up margin with the tank's MOS capacitors on NQS models, least over bands and vtune | 3.00 | 2.13 | 3.52 | our own row, at least 2 | vco_nqs bench (make stress), first clean-clone run |
+| Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.20, 1.24 V | 1.03, 1.15, 1.10 V | 0.96, 1.25, 1.37 V | our own rows, at most 1.95 V | power_up bench (make stress), first clean-clone run (ff_cold: signoff sim) |
+| Start over running tail current after ready, from a supply ramp | 1.01 | 1.01 | 1.16 | printed only | power_up bench (make stress), first clean-clone run (ff_cold: signoff sim) |
 | Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, signoff sim |
 
 The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds.
@@ -83,22 +83,26 @@ make crossings   # the benches at the four crossings of doc/crossings.rst, outsi
 
 `make lock`, `make stress` and `make crossings` report the rows that a bench leaves open and go on, since their purpose is the record. While designing, one bench at one corner is run with `PATH=build/venv/bin:$PATH signoff sim signoff/rumelo.toml BENCH --corner tt` (the benches import the project's packages, so the venv comes first, as the Makefile sets it); its runs land in `build/signoff/rumelo.sim.BENCH/`.
 
-A second clean-clone run of `make test` on 2026-12-23, after the cuts of shorter settles, 2 ps pre-runs and 8 ps oscillator probes, took 88 minutes on 8 cores: 76 for the specification's rows and 12 for the three faults. Its one miss was the monitor_tank bench at ff_cold, whose operating point did not converge with the tank powered; the tank is now off for that bench's AC runs, and a signoff sim at the three corners read the same tt figures and met the row at ff_cold. Bench minutes a corner in that run: vco 30 to 32, loop 25 to 36, model 9.4 to 9.9, pfd_pump 6 to 8 a seed, pump about 2 a run, monitor_tank 2, all others under 2. The table below is from the first run, before those cuts.
+## Time in CI
+
+CI's hard limit for one run of `.ci/run` is 120 minutes. The last clean-clone run of `.ci/run` (git clone of main, HOME an empty folder, 8 cores, 2026-12-23, on the benches as committed except the monitor_tank change below) took 88 minutes in all: set-up and unit tests under a minute, 76 minutes for signoff's specification rows and 12 for the three faults, which rerun the model, pump and divider benches. Its one unlisted miss was the monitor_tank bench at ff_cold, whose operating point did not converge with the tank powered and which timed out after 30 minutes. The tank is now off for that bench's AC runs, and a signoff sim of the bench at the three corners read the same figures at tt and met its row at ff_cold in about 1.5 minutes.
+
+`signoff run` simulates eight bench runs side by side, and the vco, model and loop benches start three ngspice runs each, so a run in CI takes two to seven times as long as alone. Minutes of each bench's run in that run of `.ci/run`, from its first file to its last:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 35.2 | 34.7 | timed out at 60 (pump deck, mended since) |
-| vco_nqs (now make stress) | 19.0 | 17.3 | 18.9 |
-| power_up (now make stress) | 24.9 | 24.3 | 27.2 |
-| pfd_pump, longest of its runs | 7.5 | 7.8 | 6.0 |
-| pump, longest of its runs | 2.1 | 1.9 | 3.2 |
+| vco | 31.6 | 30.0 | 31.4 |
+| pfd_pump, longest of its 10 seeds | 6.1 | 7.6 | 6.9 |
+| pump, longest of its 11 runs | 1.8 | 1.6 | 2.2 |
 | bias | 0.1 | 0.1 | 0.1 |
-| divider | 1.9 | 2.2 | 1.6 |
-| monitor, monitor_preset, monitor_tank | 0.7, 2.2, 5.1 | 0.5, 1.5, 4.8 | 0.8, 1.4, 0.7 |
-| model | 15.9 | 15.1 | 16.7 |
-| loop | 70.5 | 57.2 | 70.6 |
+| divider | 1.4 | 1.3 | 1.1 |
+| monitor, monitor_preset, monitor_tank | 0.5, 0.6, 2.0 | 0.4, 0.5, 1.9 | 0.5, 0.5, timed out at 30 |
+| model | 9.6 | 9.4 | 9.9 |
+| loop | 35.9 | 25.3 | 32.6 |
 
-The loop bench is the longest pole: it starts only after the vco, pfd_pump and pump runs have taken their slots (43 minutes in), and at tt it carries the offset twins in its own three slots. The supply-ramp and NQS benches moved to `make stress` after that run, with the loop's stress runs. This is far over the 40 minutes that we aim at for today's parts, to leave room for the logic and its long runs (5 minutes), the jitter estimate (4), the drawn tank (8) and the flow (3), 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
+The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start 37 minutes in, and the loop bench at tt ends the specification's rows. The runs of all benches summed to 433 minutes. Alone at tt the loop bench takes 24 minutes (51 CPU minutes, 31 of them in the ten-cycle twins) and the model bench about 3.
+
+The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. Today's 88 minutes are over both figures, and the overrun stands in `signoff/pending` as ci_time. The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
 ## Design notes
 
