@@ -16,7 +16,7 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a clean clone with an empty HOME, on 2026-12-23, of the benches as committed at that time (see Time in CI). Its monitor_tank bench has changed since, with the same figures at tt. "signoff sim" is a run of that bench alone at that corner on the same day. Figures of the supply-ramp and NQS benches come from the first clean-clone run of that day, before those benches moved to `make stress`.
+Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a fresh clone of main with an empty HOME, on 2026-12-23 (see Time in CI). "signoff sim" is a run of that bench alone at that corner on the same day. Figures of the supply-ramp and NQS benches come from the first clean-clone run of that day, before those benches moved to `make stress`.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -85,24 +85,24 @@ make crossings   # the benches at the four crossings of doc/crossings.rst, outsi
 
 ## Time in CI
 
-CI's hard limit for one run of `.ci/run` is 120 minutes. The last clean-clone run of `.ci/run` (git clone of main, HOME an empty folder, 8 cores, 2026-12-23, on the benches as committed except the monitor_tank change below) took 88 minutes in all: set-up and unit tests under a minute, 76 minutes for signoff's specification rows and 12 for the three faults, which rerun the model, pump and divider benches. Its one unlisted miss was the monitor_tank bench at ff_cold, whose operating point did not converge with the tank powered and which timed out after 30 minutes. The tank is now off for that bench's AC runs, and a signoff sim of the bench at the three corners read the same figures at tt and met its row at ff_cold in about 1.5 minutes.
+CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-23, commit 04a749c) passed with SIGNOFF OPEN and took 93 minutes in all: set-up and unit tests about a minute, 78 minutes for signoff's specification rows and 14 for the three faults, which rerun the model, pump and divider benches.
 
 `signoff run` simulates eight bench runs side by side, and the vco, model and loop benches start three ngspice runs each, so a run in CI takes two to seven times as long as alone. Minutes of each bench's run in that run of `.ci/run`, from its first file to its last:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 31.6 | 30.0 | 31.4 |
-| pfd_pump, longest of its 10 seeds | 6.1 | 7.6 | 6.9 |
-| pump, longest of its 11 runs | 1.8 | 1.6 | 2.2 |
+| vco | 26.2 | 25.0 | 26.3 |
+| pfd_pump, longest of its 10 seeds | 6.8 | 5.1 | 5.6 |
+| pump, longest of its 11 runs | 1.8 | 2.0 | 2.8 |
 | bias | 0.1 | 0.1 | 0.1 |
-| divider | 1.4 | 1.3 | 1.1 |
-| monitor, monitor_preset, monitor_tank | 0.5, 0.6, 2.0 | 0.4, 0.5, 1.9 | 0.5, 0.5, timed out at 30 |
-| model | 9.6 | 9.4 | 9.9 |
-| loop | 35.9 | 25.3 | 32.6 |
+| divider | 1.8 | 1.6 | 1.3 |
+| monitor, monitor_preset, monitor_tank | 0.7, 0.5, 2.8 | 0.4, 0.5, 2.7 | 0.6, 0.5, 1.4 |
+| model | 11.2 | 11.0 | 11.5 |
+| loop | 45.4 | 33.0 | 41.7 |
 
-The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start 37 minutes in, and the loop bench at tt ends the specification's rows. The runs of all benches summed to 433 minutes. Alone at tt the loop bench takes 24 minutes (51 CPU minutes, 31 of them in the ten-cycle twins) and the model bench about 3.
+The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start about 35 minutes in, and the loop bench at tt ends the specification's rows. The runs of all benches summed to 436 minutes. Alone at tt the loop bench takes 24 minutes (51 CPU minutes, 31 of them in the ten-cycle twins) and the model bench about 3.
 
-The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. Today's 88 minutes are over both figures, and the overrun stands in `signoff/pending` as ci_time. The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
+The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. Today's 93 minutes are over both figures, and the overrun stands in `signoff/pending` as ci_time. The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
 ## Design notes
 
