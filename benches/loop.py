@@ -271,10 +271,11 @@ def reference_plan(feedback, warm, buffer_delay, lag, cycles=10, floor=0.8e-9):
 # At ss and -40 C the tail's amplitude loop pulls the swing down to 0.3 V at 14 ns and the frequency
 # reads 110 MHz low there, so a pre-run read before the swing has come to rest sets vtune far off.
 PRERUN_SETTLED = 10e6
-# Pre-runs at 2 ps, corrected to the twins' step, read the tank within 0.01 MHz of 1 ps pre-runs (see the
-# note on the pre-runs' step). At 3.5 ps the residual of the correction moved the twins' drift by 0.5 ps.
+# Pre-runs at 2 ps read the tank within 0.01 MHz of 1 ps pre-runs once corrected (see the note on the
+# pre-runs' step). At 3.5 ps the residual of the correction moved the twins' drift by 0.5 ps. The twins
+# step at 2 ps as well, so that the pre-runs need no correction (see the note on the twins' step).
 PRERUN_STEP = 2e-12
-TWIN_STEP = 1e-12
+TWIN_STEP = 2e-12
 
 
 def at_step(frequency, times, step, target):
@@ -315,8 +316,8 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
         tried.append((vtune, at_step(frequency, [], prerun_step, twin_step)[0], table, held, frequency))
         return frequency
 
-    # The pre-runs' longer steps slow the tank by about 4 MHz (the trapezoidal rule's phase lag), so their
-    # frequencies and feedback edges are taken as the twin runs' 1 ps steps would give them.
+    # A pre-run whose step differs from the twins' shows the tank slower or faster (the trapezoidal rule's
+    # phase lag), so its frequencies and feedback edges are taken as the twins' step would give them.
     # The first pre-run shows the dip, and every later one starts vtune above its inner node by that much.
     # Newton steps use the mean of vtune in the window, on the fitted gain or on the last two pre-runs
     # where they lie far enough apart, since the frequency of a short pre-run scatters by a few tenths of a megahertz.
@@ -687,6 +688,9 @@ def main():
 
     # The twins' method is judged at the typical corner, where they run again with vtune off.
     offset = OFFSET if bench.corner == "tt" else 0.0
+    if offset:
+        # the offset twins run beside the nominal ones and the settling run, to keep the bench's longest chain short
+        runner = decks.Runner(bench, settings.jobs + 2)
     settled, twins = runner.together([
         lambda: settling(bench, runner, measured, settings.settle_us, settings.settle_long_us),
         lambda: cycles(bench, runner, measured, offset)])

@@ -239,7 +239,7 @@ The loop as designed from its measured gains was read again in three parts (its 
    * - 36
      - make test took 79 of CI's 120 minutes with much of the specification still to come.
      - serious
-     - The monitor bench is split into three decks, the offset twins run inside the loop bench at tt, each pfd_pump run probes the oscillator for less, and the model bench runs its band curves at 4 ps. The twins' warm-ups stay at 1 ps, since 3.5 ps moved the twin drift by 0.506 ps at tt.
+     - The monitor bench is split into three decks, the offset twins run inside the loop bench at tt, each pfd_pump run probes the oscillator for less, and the model bench runs its band curves at 4 ps. The loop bench's pre-runs and twins step at 2 ps, which moved the twin drift by at most 0.4 ps and the model error by at most 0.1 % over the three corners (3.5 ps moved the drift by 0.506 ps at tt).
      - the run times in the README (pending, ci_time)
    * - 37
      - No row held one bank step inside the tracking window.

@@ -58,8 +58,12 @@ def test_at_step_known_answer_at_the_bench_step():
 
 
 def test_bench_prerun_step_maps_onto_the_twin_step():
-    coarse, fine = trapezoidal_tank(4.8e9, loop.PRERUN_STEP), trapezoidal_tank(4.8e9, loop.TWIN_STEP)
+    coarse = trapezoidal_tank(4.8e9, loop.PRERUN_STEP)
+    fine = trapezoidal_tank(4.8e9, loop.TWIN_STEP)
     frequency, edges = loop.at_step(measure.frequency(coarse), coarse, loop.PRERUN_STEP, loop.TWIN_STEP)
     assert frequency == pytest.approx(measure.frequency(fine), rel=1e-6)
     count = min(len(edges), len(fine))
     assert np.max(np.abs(edges[:count] - fine[:count])) < 0.1e-12
+    # a 1 ps twin would see the tank 1.1 MHz faster than the bench's pre-runs
+    finer = trapezoidal_tank(4.8e9, 1e-12)
+    assert measure.frequency(finer) - frequency == pytest.approx(1.1e6, abs=0.1e6)

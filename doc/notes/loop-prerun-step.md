@@ -1,6 +1,6 @@
 # Loop: time step of the pre-runs
 
-The ten-cycle twins start from free-running pre-runs of the whole top level, which set vtune for 4.80 GHz and give the twins their starting state and their reference edges. Each pre-run lasts 32.5 ns, and a bench makes two to five of them one after another. The pre-runs now step at 2 ps and the twins keep their 1 ps steps.
+The ten-cycle twins start from free-running pre-runs of the whole top level, which set vtune for 4.80 GHz and give the twins their starting state and their reference edges. Each pre-run lasts 32.5 ns, and a bench makes two to five of them one after another. The pre-runs and the twins now both step at 2 ps (see the note on the loop's run time); the comparisons below were made while the twins stepped at 1 ps.
 
 ## The trapezoidal rule slows the tank
 

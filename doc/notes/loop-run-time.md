@@ -52,4 +52,18 @@ The bench's pre-runs and twins were run at 2 ps on the clean-clone run's tt fit 
 | loop.cycles_vtune_v | 0.8976 V | 0.9013 V |
 | loop.cycles_power_mw | 13.01 mW | 13.01 mW |
 
-The vtune of the 2 ps twins lies 3.6 mV high because the tank runs 1.1 MHz slower at 2 ps than at 1 ps, so the twins keep 1 ps.
+The vtune of the 2 ps twins lies 3.6 mV high because the tank runs 1.1 MHz slower at 2 ps than at 1 ps. That first comparison was made at tt alone, so the twins then kept 1 ps.
+
+We then ran the loop bench with 2 ps twins at all three corners (signoff sim, schematic, run build/work/lead/twin2, 2026-12-23, on a machine loaded with about twelve ngspice runs). The pre-runs and the twins now step alike, so the pre-runs' frequency needs no correction. Against 1 ps twins on the same blocks (tt: signoff sim build/work/lead/loop-tt of the same day; ss_hot and ff_cold: the clean-clone run of `make test` on 2026-12-23) every figure moved by less than the 0.5 ps of drift and 0.5 % of model error that we allow.
+
+| Figure | tt, 1 ps / 2 ps | ss_hot, 1 ps / 2 ps | ff_cold, 1 ps / 2 ps |
+|---|---|---|---|
+| loop.twin_drift_ps | 3.93 / 4.33 | 3.12 / 3.42 | 4.80 / 4.85 |
+| loop.model_error_pct | 0.41 / 0.51 | 0.64 / 0.65 | 0.49 / 0.52 |
+| loop.cycles_error_ratio | 0.4247 / 0.4234 | 0.505 / 0.5031 | 0.364 / 0.3641 |
+| loop.twin_offset_shift_pct | 0.296 / 0.313 | | |
+| loop.cycles_power_mw | 13.01 / 13.01 | 12.35 / 12.34 | 14.46 / 14.46 |
+
+Each of the 32 cycle counts stayed 32. The twins therefore step at 2 ps (TWIN_STEP), which halves their time, and at tt the offset twins run beside the nominal ones and the settling run instead of waiting for a slot.
+
+The same run tried the settling run at 4 us instead of 6. At ss_hot its held error over the last microsecond read 6.07 ps against 5.4 ps over the last microsecond of 6 us, a move of 0.7 ps, and the run costs little less, because its time goes into the judged microsecond. The settling run keeps its 6 us.
