@@ -276,6 +276,7 @@ PRERUN_SETTLED = 10e6
 # step at 2 ps as well, so that the pre-runs need no correction (see the note on the twins' step).
 PRERUN_STEP = 2e-12
 TWIN_STEP = 2e-12
+PRERUN_LEAST = 50e-6
 
 
 def at_step(frequency, times, step, target):
@@ -333,7 +334,12 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
             secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][3] - tried[-2][3])
             if 0.3 * slope < secant < 3 * slope:
                 gain = secant
-        free(min(max(tried[-1][3] + (TARGET - tried[-1][1]) / gain, 0.3), 1.6))
+        following = min(max(tried[-1][3] + (TARGET - tried[-1][1]) / gain, 0.3), 1.6)
+        # At ff_cold the steps stall about 0.3 MHz off, and a pre-run that repeats the last one
+        # to within PRERUN_LEAST gives the same frequency again.
+        if len(tried) > 1 and abs(following - tried[-1][0]) < PRERUN_LEAST:
+            break
+        free(following)
     vtune, frequency, table, _, raw = min(tried[1:], key=lambda item: abs(item[1] - TARGET))
     start = filter_start(vtune + dip[0], vtune)
 

@@ -25,15 +25,15 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 | Closed-loop -3 dB and peaking at the lock points | 2.98 MHz, 1.06 dB; 3.17 MHz, 1.02 dB | 2.85 MHz, 0.88 dB; 2.82 MHz, 0.89 dB | 3.39 MHz, 1.21 dB; 2.55 MHz, 1.47 dB | printed only | model bench, make test (model) |
 | Phase margin, least | 67.6° | 67.5° | 65.5° | at least 55° | model bench, make test (model) |
 | Detector and pump gain near lock, model bench against pfd_pump bench (one method) | 118.6 and 118.8 uA | 97.0 and 97.2 uA | 143.5 and 143.6 uA | within 2 % of each other | model bench, make test; pfd_pump bench's nominal run, signoff sim of the day before the charge run's reset |
-| Settling time after a 1 ns feedback error, to within 50 ps | 1.19 us | 1.44 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
-| Phase error held over the last 1 us | 8.4 ps | 5.4 ps | 3.3 ps | at most 25 ps | settling run |
+| Settling time after a 1 ns feedback error, to within 50 ps | 1.20 us | 1.46 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
+| Phase error held over the last 1 us | 8.2 ps | 5.5 ps | 3.3 ps | at most 25 ps | settling run |
 | Lowest vtune after the pump is enabled | 0.86 V | 0.83 V | 0.92 V | our own row, at least 0.5 V | settling run |
 | Oscillator cycles in each of ten feedback cycles | 32, all ten | 32, all ten | 32, all ten | exactly 32 | ten-cycle run, every block as transistors |
-| Twin difference at the tenth reference edge over the first | 0.425 | 0.505 | 0.364 | 0 to 0.9 | ten-cycle run |
-| Drift of the nominal twin over the ten cycles | 3.93 ps | 3.12 ps | 4.80 ps | our own row, at most 6 ps | ten-cycle run |
-| Largest difference of the model's correction from the transistors' | 0.41 % | 0.64 % | 0.49 % | at most 20 % | ten-cycle runs against the model |
+| Twin difference at the tenth reference edge over the first | 0.423 | 0.503 | 0.364 | 0 to 0.9 | ten-cycle run, twins at 2 ps |
+| Drift of the nominal twin over the ten cycles | 4.33 ps | 3.42 ps | 4.85 ps | our own row, at most 6 ps | ten-cycle run |
+| Largest difference of the model's correction from the transistors' | 0.51 % | 0.65 % | 0.52 % | at most 20 % | ten-cycle runs against the model |
 | Supply power in lock | 13.0 mW | 12.4 mW | 14.5 mW | at most 36 mW (tt) | ten-cycle run |
-| Move of the twins' correction with vtune 5 mV off the pre-run's value | 0.30 % | | | our own row, at most 5 % | ten-cycle runs at tt |
+| Move of the twins' correction with vtune 5 mV off the pre-run's value | 0.31 % | | | our own row, at most 5 % | ten-cycle runs at tt |
 
 The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.206 V at tt, 0.665 to 1.146 V at ss_hot, 0.734 to 1.267 V at ff_cold) and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The least bandwidth, 1.249 MHz at ss_hot (band 3 at vt_lo, 175 MHz/V), leaves 4.1 % above the limit, under the 10 % we aim at. No segment count of the filter resistor gives both that margin and the nominal 2.0 MHz within 10 % at the tt lock points, so the margin is listed in `signoff/pending`.
 
@@ -92,24 +92,24 @@ make crossings   # the benches at the four crossings of doc/crossings.rst, outsi
 
 ## Time in CI
 
-CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-23, commit 04a749c) passed with SIGNOFF OPEN and took 93 minutes in all: set-up and unit tests about a minute, 78 minutes for signoff's specification rows and 14 for the three faults, which rerun the model, pump and divider benches.
+CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-23, commit 4ebde16) ended with SIGNOFF OPEN and exit 0, but took 122 minutes in all: set-up and unit tests about a minute, 101 minutes for signoff's specification rows and 21 for the three faults, which rerun the model, pump and divider benches. That is past CI's limit, so a run on a machine as slow as this one fails. The same rows took 78 minutes and the faults 14 in the run before on 2026-12-23 (commit 04a749c, 93 minutes), with the twins at 1 ps, so this machine ran the same runs 1.3 to 1.7 times slower. The faults' last 20 minutes overlapped with one loop bench run at ff_cold outside CI.
 
-`signoff run` simulates eight bench runs side by side, and the vco, model and loop benches start three ngspice runs each, so a run in CI takes two to seven times as long as alone. Minutes of each bench's run in that run of `.ci/run`, from its first file to its last:
+`signoff run` simulates eight bench runs side by side, and the vco, model and loop benches start three ngspice runs each, so a run in CI takes two to seven times as long as alone. Minutes of each bench's run in the run of 122 minutes, from its first file to its last:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 26.2 | 25.0 | 26.3 |
-| pfd_pump, longest of its 10 seeds | 6.8 | 5.1 | 5.6 |
-| pump, longest of its 11 runs | 1.8 | 2.0 | 2.8 |
-| bias | 0.1 | 0.1 | 0.1 |
-| divider | 1.8 | 1.6 | 1.3 |
-| monitor, monitor_preset, monitor_tank | 0.7, 0.5, 2.8 | 0.4, 0.5, 2.7 | 0.6, 0.5, 1.4 |
-| model | 11.2 | 11.0 | 11.5 |
-| loop | 45.4 | 33.0 | 41.7 |
+| vco | 44.1 | 42.6 | 44.2 |
+| pfd_pump, longest of its 10 seeds | 10.2 | 9.9 | 9.3 |
+| pump, longest of its 11 runs | 1.4 | 1.5 | 4.5 |
+| bias | 0.1 | 0.1 | 0.2 |
+| divider | 3.2 | 2.8 | 1.7 |
+| monitor, monitor_preset, monitor_tank | 0.6, 1.1, 3.1 | 0.4, 1.1, 2.6 | 0.7, 1.0, 2.9 |
+| model | 15.2 | 14.8 | 15.4 |
+| loop | 36.9 | 37.0 | 46.4 |
 
-The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start about 35 minutes in, and the loop bench at tt ends the specification's rows. The runs of all benches summed to 436 minutes. Alone at tt the loop bench takes 24 minutes (51 CPU minutes, 31 of them in the ten-cycle twins) and the model bench about 3.
+The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start 54 minutes in. The loop bench's own fit then takes about 15 minutes, its settling run about 22 beside the pre-runs and twins, and at ff_cold five pre-runs one after another, of which the last two repeated the third. The loop bench at ff_cold ends the specification's rows at 101 minutes. In the faults the pump bench's 33 runs went about two at a time and took 20 minutes. The runs of all benches summed to 634 minutes.
 
-The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. Today's 93 minutes are over both figures, and the overrun stands in `signoff/pending` as ci_time. The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
+The search for the pre-runs' vtune now ends when its next step would repeat the last pre-run, which saves two pre-runs at ff_cold (doc/notes/loop-run-time.md); that change came after this run. The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time. The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
 ## Design notes
 
@@ -123,7 +123,7 @@ The filter is R = 12.7 kOhm (four res_high_po segments of the geometry that the 
 
 The feedback path is an AC-coupled self-biased buffer, three TSPC toggle stages and a Johnson counter of kit flip-flops, 0.53 to 0.94 ns from the tank crossing to the feedback edge.
 
-The model bench (`benches/model.py`) measures the blocks on transistors at the corner: the tune monitor's thresholds, the band search at the preset, the band curve of every band that can hold lock with the current the tank draws from vtune, the detector and pump charge against phase, the divider and reference-buffer delays, and the filter's R, C1 and C2 from an AC run. It reads bandwidth, the open-loop unity-gain crossover, and phase margin from the loop gain, with half a reference period of sampling delay and the divider delay, at the lock point and at both thresholds of each such band, and prints the closed loop's -3 dB frequency and peaking beside them. The behavioural loop of `benches/loop_model.py` is then run from those figures: a Verilog-A oscillator and filter, XSPICE flip-flops for the detector with their measured delays, and a pump that delivers the measured charge curve. The loop bench (`benches/loop.py`) makes the same fit in its own run and goes on to the settling run (transistor detector, pump, filter, bias, preset and monitor, with the fitted behavioural oscillator and divider) and the ten-cycle runs with every block as transistors. The ten-cycle runs start in lock from a free-running pre-run with every filter node at its oscillating mean, and run twice on one netlist, with a 100 ps step of the reference and without, so that the correction is the difference of the two. The model runs the same twins from the same band and vtune, and loop.model_error_pct compares the two corrections. At tt the twins run once more with vtune 5 mV off the pre-run's value (loop.twin_offset_shift_pct). Decks are written and run through `benches/decks.py`, which both benches share.
+The model bench (`benches/model.py`) measures the blocks on transistors at the corner: the tune monitor's thresholds, the band search at the preset, the band curve of every band that can hold lock with the current the tank draws from vtune, the detector and pump charge against phase, the divider and reference-buffer delays, and the filter's R, C1 and C2 from an AC run. It reads bandwidth, the open-loop unity-gain crossover, and phase margin from the loop gain, with half a reference period of sampling delay and the divider delay, at the lock point and at both thresholds of each such band, and prints the closed loop's -3 dB frequency and peaking beside them. The behavioural loop of `benches/loop_model.py` is then run from those figures: a Verilog-A oscillator and filter, XSPICE flip-flops for the detector with their measured delays, and a pump that delivers the measured charge curve. The loop bench (`benches/loop.py`) makes the same fit in its own run and goes on to the settling run (transistor detector, pump, filter, bias, preset and monitor, with the fitted behavioural oscillator and divider) and the ten-cycle runs with every block as transistors. The ten-cycle runs start in lock from a free-running pre-run with every filter node at its oscillating mean, and run twice on one netlist, with a 100 ps step of the reference and without, so that the correction is the difference of the two. Pre-runs and twins step at 2 ps (doc/notes/loop-run-time.md). The model runs the same twins from the same band and vtune, and loop.model_error_pct compares the two corrections. At tt the twins run once more with vtune 5 mV off the pre-run's value (loop.twin_offset_shift_pct). Decks are written and run through `benches/decks.py`, which both benches share.
 
 ## Layout of the repository
 

@@ -67,3 +67,9 @@ We then ran the loop bench with 2 ps twins at all three corners (signoff sim, sc
 Each of the 32 cycle counts stayed 32. The twins therefore step at 2 ps (TWIN_STEP), which halves their time, and at tt the offset twins run beside the nominal ones and the settling run instead of waiting for a slot.
 
 The same run tried the settling run at 4 us instead of 6. At ss_hot its held error over the last microsecond read 6.07 ps against 5.4 ps over the last microsecond of 6 us, a move of 0.7 ps, and the run costs little less, because its time goes into the judged microsecond. The settling run keeps its 6 us.
+
+## Pre-runs that repeat themselves at ff_cold
+
+At ff_cold the bench made five pre-runs, the most that it allows, in every run so far. In run build/work/lead/twin2 the second pre-run started vtune at 1.03772 V and the third to the fifth at 1.03766 V, within 0.4 uV of each other, and the twins took 1.03766 V, 0.29 MHz above 4.80 GHz. Each Newton step starts from the mean of vtune over the pre-run's window, which at ff_cold lies about 1 mV from the value that the pre-run starts with, so the steps come to rest about 0.3 MHz off and never meet the 0.2 MHz that ends the search. The last two pre-runs repeated the third, and under CI's load each pre-run takes four to five minutes on the bench's longest chain.
+
+The search now also ends when the next step would move vtune by less than 50 uV from the last pre-run's start (PRERUN_LEAST). At ff_cold that ends it after the third pre-run, whose start the twins took before. At tt and ss_hot the search ends on the 0.2 MHz after its second pre-run, as before. A loop bench run at ff_cold with the new rule (signoff sim, schematic, run build/work/lead/stall-ff, 2026-12-23) made three pre-runs, and its twins' phase errors matched those of the fresh-clone run of `.ci/run` at commit 4ebde16, which made five, within 0.002 ps at every edge, with the twin difference the same to 0.0001 ps. The offset of the steps' resting point itself is not mended yet, since that would move the twins' vtune at every corner.
