@@ -124,7 +124,9 @@ alterparam rout=1e12
 reset
 delete all
 save out
-tran 0.1n 1.01u
+* Steps of up to 1 ns after dn has risen moved the lowest output by 37 uV at most against 0.1 ns
+* (every corner and seed), for half the time.
+tran 0.1n 1.01u 0 1n
 meas tran lost_reference_min_v min v(out) from=10n to=1.01u
 
 * Enabled with the feedback early, from 1.0 V through the loop filter
@@ -133,7 +135,9 @@ alterparam early=1
 reset
 delete all
 save out
-tran 0.05n 1.02u
+* The pulses' edges are breakpoints, and 0.1 ns steps moved the lowest output by 0.5 mV at most against
+* 0.05 ns (every corner and seed).
+tran 0.1n 1.02u
 meas tran enable_early_min_v min v(out) from=20n to=1.02u
 .endc
 

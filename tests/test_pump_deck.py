@@ -148,10 +148,11 @@ def test_missing_input_fails(tmp_path, part):
         run(tmp_path, netlist(drop=(part,)))
 
 
-@pytest.mark.parametrize("transient", ["tran 0.1n 1.01u", "tran 0.05n 1.02u"])
-def test_failed_transient_gives_no_figure(tmp_path, transient):
+@pytest.mark.parametrize("transient, start_late", [("tran 0.1n 1.01u 0 1n", "tran 0.1n 1.01u 2u 1n"),
+                                                   ("tran 0.1n 1.02u", "tran 0.1n 1.02u 2u")])
+def test_failed_transient_gives_no_figure(tmp_path, transient, start_late):
     assert transient in control()
-    broken = control().replace(transient, transient + " 2u")
+    broken = control().replace(transient, start_late)
     with pytest.raises(DeckFailed):
         run(tmp_path, netlist(), broken)
 

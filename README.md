@@ -88,7 +88,7 @@ make stress      # the loop's stress runs at the enable, the supply ramps and th
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
 
-`make lock`, `make stress` and `make crossings` report the rows that a bench leaves open and go on, since their purpose is the record. While designing, one bench at one corner is run with `PATH=build/venv/bin:$PATH signoff sim signoff/rumelo.toml BENCH --corner tt` (the benches import the project's packages, so the venv comes first, as the Makefile sets it); its runs land in `build/signoff/rumelo.sim.BENCH/`.
+The two plots in doc/plots were drawn by benches/plot_vco.py and benches/plot_loop.py from the vco and loop bench folders of the fresh-clone run of `.ci/run` at commit 4ebde16, with the schematic; each plot's title names its run. `make lock`, `make stress` and `make crossings` report the rows that a bench leaves open and go on, since their purpose is the record. While designing, one bench at one corner is run with `PATH=build/venv/bin:$PATH signoff sim signoff/rumelo.toml BENCH --corner tt` (the benches import the project's packages, so the venv comes first, as the Makefile sets it); its runs land in `build/signoff/rumelo.sim.BENCH/`.
 
 ## Time in CI
 
