@@ -109,7 +109,7 @@ CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/ru
 
 The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start 54 minutes in. The loop bench's own fit then takes about 15 minutes, its settling run about 22 beside the pre-runs and twins, and at ff_cold five pre-runs one after another, of which the last two repeated the third. The loop bench at ff_cold ends the specification's rows at 101 minutes. In the faults the pump bench's 33 runs went about two at a time and took 20 minutes. The runs of all benches summed to 634 minutes.
 
-The search for the pre-runs' vtune now ends when its next step would repeat the last pre-run, which saves two pre-runs at ff_cold (doc/notes/loop-run-time.md); that change came after this run. The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time. The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
+The search for the pre-runs' vtune now ends when its next step would repeat the last pre-run, which saves two pre-runs at ff_cold (doc/notes/loop-run-time.md), and the pump deck's lost-reference and enable cases step longer, which takes about a fifth off each of its runs and moved its lowest outputs by 0.5 mV at most over every corner and seed (signoff sim of the pump bench at the three corners). Both changes came after this run, and no run of `.ci/run` has been made with them. The vco and model benches' time-outs are 90 and 40 minutes, since under this run's load they took 44 and 15. The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time. The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
 ## Design notes
 
