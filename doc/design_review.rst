@@ -119,7 +119,7 @@ The first loop as built was read again in three parts (the oscillator and feedba
    * - 15
      - The oscillator bench fed the tail an ideal 100 uA, and the bias gives 121 uA at ff_cold, so the tuning devices came within a few millivolts of their 1.95 V rating. Below 0.5 V of vtune, where the pump could pull it, the tuning oxide saw about 2.1 V. Every bias output follows 1/R of res_high_po.
      - serious
-     - Every bench feeds its blocks from the bias block. The tail is an amplitude loop whose set point is a current times segments of the bias resistor's own geometry, which holds over the corners. The pump has a floor near 0.46 V, so vtune can't be pulled to ground. While dn is held longer than a lock pulse, the floor's follower is armed at a replica bias, so it stops a falling vtune within about 1.1 ns of its passing 0.5 V when the pump has been enabled for a while (note "The pump's floor"). With the feedback 3 ns early at enable the floor still lets vtune fall to 0.17 to 0.21 V, which stands in the pending list (pump_floor_enable)
+     - Every bench feeds its blocks from the bias block. The tail is an amplitude loop whose set point is a current times segments of the bias resistor's own geometry, which holds over the corners. The pump has a floor near 0.46 V, so vtune can't be pulled to ground. While dn is held longer than a lock pulse, the floor's follower is armed at a replica bias, so it stops a falling vtune within about 1.1 ns of its passing 0.5 V when the pump has been enabled for a while (note "The pump's floor"). With the feedback 3 ns early at the enable the pump's own case (3.4 ns dn pulses from the enable) holds 0.46 V, and the loop's stress runs on the present circuits hold vtune at 0.464 V or more at every corner (make stress, outside CI for time)
      - vco rows bank_gate_stress, tuning_gate_stress and pair_gate_stress, including a run with the pump holding dn on vtune; vco row oscillator_startup; pump rows pump_floor and pump_lost_reference (dn switched on from 1.0 V through the loop filter and held 1 us: lowest output 0.456 V at tt and 0.454 V at ff_cold, the lowest of the three corners, in the pump bench on the schematic)
    * - 16
      - The tank's MOS capacitors are simulated without their channel resistance, and the thick-oxide fixed capacitor had a Q of 23 and a fully-on noise that the kit models wrongly.

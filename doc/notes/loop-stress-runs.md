@@ -25,3 +25,7 @@ The first stress runs were made in loop bench run build/work/loop/new_tt (tt, sc
 | feedback 3 ns late | about 223 ns | 0.879 V | 1.295 V |
 
 In the early run vtune fell from 0.944 V to 0.415 V within 7 ns of the pump's first pulses and reached 0.169 V 20 ns later. It then recovered over the next 150 ns, dipping with every dn pulse (0.22, 0.28, 0.35, 0.43, 0.50, 0.57 and 0.63 V at the bottom of successive dips), and was falling again in the last 5 ns of the run (0.41 V at its end), so a later dip may go lower than this run shows. In the late run vtune rose to 1.49 V and came back to 0.95 V by the end. Both rows miss at tt. This is the fault that the design review found with the feedback 2.5 ns ahead: the floor follower's gate slews up from ground on 2.2 uA, so the floor takes over only after vtune has fallen well below it. The fix is in the pump, whose floor is now armed while dn is held longer than a lock pulse. One scratch run of the early stress deck on the blocks with the armed floor (build/work/loop/main_stress, tt, schematic, with the band and preset level of the fit above rather than a fit of its own) still gave 0.222 V and 1.963 V, 23 ns after the pump first moved vtune at 228 ns. The rows stay in the pending list until the stress runs pass on the final pump at every corner.
+
+## On the present circuits
+
+With the pump's floor armed at the enable as well, the stress runs were rerun as `make stress` would run them (signoff sim of benches/stress.toml at each corner, schematic, runs build/work/lead/stress-tt and build/work/lead/stress-ext, 2026-12-23). Both rows are met at every corner. The run with the feedback 3 ns early is the worse one everywhere: lowest vtune 0.472, 0.464 and 0.518 V and peak gate-to-channel voltage of the tuning devices 1.715, 1.623 and 1.760 V at tt, ss_hot and ff_cold. With the feedback 3 ns late they were 0.879, 0.854 and 0.913 V and 1.294, 1.226 and 1.352 V. Each run took 20 to 23 CPU minutes on a loaded machine, so the runs stay outside CI.
