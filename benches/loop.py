@@ -288,6 +288,28 @@ def at_step(frequency, times, step, target):
     return shown, np.asarray(times, dtype=float) * frequency / shown
 
 
+def next_prerun(tried, gain, slope):
+    """Starting vtune of the next pre-run from the (start, frequency, mean vtune) of those made, and the gain
+    used, or None once the last is within 0.2 MHz of the target or the next would repeat it."""
+    if not tried:
+        raise measure.MeasureError("the search needs a pre-run to step from")
+    start, frequency, held = tried[-1]
+    if not all(math.isfinite(value) for value in (start, frequency, held, gain)) or gain <= 0:
+        raise measure.MeasureError("a pre-run or the gain is not usable")
+    if len(tried) > 1 and abs(frequency - TARGET) < 0.2e6:
+        return None, gain
+    if len(tried) > 2 and abs(held - tried[-2][2]) > 3e-3:
+        secant = (frequency - tried[-2][1]) / (held - tried[-2][2])
+        if 0.3 * slope < secant < 3 * slope:
+            gain = secant
+    following = min(max(held + (TARGET - frequency) / gain, 0.3), 1.6)
+    # At ff_cold the steps stall about 0.3 MHz off, and a pre-run that repeats the last one
+    # to within PRERUN_LEAST gives the same frequency again.
+    if len(tried) > 1 and abs(following - start) < PRERUN_LEAST:
+        return None, gain
+    return following, gain
+
+
 def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, window=4.5e-9, offset=0.0,
                prerun_step=PRERUN_STEP, twin_step=TWIN_STEP):
     """Free-running pre-runs that set vtune for 4.8 GHz, then the twin runs with and without a phase step.
@@ -328,16 +350,8 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     dip[0] = start_dip(tried[0][2], warm, tau)
     detector = [node for node in tried[0][2]["state"] if node.startswith("xtop.xpfd.") or node in ("xtop.upb", "xtop.dnb")]
     for _ in range(4):
-        if len(tried) > 1 and abs(tried[-1][1] - TARGET) < 0.2e6:
-            break
-        if len(tried) > 2 and abs(tried[-1][3] - tried[-2][3]) > 3e-3:
-            secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][3] - tried[-2][3])
-            if 0.3 * slope < secant < 3 * slope:
-                gain = secant
-        following = min(max(tried[-1][3] + (TARGET - tried[-1][1]) / gain, 0.3), 1.6)
-        # At ff_cold the steps stall about 0.3 MHz off, and a pre-run that repeats the last one
-        # to within PRERUN_LEAST gives the same frequency again.
-        if len(tried) > 1 and abs(following - tried[-1][0]) < PRERUN_LEAST:
+        following, gain = next_prerun([(item[0], item[1], item[3]) for item in tried], gain, slope)
+        if following is None:
             break
         free(following)
     vtune, frequency, table, _, raw = min(tried[1:], key=lambda item: abs(item[1] - TARGET))

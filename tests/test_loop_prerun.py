@@ -176,3 +176,53 @@ def test_settled_frequency_refuses_a_span_without_edges():
     edges = tank_edges(lambda time: 4.8e9, end=20e-9)
     with pytest.raises(measure.MeasureError):
         measure.settled_frequency(edges, 28e-9, 32.5e-9, loop.PRERUN_SETTLED)
+
+
+# search for the pre-runs' vtune
+
+def test_next_prerun_steps_towards_the_target():
+    # 3 MHz low on 300 MHz/V from a mean of 0.9 V: 10 mV up
+    following, gain = loop.next_prerun([(0.90, 4797e6, 0.90)], 300e6, 300e6)
+    assert following == pytest.approx(0.91, abs=1e-9)
+    assert gain == 300e6
+    # and down when the tank runs high
+    following, _ = loop.next_prerun([(0.90, 4803e6, 0.90)], 300e6, 300e6)
+    assert following == pytest.approx(0.89, abs=1e-9)
+
+
+def test_next_prerun_ends_within_the_tolerance_after_the_first():
+    assert loop.next_prerun([(0.9, 4800.1e6, 0.9), (0.9, 4800.1e6, 0.9)], 300e6, 300e6)[0] is None
+    # the first pre-run only shows the dip, so the search always steps once
+    assert loop.next_prerun([(0.9, 4800.1e6, 0.9)], 300e6, 300e6)[0] is not None
+
+
+def test_next_prerun_ends_where_it_would_repeat_the_last():
+    # ff_cold: 0.29 MHz high with the window mean 0.9 mV above the start
+    tried = [(1.0376, 4801e6, 1.0380), (1.0377, 4800.29e6, 1.0386)]
+    assert loop.next_prerun(tried, 312e6, 312e6)[0] is None
+    # with the mean 1.3 mV above the start the step is 0.37 mV and is made
+    tried[-1] = (1.0377, 4800.29e6, 1.0390)
+    following, _ = loop.next_prerun(tried, 312e6, 312e6)
+    assert following == pytest.approx(1.0390 - 0.29e6 / 312e6, abs=1e-9)
+
+
+def test_next_prerun_takes_the_secant_of_pre_runs_far_enough_apart():
+    tried = [(0.90, 4790e6, 0.90), (0.90, 4797e6, 0.90), (0.91, 4799e6, 0.91)]
+    following, gain = loop.next_prerun(tried, 300e6, 300e6)
+    assert gain == pytest.approx(200e6)
+    assert following == pytest.approx(0.915, abs=1e-9)
+    # a secant far from the fitted gain is not taken
+    tried[-1] = (0.91, 4797.5e6, 0.91)
+    assert loop.next_prerun(tried, 300e6, 300e6)[1] == 300e6
+
+
+def test_next_prerun_stays_inside_its_range():
+    assert loop.next_prerun([(1.5, 4000e6, 1.5)], 300e6, 300e6)[0] == 1.6
+    assert loop.next_prerun([(0.4, 5600e6, 0.4)], 300e6, 300e6)[0] == 0.3
+
+
+@pytest.mark.parametrize("tried, gain", [([], 300e6), ([(0.9, float("nan"), 0.9)], 300e6),
+                                         ([(0.9, 4797e6, 0.9)], 0.0), ([(0.9, 4797e6, float("inf"))], 300e6)])
+def test_next_prerun_refuses_unusable_input(tried, gain):
+    with pytest.raises(measure.MeasureError):
+        loop.next_prerun(tried, gain, 300e6)

@@ -44,8 +44,8 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 | Detector and pump gain error against the DC pump current, worst of 10 seeds | 6.5 % | 8.7 % | 5.4 % | our own row, within 15 % | pfd_pump bench, make test |
 | Pump up/down mismatch over 0.5 to 1.3 V, worst of 10 seeds | 1.72 % | 1.74 % | 1.80 % | at most 3 % | pump bench, make test |
 | Pump floor with dn held on, least of 10 seeds | 0.416 V | 0.421 V | 0.416 V | our own row, at least 0.4 V | pump bench, make test |
-| Lowest output with dn held 1 us from 1.0 V (lost reference), least of 10 seeds | 0.413 V | 0.419 V | 0.413 V | our own row, at least 0.4 V | pump bench, make test |
-| Lowest output with 3.4 ns dn pulses from the enable (feedback 3 ns early), least of 10 seeds | 0.463 V | 0.462 V | 0.469 V | our own row, at least 0.4 V | pump bench, make test |
+| Lowest output with dn held 1 us from 1.0 V (lost reference), least of 10 seeds | 0.413 V | 0.418 V | 0.413 V | our own row, at least 0.4 V | pump bench, signoff sim at the three corners with 10 seeds after its longer steps (make test before them: 0.413, 0.419, 0.413 V) |
+| Lowest output with 3.4 ns dn pulses from the enable (feedback 3 ns early), least of 10 seeds | 0.463 V | 0.462 V | 0.469 V | our own row, at least 0.4 V | pump bench, signoff sim at the three corners with 10 seeds after its longer steps (make test before them: the same) |
 | Lowest and highest band frequency | 4483 to 5927 MHz | 4507 to 5837 MHz | 4444 to 5931 MHz | 4800 MHz inside | vco bench, make test |
 | Overlap of adjacent bands, least | 185 % | 191 % | 169 % | at least 30 % of a step | vco bench, make test |
 | Oscillator gain at the lock point, for each band that holds lock | 272 MHz/V (band 3), 296 MHz/V (band 4) | 264 MHz/V (band 3), 271 MHz/V (band 4) | 311 MHz/V (band 4), 246 MHz/V (band 5) | | vco bench, make test |
@@ -83,7 +83,7 @@ On a fresh machine these commands do everything, including the set-up:
 
 ```
 make lock        # the oscillator bench at every corner and the loop at tt, with doc/plots/tuning_curves.png and doc/plots/lock_transient.png
-make test        # the unit tests, then signoff run on every configuration in signoff/
+make test        # the unit tests, then signoff run on every configuration in signoff/ (122 minutes on a fresh clone, see Time in CI)
 make stress      # the loop's stress runs at the enable, the supply ramps and the NQS tank, outside CI (benches/stress.toml)
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
@@ -109,7 +109,17 @@ CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/ru
 
 The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start 54 minutes in. The loop bench's own fit then takes about 15 minutes, its settling run about 22 beside the pre-runs and twins, and at ff_cold five pre-runs one after another, of which the last two repeated the third. The loop bench at ff_cold ends the specification's rows at 101 minutes. In the faults the pump bench's 33 runs went about two at a time and took 20 minutes. The runs of all benches summed to 634 minutes.
 
-The search for the pre-runs' vtune now ends when its next step would repeat the last pre-run, which saves two pre-runs at ff_cold (doc/notes/loop-run-time.md), and the pump deck's lost-reference and enable cases step longer, which takes about a fifth off each of its runs and moved its lowest outputs by 0.5 mV at most over every corner and seed (signoff sim of the pump bench at the three corners). Both changes came after this run, and no run of `.ci/run` has been made with them. The vco and model benches' time-outs are 90 and 40 minutes, since under this run's load they took 44 and 15. The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time. The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
+The search for the pre-runs' vtune now ends when its next step would repeat the last pre-run, which saves two pre-runs at ff_cold (doc/notes/loop-run-time.md), and the pump deck's lost-reference and enable cases step longer, which takes about a fifth off each of its runs and moved its lowest outputs by 0.5 mV at most over every corner and seed (signoff sim of the pump bench at the three corners). Both changes came after this run, and no run of `.ci/run` has been made with them. The vco and model benches' time-outs are 90 and 40 minutes, since under this run's load they took 44 and 15. The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
+
+| Part of make test | Allowance | Last fresh-clone run (commit 4ebde16) |
+|---|---|---|
+| Parts built so far (unit tests, specification rows, faults) | 40 minutes | 122 minutes |
+| Logic and its long runs | 5 minutes | not built |
+| Jitter estimate | 4 minutes | not built |
+| Drawn tank | 8 minutes | not built |
+| OpenROAD flow of the logic | 3 minutes | not built |
+| All | 60 minutes (CI's hard limit 120) | 122 minutes |
+ The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
 ## Design notes
 
