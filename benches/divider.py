@@ -25,7 +25,9 @@ TANK_PEAK_V = 0.4
 TANK_SOURCE_OHM = 300
 
 SETTLE_NS = 8.0
-TOGGLE_CYCLES = 60
+# The first 20 input cycles are start-up. 60 cycles in place of 40 found the same highest
+# frequency at tt and one bisection step (21 MHz) lower at ss_hot.
+TOGGLE_CYCLES = 40
 TOGGLE_START = 20
 OUTPUT_PERIODS = 4
 
@@ -54,8 +56,14 @@ def tank_source(vdd, ghz):
 
 
 def control(step_ps, stop_ns, waves, probes):
-    """A transient run on one thread that writes the probes to waves."""
+    """A transient run on one thread that writes the probes to waves.
+
+    Device bypass skips the bias block and the idle loads between edges. Against full evaluation it
+    moved every delay by under 0.2 ps, every power by under 0.2 % and the first stage's highest
+    dividing frequency by 0.6 % (tt, build/work/div_d2_tt).
+    """
     return f"""\
+.option bypass=1
 .control
 set num_threads=1
 set wr_singlescale
