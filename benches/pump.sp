@@ -82,10 +82,32 @@ dc vout 0.5 1.3 0.02
 let ioff = abs(i(vout))
 
 * Floor with dn held on, where the clamp's current meets the down current
+* A 20 mV sweep finds the crossing, and a 2 mV sweep then covers that interval and a point either
+* side. Its points lie on the 2 mV grid from 0.35 V, so the floor reads as a full 2 mV sweep would.
+* Without a crossing the fine sweep covers the whole span and the measurement fails.
 alterparam upon=0
 alterparam enon=1
 reset
-dc vout 0.35 0.55 0.002
+dc vout 0.35 0.55 0.02
+let coarse = i(vout)
+let low = 0.35
+let high = 0.55
+let k = 0
+while k < length(coarse) - 1
+  if coarse[k] * coarse[k + 1] <= 0
+    let low = 0.35 + 0.02 * k - 0.002
+    let high = 0.35 + 0.02 * (k + 1) + 0.002
+    break
+  end
+  let k = k + 1
+end
+if low < 0.35
+  let low = 0.35
+end
+if high > 0.55
+  let high = 0.55
+end
+dc vout $&low $&high 0.002
 meas dc floor_v when i(vout)=0
 setplot dc3
 
@@ -135,9 +157,10 @@ alterparam early=1
 reset
 delete all
 save out
-* The pulses' edges are breakpoints, and 0.1 ns steps moved the lowest output by 0.5 mV at most against
-* 0.05 ns (every corner and seed).
-tran 0.1n 1.02u
+* The pulses' edges are breakpoints. Steps of up to 0.2 ns moved the lowest output by 0.45 mV at most
+* against 0.1 ns over every corner and seed, and 0.15 ns by up to 0.76 mV, so the figure carries about
+* half a millivolt of step noise at any of these steps.
+tran 0.1n 1.02u 0 0.2n
 meas tran enable_early_min_v min v(out) from=20n to=1.02u
 .endc
 

@@ -52,9 +52,9 @@ def dips(times_ns, lows_v, ramp_ns=20):
 
 
 def netlist(order=1, lost_dip_ns=(50, 900), lost_low_v=(0.43, 0.46), early_dip_ns=(40, 300, 950),
-            early_low_v=(0.44, 0.42, 0.45), drop=()):
+            early_low_v=(0.44, 0.42, 0.45), drop=(), knee_v=0.47):
     """Ideal pump: up and down currents that differ by a known line, a leak when disabled, a floor
-    that sources 10 mS below 0.47 V, and in the lost-reference and enable cases known waveforms on out."""
+    that sources 10 mS below knee_v, and in the lost-reference and enable cases known waveforms on out."""
     skew = f"(3u * {order} * (v(out) - 0.9) + 1.5u)"
     # a dip before en rises at 20 ns, which the enable case must not count
     before = dips((12,), (0.2,), ramp_ns=5)[len("pwl(time, "):-len(", 2u, 1.0)")]
@@ -65,7 +65,7 @@ def netlist(order=1, lost_dip_ns=(50, 900), lost_low_v=(0.43, 0.46), early_dip_n
         "supply": "Vvdd vdd 0 {vdd}",
         "out": "Vout outsrc 0 1.0\nRout outsrc out {rout}",
         "pump": ("Bpump 0 out I = (1 - lost) * (1 - early) * (enon * (upon * (120u + " + skew + ") - (1 - upon) * 120u"
-                 " + (1 - upon) * 10m * max(0.47 - v(out), 0)) - (1 - enon) * (2n + 3n * (v(out) - 0.5)))"),
+                 f" + (1 - upon) * 10m * max({knee_v} - v(out), 0)) - (1 - enon) * (2n + 3n * (v(out) - 0.5)))"),
         "lost": ("Rlost out 0 {1e12 - (lost + early) * (1e12 - 1k)}\n"
                  f"Blost 0 out I = lost * {dips(lost_dip_ns, lost_low_v)} / 1k\n"
                  f"Bearly 0 out I = early * {early} / 1k"),
@@ -128,6 +128,20 @@ def test_known_answers_are_far_apart():
     assert tight["drop_up_switch_mv"] != tight["drop_down_switch_mv"] * 2
 
 
+@pytest.mark.parametrize("knee_v", [0.47, 0.402, 0.3745, 0.3825, 0.5515])
+def test_floor_wherever_it_falls_in_the_sweep(tmp_path, knee_v):
+    # a floor on a point of the coarse sweep (0.39 V), just above one (0.3705 V), and in its first
+    # and last intervals
+    values = run(tmp_path, netlist(knee_v=knee_v))
+    assert values["floor_v"] == pytest.approx(knee_v - 120e-6 / 10e-3, abs=1e-4)
+
+
+@pytest.mark.parametrize("knee_v", [0.3, 0.6])
+def test_floor_outside_the_sweep_gives_no_figure(tmp_path, knee_v):
+    with pytest.raises(DeckFailed):
+        run(tmp_path, netlist(knee_v=knee_v))
+
+
 @pytest.mark.parametrize("dips, lows, lowest", [((50, 900), (0.43, 0.46), 0.43), ((50, 900), (0.46, 0.41), 0.41)])
 def test_lost_reference_lowest_output_over_the_whole_hold(tmp_path, dips, lows, lowest):
     values = run(tmp_path, netlist(lost_dip_ns=dips, lost_low_v=lows))
@@ -149,7 +163,7 @@ def test_missing_input_fails(tmp_path, part):
 
 
 @pytest.mark.parametrize("transient, start_late", [("tran 0.1n 1.01u 0 1n", "tran 0.1n 1.01u 2u 1n"),
-                                                   ("tran 0.1n 1.02u", "tran 0.1n 1.02u 2u")])
+                                                   ("tran 0.1n 1.02u 0 0.2n", "tran 0.1n 1.02u 2u 0.2n")])
 def test_failed_transient_gives_no_figure(tmp_path, transient, start_late):
     assert transient in control()
     broken = control().replace(transient, start_late)
