@@ -29,10 +29,11 @@ BIAS_LOADS = {
 }
 
 
-def plan(lags=LAGS):
+def plan(lags=LAGS, held=True):
     """Reference and feedback intervals (rise, fall), the reference edges whose cycles are measured, the
     starts of the held up and held down spans, and the stop time. Each lag runs two cycles and the second
-    is measured, so the pump's internal nodes have come to that lag."""
+    is measured, so the pump's internal nodes have come to that lag. Without held spans the run stops
+    at the end of the last measured cycle and the starts are empty."""
     lags = [float(lag) for lag in lags]
     if not lags or any(abs(lag) > PERIOD / 4 for lag in lags):
         raise measure.MeasureError("the lags must be a list within a quarter period")
@@ -40,6 +41,8 @@ def plan(lags=LAGS):
     reference = [(START + k * PERIOD, START + (k + 0.5) * PERIOD) for k in range(len(each))]
     feedback = [(rise + lag, fall + lag) for (rise, fall), lag in zip(reference, each)]
     measured = [START + (3 + 2 * k) * PERIOD for k in range(len(lags))]
+    if not held:
+        return reference, feedback, measured, (), START + len(each) * PERIOD
 
     # up held: reference high and the feedback HELD late; down held: the other way round
     up = START + len(each) * PERIOD
@@ -81,13 +84,13 @@ Xbias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias
 """
 
 
-def body(vdd, vtune, reference_cell, feedback_cell, lags=LAGS):
+def body(vdd, vtune, reference_cell, feedback_cell, lags=LAGS, held=True):
     """Netlist of the charge run: the stages with the pump into vtune held at vtune by Vout. The caller adds
     the title, header and cells.
 
     Both flip-flops start reset. With both clocks low the detector has more than one operating point, and
     one that holds dn steers the up current into the dump, whose slow return spoils the first charges."""
-    reference, feedback, _, _, stop = plan(lags)
+    reference, feedback, _, _, stop = plan(lags, held)
     return f"""{clock("ref", reference, vdd, stop)}
 {clock("fb", feedback, vdd, stop)}
 {stages(vdd, reference_cell, feedback_cell)}Vout out 0 {vtune:.6f}
@@ -95,11 +98,13 @@ def body(vdd, vtune, reference_cell, feedback_cell, lags=LAGS):
 """
 
 
-def control(lags=LAGS, name="detector.txt"):
+def control(lags=LAGS, name="detector.txt", held=True, ceiling=5e-12):
     """Transient and wrdata lines of the charge run; the caller sets wr_singlescale and wr_vecnames."""
-    stop = plan(lags)[-1]
+    if not 2e-12 <= ceiling <= PERIOD / 100:
+        raise measure.MeasureError(f"a step ceiling of {ceiling:g} s does not suit the charge run")
+    stop = plan(lags, held)[-1]
     vectors = " ".join(VECTORS)
-    return f"save {vectors}\ntran 2p {stop:.4e} 0 5p\nwrdata {name} {vectors}"
+    return f"save {vectors}\ntran 2p {stop:.4e} 0 {ceiling * 1e12:.3g}p\nwrdata {name} {vectors}"
 
 
 def _vector(table, name):
@@ -109,11 +114,12 @@ def _vector(table, name):
     raise measure.MeasureError(f"the charge run's table has no {name}")
 
 
-def figures(table, vdd, lags=LAGS):
+def figures(table, vdd, lags=LAGS, held=True):
     """Lags at the detector's inputs and net charges into vtune of the measured cycles (sorted by lag), the
     held up and down currents, their mean (the pump current) and the mean width of the up and down pulses
-    nearest zero lag. table maps the vectors (with or without v()) and time to arrays."""
-    _, _, measured, held, _ = plan(lags)
+    nearest zero lag. table maps the vectors (with or without v()) and time to arrays. A run without held
+    spans gives no currents."""
+    _, _, measured, spans, _ = plan(lags, held)
     half = vdd / 2
     time = _vector(table, "time")
     # ngspice's current flows from out into Vout, which is the pump's output current
@@ -145,18 +151,22 @@ def figures(table, vdd, lags=LAGS):
             raise measure.MeasureError(f"the {node} pulse at zero lag never ends")
         widths.append(float(after[0] - rising[0]))
 
+    order = np.argsort(found)
+    result = {"lag": np.asarray(found)[order], "charge": np.asarray(charges)[order],
+              "reset_pulse": float(np.mean(widths))}
+    if not held:
+        return result
+
     currents = []
-    for begin in held:
+    for begin in spans:
         inside = (time >= begin + HELD / 2) & (time <= begin + HELD - 0.5e-9)
         if inside.sum() < 2:
             raise measure.MeasureError("the held pump current has no samples")
         currents.append(float(np.mean(current[inside])))
     if not currents[0] > 0 > currents[1]:
         raise measure.MeasureError(f"the held pump currents {currents} have the wrong signs")
-    order = np.argsort(found)
-    return {"lag": np.asarray(found)[order], "charge": np.asarray(charges)[order],
-            "up_current": currents[0], "down_current": currents[1],
-            "pump_current": (currents[0] - currents[1]) / 2, "reset_pulse": float(np.mean(widths))}
+    return result | {"up_current": currents[0], "down_current": currents[1],
+                     "pump_current": (currents[0] - currents[1]) / 2}
 
 
 def gains(found):

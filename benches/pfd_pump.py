@@ -18,9 +18,13 @@ REFERENCE_HZ = detector.REFERENCE_HZ
 PERIOD = detector.PERIOD
 FIRST_EDGE = 1e-9
 CYCLES = 3
-# At 3 ps the static errors of tt sample 5 moved by 0.016 ps at most and the spur by 0.002 dB against
-# 2 ps; at 4 ps the static errors moved by 0.11 ps.
+# The filter runs print at 3 ps and step at most 4 ps. Against steps of at most 3 ps the static errors of
+# tt sample 1, ss_hot sample 5 and ff_cold sample 1 moved by 0.10 ps at most and the spur by 0.013 dB. At
+# 5 ps one moved by 0.20 ps (ff_cold sample 1).
 STEP = 3e-12
+FILTER_CEILING = 4e-12
+# At 6 ps the near-lock gain of ff_cold sample 1 moved by 0.5 %, so the held run keeps 5 ps.
+HELD_STEP = 5e-12
 PRESET_V = 0.95
 BUFFER = "sky130_fd_sc_hd__buf_4"
 
@@ -44,9 +48,10 @@ MAPPED_STEP = 4e-12
 OSC_SETTLE = 16e-9
 OSC_COUNT = 2e-9
 OSC_SKIP = 1.5e-9
-# The probes only pick the band, whose own run then decides, so they are counted from 12 ns. There the
-# probes of ff_cold sample 1 read within 3 MHz of their values at 16 ns, against 21 MHz at 10 ns.
-PROBE_SETTLE = 12e-9
+# The probes only pick the band, whose own run then decides, so they are counted from 6 ns. The probes of
+# all 30 samples of a make test run pick the same band counted from 6 ns as from 12 ns, although they read
+# up to 34 MHz off and predict a band step up to 5 MHz off.
+PROBE_SETTLE = 6e-9
 # A neighbour predicted within this much of the band's own distance from the target is run as well,
 # so a near tie is settled by two measured bands.
 NEIGHBOUR_MARGIN = 2e6
@@ -300,7 +305,8 @@ def oscillator_deck(bench, instances):
 def free_running(bench, name, instances, stop):
     count = len(instances)
     vectors = " ".join(f"v(outp{k}) v(outn{k}) i(vtune{k})" for k in range(count))
-    control = "\n".join(["option method=trap", f"save {vectors}",
+    # KLU took a quarter off the band run of tt sample 1 with the same readings
+    control = "\n".join(["option method=trap", "option klu", f"save {vectors}",
                          f"tran {OSC_STEP:.3g} {stop:.4g} 0 {OSC_STEP:.3g}",
                          "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {vectors}"])
     bench.run(name, oscillator_deck(bench, instances), control)
@@ -390,10 +396,11 @@ def held_charges(bench, vtune):
     """The shared charge run into vtune held at vtune: its figures, the widths of the up and down pulses
     nearest zero lag, and how much later the feedback reaches the detector than its source."""
     lags = detector.GAIN_LAGS
-    bench.run("held", detector.body(bench.vdd, vtune, BUFFER, BUFFER, lags),
-              "set wr_singlescale\nset wr_vecnames\n" + detector.control(lags))
+    # the pump current comes from pump_dc, so the run ends without the held spans
+    bench.run("held", detector.body(bench.vdd, vtune, BUFFER, BUFFER, lags, held=False),
+              "set wr_singlescale\nset wr_vecnames\n" + detector.control(lags, held=False, ceiling=HELD_STEP))
     table = measure.read_waveforms(bench.folder / "detector.txt")
-    found = detector.figures(table, bench.vdd, lags)
+    found = detector.figures(table, bench.vdd, lags, held=False)
     measured = detector.plan(lags)[2]
     found_lags = lags_by_edge(table, bench.vdd, measured)
     nearest = measured[int(np.argmin(np.abs(found_lags)))]
@@ -436,7 +443,7 @@ def filter_runs(bench, load_f, runs):
     control = [f"save {vectors}", "set wr_singlescale", "set wr_vecnames"]
     for name, vtune, lag in runs:
         control += [f"alterparam vtune = {vtune}", f"alterparam lag = {lag:.6g}", "reset",
-                    f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}", f"wrdata {name}.txt {vectors}", "destroy all"]
+                    f"tran {STEP:.3g} {stop:.4g} 0 {FILTER_CEILING:.3g}", f"wrdata {name}.txt {vectors}", "destroy all"]
     bench.run("filter", filter_body(bench, load_f), "\n".join(control))
     results = {}
     start = FIRST_EDGE + (CYCLES - 1) * PERIOD - PERIOD / 4

@@ -80,12 +80,39 @@ def test_control_writes_every_vector():
     assert all(vector in text.split("wrdata", 1)[1] for vector in detector.VECTORS)
 
 
+def test_plan_without_held_spans_stops_after_the_last_measured_cycle():
+    full = detector.plan(detector.GAIN_LAGS)
+    short = detector.plan(detector.GAIN_LAGS, held=False)
+    assert short[2] == full[2] and short[3] == ()
+    assert short[0] == full[0][:-2] and short[1] == full[1][:-2]
+    assert short[4] == pytest.approx(full[2][-1] + PERIOD, abs=1e-15)
+    assert short[4] == pytest.approx(full[3][0], abs=1e-15)
+
+
+def test_control_keeps_its_step_unless_given_one():
+    assert re.search(r"^tran 2p 3\.1300e-07 0 5p$", detector.control(), re.M)
+    text = detector.control(detector.GAIN_LAGS, held=False, ceiling=7e-12)
+    assert re.search(r"^tran 2p 1\.4867e-07 0 7p$", text, re.M)
+    for ceiling in (1e-12, 1e-9):
+        with pytest.raises(MeasureError):
+            detector.control(ceiling=ceiling)
+
+
+def test_body_without_held_spans_ends_its_clocks_at_the_stop():
+    text = detector.body(VDD, 0.9, "kit_ref", "kit_fb", detector.GAIN_LAGS, held=False)
+    stop = detector.plan(detector.GAIN_LAGS, held=False)[4]
+    for name in ("ref", "fb"):
+        points = re.search(rf"^V{name} {name}_source 0 pwl\((.*)\)$", text, re.M).group(1).split()
+        assert float(points[-2]) == pytest.approx(stop, rel=1e-6)
+        assert max(float(t) for t in points[::2]) == float(points[-2])
+
+
 # figures from a synthetic run
 
-def synthetic(gain=120e-6, up=121e-6, down=119e-6, offset=3e-12, lags=detector.LAGS, drop=None):
+def synthetic(gain=120e-6, up=121e-6, down=119e-6, offset=3e-12, lags=detector.LAGS, drop=None, held=True):
     """Waveforms of an ideal detector and pump: each measured cycle carries gain times its lag as one
     current pulse, the feedback path lags the reference by offset, and the held spans carry up and down."""
-    reference, feedback, measured, (held_up, held_down), stop = detector.plan(lags)
+    reference, feedback, measured, spans, stop = detector.plan(lags, held)
     time = np.arange(0.0, stop, 2e-12)
 
     def clock(intervals, shift=0.0):
@@ -98,8 +125,8 @@ def synthetic(gain=120e-6, up=121e-6, down=119e-6, offset=3e-12, lags=detector.L
     for edge, lag in zip(measured, lags):
         charge = gain * (lag + offset)
         current[(time >= edge + 100e-12) & (time < edge + 300e-12)] += charge / 200e-12
-    current[(time >= held_up) & (time < held_up + detector.HELD)] = up
-    current[(time >= held_down) & (time < held_down + detector.HELD)] = -down
+    for begin, level in zip(spans, (up, -down)):
+        current[(time >= begin) & (time < begin + detector.HELD)] = level
     pulse = np.zeros_like(time)
     zero = measured[int(np.argmin(np.abs(np.asarray(lags) + offset)))]
     pulse[(time >= zero + 50e-12) & (time < zero + 600e-12)] = VDD
@@ -121,6 +148,22 @@ def test_figures_of_an_ideal_detector_and_pump():
     assert found["down_current"] == pytest.approx(-119e-6, rel=1e-3)
     assert found["pump_current"] == pytest.approx(120e-6, rel=1e-3)
     assert found["reset_pulse"] == pytest.approx(550e-12, abs=5e-12)
+
+
+def test_figures_without_held_spans():
+    found = detector.figures(synthetic(held=False), VDD, held=False)
+    near, wide = detector.gains(found)
+    assert near == pytest.approx(120e-6, rel=0.02)
+    assert wide == pytest.approx(120e-6, rel=0.02)
+    assert found["reset_pulse"] == pytest.approx(550e-12, abs=5e-12)
+    assert "pump_current" not in found
+    halved = detector.figures(synthetic(gain=60e-6, held=False), VDD, held=False)
+    assert detector.gains(halved)[0] == pytest.approx(60e-6, rel=0.02)
+
+
+def test_a_run_without_held_spans_gives_no_currents_to_the_full_figures():
+    with pytest.raises(MeasureError):
+        detector.figures(synthetic(held=False), VDD)
 
 
 def test_figures_follow_a_halved_gain_and_a_swapped_sign():

@@ -310,3 +310,38 @@ def test_held_run_starts_with_the_detector_reset():
     body = str(caught.value)
     assert ".ic v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uqb)=1.8 v(xpfd.dqb)=1.8" in body
     assert "Vout out 0 0.920000" in body
+
+
+def test_held_run_stops_after_the_last_measured_cycle():
+    class Captured(Exception):
+        pass
+
+    class Bench:
+        vdd = 1.8
+
+        def run(self, name, body, control=None):
+            raise Captured(control)
+
+    with pytest.raises(Captured) as caught:
+        pfd_pump.held_charges(Bench(), 0.92)
+    stop = pfd_pump.detector.plan(pfd_pump.detector.GAIN_LAGS, held=False)[4]
+    assert f"tran 2p {stop:.4e} 0 {pfd_pump.HELD_STEP * 1e12:.3g}p" in str(caught.value)
+    assert stop < pfd_pump.detector.plan(pfd_pump.detector.GAIN_LAGS)[4] - 2 * pfd_pump.detector.HELD
+
+
+def test_free_running_decks_use_trap_and_klu():
+    class Captured(Exception):
+        pass
+
+    class Bench:
+        vdd = 1.8
+        root = pathlib.Path("/nowhere")
+
+        def run(self, name, body, control=None):
+            raise Captured(control)
+
+    with pytest.raises(Captured) as caught:
+        pfd_pump.free_running(Bench(), "osc_probe", [(4, 0.95)], 8e-9)
+    lines = str(caught.value).splitlines()
+    assert lines[:2] == ["option method=trap", "option klu"]
+    assert "tran 8e-12 8e-09 0 8e-12" in lines
