@@ -345,3 +345,20 @@ def test_free_running_decks_use_trap_and_klu():
     lines = str(caught.value).splitlines()
     assert lines[:2] == ["option method=trap", "option klu"]
     assert "tran 8e-12 8e-09 0 8e-12" in lines
+
+
+def test_filter_runs_print_at_the_step_under_their_ceiling():
+    class Captured(Exception):
+        pass
+
+    class Bench:
+        vdd = 1.8
+
+        def run(self, name, body, control=None):
+            raise Captured(control)
+
+    with pytest.raises(Captured) as caught:
+        pfd_pump.filter_runs(Bench(), 400e-15, [("locked", 0.9, 0.0), ("edge_low", 0.7, 0.0)])
+    lines = str(caught.value).splitlines()
+    assert lines.count("tran 3e-12 2.1e-08 0 4e-12") == 2
+    assert pfd_pump.STEP <= pfd_pump.FILTER_CEILING < 5e-12
