@@ -63,7 +63,7 @@ For each corner the old code and the new code ran the same sample side by side, 
 
 A sample now takes about 160 to 240 CPU seconds instead of 210 to 330, about a quarter less. That is still well above 110 seconds. What is left is mostly the oscillator decks, whose time axis is fixed by the settling of the amplitude loop, and the held run, whose 5 ps ceiling the near-lock gain needs.
 
-`signoff sim signoff/rumelo.toml pfd_pump --corner tt --samples 2 -j 1` with the new code (run build/work/signoff_tt) printed the same figures for tt sample 1 as run C_tt1. Its tt sample 2 moved by at most 0.026 ps in the static errors, 0.002 dB in the spur and 0.02 % in the ripple, and every other figure printed as in the clean-clone run. Every row was met except the stretch spur row, which tt sample 1 also missed in the clean-clone run (-43.93 dBc against -45). A rerun of ff_cold sample 10 (run D_ff10) moved the static errors by at most 0.081 ps, the spur by 0.007 dB and the ripple by 0.08 %, and no other figure.
+`signoff sim signoff/rumelo.toml pfd_pump --corner tt --samples 2 -j 1` with the new code (run build/work/signoff_tt) printed the same figures for tt sample 1 as run C_tt1. Its tt sample 2 moved by at most 0.026 ps in the static errors, 0.002 dB in the spur and 0.02 % in the ripple, and every other figure printed as in the clean-clone run. Every row was met except the stretch spur row, which tt sample 1 also missed in the clean-clone run (-43.93 dBc against -45). Reruns of tt sample 5, ss_hot sample 1, ff_cold sample 5 and ff_cold sample 10 (runs D_tt5, D_ss1, D_ff5 and D_ff10) moved the static errors by at most 0.089 ps, the spur by 0.007 dB and the ripple by 0.08 %, and no other figure.
 
 ## Tried and left out
 
