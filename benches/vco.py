@@ -23,7 +23,10 @@ VTUNE = [round(0.5 + 0.1 * i, 2) for i in range(9)]
 WINDOW = (0.7, 1.2)
 TARGET_MHZ = 4800.0
 PRESET_V = 0.95
-STEP_PS = 3.5
+# The tank runs at 7 ps, and each frequency it shows is converted to what a 3.5 ps run shows, since the
+# trapezoidal rule reads the tank slower at a longer step and the limits were set on 3.5 ps runs.
+STEP_PS = 7
+REFERENCE_STEP_PS = 3.5
 SETTLE_NS = 30
 CURVE_SETTLE_NS = 24
 RAMP_NS = 1
@@ -94,6 +97,15 @@ def frequency(time, signal, start, least=4):
     if edges.size < least:
         raise MeasureError(f"only {edges.size} rising crossings after {start:g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def reference_frequency(freq, step_ps):
+    """Frequency in Hz that a run at REFERENCE_STEP_PS shows for a tank that a run at step_ps shows at freq."""
+    values = np.atleast_1d(np.asarray(freq, dtype=float))
+    true = np.array([measure.trapezoidal_frequency(value, step_ps * 1e-12) for value in values])
+    reference = REFERENCE_STEP_PS * 1e-12
+    shown = np.arctan(np.pi * true * reference) / (np.pi * reference)
+    return float(shown[0]) if np.ndim(freq) == 0 else shown
 
 
 def amplitude(time, signal, start):
@@ -261,9 +273,10 @@ def tone(time, value, hertz, begin, end):
     return complex(fit[2], -fit[3])
 
 
-def pushing(time, differential, supply, hertz, begin, end):
+def pushing(time, differential, supply, hertz, begin, end, step_ps=REFERENCE_STEP_PS):
     """Frequency moved per volt of supply at hertz, in Hz/V, signed by the part in phase with the supply."""
     middles, freq = instantaneous_frequency(time, differential)
+    freq = reference_frequency(freq, step_ps)
     frequency_tone = tone(middles, freq, hertz, begin, end)
     supply_tone = tone(time, supply, hertz, begin, end)
     if abs(supply_tone) < 1e-4:
@@ -449,9 +462,9 @@ def measure_windows(levels=VTUNE, settle=SETTLE_NS, ramp=RAMP_NS):
     return [(time - MEASURE_NS, time) for time, _ in sweep_corners(levels, settle, ramp)[1::2]]
 
 
-def write_band(code, vdd, levels, settle=SETTLE_NS, ramp=RAMP_NS):
+def write_band(code, vdd, levels, settle=SETTLE_NS, ramp=RAMP_NS, step=STEP_PS):
     alters = [f"alter v_band{i} = {level}" for i, level in enumerate(code_levels(code, vdd))]
-    return alters + [f"tran {STEP_PS}p {sweep_corners(levels, settle, ramp)[-1][0]}n 0 {STEP_PS}p",
+    return alters + [f"tran {step:g}p {sweep_corners(levels, settle, ramp)[-1][0]}n 0 {step:g}p",
                      f"wrdata curve{code:02d}.txt v(outp) v(outn) v(x_osc.tail) v(x_osc.b0) v(x_osc.b14) v(vtune)",
                      "destroy all"]
 
@@ -459,9 +472,10 @@ def write_band(code, vdd, levels, settle=SETTLE_NS, ramp=RAMP_NS):
 def curves_deck(environment, vdd, codes, levels=VTUNE, settle=SETTLE_NS, ramp=RAMP_NS):
     lines = head("vco bench, band curves", environment) + fixture(environment, vdd, codes[0])
     lines.append(f"V_tune vtune 0 {pwl(sweep_corners(levels, settle, ramp))}")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", "save v(outp) v(outn) v(x_osc.tail) v(x_osc.b0) v(x_osc.b14) v(vtune)",
+              "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        lines += write_band(code, vdd, levels, settle, ramp)
+        lines += write_band(code, vdd, levels, settle, ramp, environment["step"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -482,7 +496,10 @@ def load_corners():
 def load_deck(environment, vdd, code):
     lines = head("vco bench, load on vtune", environment) + fixture(environment, vdd, code)
     lines.append(f"V_tune vtune 0 {pwl(load_corners())}")
-    lines += [".control", f"tran {STEP_PS}p {load_corners()[-1][0]}n 0 {STEP_PS}p",
+    # The load steps stay at the reference step, because at 7 ps the charge read 7 and 30 % low at 0.95
+    # and 1.3 V (tt, run build/work/after_tt).
+    step = REFERENCE_STEP_PS
+    lines += [".control", "save v(outp) v(outn) i(v_tune)", f"tran {step:g}p {load_corners()[-1][0]}n 0 {step:g}p",
               "set wr_singlescale", "set wr_vecnames", "wrdata load.txt v(outp) v(outn) i(v_tune)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -502,7 +519,7 @@ def temperature_deck(environment, vdd, code, temperature):
             ("shifted", shifted_temperature(temperature), vdd))
     for name, value, supply in runs:
         lines += [f"option temp={value}", f"alter v_supply = {supply:.6g}", f"save v(outp) v(outn) {TAIL_ID}",
-                  f"tran {STEP_PS}p {TEMPERATURE_SETTLE_NS + MEASURE_NS}n 0 {STEP_PS}p",
+                  f"tran {environment['step']:g}p {TEMPERATURE_SETTLE_NS + MEASURE_NS}n 0 {environment['step']:g}p",
                   f"wrdata temperature_{name}.txt v(outp) v(outn) {TAIL_ID}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -524,7 +541,7 @@ def ripple_deck(environment, vdd, code, vtune):
         lines.append(f"R_{name} {'vdd' if high else '0'} {name} 1k")
     lines.append(f".ic v(vtune)={vtune:.6g} v(x_filter.zero)={vtune:.6g}")
     lines += [".control", "save v(outp) v(outn) v(vdd) v(vtune)",
-              f"tran {STEP_PS}p {ripple_stop_ns() + 1:g}n 0 {STEP_PS}p",
+              f"tran {environment['step']:g}p {ripple_stop_ns() + 1:g}n 0 {environment['step']:g}p",
               "set wr_singlescale", "set wr_vecnames", "wrdata ripple.txt v(outp) v(outn) v(vdd) v(vtune)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -539,7 +556,9 @@ def pump_deck(environment, vdd, code):
     # Without a hint the operating point fails gmin and source stepping at ff_cold and the transient
     # op then runs for tens of minutes. The hint sits near the floor and does not move the result.
     lines += [f".nodeset v(vtune)={PUMP_FLOOR_HINT_V}"]
-    lines += [".control", f"tran {STEP_PS}p {PUMP_STOP_NS}n 0 {STEP_PS}p",
+    step = environment["step"]
+    lines += [".control", "save v(outp) v(outn) v(x_osc.tail) v(x_osc.b0) v(x_osc.b14) v(vtune)",
+              f"tran {step:g}p {PUMP_STOP_NS}n 0 {step:g}p",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata pump.txt v(outp) v(outn) v(x_osc.tail) v(x_osc.b0) v(x_osc.b14) v(vtune)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -611,7 +630,8 @@ def snapshot_deck(environment, vdd, code, snapshots):
     for unit in range(UNITS):
         lines.append(f"V_line{unit} x_osc.b{unit} 0 {pwl(sweep_corners([levels[unit] for levels in snapshots], CURVE_SETTLE_NS))}")
     stop = sweep_corners([0] * len(snapshots), CURVE_SETTLE_NS)[-1][0]
-    lines += [".control", "save v(outp) v(outn)", f"tran {STEP_PS}p {stop}n 0 {STEP_PS}p",
+    step = environment["step"]
+    lines += [".control", "save v(outp) v(outn)", f"tran {step:g}p {stop}n 0 {step:g}p",
               "set wr_singlescale", "set wr_vecnames", f"wrdata snapshots{code:02d}.txt v(outp) v(outn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -742,7 +762,7 @@ def simulate_plan(folder, plan, workers=PROCESSES):
 
 # runs
 
-def band_curves(folder, stress, codes=range(BANDS), levels=VTUNE, settle=SETTLE_NS, ramp=RAMP_NS):
+def band_curves(folder, stress, codes=range(BANDS), levels=VTUNE, settle=SETTLE_NS, ramp=RAMP_NS, step=STEP_PS):
     """Frequency and swing at each vtune of each band, and the stress over every window."""
     curves, swings = {}, {}
     for code in codes:
@@ -755,7 +775,7 @@ def band_curves(folder, stress, codes=range(BANDS), levels=VTUNE, settle=SETTLE_
             # A tank that can't sustain still rings after the kick, so each point must hold its swing.
             if not starts(time, outp - outn, (begin, middle), (middle, end)):
                 raise MeasureError(f"band {code} at {level} V: the oscillation decays")
-            freq.append(frequency(time[window], (outp - outn)[window], begin) / 1e6)
+            freq.append(reference_frequency(frequency(time[window], (outp - outn)[window], begin), step) / 1e6)
             swing.append(amplitude(time[window], (outp - outn)[window], begin))
             stress["unit"] = max(stress["unit"], unit_stress(outp[window], outn[window], line_on[window].min(),
                                                              line_off[window].max(), code < UNITS, code > 0))
@@ -814,7 +834,7 @@ def snapshot_plan(snapshots):
     return up + down[1:]
 
 
-def snapshot_reading(folder, code, count):
+def snapshot_reading(folder, code, count, step=STEP_PS):
     time, outp, outn = read_columns(folder / f"snapshots{code:02d}.txt", 3)
     freqs = []
     for begin, end in measure_windows([0] * count, CURVE_SETTLE_NS):
@@ -823,7 +843,7 @@ def snapshot_reading(folder, code, count):
         if not starts(time, outp - outn, (begin, middle), (middle, end)):
             raise MeasureError(f"snapshot of the step from {code} at {end * 1e9:g} ns: the oscillation decays")
         window = (time >= begin) & (time <= end)
-        freqs.append(frequency(time[window], (outp - outn)[window], begin) / 1e6)
+        freqs.append(reference_frequency(frequency(time[window], (outp - outn)[window], begin), step) / 1e6)
     return freqs
 
 
@@ -832,12 +852,13 @@ class Bench:
 
     def __init__(self, environment, folder, vdd, temperature):
         self.environment, self.folder, self.vdd, self.temperature = environment, folder, vdd, temperature
+        self.step = environment["step"]
         self.stress = {"unit": 0.0, "tune": 0.0, "pair": 0.0}
 
     @functools.cached_property
     def lock(self):
         """Preset band and its lock point, from the bands that run first."""
-        curves, _ = band_curves(self.folder, self.stress, LOCK_BANDS, VTUNE, CURVE_SETTLE_NS)
+        curves, _ = band_curves(self.folder, self.stress, LOCK_BANDS, VTUNE, CURVE_SETTLE_NS, step=self.step)
         ordered = [curves[code] for code in LOCK_BANDS]
         chosen = LOCK_BANDS[lock_band(ordered, TARGET_MHZ, PRESET_V)]
         vtune, freq = curves[chosen]
@@ -845,7 +866,7 @@ class Bench:
 
     @functools.cached_property
     def curves(self):
-        curves, swings = band_curves(self.folder, self.stress, range(BANDS), VTUNE, CURVE_SETTLE_NS)
+        curves, swings = band_curves(self.folder, self.stress, range(BANDS), VTUNE, CURVE_SETTLE_NS, step=self.step)
         ordered = [curves[code] for code in range(BANDS)]
         chosen = lock_band(ordered, TARGET_MHZ, PRESET_V)
         if chosen != self.lock["chosen"]:
@@ -919,7 +940,7 @@ class Bench:
         shifted = {}
         for name in ("corner", "pushed", "shifted"):
             time, outp, outn, tail_current = read_columns(folder / f"temperature_{name}.txt", 4)
-            shifted[name] = frequency(time, outp - outn, TEMPERATURE_SETTLE_NS * 1e-9) / 1e6
+            shifted[name] = reference_frequency(frequency(time, outp - outn, TEMPERATURE_SETTLE_NS * 1e-9), self.step) / 1e6
             if name == "corner":
                 tail_ma = float(tail_current[time >= TEMPERATURE_SETTLE_NS * 1e-9].mean()) * 1e3
         tc = (shifted["shifted"] - shifted["corner"]) / (shifted_temperature(self.temperature) - self.temperature)
@@ -932,14 +953,15 @@ class Bench:
         # supply pushing at the lock point of the preset band
         gain_lock = measure.gain_at(*curves[chosen], where)
         time, outp, outn, supply, vtune = read_columns(folder / "ripple.txt", 5)
-        pushing_ripple = pushing(time, outp - outn, supply, RIPPLE_HZ, SETTLE_NS * 1e-9, ripple_stop_ns() * 1e-9) / 1e6
+        pushing_ripple = pushing(time, outp - outn, supply, RIPPLE_HZ, SETTLE_NS * 1e-9, ripple_stop_ns() * 1e-9,
+                                 self.step) / 1e6
         ripple_vtune = tone(time, vtune - supply, RIPPLE_HZ, SETTLE_NS * 1e-9, ripple_stop_ns() * 1e-9)
 
         # one-unit steps
         steps = self.steps
         excursions = []
         for code in STEP_CODES:
-            freqs = snapshot_reading(folder, code, len(snapshot_plan(steps[code]["snapshots"])))
+            freqs = snapshot_reading(folder, code, len(snapshot_plan(steps[code]["snapshots"])), self.step)
             count = len(steps[code]["snapshots"][0])
             excursions += [step_excursion(freqs[:count]), step_excursion(freqs[count - 1:])]
         slew = steps[STEP_CODES[0]]
@@ -1000,7 +1022,7 @@ class NqsBench(Bench):
 
     @functools.cached_property
     def curves(self):
-        curves, swings = band_curves(self.folder, self.stress, NQS_BANDS, NQS_VTUNE)
+        curves, swings = band_curves(self.folder, self.stress, NQS_BANDS, NQS_VTUNE, step=self.step)
         # the pump's band: the sampled band nearest 4.8 GHz at the middle of the sweep
         middle = NQS_VTUNE.index(0.9)
         chosen = min(NQS_BANDS, key=lambda code: abs(curves[code][1][middle] - TARGET_MHZ))
@@ -1046,12 +1068,13 @@ def main():
     parser.add_argument("--nqs", action="store_true", help="tank capacitors on NQS copies of the kit's models")
     arguments = parser.parse_args()
     environment = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                   "root": str(pathlib.Path.cwd().resolve()), "oscillator": "oscillator", "extra": []}
+                   "root": str(pathlib.Path.cwd().resolve()), "oscillator": "oscillator", "extra": [], "step": STEP_PS}
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     if arguments.nqs:
-        environment.update(oscillator="oscillator_nqs", extra=write_nqs_cells(environment, folder))
+        # The NQS runs keep the reference step, since the longer one was not compared with them.
+        environment.update(oscillator="oscillator_nqs", extra=write_nqs_cells(environment, folder), step=REFERENCE_STEP_PS)
         NqsBench(environment, folder, vdd, temperature).run()
     else:
         Bench(environment, folder, vdd, temperature).run()
