@@ -103,3 +103,18 @@ def test_band_curve_reads_in_reference_terms(tmp_path):
     # read as a 3.5 ps run it would be about 15 MHz low at 5 GHz
     curves, _ = vco.band_curves(tmp_path, stress, [3], vco.VTUNE, vco.CURVE_SETTLE_NS, step=3.5)
     assert np.all(curves[3][1] < np.array(expected) - 10)
+
+
+def test_pushing_at_7_ps_ignores_a_wiggle_at_the_start():
+    # a 7 ps record of a tank pushed at 30 MHz/V whose first samples cross zero on a 0.1 nV wiggle
+    step, true_hz, pushing_hz_per_v = 7e-12, 5.3e9, 30e6
+    time = np.arange(0, 131e-9, step)
+    supply = 1.8 + 0.02 * np.sin(2 * np.pi * 10e6 * time)
+    deviation = pushing_hz_per_v * 0.02
+    angle = 2 * np.pi * true_hz * time - deviation / 10e6 * np.cos(2 * np.pi * 10e6 * time)
+    # the record shows the warped phase of a 7 ps trapezoidal run, which turns 2 atan(w h / 2) a step
+    angle = angle * shown(true_hz, 7) / true_hz
+    signal = 0.8 * np.sin(angle - 1.0)
+    signal[:4] = [0.0, -1e-10, 0.0, -3e-10]
+    converted = vco.pushing(time, signal, supply, 10e6, 30e-9, 130e-9, 7)
+    assert converted == pytest.approx(pushing_hz_per_v * shown(true_hz, 3.5) / true_hz, rel=0.02)
