@@ -277,7 +277,8 @@ def pushing(time, differential, supply, hertz, begin, end, step_ps=REFERENCE_STE
     """Frequency moved per volt of supply at hertz, in Hz/V, signed by the part in phase with the supply."""
     middles, freq = instantaneous_frequency(time, differential)
     # Only the periods near the window are converted, because the first picoseconds of a run can cross
-    # zero twice on a tiny wiggle and give a period far too short to convert (ff_cold, run build/work/after_ff_cold).
+    # zero twice on a tiny wiggle and give a period far too short to convert (ff_cold, run
+    # build/work/after_ff_cold_failed).
     near = (middles >= begin - 1e-9) & (middles <= end + 1e-9)
     middles, freq = middles[near], reference_frequency(freq[near], step_ps)
     frequency_tone = tone(middles, freq, hertz, begin, end)
