@@ -69,6 +69,7 @@ class Bench:
         self.oscillator = (ROOT / oscillator).resolve()
         self.model = (ROOT / model).resolve()
         self.times = {}
+        self.cpu = {}
         self.buffer = reference_buffer(ROOT / "blocks/rumelo.spice")
         self.divider_output = output_stage(ROOT / "blocks/div4.spice")
         self.cells = self._cells()
@@ -100,13 +101,23 @@ class Bench:
         deck.write_text(text)
         start = time.time()
         with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
+            # wait4 gives this run's own CPU time, which the children's total can't while runs overlap
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
         self.times[name] = time.time() - start
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         output = log.read_text(errors="replace")
         problems = [line.strip() for line in output.split("\n") if FAILURE.search(line)]
-        if done.returncode or problems:
-            raise SimulationError(f"{name}: ngspice {done.returncode}: {'; '.join(problems[:3])}; see {log}")
+        if process.returncode or problems:
+            raise SimulationError(f"{name}: ngspice {process.returncode}: {'; '.join(problems[:3])}; see {log}")
         return output
+
+    def log_times(self, log):
+        """Wall and CPU seconds of every run, and the CPU summed."""
+        for name, seconds in self.times.items():
+            log(f"time {name}: {seconds:.1f} s, CPU {self.cpu.get(name, 0.0):.1f} s")
+        log(f"CPU of every run: {sum(self.cpu.values()):.1f} s")
 
     def waveforms(self, name):
         path = self.folder / name

@@ -702,8 +702,7 @@ def main():
             print(f"# feedback {stressed[label]['lead'] * 1e9:+.2f} ns ahead at the enable", flush=True)
             figure("stress_vtune_min_v", stressed[label]["vtune_min"])
             figure("stress_tune_v", stressed[label]["tune"])
-        for name, seconds in bench.times.items():
-            log(f"time {name}: {seconds:.1f} s")
+        bench.log_times(log)
         return
 
     # The twins' method is judged at the typical corner, where they run again with vtune off.
@@ -746,8 +745,7 @@ def main():
     transistor_speed = twins["simulated"] / (twins["seconds"] / 60)
     figure("model_error_pct", error)
     figure("model_speed_ratio", speed / transistor_speed)
-    for name, seconds in bench.times.items():
-        log(f"time {name}: {seconds:.1f} s")
+    bench.log_times(log)
 
 
 if __name__ == "__main__":

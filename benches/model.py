@@ -484,6 +484,7 @@ def main():
     log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps")
     figure("twin_ratio", difference[CYCLES - 1] / difference[0])
     figure("speed_us_per_min", speed * 1e6)
+    bench.log_times(log)
 
 
 if __name__ == "__main__":

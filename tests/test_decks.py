@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -43,3 +44,35 @@ def test_bias_loads_leave_out_the_users_in_the_deck():
     assert text.startswith("Xbias vdd 0 ib_tail")
     assert "XLtail" in text and "XLbank" in text
     assert "XLpump" not in text and "XLmon" not in text
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    path = tools / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    bench = object.__new__(decks.Bench)
+    bench.folder, bench.times, bench.cpu = tmp_path, {}, {}
+    return bench
+
+
+def test_simulate_keeps_each_run_s_own_cpu_time(tmp_path, monkeypatch):
+    bench = fake_ngspice(tmp_path, monkeypatch, "i=0\nwhile [ $i -lt 200000 ]; do i=$((i + 1)); done\necho done\n")
+    assert "done" in bench.simulate("busy", "* busy\n.end\n")
+    assert (tmp_path / "busy.sp").read_text() == "* busy\n.end\n"
+    assert bench.cpu["busy"] > 0.05
+    assert bench.times["busy"] >= bench.cpu["busy"] * 0.5
+    lines = []
+    bench.log_times(lines.append)
+    assert lines[0].startswith("time busy: ") and "CPU" in lines[0]
+    assert lines[-1] == f"CPU of every run: {bench.cpu['busy']:.1f} s"
+
+
+@pytest.mark.parametrize("script, reason", [("exit 3\n", "ngspice 3"), ("echo 'Error: no such vector'\n", "Error: no such vector"),
+                                            ("kill -9 $$\n", "ngspice -9")])
+def test_simulate_fails_on_an_exit_code_an_error_line_or_a_signal(tmp_path, monkeypatch, script, reason):
+    bench = fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(decks.SimulationError, match=reason):
+        bench.simulate("broken", "* broken\n.end\n")
