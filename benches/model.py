@@ -140,13 +140,17 @@ def search(bench, runner):
         if calls:
             runner.together(calls)
 
-    # We run the codes of the first two steps together and then the other three of the chosen quarter, so
-    # the search takes two rounds of runs instead of five and its longer runs cost little extra time.
-    # Code 0 runs on its own only when the approximation ends there and compares it with code 1.
-    run_together((4, 8, 12))
+    # Codes 4 and 8 run together and fix the quarter, and code 12 runs after them only when code 8 is
+    # still below the target. The middle of the quarter then runs beside the code on the side where a
+    # line through the readings so far puts the target. The successive approximation runs any code that
+    # it still lacks, such as code 0 when it ends there, so a wrong guess costs a round, not the result.
+    run_together((4, 8))
     quarter = 8 if count_of(8) < TARGET else 0
     quarter |= 4 if count_of(quarter | 4) < TARGET else 0
-    run_together((quarter + 1, quarter + 2, quarter + 3))
+    middle = quarter + 2
+    codes = sorted(found)
+    slope, intercept = np.polyfit(codes, [found[c][0] for c in codes], 1)
+    run_together((middle, middle + 1 if slope * middle + intercept < TARGET else middle - 1))
 
     # a higher code switches bank units off, so the frequency rises with the code
     code, _ = measure.band_search(count_of, TARGET, descending=False)

@@ -252,20 +252,33 @@ def quantized(frequency):
     return count * model.REFERENCE * model.RATIO / decks.COUNT_CYCLES
 
 
-@pytest.mark.parametrize("lowest", [4.77e9, 4.62e9, 4.40e9, 4.10e9, 3.95e9, 4.85e9])
-def test_search_takes_two_rounds_and_the_successive_approximation_code(lowest):
+@pytest.mark.parametrize("lowest", [4.77e9, 4.62e9, 4.58e9, 4.40e9, 4.10e9, 3.95e9, 4.85e9])
+def test_search_takes_four_runs_and_the_successive_approximation_code(lowest):
     frequencies = [lowest + 58e6 * code for code in range(16)]
     runner = SearchRunner()
     code, found = model.search(SearchBench(frequencies), runner)
     expected, _ = measure.band_search(lambda c: quantized(frequencies[c]), model.TARGET, descending=False)
     assert code == expected
-    # code 0 is read only when the approximation ends there
+    # codes 0 and 12 run on their own, only when the approximation needs them
     ends_at_zero = quantized(frequencies[1]) >= model.TARGET
-    assert runner.rounds == [3, 3]
-    assert len(runner.runs) == len(set(runner.runs)) == (7 if ends_at_zero else 6)
+    above_eight = quantized(frequencies[8]) < model.TARGET
+    assert runner.rounds == [2, 2]
+    assert len(runner.runs) == len(set(runner.runs)) == 4 + ends_at_zero + above_eight
     assert ("search0" in runner.runs) == ends_at_zero
+    assert ("search12" in runner.runs) == above_eight
     assert found[code][0] == pytest.approx(frequencies[code], rel=1e-4)
     assert found[code][1] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("steps", [[58e6] * 15, [90e6] * 4 + [30e6] * 11, [30e6] * 4 + [90e6] * 11])
+@pytest.mark.parametrize("lowest", [4.40e9, 4.55e9, 4.62e9, 4.70e9, 4.77e9])
+def test_search_finds_the_code_when_the_guessed_side_is_wrong(steps, lowest):
+    frequencies = list(lowest + np.concatenate([[0.0], np.cumsum(steps)]))
+    runner = SearchRunner()
+    code, _ = model.search(SearchBench(frequencies), runner)
+    expected, _ = measure.band_search(lambda c: quantized(frequencies[c]), model.TARGET, descending=False)
+    assert code == expected
+    assert len(runner.runs) == len(set(runner.runs)) <= 6
 
 
 def stand_in_loop(monkeypatch):
