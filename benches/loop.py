@@ -691,8 +691,9 @@ def main():
     settings = parser.parse_args()
     bench, runner, log = model.open_bench(settings)
 
-    # Benches share no results, so the loop bench makes its own fit.
-    measured = model.fit_and_print(bench, runner, log)
+    # Benches share no results, so the loop bench makes its own fit. It needs the searched band's
+    # curve alone, since the model bench judges the loop gain over the other bands.
+    measured = model.fit_and_print(bench, runner, log, every_band=False)
 
     # The stress runs are a bench of their own, since with them the loop bench outgrows CI's time.
     if settings.stress:

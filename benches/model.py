@@ -362,12 +362,13 @@ def loop_figures(parameters, bands, edges):
     return rows
 
 
-def fit(bench, runner, log):
-    """Measures the blocks at the corner and returns the model's parameters with what the loop runs need."""
+def fit(bench, runner, log, every_band=True):
+    """Measures the blocks at the corner and returns the model's parameters with what the loop runs need.
+    Without every_band only the searched band's curve is run."""
     started = time.time()
     code, found = search(bench, runner)
     log(f"search: band {code}, {', '.join(f'{c}: {f / 1e6:.2f} MHz at {v:.4f} V' for c, (f, v) in sorted(found.items()))}")
-    first = band_curves(bench, runner, (code - 1, code, code + 1))
+    first = band_curves(bench, runner, (code - 1, code, code + 1) if every_band else (code,))
     freq = first[code]
     vtune = lock_point(freq)
 
@@ -375,7 +376,7 @@ def fit(bench, runner, log):
     # window used to hold up the third search run by the window's whole run.
     def window_and_curves():
         edges = tracking_window(bench, runner)
-        return edges, more_curves(bench, runner, first, code, edges)
+        return edges, (more_curves(bench, runner, first, code, edges) if every_band else first)
 
     (edges, bands), (delay, buffer_delay, tank, leak), charge, (values, others) = runner.together([
         window_and_curves,
@@ -469,9 +470,9 @@ def open_bench(settings):
     return bench, runner, log
 
 
-def fit_and_print(bench, runner, log):
+def fit_and_print(bench, runner, log, every_band=True):
     """The fit at the corner with the model's figures printed."""
-    measured = fit(bench, runner, log)
+    measured = fit(bench, runner, log, every_band)
     rows = print_model(measured)
     for row in rows:
         closed = f", closed loop {row['closed_loop'] / 1e6:.3f} MHz with {row['peaking']:.2f} dB" if "closed_loop" in row else ""
