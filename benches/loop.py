@@ -29,7 +29,11 @@ def fit_band(voltages, frequencies, centre):
 # settling run
 
 JUDGED = 1e-6
-FINE_STEP = 5e-12
+# A 10 ps grid takes a third fewer time points than 5 ps. On the decks of the clean-clone run of
+# make test the held error moved by 0.10, 0.45 and 0.01 ps at tt, ss_hot and ff_cold, with the same
+# settling time and lowest vtune. Narrowing the span to -0.05 to 1.0 ns instead moved it at ss_hot
+# from 5.5 to 0.8 ps, so the span stays wide.
+FINE_STEP = 10e-12
 FINE_SPAN = (-0.3e-9, 1.2e-9)
 
 
