@@ -48,6 +48,10 @@ LOCK_STEP = 2e-12
 SEARCH_SPAN = 4.5e-9
 SETTLED = 10e6
 CURVE_LEVEL = 3.5e-9
+# A band next to the outermost band that holds lock is not run when its search reading, moved along
+# its neighbour's curve, misses the target by more than CLEAR at both thresholds. In the clean-clone run
+# of make test such estimates came within 5 MHz of the curves at every corner.
+CLEAR = 20e6
 CURVE_SKIP = 1e-9
 # The tank's mean draw on vtune is read from LEAK_SETTLE to LEAK_END. At ff_cold the swing's peak still
 # falls from 2.31 to 2.28 V between 16 and 28 ns, which moves charge of the tuning pair and read as 200 nA,
@@ -214,22 +218,34 @@ def band_curves(bench, runner, codes):
     return dict(zip(codes, runner.together([lambda c=c: curve(bench, runner, c) for c in codes])))
 
 
-def beyond(bands, code, edges):
-    """The next band on each side of code that is still to be measured, if the band before it holds lock."""
+def beyond(bands, code, edges, found=None):
+    """The next band on each side of code that is still to be measured, if the band before it holds lock
+    and the band's search reading does not already place it clear of the target (see far_off)."""
     wanted = []
     for direction in (-1, 1):
         reach = code
         while reach in bands and holds_lock(bands[reach], edges):
             reach += direction
-        if 0 <= reach < 16 and reach not in bands:
+        if 0 <= reach < 16 and reach not in bands and not far_off((found or {}).get(reach), bands[reach - direction], edges):
             wanted.append(reach)
     return wanted
 
 
-def more_curves(bench, runner, bands, code, edges):
+def far_off(reading, inner, edges):
+    """Whether a band whose search reading is (frequency, vtune) misses the target over the window by more
+    than CLEAR, with the curve of its measured neighbour inner moved onto that reading."""
+    if reading is None:
+        return False
+    frequency, vtune = reading
+    moved = np.asarray(inner) + frequency - np.interp(vtune, CURVE, inner)
+    ends = np.interp(edges, CURVE, moved)
+    return bool(ends.min() > TARGET + CLEAR or ends.max() < TARGET - CLEAR)
+
+
+def more_curves(bench, runner, bands, code, edges, found=None):
     """The bands measured so far with their neighbours out to the first on each side that can't hold lock."""
     bands = dict(bands)
-    while wanted := beyond(bands, code, edges):
+    while wanted := beyond(bands, code, edges, found):
         bands.update(band_curves(bench, runner, wanted))
     return bands
 
@@ -376,7 +392,7 @@ def fit(bench, runner, log, every_band=True):
     # window used to hold up the third search run by the window's whole run.
     def window_and_curves():
         edges = tracking_window(bench, runner)
-        return edges, (more_curves(bench, runner, first, code, edges) if every_band else first)
+        return edges, (more_curves(bench, runner, first, code, edges, found) if every_band else first)
 
     (edges, bands), (delay, buffer_delay, tank, leak), charge, (values, others) = runner.together([
         window_and_curves,

@@ -101,6 +101,31 @@ def test_bands_beyond_reach_out_while_a_band_holds_lock():
     assert model.beyond(measured, 6, (0.7, 1.2)) == [4]
 
 
+def test_far_off_moves_the_neighbour_s_curve_onto_the_search_reading():
+    inner = band(4.70e9, 200e6)
+    # inner reads 4.75 GHz at 0.95 V; a band 50 MHz below it spans 4.65 to 4.75 GHz over the window
+    assert model.far_off((4.70e9, 0.95), inner, (0.7, 1.2))
+    # 25 MHz short of the target is past CLEAR, 15 MHz short is not
+    assert model.far_off((4.725e9, 0.95), inner, (0.7, 1.2))
+    assert not model.far_off((4.735e9, 0.95), inner, (0.7, 1.2))
+    # above the target, 50 and 5 MHz clear of it at the low threshold
+    assert model.far_off((4.90e9, 0.95), inner, (0.7, 1.2))
+    assert not model.far_off((4.855e9, 0.95), inner, (0.7, 1.2))
+    assert not model.far_off(None, inner, (0.7, 1.2))
+
+
+def test_bands_beyond_skip_a_band_that_the_search_places_far_off():
+    every = steps_of(4.42e9, 16)
+    measured = {c: every[c] for c in (4, 5, 6)}
+    reading = lambda c: (float(np.interp(0.95, model.CURVE, every[c])), 0.95)
+    # band 7 starts 40 MHz above the target at 0.7 V and band 4 ends 40 MHz below it at 1.2 V
+    assert model.beyond(measured, 5, (0.7, 1.2), {7: reading(7), 4: reading(4)}) == []
+    assert model.beyond(measured, 5, (0.7, 1.2), {4: reading(4)}) == [7]
+    # a reading 30 MHz nearer the target than the curve leaves the band to be run
+    near = (reading(7)[0] - 30e6, 0.95)
+    assert model.beyond(measured, 5, (0.7, 1.2), {7: near}) == [7]
+
+
 def test_bands_beyond_stop_at_the_ends_of_the_code():
     every = steps_of(4.79e9, 16, step=5e6)
     assert model.beyond({c: every[c] for c in (0, 1)}, 0, (0.7, 1.2)) == [2]
