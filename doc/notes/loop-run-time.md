@@ -73,3 +73,42 @@ The same run tried the settling run at 4 us instead of 6. At ss_hot its held err
 At ff_cold the bench made five pre-runs, the most that it allows, in every run so far. In run build/work/lead/twin2 the second pre-run started vtune at 1.03772 V and the third to the fifth at 1.03766 V, within 0.4 uV of each other, and the twins took 1.03766 V, 0.29 MHz above 4.80 GHz. Each Newton step starts from the mean of vtune over the pre-run's window, which at ff_cold lies about 1 mV from the value that the pre-run starts with, so the steps come to rest about 0.3 MHz off and never meet the 0.2 MHz that ends the search. The last two pre-runs repeated the third, and under CI's load each pre-run takes four to five minutes on the bench's longest chain.
 
 The search now also ends when the next step would move vtune by less than 50 uV from the last pre-run's start (PRERUN_LEAST). At ff_cold that ends it after the third pre-run, whose start the twins took before. At tt and ss_hot the search ends on the 0.2 MHz after its second pre-run, as before. A loop bench run at ff_cold with the new rule (signoff sim, schematic, run build/work/lead/stall-ff, 2026-12-23) made three pre-runs, and its twins' phase errors matched those of the fresh-clone run of `.ci/run` at commit 4ebde16, which made five, within 0.002 ps at every edge, with the twin difference the same to 0.0001 ps. The offset of the steps' resting point itself is not mended yet, since that would move the twins' vtune at every corner.
+
+## Fewer fit runs and a coarser grid in the settling run
+
+The loop bench's judged figures read the fit through the searched band's curve, the lock point's runs, the detector charge, the loads, the window and the search alone. The curves of the other bands only fed the model's bandwidth and margin rows, which the model bench judges, so the loop bench now runs the curve of its own band and no other. It also takes the model bench's shorter search (four runs where it took six, see the note on the model bench's run time). Against the clean-clone run of `make test` on 2026-12-23 this leaves out two searches and three curves at every corner, about 250 CPU seconds at the rates of a model bench run at tt on 2026-12-24 (30 s a search, 62 s a curve). The loop bench now prints the bandwidth and margin of its own band only.
+
+The settling run's grid was rerun by hand on the clean-clone run's settling decks at each corner, with nothing else changed (build/work/set). A 10 ps grid instead of 5 ps cut the time points by 31 %, and a 5 ps grid over a narrower span (-0.05 to 1.0 ns around each edge) cut them by 19 %.
+
+| Figure | Corner | 5 ps, -0.3 to 1.2 ns | 10 ps, -0.3 to 1.2 ns | 5 ps, -0.05 to 1.0 ns |
+|---|---|---|---|---|
+| loop.settling_error_ps | tt | 8.235 | 8.133 | 8.194 |
+| | ss_hot | 5.462 | 5.013 | 0.810 |
+| | ff_cold | 3.266 | 3.258 | stopped |
+| loop.settling_mean_ps | tt | -8.235 | -8.133 | -8.194 |
+| | ss_hot | -5.110 | -4.658 | +0.097 |
+| | ff_cold | -3.266 | -3.258 | |
+| time points | tt | 313 766 | 215 678 | 254 952 |
+| | ss_hot | 309 296 | 211 166 | 250 424 |
+| | ff_cold | 323 690 | 225 575 | |
+| CPU seconds | tt | | 888 | 976 |
+| | ss_hot | | 852 | 941 |
+| | ff_cold | | 1135 | |
+
+The settling time and the lowest vtune did not move at any corner. The narrower span moved the held error at ss_hot by 4.7 ps, so the pump's tails beyond 1.0 ns (or the steps before the edge) still matter there, and that span was dropped. The 10 ps grid keeps every figure within 0.45 ps, so FINE_STEP is now 10 ps. The margin is small at ss_hot, and a later change of the pump or the filter should check this figure against a 5 ps run. The 5 ps decks were not rerun under the same load, so their CPU time is not in the table. By the time points the 10 ps grid saves about a third of the run.
+
+We then ran the whole loop bench with these changes at ss_hot (signoff sim, schematic, run build/work/loop_after_ss_hot, 2026-12-24, the machine shared by other work). Against the clean-clone run every printed figure of its own band, the twins and the model comparison came out the same to the last digit. The settling run read 5.013 ps held and -4.658 ps mean, as the hand run of its deck did. The rows of band 3 are no longer printed, and loop.settling_step_ps now reads 5.23 ps against 2.61 ps, since the grid is twice as coarse.
+
+| Run | CPU seconds |
+|---|---|
+| four searches | 116 |
+| curve of band 4 | 69 |
+| window, loads | 16 |
+| detector and pump | 146 |
+| lock point | 169 |
+| pre-runs, two | 168 and 138 |
+| settling run | 653 |
+| twins, two | 485 and 548 |
+| every run | 2507 |
+
+The bench took 19.5 minutes from start to end with three runs at a time. We did not run the bench before the changes at the same load. From the time points and the runs left out, the same bench would have needed about 3060 CPU seconds (250 more for the fit and about 300 more for the settling run), so the cut is about 18 % of the bench at ss_hot. The twins and the settling run now hold 67 % of it.

@@ -22,3 +22,25 @@ The bench now also runs the tune monitor's threshold deck (about 3 s) beside the
 ## Result
 
 With these changes the bench ran in 6.8 minutes at tt with two runs at a time while the machine carried a load of about 10 on its 8 cores (schematic, 2026-12-23, five filter segments). The search took 2.2 minutes, the first curves 1.6 and the lock-point runs 3.0, and the lock-point run at 2 ps is now the longest single run. CI runs the bench with three runs at a time.
+
+## Fewer oscillator runs
+
+The clean-clone run of `make test` on 2026-12-23 ran six search runs and four band curves at every corner, and two of each were read by nothing that the bench prints. In that run the successive approximation asked only for codes 8 and 4 and then the middle of the chosen quarter and one code beside it. Code 12 is needed only when code 8 lies below 4.80 GHz, and of the two codes beside the middle only one is needed. The outermost curve (band 2 at tt and ss_hot, band 6 at ff_cold) showed that the band can't hold lock, which the band's own search reading and its neighbour's curve already tell.
+
+The search now runs codes 4 and 8 together and then the middle of the quarter beside the code on the side where a straight line through the readings puts 4.80 GHz. Any code that the approximation still lacks is run on its own, so a wrong guess costs a round of runs and never changes the code. A band beyond the outermost band that holds lock is no longer run when its search reading, moved along its neighbour's curve, misses 4.80 GHz by more than 20 MHz at both thresholds. On the clean-clone run's readings that estimate came within 5 MHz of the measured curves, and it missed the target by 40, 42 and 63 MHz at tt, ss_hot and ff_cold. The bench now runs four searches and three curves at each of the three corners.
+
+We ran the bench at tt from the tree before these changes (build/work/model_before_tt) and after them (build/work/model_after_tt), both with signoff sim on the schematic on 2026-12-24 with the machine shared by other work. Every printed figure but the model's speed matched the clean-clone run to the last digit. Runs after the changes at ff_cold (build/work/model_after_ff_cold, 769 CPU seconds, 6.6 minutes) and at ss_hot (build/work/model_after_ss_hot, 668 CPU seconds, 5.6 minutes) did the same, with bands 6 and 2 left out as expected.
+
+| Run | CPU seconds, before | CPU seconds, after |
+|---|---|---|
+| search, each | | 29 to 30 |
+| band curve, each | | 60 to 64 |
+| window, loads | | 14, 1 |
+| detector and pump | | 119 |
+| lock point | | 166 |
+| bench in all (signoff and its children) | 954 | 608 |
+| wall seconds | 465 | 300 |
+
+The runs left out cost about 120 CPU seconds at the after run's rates (two searches and one curve). The rest of the difference between the two totals is the machine's load, which changed between the two runs. The per-run times of the first run were not logged, since the bench then kept only wall times. Both benches now log the CPU time of every ngspice run at the end of model_steps.log.
+
+The detector and pump run was also tried with a 10 ps step ceiling instead of 5 ps (build/work/det, the clean-clone run's decks by hand). It took half the time points, but the detector gain near lock moved by -1.1 % at tt, -0.13 % at ss_hot and -0.58 % at ff_cold, so the run keeps its 5 ps.
