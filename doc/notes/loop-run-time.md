@@ -112,3 +112,5 @@ We then ran the whole loop bench with these changes at ss_hot (signoff sim, sche
 | every run | 2507 |
 
 The bench took 19.5 minutes from start to end with three runs at a time. We did not run the bench before the changes at the same load. From the time points and the runs left out, the same bench would have needed about 3060 CPU seconds (250 more for the fit and about 300 more for the settling run), so the cut is about 18 % of the bench at ss_hot. The twins and the settling run now hold 67 % of it.
+
+A second whole run at ff_cold (build/work/loop_after_ff_cold) read 3.257 ps held against 3.266 ps, with the rows of band 5 no longer printed. Its twins moved by at most 0.001 ps and 0.0001 of the error ratio against the clean-clone run, which made five pre-runs there where the bench now makes three. Its runs summed to 3401 CPU seconds (settling run 968, twins 558 and 582, pre-runs 213, 210 and 280) in 27.7 minutes on the shared machine.
