@@ -29,7 +29,11 @@ def fit_band(voltages, frequencies, centre):
 # settling run
 
 JUDGED = 1e-6
-FINE_STEP = 5e-12
+# A 10 ps grid takes a third fewer time points than 5 ps. On the decks of the clean-clone run of
+# make test the held error moved by 0.10, 0.45 and 0.01 ps at tt, ss_hot and ff_cold, with the same
+# settling time and lowest vtune. Narrowing the span to -0.05 to 1.0 ns instead moved it at ss_hot
+# from 5.5 to 0.8 ps, so the span stays wide.
+FINE_STEP = 10e-12
 FINE_SPAN = (-0.3e-9, 1.2e-9)
 
 
@@ -691,8 +695,9 @@ def main():
     settings = parser.parse_args()
     bench, runner, log = model.open_bench(settings)
 
-    # Benches share no results, so the loop bench makes its own fit.
-    measured = model.fit_and_print(bench, runner, log)
+    # Benches share no results, so the loop bench makes its own fit. It needs the searched band's
+    # curve alone, since the model bench judges the loop gain over the other bands.
+    measured = model.fit_and_print(bench, runner, log, every_band=False)
 
     # The stress runs are a bench of their own, since with them the loop bench outgrows CI's time.
     if settings.stress:
@@ -702,8 +707,7 @@ def main():
             print(f"# feedback {stressed[label]['lead'] * 1e9:+.2f} ns ahead at the enable", flush=True)
             figure("stress_vtune_min_v", stressed[label]["vtune_min"])
             figure("stress_tune_v", stressed[label]["tune"])
-        for name, seconds in bench.times.items():
-            log(f"time {name}: {seconds:.1f} s")
+        bench.log_times(log)
         return
 
     # The twins' method is judged at the typical corner, where they run again with vtune off.
@@ -746,8 +750,7 @@ def main():
     transistor_speed = twins["simulated"] / (twins["seconds"] / 60)
     figure("model_error_pct", error)
     figure("model_speed_ratio", speed / transistor_speed)
-    for name, seconds in bench.times.items():
-        log(f"time {name}: {seconds:.1f} s")
+    bench.log_times(log)
 
 
 if __name__ == "__main__":

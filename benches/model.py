@@ -48,6 +48,10 @@ LOCK_STEP = 2e-12
 SEARCH_SPAN = 4.5e-9
 SETTLED = 10e6
 CURVE_LEVEL = 3.5e-9
+# A band next to the outermost band that holds lock is not run when its search reading, moved along
+# its neighbour's curve, misses the target by more than CLEAR at both thresholds. In the clean-clone run
+# of make test such estimates came within 5 MHz of the curves at every corner.
+CLEAR = 20e6
 CURVE_SKIP = 1e-9
 # The tank's mean draw on vtune is read from LEAK_SETTLE to LEAK_END. At ff_cold the swing's peak still
 # falls from 2.31 to 2.28 V between 16 and 28 ns, which moves charge of the tuning pair and read as 200 nA,
@@ -140,13 +144,17 @@ def search(bench, runner):
         if calls:
             runner.together(calls)
 
-    # We run the codes of the first two steps together and then the other three of the chosen quarter, so
-    # the search takes two rounds of runs instead of five and its longer runs cost little extra time.
-    # Code 0 runs on its own only when the approximation ends there and compares it with code 1.
-    run_together((4, 8, 12))
+    # Codes 4 and 8 run together and fix the quarter, and code 12 runs after them only when code 8 is
+    # still below the target. The middle of the quarter then runs beside the code on the side where a
+    # line through the readings so far puts the target. The successive approximation runs any code that
+    # it still lacks, such as code 0 when it ends there, so a wrong guess costs a round, not the result.
+    run_together((4, 8))
     quarter = 8 if count_of(8) < TARGET else 0
     quarter |= 4 if count_of(quarter | 4) < TARGET else 0
-    run_together((quarter + 1, quarter + 2, quarter + 3))
+    middle = quarter + 2
+    codes = sorted(found)
+    slope, intercept = np.polyfit(codes, [found[c][0] for c in codes], 1)
+    run_together((middle, middle + 1 if slope * middle + intercept < TARGET else middle - 1))
 
     # a higher code switches bank units off, so the frequency rises with the code
     code, _ = measure.band_search(count_of, TARGET, descending=False)
@@ -210,22 +218,34 @@ def band_curves(bench, runner, codes):
     return dict(zip(codes, runner.together([lambda c=c: curve(bench, runner, c) for c in codes])))
 
 
-def beyond(bands, code, edges):
-    """The next band on each side of code that is still to be measured, if the band before it holds lock."""
+def beyond(bands, code, edges, found=None):
+    """The next band on each side of code that is still to be measured, if the band before it holds lock
+    and the band's search reading does not already place it clear of the target (see far_off)."""
     wanted = []
     for direction in (-1, 1):
         reach = code
         while reach in bands and holds_lock(bands[reach], edges):
             reach += direction
-        if 0 <= reach < 16 and reach not in bands:
+        if 0 <= reach < 16 and reach not in bands and not far_off((found or {}).get(reach), bands[reach - direction], edges):
             wanted.append(reach)
     return wanted
 
 
-def more_curves(bench, runner, bands, code, edges):
+def far_off(reading, inner, edges):
+    """Whether a band whose search reading is (frequency, vtune) misses the target over the window by more
+    than CLEAR, with the curve of its measured neighbour inner moved onto that reading."""
+    if reading is None:
+        return False
+    frequency, vtune = reading
+    moved = np.asarray(inner) + frequency - np.interp(vtune, CURVE, inner)
+    ends = np.interp(edges, CURVE, moved)
+    return bool(ends.min() > TARGET + CLEAR or ends.max() < TARGET - CLEAR)
+
+
+def more_curves(bench, runner, bands, code, edges, found=None):
     """The bands measured so far with their neighbours out to the first on each side that can't hold lock."""
     bands = dict(bands)
-    while wanted := beyond(bands, code, edges):
+    while wanted := beyond(bands, code, edges, found):
         bands.update(band_curves(bench, runner, wanted))
     return bands
 
@@ -358,12 +378,13 @@ def loop_figures(parameters, bands, edges):
     return rows
 
 
-def fit(bench, runner, log):
-    """Measures the blocks at the corner and returns the model's parameters with what the loop runs need."""
+def fit(bench, runner, log, every_band=True):
+    """Measures the blocks at the corner and returns the model's parameters with what the loop runs need.
+    Without every_band only the searched band's curve is run."""
     started = time.time()
     code, found = search(bench, runner)
     log(f"search: band {code}, {', '.join(f'{c}: {f / 1e6:.2f} MHz at {v:.4f} V' for c, (f, v) in sorted(found.items()))}")
-    first = band_curves(bench, runner, (code - 1, code, code + 1))
+    first = band_curves(bench, runner, (code - 1, code, code + 1) if every_band else (code,))
     freq = first[code]
     vtune = lock_point(freq)
 
@@ -371,7 +392,7 @@ def fit(bench, runner, log):
     # window used to hold up the third search run by the window's whole run.
     def window_and_curves():
         edges = tracking_window(bench, runner)
-        return edges, more_curves(bench, runner, first, code, edges)
+        return edges, (more_curves(bench, runner, first, code, edges, found) if every_band else first)
 
     (edges, bands), (delay, buffer_delay, tank, leak), charge, (values, others) = runner.together([
         window_and_curves,
@@ -465,9 +486,9 @@ def open_bench(settings):
     return bench, runner, log
 
 
-def fit_and_print(bench, runner, log):
+def fit_and_print(bench, runner, log, every_band=True):
     """The fit at the corner with the model's figures printed."""
-    measured = fit(bench, runner, log)
+    measured = fit(bench, runner, log, every_band)
     rows = print_model(measured)
     for row in rows:
         closed = f", closed loop {row['closed_loop'] / 1e6:.3f} MHz with {row['peaking']:.2f} dB" if "closed_loop" in row else ""
@@ -484,6 +505,7 @@ def main():
     log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps")
     figure("twin_ratio", difference[CYCLES - 1] / difference[0])
     figure("speed_us_per_min", speed * 1e6)
+    bench.log_times(log)
 
 
 if __name__ == "__main__":

@@ -101,6 +101,31 @@ def test_bands_beyond_reach_out_while_a_band_holds_lock():
     assert model.beyond(measured, 6, (0.7, 1.2)) == [4]
 
 
+def test_far_off_moves_the_neighbour_s_curve_onto_the_search_reading():
+    inner = band(4.70e9, 200e6)
+    # inner reads 4.75 GHz at 0.95 V; a band 50 MHz below it spans 4.65 to 4.75 GHz over the window
+    assert model.far_off((4.70e9, 0.95), inner, (0.7, 1.2))
+    # 25 MHz short of the target is past CLEAR, 15 MHz short is not
+    assert model.far_off((4.725e9, 0.95), inner, (0.7, 1.2))
+    assert not model.far_off((4.735e9, 0.95), inner, (0.7, 1.2))
+    # above the target, 50 and 5 MHz clear of it at the low threshold
+    assert model.far_off((4.90e9, 0.95), inner, (0.7, 1.2))
+    assert not model.far_off((4.855e9, 0.95), inner, (0.7, 1.2))
+    assert not model.far_off(None, inner, (0.7, 1.2))
+
+
+def test_bands_beyond_skip_a_band_that_the_search_places_far_off():
+    every = steps_of(4.42e9, 16)
+    measured = {c: every[c] for c in (4, 5, 6)}
+    reading = lambda c: (float(np.interp(0.95, model.CURVE, every[c])), 0.95)
+    # band 7 starts 40 MHz above the target at 0.7 V and band 4 ends 40 MHz below it at 1.2 V
+    assert model.beyond(measured, 5, (0.7, 1.2), {7: reading(7), 4: reading(4)}) == []
+    assert model.beyond(measured, 5, (0.7, 1.2), {4: reading(4)}) == [7]
+    # a reading 30 MHz nearer the target than the curve leaves the band to be run
+    near = (reading(7)[0] - 30e6, 0.95)
+    assert model.beyond(measured, 5, (0.7, 1.2), {7: near}) == [7]
+
+
 def test_bands_beyond_stop_at_the_ends_of_the_code():
     every = steps_of(4.79e9, 16, step=5e6)
     assert model.beyond({c: every[c] for c in (0, 1)}, 0, (0.7, 1.2)) == [2]
@@ -252,20 +277,33 @@ def quantized(frequency):
     return count * model.REFERENCE * model.RATIO / decks.COUNT_CYCLES
 
 
-@pytest.mark.parametrize("lowest", [4.77e9, 4.62e9, 4.40e9, 4.10e9, 3.95e9, 4.85e9])
-def test_search_takes_two_rounds_and_the_successive_approximation_code(lowest):
+@pytest.mark.parametrize("lowest", [4.77e9, 4.62e9, 4.58e9, 4.40e9, 4.10e9, 3.95e9, 4.85e9])
+def test_search_takes_four_runs_and_the_successive_approximation_code(lowest):
     frequencies = [lowest + 58e6 * code for code in range(16)]
     runner = SearchRunner()
     code, found = model.search(SearchBench(frequencies), runner)
     expected, _ = measure.band_search(lambda c: quantized(frequencies[c]), model.TARGET, descending=False)
     assert code == expected
-    # code 0 is read only when the approximation ends there
+    # codes 0 and 12 run on their own, only when the approximation needs them
     ends_at_zero = quantized(frequencies[1]) >= model.TARGET
-    assert runner.rounds == [3, 3]
-    assert len(runner.runs) == len(set(runner.runs)) == (7 if ends_at_zero else 6)
+    above_eight = quantized(frequencies[8]) < model.TARGET
+    assert runner.rounds == [2, 2]
+    assert len(runner.runs) == len(set(runner.runs)) == 4 + ends_at_zero + above_eight
     assert ("search0" in runner.runs) == ends_at_zero
+    assert ("search12" in runner.runs) == above_eight
     assert found[code][0] == pytest.approx(frequencies[code], rel=1e-4)
     assert found[code][1] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("steps", [[58e6] * 15, [90e6] * 4 + [30e6] * 11, [30e6] * 4 + [90e6] * 11])
+@pytest.mark.parametrize("lowest", [4.40e9, 4.55e9, 4.62e9, 4.70e9, 4.77e9])
+def test_search_finds_the_code_when_the_guessed_side_is_wrong(steps, lowest):
+    frequencies = list(lowest + np.concatenate([[0.0], np.cumsum(steps)]))
+    runner = SearchRunner()
+    code, _ = model.search(SearchBench(frequencies), runner)
+    expected, _ = measure.band_search(lambda c: quantized(frequencies[c]), model.TARGET, descending=False)
+    assert code == expected
+    assert len(runner.runs) == len(set(runner.runs)) <= 6
 
 
 def stand_in_loop(monkeypatch):
@@ -317,3 +355,31 @@ def test_output_stage_names_the_cell_that_drives_the_port(tmp_path):
     path.write_text(".subckt div4 clk out vdd vss\nXB1 second vss vss vdd vdd other sky130_fd_sc_hd__buf_8\n.ends div4\n")
     with pytest.raises(decks.SimulationError):
         decks.output_stage(path)
+
+
+@pytest.mark.parametrize("every_band, expected", [(True, [2, 3, 4, 5, 6]), (False, [4])])
+def test_fit_runs_the_other_bands_only_when_asked(monkeypatch, tmp_path, every_band, expected):
+    run = []
+
+    def curve(bench, runner, code):
+        run.append(code)
+        return np.array([4.8e9 + (code - 4) * 60e6 + (v - 0.9) * 300e6 for v in model.CURVE])
+
+    charge = {"lag": np.array([-1e-11, 0.0, 1e-11]), "charge": np.array([-1e-15, 0.0, 1e-15]), "pump_current": 1.2e-4,
+              "up_current": 1.2e-4, "down_current": -1.2e-4, "reset_pulse": 5.6e-10}
+    monkeypatch.setattr(model, "search", lambda bench, runner: (4, {4: (4.83e9, 0.95)}))
+    monkeypatch.setattr(model, "curve", curve)
+    monkeypatch.setattr(model, "tracking_window", lambda bench, runner: (0.7, 1.2))
+    monkeypatch.setattr(model, "lock_run", lambda bench, runner, code, vtune: (7e-10, 1.4e-10, 3.2e-13, 1e-8))
+    monkeypatch.setattr(model, "charge_run", lambda bench, runner, vtune: charge)
+    monkeypatch.setattr(model, "loads", lambda bench, runner, vtune: ({"r": 1.2e4, "c1": 3.7e-11, "c2": 6e-13}, 1.35e-13))
+    monkeypatch.setattr(model.detector, "gains", lambda found: (1.18e-4, 1.1e-4))
+
+    class Bench:
+        folder = tmp_path
+
+    measured = model.fit(Bench(), SearchRunner(), lambda text: None, every_band)
+    assert sorted(run) == sorted(measured["bands"]) == expected
+    assert measured["code"] == 4
+    assert measured["vtune"] == pytest.approx(0.9)
+    assert measured["parameters"]["band"]["freq"] == pytest.approx(list(curve(None, None, 4)))
