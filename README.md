@@ -133,7 +133,7 @@ The filter is R = 12.7 kOhm (four res_high_po segments of the geometry that the 
 
 The feedback path is an AC-coupled self-biased buffer, three TSPC toggle stages and a Johnson counter of kit flip-flops, 0.53 to 0.94 ns from the tank crossing to the feedback edge.
 
-The model bench (`benches/model.py`) measures the blocks on transistors at the corner: the tune monitor's thresholds, the band search at the preset, the band curve of every band that can hold lock with the current the tank draws from vtune, the detector and pump charge against phase, the divider and reference-buffer delays, and the filter's R, C1 and C2 from an AC run. It reads bandwidth, the open-loop unity-gain crossover, and phase margin from the loop gain, with half a reference period of sampling delay and the divider delay, at the lock point and at both thresholds of each such band, and prints the closed loop's -3 dB frequency and peaking beside them. The behavioural loop of `benches/loop_model.py` is then run from those figures: a Verilog-A oscillator and filter, XSPICE flip-flops for the detector with their measured delays, and a pump that delivers the measured charge curve. The loop bench (`benches/loop.py`) makes the same fit in its own run and goes on to the settling run (transistor detector, pump, filter, bias, preset and monitor, with the fitted behavioural oscillator and divider) and the ten-cycle runs with every block as transistors. The ten-cycle runs start in lock from a free-running pre-run with every filter node at its oscillating mean, and run twice on one netlist, with a 100 ps step of the reference and without, so that the correction is the difference of the two. Pre-runs and twins step at 2 ps (doc/notes/loop-run-time.md). The model runs the same twins from the same band and vtune, and loop.model_error_pct compares the two corrections. At tt the twins run once more with vtune 5 mV off the pre-run's value (loop.twin_offset_shift_pct). Decks are written and run through `benches/decks.py`, which both benches share.
+The model bench (`benches/model.py`) measures the blocks on transistors at the corner: the tune monitor's thresholds, the band search at the preset, the band curve of every band that can hold lock with the current the tank draws from vtune, the detector and pump charge against phase, the divider and reference-buffer delays, and the filter's R, C1 and C2 from an AC run. It reads bandwidth, the open-loop unity-gain crossover, and phase margin from the loop gain, with half a reference period of sampling delay and the divider delay, at the lock point and at both thresholds of each such band, and prints the closed loop's -3 dB frequency and peaking beside them. The behavioural loop of `benches/loop_model.py` is then run from those figures: a Verilog-A oscillator and filter, XSPICE flip-flops for the detector with their measured delays, and a pump that delivers the measured charge curve. The loop bench (`benches/loop.py`) makes the same fit in its own run, with the curve of the searched band alone since none of its figures reads another band, and goes on to the settling run (transistor detector, pump, filter, bias, preset and monitor, with the fitted behavioural oscillator and divider) and the ten-cycle runs with every block as transistors. The ten-cycle runs start in lock from a free-running pre-run with every filter node at its oscillating mean, and run twice on one netlist, with a 100 ps step of the reference and without, so that the correction is the difference of the two. Pre-runs and twins step at 2 ps (doc/notes/loop-run-time.md). The model runs the same twins from the same band and vtune, and loop.model_error_pct compares the two corrections. At tt the twins run once more with vtune 5 mV off the pre-run's value (loop.twin_offset_shift_pct). Decks are written and run through `benches/decks.py`, which both benches share.
 
 ## Layout of the repository
 

@@ -19,7 +19,7 @@ The two runs agree within 3 MHz in every window. At this corner the tail's ampli
 
 Every frequency of the search and the curves is now taken after 28 ns instead of 16 ns, in line with the vco bench, which holds its first point for 30 ns. A search reading and a curve's first point are refused when the two halves of their window differ by more than 10 MHz (about two steps of the band count), so a tail that has not settled stops the bench instead of steering the band choice. The 16 to 20.5 ns window of the search above fails that check (4805 against 4838 MHz), and the window from 28 ns passes (4894.7 against 4892.4 MHz).
 
-To keep the bench's time, the search no longer runs its codes one after another. Codes 4, 8 and 12 run together and fix the quarter, then the other three codes of that quarter run together, and the successive approximation picks its code from those readings exactly as before. The search takes two rounds of runs instead of five, and a third run of code 0 alone when the approximation ends there and compares it with code 1.
+To keep the bench's time, the search no longer runs its codes one after another. Codes 4, 8 and 12 run together and fix the quarter, then the other three codes of that quarter run together, and the successive approximation picks its code from those readings exactly as before. The search takes two rounds of runs instead of five, and a third run of code 0 alone when the approximation ends there and compares it with code 1. The search has since been cut to codes 4 and 8 and then two codes of the quarter that a line through them points to, with any code that the approximation still lacks run on demand (doc/notes/model-run-time.md).
 
 At the slow and cold crossing the search now reads 4774.4, 4832.9 and 4893.5 MHz for bands 0, 1 and 2 at 0.905 V and picks band 0. Band 0 holds 4.80 GHz at 0.996 V and band 1 at 0.803 V, and band 2 no longer holds it. The bench ran to its end in 284 s there, against 248 s for the search and curves alone before it stopped. It then finds the bandwidth at band 0's least gain (130 MHz/V near 1.2 V) to be 1.18 MHz, below the 1.2 MHz limit, and that miss is the oscillator's flat top at this crossing, not the search.
 
