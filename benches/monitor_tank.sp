@@ -11,11 +11,6 @@ vsupply_ac vdd_ac 0 {vdd * ac_on}
 * trap as in the oscillator bench, because gear damps the tank
 .option method=trap
 
-* Dynamic gmin stepping failed at the AC runs' operating points, and true gmin stepping then took
-* about 3000 iterations each (7 s at tt). Source stepping finds the same point in 1 to 3 s.
-.option gminsteps=0
-.option klu
-
 * flip-flop input as the monitor's load
 .subckt flop_load in vdd vss
 xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
