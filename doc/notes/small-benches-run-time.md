@@ -87,4 +87,6 @@ The deck now sets `gminsteps=0`, so the operating points go straight to source s
 
 The after columns at ss_hot and ff_cold are build/work/mt_cut_ss_hot and mt_cut_ff_cold, and the before columns there are the last clean-clone CI run. The charge readings behind the loads moved by 3e-19 C at most, which is 0.02 % of the smallest of them.
 
+The two options were taken out again after the fresh-clone run of `.ci/run` on 2026-12-24 at commit b794a0f. In that run, source stepping failed at the first AC run's operating point at tt and ngspice fell back to its transient operating point, which signoff notes as a point where a node may float or be unsettled. Its figures were the same as before, but true gmin stepping had found that point without the fallback, so the deck went back to it for about 10 s a corner.
+
 Three cuts were tried and reverted. A 5 ps step limit took about a tenth off and moved the load at 0.95 V from 0.260 to 0.285 pF (build/work/scratch/mt_t2). Device bypass took about a third off and moved the load at 1.2 V from 0.226 to 0.158 pF and the headroom by 0.019 pF (build/work/scratch/mt_bp). Saving only the two vectors that the transient reads gained nothing that we could measure (build/work/scratch/mt_t3). The filter's part of the deck is powered off during the transient but still holds about a third of its transistors. We tried to leave it out of the transient with `.if` on ac_on, which ngspice reads again on reset. With the kit's header in front, any `.if` in the deck makes ngspice report the parameters of the kit's resistor and capacitor models as undefined, and the run prints no figure (build/work/scratch/mt_m2), so the filter's part stays in.
