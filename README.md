@@ -16,7 +16,7 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a fresh clone of main with an empty HOME, on 2026-12-23 (see Time in CI). "signoff sim" is a run of that bench alone at that corner on the same day. Figures of the supply-ramp and NQS benches come from the first clean-clone run of that day, before those benches moved to `make stress`.
+Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a fresh clone of main with an empty HOME, on 2026-12-24 at commit b794a0f (see Time in CI). "signoff sim" is a run of that bench alone at that corner. Figures of the supply-ramp and NQS benches come from the first clean-clone run of 2026-12-23, before those benches moved to `make stress`.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 | Phase margin, least | 67.6° | 67.5° | 65.5° | at least 55° | model bench, make test (model) |
 | Detector and pump gain near lock, model bench against pfd_pump bench (one method) | 118.6 and 118.8 uA | 97.0 and 97.2 uA | 143.5 and 143.6 uA | within 2 % of each other | model bench, make test; pfd_pump bench's nominal run, signoff sim of the day before the charge run's reset |
 | Settling time after a 1 ns feedback error, to within 50 ps | 1.20 us | 1.46 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
-| Phase error held over the last 1 us | 8.2 ps | 5.5 ps | 3.3 ps | at most 25 ps | settling run |
+| Phase error held over the last 1 us | 8.1 ps | 5.0 ps | 3.3 ps | at most 25 ps | settling run |
 | Lowest vtune after the pump is enabled | 0.86 V | 0.83 V | 0.92 V | our own row, at least 0.5 V | settling run |
 | Oscillator cycles in each of ten feedback cycles | 32, all ten | 32, all ten | 32, all ten | exactly 32 | ten-cycle run, every block as transistors |
 | Twin difference at the tenth reference edge over the first | 0.423 | 0.503 | 0.364 | 0 to 0.9 | ten-cycle run, twins at 2 ps |
@@ -39,18 +39,18 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 
 | Block figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
-| Static phase error, worst of 10 seeds | 12.4 ps | 11.6 ps | 8.4 ps | at most 25 ps | pfd_pump bench, make test |
+| Static phase error, worst of 10 seeds | 12.4 ps | 11.5 ps | 8.5 ps | at most 25 ps | pfd_pump bench, make test |
 | Reference spur with the greatest oscillator gain in the window, worst of 10 seeds | -43.9 dBc | -44.3 dBc | -45.4 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench, make test |
 | Detector and pump gain error against the DC pump current, worst of 10 seeds | 6.5 % | 8.7 % | 5.4 % | our own row, within 15 % | pfd_pump bench, make test |
 | Pump up/down mismatch over 0.5 to 1.3 V, worst of 10 seeds | 1.72 % | 1.74 % | 1.80 % | at most 3 % | pump bench, make test |
 | Pump floor with dn held on, least of 10 seeds | 0.416 V | 0.421 V | 0.416 V | our own row, at least 0.4 V | pump bench, make test |
-| Lowest output with dn held 1 us from 1.0 V (lost reference), least of 10 seeds | 0.413 V | 0.418 V | 0.413 V | our own row, at least 0.4 V | pump bench, signoff sim at the three corners with 10 seeds after its longer steps (make test before them: 0.413, 0.419, 0.413 V) |
-| Lowest output with 3.4 ns dn pulses from the enable (feedback 3 ns early), least of 10 seeds | 0.463 V | 0.462 V | 0.469 V | our own row, at least 0.4 V | pump bench, signoff sim at the three corners with 10 seeds after its longer steps (make test before them: the same) |
-| Lowest and highest band frequency | 4483 to 5927 MHz | 4507 to 5837 MHz | 4444 to 5931 MHz | 4800 MHz inside | vco bench, make test |
+| Lowest output with dn held 1 us from 1.0 V (lost reference), least of 10 seeds | 0.413 V | 0.418 V | 0.413 V | our own row, at least 0.4 V | pump bench, make test |
+| Lowest output with 3.4 ns dn pulses from the enable (feedback 3 ns early), least of 10 seeds | 0.462 V | 0.462 V | 0.469 V | our own row, at least 0.4 V | pump bench, make test |
+| Lowest and highest band frequency | 4483 to 5927 MHz | 4507 to 5838 MHz | 4444 to 5930 MHz | 4800 MHz inside | vco bench, make test |
 | Overlap of adjacent bands, least | 185 % | 191 % | 169 % | at least 30 % of a step | vco bench, make test |
-| Oscillator gain at the lock point, for each band that holds lock | 272 MHz/V (band 3), 296 MHz/V (band 4) | 264 MHz/V (band 3), 271 MHz/V (band 4) | 311 MHz/V (band 4), 246 MHz/V (band 5) | | vco bench, make test |
+| Oscillator gain at the lock point, for each band that holds lock | 273 MHz/V (band 3), 295 MHz/V (band 4) | 265 MHz/V (band 3), 271 MHz/V (band 4) | 311 MHz/V (band 4), 245 MHz/V (band 5) | | vco bench, make test |
 | Least over greatest local gain over 0.7 to 1.2 V, least band | 0.74 | 0.78 | 0.64 | our own row, at least 0.5 | vco bench, make test |
-| Supply pushing at DC (vtune held) and for 10 MHz on vdd (vtune held by the filter), and the latter over the lock-point gain | -537 and +27 MHz/V, 0.09 | -554 and +38 MHz/V, 0.14 | -450 and +24 MHz/V, 0.08 | our own row, at most 0.5 | vco bench, make test |
+| Supply pushing at DC (vtune held) and for 10 MHz on vdd (vtune held by the filter), and the latter over the lock-point gain | -537 and +27 MHz/V, 0.09 | -553 and +38 MHz/V, 0.14 | -450 and +24 MHz/V, 0.08 | our own row, at most 0.5 | vco bench, make test |
 | Lines that move in a one-unit step (7 to 8, 8 to 7, 3 to 4, 4 to 3) | 1 in each | 1 in each | 1 in each | our own row, exactly 1 | vco bench, make test |
 | Lock point's move for one bank step as the tracker makes it, over the monitor's window | 0.49 | 0.53 | 0.49 | our own row, at most 0.7 | vco bench, make test |
 | Peak gate voltage of the tuning devices, with the pump at its floor | 1.73 V | 1.63 V | 1.82 V | our own row, at most 1.95 V | vco bench, make test |
@@ -58,11 +58,11 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 | Start-up margin with the tank's MOS capacitors on NQS models, least over bands and vtune | 3.00 | 2.13 | 3.52 | our own row, at least 2 | vco_nqs bench (make stress), first clean-clone run |
 | Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.20, 1.24 V | 1.03, 1.15, 1.10 V | 0.96, 1.25, 1.37 V | our own rows, at most 1.95 V | power_up bench (make stress), first clean-clone run (ff_cold: signoff sim) |
 | Start over running tail current after ready, from a supply ramp | 1.01 | 1.01 | 1.16 | printed only | power_up bench (make stress), first clean-clone run (ff_cold: signoff sim) |
-| Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, signoff sim |
+| Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, make test |
 
 The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds.
 
-The supply-ramp and NQS benches ran in that make test, and have run outside CI since, as `make stress`, because that run went past CI's 120 minutes. The stress runs of the loop, with the feedback 3 ns early and 3 ns late when the pump is enabled, take about 20 minutes each on transistors and also run as `make stress`. Their last run, a signoff sim of `benches/stress.toml` at each corner on 2026-12-23 on the present circuits (schematic), met both rows at every corner.
+The supply-ramp and NQS benches ran in make test until that first run of 2026-12-23, and have run outside CI since, as `make stress`, because that run went past CI's 120 minutes. The stress runs of the loop, with the feedback 3 ns early and 3 ns late when the pump is enabled, take about 20 minutes each on transistors and also run as `make stress`. Their last run, a signoff sim of `benches/stress.toml` at each corner on 2026-12-23 on the present circuits (schematic), met both rows at every corner.
 
 | Stress run figure, the worse of the two runs | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ On a fresh machine these commands do everything, including the set-up:
 
 ```
 make lock        # the oscillator bench at every corner and the loop at tt, with doc/plots/tuning_curves.png and doc/plots/lock_transient.png
-make test        # the unit tests, then signoff run on every configuration in signoff/ (122 minutes on a fresh clone, see Time in CI)
+make test        # the unit tests, then signoff run on every configuration in signoff/ (72 minutes on a fresh clone, see Time in CI)
 make stress      # the loop's stress runs at the enable, the supply ramps and the NQS tank, outside CI (benches/stress.toml)
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
@@ -92,34 +92,37 @@ The two plots in doc/plots were drawn by benches/plot_vco.py and benches/plot_lo
 
 ## Time in CI
 
-CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-23, commit 4ebde16) ended with SIGNOFF OPEN and exit 0, but took 122 minutes in all: set-up and unit tests about a minute, 101 minutes for signoff's specification rows and 21 for the three faults, which rerun the model, pump and divider benches. That is past CI's limit, so a run on a machine as slow as this one fails. The same rows took 78 minutes and the faults 14 in the run before on 2026-12-23 (commit 04a749c, 93 minutes), with the twins at 1 ps, so this machine ran the same runs 1.3 to 1.7 times slower. The faults' last 20 minutes overlapped with one loop bench run at ff_cold outside CI.
+CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-24, commit b794a0f) ended with SIGNOFF OPEN and exit 0 after 72 minutes: set-up and unit tests about a minute, 62.5 minutes for signoff's specification rows and 9.5 for the three faults, which rerun the model, pump and divider benches. The run before, at commit 4ebde16 on 2026-12-23, took 122 minutes (101 and 21).
 
-`signoff run` simulates eight bench runs side by side, and the vco, model and loop benches start three ngspice runs each, so a run in CI takes two to seven times as long as alone. Minutes of each bench's run in the run of 122 minutes, from its first file to its last:
+`signoff run` simulates eight bench runs side by side, and the vco, model and loop benches start three ngspice runs each, so a bench takes longer in CI than alone (the vco bench at tt took 12 minutes in a signoff sim beside about five other ngspice runs on 2026-12-24, against 20.8 in CI). Minutes of each bench's run in the run of 72 minutes, from its first file to its last:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 44.1 | 42.6 | 44.2 |
-| pfd_pump, longest of its 10 seeds | 10.2 | 9.9 | 9.3 |
-| pump, longest of its 11 runs | 1.4 | 1.5 | 4.5 |
-| bias | 0.1 | 0.1 | 0.2 |
-| divider | 3.2 | 2.8 | 1.7 |
-| monitor, monitor_preset, monitor_tank | 0.6, 1.1, 3.1 | 0.4, 1.1, 2.6 | 0.7, 1.0, 2.9 |
-| model | 15.2 | 14.8 | 15.4 |
-| loop | 36.9 | 37.0 | 46.4 |
+| vco | 20.8 | 19.9 | 20.6 |
+| pfd_pump, longest of its 10 seeds | 6.5 | 6.4 | 5.4 |
+| pump, longest of its 11 runs | 1.0 | 1.1 | 2.0 |
+| bias | 0.1 | 0.1 | 0.1 |
+| divider | 1.5 | 1.5 | 1.0 |
+| monitor, monitor_preset, monitor_tank | 0.6, 0.8, 3.0 | 0.4, 0.7, 2.7 | 0.6, 0.8, 2.2 |
+| model | 9.8 | 9.7 | 10.2 |
+| loop | 27.7 | 27.1 | 32.3 |
 
-The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start 54 minutes in. The loop bench's own fit then takes about 15 minutes, its settling run about 22 beside the pre-runs and twins, and at ff_cold five pre-runs one after another, of which the last two repeated the third. The loop bench at ff_cold ends the specification's rows at 101 minutes. In the faults the pump bench's 33 runs went about two at a time and took 20 minutes. The runs of all benches summed to 634 minutes.
+The runs of all benches summed to 375 minutes, against 634 in the run before. The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start 29 minutes in, and from about 40 minutes on the three loop runs are all that is left, so the loop bench at ff_cold ends the specification's rows at 62.5 minutes. In the faults the filter and pump faults took 8.9 and 9.5 minutes.
 
-The search for the pre-runs' vtune now ends when its next step would repeat the last pre-run, which saves two pre-runs at ff_cold (doc/notes/loop-run-time.md), and the pump deck's lost-reference and enable cases step longer, which takes about a fifth off each of its runs and moved its lowest outputs by 0.5 mV at most over every corner and seed (signoff sim of the pump bench at the three corners). Both changes came after this run, and no run of `.ci/run` has been made with them. The vco and model benches' time-outs are 90 and 40 minutes, since under this run's load they took 44 and 15. The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
+The cuts since the run before, each with its figures against that run in its note: the vco bench's oscillator decks step at 7 ps with every frequency converted to its 3.5 ps reading (doc/notes/oscillator-run-time.md), the pfd_pump bench's charge run ends after its last measured cycle, its probes count from 6 ns, its oscillator decks use KLU and its filter runs step at 4 ps (doc/notes/pfd-pump-run-time.md), the model bench's band search runs four codes instead of six and skips an outer band that misses 4.80 GHz by more than 20 MHz on its neighbour's curve, the loop bench's fit runs the searched band's curve alone and its settling run's judged grid is 10 ps (doc/notes/model-run-time.md, doc/notes/loop-run-time.md), and the pump deck finds its floor from a coarse and a fine sweep with the enable case at steps of up to 0.2 ns, and the divider bench runs with device bypass and shorter first-stage runs (doc/notes/small-benches-run-time.md). The monitor_tank deck's source stepping, tried in the same round, was taken out after this run (its note says why), which adds about 10 s a corner.
 
-| Part of make test | Allowance | Last fresh-clone run (commit 4ebde16) |
+The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
+
+| Part of make test | Allowance | Last fresh-clone run (commit b794a0f) |
 |---|---|---|
-| Parts built so far (unit tests, specification rows, faults) | 40 minutes | 122 minutes |
+| Parts built so far (unit tests, specification rows, faults) | 40 minutes | 72 minutes |
 | Logic and its long runs | 5 minutes | not built |
 | Jitter estimate | 4 minutes | not built |
 | Drawn tank | 8 minutes | not built |
 | OpenROAD flow of the logic | 3 minutes | not built |
-| All | 60 minutes (CI's hard limit 120) | 122 minutes |
- The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
+| All | 60 minutes (CI's hard limit 120) | 72 minutes |
+
+The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
 ## Design notes
 
