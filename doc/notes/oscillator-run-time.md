@@ -8,7 +8,7 @@ The band curves are two thirds of the bench. Each band settles 24 ns at 0.5 V an
 
 The oscillator decks now step at 7 ps instead of 3.5 ps (`STEP_PS`). At a fixed step h the trapezoidal rule turns a resonance by 2 atan(ωh/2) a step instead of ωh, so the tank reads low by about (ωh)²/12. At 5.9 GHz that is 8 MHz at 3.5 ps and 25 MHz at 7 ps. The limits and every earlier figure were set on 3.5 ps runs, so the bench converts each frequency that a 7 ps run shows into the frequency that a 3.5 ps run shows (`reference_frequency`). It first takes the tank frequency for a vanishing step (`measure.trapezoidal_frequency`, as in the model and loop benches) and then applies the 3.5 ps error to it. This covers the band curves, the temperature runs, the period-by-period frequency of the ripple run and the snapshots. The conversion to the vanishing step alone would move every frequency up by 4 to 8 MHz, which we did not want to mix into a change of run time.
 
-We chose the step from hand runs of one band-curve deck at tt (schematic, decks of the bench with only the step changed, folders in build/work/step_trials). The 3.5, 7 and 10 ps runs of band 15 ran side by side, the 7 ps one saving only the vectors it writes, and the 5 ps runs in an earlier batch. The moves are against the clean-clone run of `make test` (run folder /work/cirun3/build/signoff/rumelo/spec/vco/tt).
+We chose the step from hand runs of one band-curve deck at tt (schematic, decks of the bench with only the step changed, folders in build/work/step_trials). The 3.5, 7 and 10 ps runs of band 15 ran side by side, the 7 ps one saving only the vectors it writes, and the 5 ps runs in an earlier batch. The moves are against the clean-clone run of `make test` at commit 4ebde16 (tt).
 
 | Step | CPU time of band 15 | Largest frequency move after conversion | Largest swing move | Largest stress move |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ The pfd_pump bench runs at every corner for each of ten mismatch samples, so in 
 
 ## Where the time goes
 
-We reran tt sample 1, ss_hot sample 5 and ff_cold sample 1 of the last clean-clone run of `make test` from copies of its run folders (build/work/runs/base_tt1, base_ss5 and base_ff1 in our worktree). The three ran side by side at a load average of 6 to 10. Their figures matched the clean-clone run to the last printed digit.
+We reran tt sample 1, ss_hot sample 5 and ff_cold sample 1 of the last clean-clone run of `make test` from copies of its run folders (build/work/runs/base_tt1, base_ss5 and base_ff1). The three ran side by side at a load average of 6 to 10. Their figures matched the clean-clone run to the last printed digit.
 
 | Deck | Time points (tt) | CPU s, tt | CPU s, ss_hot | CPU s, ff_cold |
 |---|---|---|---|---|
