@@ -62,7 +62,7 @@ X_soft_hold soft vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 * start-up clamp
 * With no swing the amplifier drives the gate towards vdd. The clamp holds it about |Vtp| above the
 * soft start's reference. From a supply ramp the loop takes the tail over while the clamp still rises,
-* so the largest tail current is 1.00 to 1.16 times the running one (power-up bench, tt, ss_hot and
+* so the largest tail current is 1.00 to 1.24 times the running one (power-up bench, tt, ss_hot and
 * ff_cold). From an operating point the reference sits at the diode and the clamp allows 4.3 to 11 mA.
 X_clamp vss soft gate gate sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 

@@ -16,7 +16,7 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a fresh clone of main with an empty HOME, on 2026-12-24 at commit b794a0f (see Time in CI). "signoff sim" is a run of that bench alone at that corner. Figures of the supply-ramp and NQS benches come from the first clean-clone run of 2026-12-23, before those benches moved to `make stress`.
+Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a fresh clone of main with an empty HOME, on 2026-12-24 at commit b794a0f (see Time in CI). "signoff sim" is a run of that bench alone at that corner. Figures of the supply-ramp and NQS benches come from a signoff sim of `benches/stress.toml` at each corner on 2026-12-24 (`make stress`), on the present circuits.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -55,9 +55,9 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 | Lock point's move for one bank step as the tracker makes it, over the monitor's window | 0.49 | 0.53 | 0.49 | our own row, at most 0.7 | vco bench, make test |
 | Peak gate voltage of the tuning devices, with the pump at its floor | 1.73 V | 1.63 V | 1.82 V | our own row, at most 1.95 V | vco bench, make test |
 | Start-up margin of the tail | 3.21 | 2.28 | 3.77 | our own row, at least 2 | vco bench, make test |
-| Start-up margin with the tank's MOS capacitors on NQS models, least over bands and vtune | 3.00 | 2.13 | 3.52 | our own row, at least 2 | vco_nqs bench (make stress), first clean-clone run |
-| Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.20, 1.24 V | 1.03, 1.15, 1.10 V | 0.96, 1.25, 1.37 V | our own rows, at most 1.95 V | power_up bench (make stress), first clean-clone run (ff_cold: signoff sim) |
-| Start over running tail current after ready, from a supply ramp | 1.01 | 1.01 | 1.16 | printed only | power_up bench (make stress), first clean-clone run (ff_cold: signoff sim) |
+| Start-up margin with the tank's MOS capacitors on NQS models, least over bands and vtune | 3.00 | 2.13 | 3.52 | our own row, at least 2 | vco_nqs bench (make stress) |
+| Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.20, 1.24 V | 1.03, 1.15, 1.10 V | 0.99, 1.27, 1.38 V | our own rows, at most 1.95 V | power_up bench (make stress) |
+| Start over running tail current after ready, from a supply ramp | 1.00 | 1.01 | 1.24 | printed only, the larger of the two ramps | power_up bench (make stress) |
 | Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, make test |
 
 The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds.
@@ -126,7 +126,7 @@ The supply ramps, the NQS tank and the loop's stress runs run outside CI as `mak
 
 ## Design notes
 
-The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready, once every line that holds a unit on stands within about 0.25 V of the on level and vtune has come below 0.8 vdd. Only a lost supply clears it, so a bank step never does. The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.0 to 1.16 times its running current at every corner (power_up bench). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
+The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready, once every line that holds a unit on stands within about 0.25 V of the on level and vtune has come below 0.8 vdd. Only a lost supply clears it, so a bank step never does. The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.0 to 1.24 times its running current at every corner (power_up bench, make stress on 2026-12-24). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
 
 The fine tuning is split between an nfet_01v8 pair with its gates on the tank and a pfet_01v8 pair with its gates on vtune. Their C-V centres sit towards the two edges of the window, so the local gain over 0.7 to 1.2 V stays within a ratio of 0.64 to 0.78 of its greatest value in every band that can hold lock. The tank has no fixed capacitor. The thick-oxide one of the first build is gone, and the coil grew from 1 to 1.16 nH a half instead, which puts 4.80 GHz in bands 3 to 5 with room for the wiring that the drawn tank will add.
 
