@@ -15,7 +15,7 @@ A run of the present deck at tt took 59.6 s on a quiet machine (build/work/pump_
 | lost reference, 1 us | | 4.2 |
 | enabled with the feedback early, 1 us | about 15 000 time points | 19.9 |
 
-Newton's method fails from the previous point at nearly every point of every sweep, so each point is found again by source stepping (about 370 iterations a point). This happens even with 2 mV steps. Raising itl2 to 400 made the floor sweep take 33 s in place of 18 s, and `rshunt=1e14`, a 1 Ohm output resistor in place of 1 mOhm and dropping the `.ic` line changed nothing, so all were dropped (build/work/scratch/c_t, s1, s6, s7). We did not find the node that stops Newton.
+Newton's method fails from the previous point at nearly every point of every sweep, so each point is found again by source stepping (about 370 iterations a point). This happens even with 2 mV steps. Raising itl2 to 400 made the floor sweep take 33 s in place of 18 s, and `rshunt=1e14`, a 1 Ohm output resistor in place of 1 mOhm and dropping the `.ic` line changed nothing, so all were dropped (build/work/scratch/c_t, s1, s6, s7). We did not find the node that stops Newton. A later trial on the tt deck of the fresh-clone run at b794a0f narrowed it down. With the pump replaced by a diode load, the bias block and its loads swept without any stepping. With the pump and without the filter every point still needed source stepping, and so did a sweep in 1 mV steps and one at reltol=1e-3, so the cause lies inside the pump and is neither the step nor the tolerance. The pump has no node without a DC path.
 
 Two changes were kept.
 
