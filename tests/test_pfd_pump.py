@@ -295,37 +295,33 @@ def test_both_charge_runs_start_with_the_detector_reset():
     assert pfd_pump.DETECTOR_RESET in pfd_pump.filter_body(type("B", (), {"vdd": 1.8})(), 400e-15)
 
 
-def test_held_run_starts_with_the_detector_reset():
-    class Captured(Exception):
-        pass
+class Captured(Exception):
+    pass
 
+
+def held_deck(vtune):
+    """Body and control of the held run that held_charges writes, caught before ngspice runs."""
     class Bench:
         vdd = 1.8
 
         def run(self, name, body, control=None):
-            raise Captured(body)
+            raise Captured(body, control)
 
     with pytest.raises(Captured) as caught:
-        pfd_pump.held_charges(Bench(), 0.92)
-    body = str(caught.value)
+        pfd_pump.held_charges(Bench(), vtune)
+    return caught.value.args
+
+
+def test_held_run_starts_with_the_detector_reset():
+    body, _ = held_deck(0.92)
     assert ".ic v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uqb)=1.8 v(xpfd.dqb)=1.8" in body
     assert "Vout out 0 0.920000" in body
 
 
 def test_held_run_stops_after_the_last_measured_cycle():
-    class Captured(Exception):
-        pass
-
-    class Bench:
-        vdd = 1.8
-
-        def run(self, name, body, control=None):
-            raise Captured(control)
-
-    with pytest.raises(Captured) as caught:
-        pfd_pump.held_charges(Bench(), 0.92)
+    _, control = held_deck(0.92)
     stop = pfd_pump.detector.plan(pfd_pump.detector.GAIN_LAGS, held=False)[4]
-    assert f"tran 2p {stop:.4e} 0 {pfd_pump.HELD_STEP * 1e12:.3g}p" in str(caught.value)
+    assert f"tran 2p {stop:.4e} 0 {pfd_pump.HELD_STEP * 1e12:.3g}p" in control
     assert stop < pfd_pump.detector.plan(pfd_pump.detector.GAIN_LAGS)[4] - 2 * pfd_pump.detector.HELD
 
 

@@ -92,7 +92,7 @@ The two plots in doc/plots were drawn by benches/plot_vco.py and benches/plot_lo
 
 ## Time in CI
 
-CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-24, commit b794a0f) ended with SIGNOFF OPEN and exit 0 after 72 minutes: set-up and unit tests about a minute, 62.5 minutes for signoff's specification rows and 9.5 for the three faults, which rerun the model, pump and divider benches. The run before, at commit 4ebde16 on 2026-12-23, took 122 minutes (101 and 21).
+CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-24, commit b794a0f) ended with SIGNOFF OPEN and exit 0 after 72 minutes: set-up and unit tests about a minute, 62.5 minutes for signoff's specification rows and 9.5 for the three faults, which rerun the model, pump and divider benches. A second fresh-clone run at commit b3246c6, whose changes after b794a0f are the monitor_tank deck's return to gmin stepping and documents, ended with SIGNOFF OPEN and exit 0 after 70 minutes (59 and 10.7); the bench minutes below are from the run at b794a0f. The run before, at commit 4ebde16 on 2026-12-23, took 122 minutes (101 and 21).
 
 `signoff run` simulates eight bench runs side by side, and the vco, model and loop benches start three ngspice runs each, so a bench takes longer in CI than alone (the vco bench at tt took 12 minutes in a signoff sim beside about five other ngspice runs on 2026-12-24, against 20.8 in CI). Minutes of each bench's run in the run of 72 minutes, from its first file to its last:
 
