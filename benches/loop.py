@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Loop bench: the fit at the corner, the settling run, the twin ten-cycle transistor runs and the comparison
 import argparse
+import functools
 import math
 import re
 import sys
@@ -314,8 +315,24 @@ def next_prerun(tried, gain, slope):
     return following, gain
 
 
-def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, window=4.5e-9, offset=0.0,
-               prerun_step=PRERUN_STEP, twin_step=TWIN_STEP):
+PRERUN_WINDOW = 4.5e-9
+
+
+def idle_edges(stop):
+    """Reference edges of a pre-run that holds the pump off."""
+    return [1e-9 + k * PERIOD for k in range(int((stop - 1.5e-9) / PERIOD) + 1)]
+
+
+def first_prerun(bench, runner, code, guess, *, warm, window=PRERUN_WINDOW, step=PRERUN_STEP):
+    """The first pre-run of ten_cycles, from vtune at guess with every filter node there, which needs
+    nothing of the fit but the searched band and its lock point."""
+    stop = warm + window
+    return top_run(bench, runner, "prerun0", code, filter_start(guess, guess), idle_edges(stop), 0, stop, keep=[],
+                   step=step)
+
+
+def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, window=PRERUN_WINDOW, offset=0.0,
+               prerun_step=PRERUN_STEP, twin_step=TWIN_STEP, first=None):
     """Free-running pre-runs that set vtune for 4.8 GHz, then the twin runs with and without a phase step.
 
     The pre-runs hold the pump off. The twin runs keep it on from the operating point, so that the
@@ -325,18 +342,20 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     Every filter node starts at the mean it takes once the tank oscillates, with vtune raised by the
     charge that the tank's start takes from it (network holds the filter's r, c1 and c2, and the tank's
     and pump's load on vtune). The reference edges lead the feedback edges by lag, where the detector
-    holds the loop. A non-zero offset repeats the twin runs with vtune that far off.
+    holds the loop. A non-zero offset repeats the twin runs with vtune that far off. first is the table of
+    a first pre-run already made by first_prerun from guess with the same warm, window and step.
     """
     stop = warm + window
-    idle = [1e-9 + k * PERIOD for k in range(int((stop - 1.5e-9) / PERIOD) + 1)]
+    idle = idle_edges(stop)
     series = network["c1"] * (network["c2"] + network["load"]) / (network["c1"] + network["c2"] + network["load"])
     tau = network["r"] * series
     tried = []
     dip = [0.0]
 
-    def free(vtune, stop=stop):
-        table = top_run(bench, runner, f"prerun{len(tried)}", code, filter_start(vtune + dip[0], vtune), idle, 0, stop,
-                        keep=detector, step=prerun_step)
+    def free(vtune, stop=stop, table=None):
+        if table is None:
+            table = top_run(bench, runner, f"prerun{len(tried)}", code, filter_start(vtune + dip[0], vtune), idle, 0,
+                            stop, keep=detector, step=prerun_step)
         edges = measure.edge_times(table["time"], table["tank"], 0.0)
         frequency = measure.settled_frequency(edges, warm, stop, PRERUN_SETTLED)
         held = float(np.mean(table["vtune"][table["time"] > warm]))
@@ -350,7 +369,7 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     # where they lie far enough apart, since the frequency of a short pre-run scatters by a few tenths of a megahertz.
     gain = slope
     detector = []
-    free(guess)
+    free(guess, table=first)
     dip[0] = start_dip(tried[0][2], warm, tau)
     detector = [node for node in tried[0][2]["state"] if node.startswith("xtop.xpfd.") or node in ("xtop.upb", "xtop.dnb")]
     for _ in range(4):
@@ -674,7 +693,7 @@ def cycles(bench, runner, measured, offset):
     parameters = measured["parameters"]
     network = dict(parameters["filter"], load=parameters["vtune_load"])
     result = ten_cycles(bench, runner, measured["code"], guess, slope, network, start_lag(parameters),
-                        warm=model.CURVE_SETTLE, offset=offset)
+                        warm=model.CURVE_SETTLE, offset=offset, first=measured["beside"])
     result["lag"] = start_lag(parameters)
     return result
 
@@ -696,8 +715,13 @@ def main():
     bench, runner, log = model.open_bench(settings)
 
     # Benches share no results, so the loop bench makes its own fit. It needs the searched band's
-    # curve alone, since the model bench judges the loop gain over the other bands.
-    measured = model.fit_and_print(bench, runner, log, every_band=False)
+    # curve alone, since the model bench judges the loop gain over the other bands. The first pre-run
+    # needs only the band and its lock point, so it runs beside the fit's last runs, with a slot of its own.
+    beside = None
+    if not settings.stress:
+        runner = decks.Runner(bench, settings.jobs + 1)
+        beside = functools.partial(first_prerun, bench, runner, warm=model.CURVE_SETTLE)
+    measured = model.fit_and_print(bench, runner, log, every_band=False, beside=beside)
 
     # The stress runs are a bench of their own, since with them the loop bench outgrows CI's time.
     if settings.stress:

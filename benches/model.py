@@ -378,9 +378,11 @@ def loop_figures(parameters, bands, edges):
     return rows
 
 
-def fit(bench, runner, log, every_band=True):
+def fit(bench, runner, log, every_band=True, beside=None):
     """Measures the blocks at the corner and returns the model's parameters with what the loop runs need.
-    Without every_band only the searched band's curve is run."""
+    Without every_band only the searched band's curve is run. beside(code, vtune), if given, runs beside
+    the lock point's runs once the searched band and its lock point are known, and its result is returned
+    under "beside"."""
     started = time.time()
     code, found = search(bench, runner)
     log(f"search: band {code}, {', '.join(f'{c}: {f / 1e6:.2f} MHz at {v:.4f} V' for c, (f, v) in sorted(found.items()))}")
@@ -394,11 +396,13 @@ def fit(bench, runner, log, every_band=True):
         edges = tracking_window(bench, runner)
         return edges, (more_curves(bench, runner, first, code, edges, found) if every_band else first)
 
-    (edges, bands), (delay, buffer_delay, tank, leak), charge, (values, others) = runner.together([
-        window_and_curves,
-        lambda: lock_run(bench, runner, code, vtune),
-        lambda: charge_run(bench, runner, vtune),
-        lambda: loads(bench, runner, vtune)])
+    calls = [window_and_curves,
+             lambda: lock_run(bench, runner, code, vtune),
+             lambda: charge_run(bench, runner, vtune),
+             lambda: loads(bench, runner, vtune)]
+    if beside is not None:
+        calls.append(lambda: beside(code, vtune))
+    (edges, bands), (delay, buffer_delay, tank, leak), charge, (values, others), *extra = runner.together(calls)
     log(f"tracking window {edges[0]:.4f} to {edges[1]:.4f} V")
     if not holds_lock(freq, edges):
         raise measure.MeasureError(f"the searched band {code} does not hold 4.80 GHz within the tracking window")
@@ -422,7 +426,7 @@ def fit(bench, runner, log, every_band=True):
         f"up {charge['up_current'] * 1e6:.2f} uA, down {charge['down_current'] * 1e6:.2f} uA, "
         f"reference buffer {buffer_delay * 1e12:.1f} ps, blocks measured in {time.time() - started:.0f} s")
     return {"code": code, "vtune": vtune, "parameters": parameters, "bands": bands, "search": found,
-            "buffer_delay": buffer_delay, "tank_load": tank, "window": edges}
+            "buffer_delay": buffer_delay, "tank_load": tank, "window": edges, "beside": extra[0] if extra else None}
 
 
 def print_model(measured):
@@ -486,9 +490,9 @@ def open_bench(settings):
     return bench, runner, log
 
 
-def fit_and_print(bench, runner, log, every_band=True):
+def fit_and_print(bench, runner, log, every_band=True, beside=None):
     """The fit at the corner with the model's figures printed."""
-    measured = fit(bench, runner, log, every_band)
+    measured = fit(bench, runner, log, every_band, beside)
     rows = print_model(measured)
     for row in rows:
         closed = f", closed loop {row['closed_loop'] / 1e6:.3f} MHz with {row['peaking']:.2f} dB" if "closed_loop" in row else ""

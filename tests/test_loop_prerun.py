@@ -226,3 +226,45 @@ def test_next_prerun_stays_inside_its_range():
 def test_next_prerun_refuses_unusable_input(tried, gain):
     with pytest.raises(measure.MeasureError):
         loop.next_prerun(tried, gain, 300e6)
+
+
+# first pre-run beside the fit
+
+NETWORK = {"r": 12.7e3, "c1": 37e-12, "c2": 0.58e-12, "load": 0.4e-12}
+
+
+class Stop(Exception):
+    pass
+
+
+def test_first_prerun_is_the_pre_run_that_ten_cycles_makes(monkeypatch):
+    calls = []
+
+    def record(*args, **kwargs):
+        calls.append((args, kwargs))
+        raise Stop
+
+    monkeypatch.setattr(loop, "top_run", record)
+    with pytest.raises(Stop):
+        loop.first_prerun("bench", "runner", 4, 0.9, warm=28e-9)
+    with pytest.raises(Stop):
+        loop.ten_cycles("bench", "runner", 4, 0.9, 300e6, NETWORK, warm=28e-9)
+    assert calls[0] == calls[1]
+    assert calls[0][0][2] == "prerun0"
+    assert calls[0][0][4]["xtop.vtune"] == 0.9
+
+
+def test_ten_cycles_starts_from_a_given_first_pre_run(monkeypatch):
+    names = []
+
+    def record(bench, runner, name, *args, **kwargs):
+        names.append(name)
+        raise Stop
+
+    time = np.arange(0.0, 32.5e-9, 2e-12)
+    first = {"time": time, "tank": np.sin(2 * np.pi * 4.79e9 * time), "vtune": np.full(time.size, 0.9),
+             "zero": np.full(time.size, 0.9), "state": {}}
+    monkeypatch.setattr(loop, "top_run", record)
+    with pytest.raises(Stop):
+        loop.ten_cycles("bench", "runner", 4, 0.9, 300e6, NETWORK, warm=28e-9, first=first)
+    assert names == ["prerun1"]
