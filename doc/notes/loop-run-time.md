@@ -114,3 +114,18 @@ We then ran the whole loop bench with these changes at ss_hot (signoff sim, sche
 The bench took 19.5 minutes from start to end with three runs at a time. We did not run the bench before the changes at the same load. From the time points and the runs left out, the same bench would have needed about 3060 CPU seconds (250 more for the fit and about 300 more for the settling run), so the cut is about 18 % of the bench at ss_hot. The twins and the settling run now hold 67 % of it.
 
 A second whole run at ff_cold (build/work/loop_after_ff_cold) read 3.257 ps held against 3.266 ps, with the rows of band 5 no longer printed. Its twins moved by at most 0.001 ps and 0.0001 of the error ratio against the clean-clone run, which made five pre-runs there where the bench now makes three. Its runs summed to 3401 CPU seconds (settling run 968, twins 558 and 582, pre-runs 213, 210 and 280) in 27.7 minutes on the shared machine.
+
+## The first pre-run beside the fit
+
+In the fresh-clone run of `.ci/run` at commit 82573a2 on a quiet machine (2026-12-24, 56 minutes) the loop bench at ff_cold ended the specification's rows at 46.8 minutes, 22.6 minutes after it started. Its longest chain was the fit (two search rounds, the band curve and the lock-point run), three pre-runs one after the other and the twins. The first pre-run starts vtune and every filter node at the lock point that the band curve gives, and it needs nothing else of the fit, so it now runs beside the lock-point, detector, load and window runs, with one more ngspice slot for the bench. The later pre-runs still wait for the whole fit, since their start takes the dip from the filter and the tank's load on vtune.
+
+A run of the bench at ff_cold with this change (signoff sim, schematic, build/work/loop_prerun_ff, 2026-12-24, beside one other ngspice run) wrote every deck as the fresh-clone run did and printed every figure the same to the last digit, but for loop.model_speed_ratio, which reads the machine's speed. The first pre-run started 2 s after the lock-point run and ended 12 s after it, so the second pre-run started about 110 s earlier than it would have. The bench took 15.4 minutes from its first file to its last.
+
+| Run at ff_cold | CPU seconds |
+|---|---|
+| four searches | 98 |
+| curve of band 4 | 38 |
+| lock-point run beside the first pre-run | 110 and 123 |
+| second and third pre-runs | 111 and 131 |
+| twins | 379 and 392 |
+| settling run, beside the pre-runs and twins | 704 |
