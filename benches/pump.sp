@@ -49,13 +49,29 @@ Xdut up upb dn dnb en out ibias vdd 0 charge_pump
 .option gminsteps=0
 
 .control
+* signoff's start file selects HSPICE compatibility, in which every point of a dc sweep is a new
+* operating point from the junction guess, and each point then fails Newton and needs source stepping.
+* Each sweep therefore runs in ngspice's own mode, where a point starts from the one before, at reltol
+* 1e-5 so that it settles where the operating points do. The mode is back before each reset, and
+* ngspice reads it again only when it reads a file, hence the empty source.
 save all
 + @m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xmpco.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpco.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xmpswo.msky130_fd_pr__pfet_01v8[vds]
 
 * Up current
+if $?ngbehavior
+  set compat = $ngbehavior
+end
+unset ngbehavior
+source /dev/null
+option reltol=1e-5
 dc vout 0.5 1.3 0.02
+option reltol=1e-3
+if $?compat
+  set ngbehavior = $compat
+end
+source /dev/null
 let iup = i(vout)
 let mup_source = abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat])
 let mup_cascode = abs(@m.xdut.xmpco.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpco.msky130_fd_pr__pfet_01v8[vdsat])
@@ -68,7 +84,18 @@ save all
 + @m.xdut.xmns.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmns.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmnco.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnco.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmnswo.msky130_fd_pr__nfet_01v8[vds]
+if $?ngbehavior
+  set compat = $ngbehavior
+end
+unset ngbehavior
+source /dev/null
+option reltol=1e-5
 dc vout 0.5 1.3 0.02
+option reltol=1e-3
+if $?compat
+  set ngbehavior = $compat
+end
+source /dev/null
 let idn = -i(vout)
 let mdn_source = abs(@m.xdut.xmns.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmns.msky130_fd_pr__nfet_01v8[vdsat])
 let mdn_cascode = abs(@m.xdut.xmnco.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnco.msky130_fd_pr__nfet_01v8[vdsat])
@@ -78,7 +105,18 @@ let ddn_switch = abs(@m.xdut.xmnswo.msky130_fd_pr__nfet_01v8[vds])
 alterparam upon=1
 alterparam enon=0
 reset
+if $?ngbehavior
+  set compat = $ngbehavior
+end
+unset ngbehavior
+source /dev/null
+option reltol=1e-5
 dc vout 0.5 1.3 0.02
+option reltol=1e-3
+if $?compat
+  set ngbehavior = $compat
+end
+source /dev/null
 let ioff = abs(i(vout))
 
 * Floor with dn held on, where the clamp's current meets the down current
@@ -88,6 +126,12 @@ let ioff = abs(i(vout))
 alterparam upon=0
 alterparam enon=1
 reset
+if $?ngbehavior
+  set compat = $ngbehavior
+end
+unset ngbehavior
+source /dev/null
+option reltol=1e-5
 dc vout 0.35 0.55 0.02
 let coarse = i(vout)
 let low = 0.35
@@ -109,6 +153,11 @@ if high > 0.55
 end
 dc vout $&low $&high 0.002
 meas dc floor_v when i(vout)=0
+option reltol=1e-3
+if $?compat
+  set ngbehavior = $compat
+end
+source /dev/null
 setplot dc3
 
 * Figures

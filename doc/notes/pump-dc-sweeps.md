@@ -26,7 +26,7 @@ Every deck and run named from here on is in build/work/pump_dc and comes from th
 
 ## Sweeping in ngspice's own mode
 
-We tried leaving HSPICE mode for each sweep and returning to it before the next reset, where the circuit is built again:
+The bench now leaves HSPICE mode for each sweep and returns to it before the next reset, where the circuit is built again:
 
 ```
 if $?ngbehavior
@@ -43,7 +43,7 @@ end
 source /dev/null
 ```
 
-ngspice reads the mode again whenever it reads a file, which is what the empty `source` is for. Each point then starts from the one before, and only the first point of a sweep needs source stepping. The sweeps need reltol 1e-5 this way. At the default 1e-3 the convergence test allows 1.7 mV on the up side's nodes near vdd, and the up source margin moved by up to 0.10 mV (ss_hot sample 5, own_mode_default_reltol_samples, schematic). The bench with this around every dc command is pump_own_mode.sp, and the deck's tests pass with it.
+ngspice reads the mode again whenever it reads a file, which is what the empty `source` is for. Each point then starts from the one before, and only the first point of a sweep needs source stepping. The sweeps need reltol 1e-5 this way. At the default 1e-3 the convergence test allows 1.7 mV on the up side's nodes near vdd, and the up source margin moved by up to 0.10 mV (ss_hot sample 5, own_mode_default_reltol_samples, schematic). The two floor sweeps share one such block, since no reset lies between them.
 
 CPU time of one run, user seconds, each deck run two or three times with one ngspice at a time (timing, schematic):
 
@@ -55,9 +55,9 @@ CPU time of one run, user seconds, each deck run two or three times with one ngs
 
 Most of what is left is the two transients.
 
-## Why the bench still sweeps in HSPICE mode
+## What moved
 
-The change moves printed figures in their last digits, so we left it out of the bench. The two transient figures stay exactly as they are, and so do the down sweep's at the nominal corners. These move (main_nominal and own_mode_nominal, schematic):
+The change moves some printed figures in their last digits, far inside any limit. The two transient figures stay exactly as they are, and so do the down sweep's at the nominal corners. These move (main_nominal and own_mode_nominal, schematic). A signoff sim of the pump bench at the three corners with the change in benches/pump.sp (build/work/pump_own in the main checkout, schematic) printed the own mode's figures to the last digit.
 
 | Figure | Corner | HSPICE mode | Own mode |
 |---|---|---|---|
@@ -84,4 +84,4 @@ The moves come from the solver and not from the pump:
 - With reltol 1e-5 the present sweeps give the own mode's tt figures, except the floor's last digit and the off current (tolerance_tt/cold_reltol.sp). So the up sweep's figures that the bench prints now are up to 8 uV and 3 nA from where Newton settles at the tighter tolerance, and no quicker path can repeat them digit for digit.
 - With en low the followers' nodes and the up source's have no DC path but leakage, and each path leaves them somewhere else. At ss_hot and 1.3 V, follow sits at 0.121 V after the source stepping and at 0.211 V after the point before, and the off current is 0.408 against 0.387 nA. Tightening reltol to 1e-5 and abstol to 1e-14 moves neither (tolerance, the cold and own_mode decks). Every off current is below 0.41 nA against the 18 nA limit.
 
-To take the saving, the bench would sweep as in pump_own_mode.sp and its DC figures would be recorded again. The pump needs no change for it. A pump that Newton solved from the junction guess would still cost a full operating point at each point in HSPICE mode.
+The pump needs no change for this. A pump that Newton solved from the junction guess would still cost a full operating point at each point in HSPICE mode.
