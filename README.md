@@ -16,7 +16,7 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a fresh clone of main with an empty HOME, on 2026-12-24 at commit b794a0f (see Time in CI). "signoff sim" is a run of that bench alone at that corner. Figures of the supply-ramp and NQS benches come from a signoff sim of `benches/stress.toml` at each corner on 2026-12-24 (`make stress`), on the present circuits.
+Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a fresh clone of main with an empty HOME, on a quiet machine on 2026-12-24 at commit 3fe0031 (see Time in CI). Every figure in these tables came out as in the run before it at commit b794a0f. The pump bench's DC sweep figures moved in their last digits only, below what the tables print (doc/notes/pump-dc-sweeps.md). "signoff sim" is a run of that bench alone at that corner. Figures of the supply-ramp and NQS benches come from a signoff sim of `benches/stress.toml` at each corner on 2026-12-24 (`make stress`), on the present circuits.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ On a fresh machine these commands do everything, including the set-up:
 
 ```
 make lock        # the oscillator bench at every corner and the loop at tt, with doc/plots/tuning_curves.png and doc/plots/lock_transient.png
-make test        # the unit tests, then signoff run on every configuration in signoff/ (72 minutes on a fresh clone, see Time in CI)
+make test        # the unit tests, then signoff run on every configuration in signoff/ (56 minutes on a fresh clone on a quiet machine, see Time in CI)
 make stress      # the loop's stress runs at the enable, the supply ramps and the NQS tank, outside CI (benches/stress.toml)
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
@@ -92,35 +92,35 @@ The two plots in doc/plots were drawn by benches/plot_vco.py and benches/plot_lo
 
 ## Time in CI
 
-CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-24, commit b794a0f) ended with SIGNOFF OPEN and exit 0 after 72 minutes: set-up and unit tests about a minute, 62.5 minutes for signoff's specification rows and 9.5 for the three faults, which rerun the model, pump and divider benches. A second fresh-clone run at commit b3246c6, whose changes after b794a0f are the monitor_tank deck's return to gmin stepping and documents, ended with SIGNOFF OPEN and exit 0 after 70 minutes (59 and 10.7); the bench minutes below are from the run at b794a0f. The run before, at commit 4ebde16 on 2026-12-23, took 122 minutes (101 and 21).
+CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-24, commit 3fe0031) ran on a quiet machine, with no other simulation beside it. It ended with SIGNOFF OPEN and exit 0 after 56 minutes: set-up and unit tests about half a minute, 47.4 minutes for signoff's specification rows and 8.0 for the three faults. A run of the same command at commit 82573a2, before the two cuts below, took 56.2 minutes on the same quiet machine (46.8 and 8.9). The 70 and 72 minutes quoted before for commits b3246c6 and b794a0f were not taken on a quiet machine. The last design review timed a fresh-clone run of 82573a2 on a quiet 8-core machine at 45.6 minutes, so the speed of the machine itself moves these figures by a fifth or more.
 
-`signoff run` simulates eight bench runs side by side, and the vco, model and loop benches start three ngspice runs each, so a bench takes longer in CI than alone (the vco bench at tt took 12 minutes in a signoff sim beside about five other ngspice runs on 2026-12-24, against 20.8 in CI). Minutes of each bench's run in the run of 72 minutes, from its first file to its last:
+`signoff run` simulates eight bench runs side by side, in the order of the specification's rows, and the vco, model and loop benches start three ngspice runs each. The vco bench's three corners and the first pfd_pump seeds start at once, the 30 pfd_pump and 30 pump seeds follow, and the model and loop benches start 24 minutes in. The machine is busy until about 35 minutes, and from there the loop bench's three corners are nearly all that runs, so the loop bench at ff_cold ends the specification's rows. Each fault runs its row with two runs at a time, so the filter fault runs the model bench at tt and ss_hot together and at ff_cold after them, and that sets the faults' 8 minutes.
+
+Minutes of each bench's run in the run at 3fe0031, from its first file to its last:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 20.8 | 19.9 | 20.6 |
-| pfd_pump, longest of its 10 seeds | 6.5 | 6.4 | 5.4 |
-| pump, longest of its 11 runs | 1.0 | 1.1 | 2.0 |
+| vco | 17.9 | 17.2 | 17.6 |
+| pfd_pump, longest of its 10 seeds | 6.1 | 5.0 | 4.0 |
+| pump, longest of its 11 runs | 0.6 | 0.5 | 1.0 |
 | bias | 0.1 | 0.1 | 0.1 |
-| divider | 1.5 | 1.5 | 1.0 |
-| monitor, monitor_preset, monitor_tank | 0.6, 0.8, 3.0 | 0.4, 0.7, 2.7 | 0.6, 0.8, 2.2 |
-| model | 9.8 | 9.7 | 10.2 |
-| loop | 27.7 | 27.1 | 32.3 |
+| divider | 1.1 | 1.1 | 0.8 |
+| monitor, monitor_preset, monitor_tank | 0.3, 0.8, 4.1 | 0.2, 0.8, 3.8 | 0.5, 0.8, 1.9 |
+| model | 8.6 | 8.4 | 8.7 |
+| loop | 20.2 | 19.1 | 23.1 |
 
-The runs of all benches summed to 375 minutes, against 634 in the run before. The vco, pfd_pump and pump runs take the slots first, so the model and loop benches start 29 minutes in, and from about 40 minutes on the three loop runs are all that is left, so the loop bench at ff_cold ends the specification's rows at 62.5 minutes. In the faults the filter and pump faults took 8.9 and 9.5 minutes.
-
-The cuts since the run before, each with its figures against that run in its note: the vco bench's oscillator decks step at 7 ps with every frequency converted to its 3.5 ps reading (doc/notes/oscillator-run-time.md), the pfd_pump bench's charge run ends after its last measured cycle, its probes count from 6 ns, its oscillator decks use KLU and its filter runs step at 4 ps (doc/notes/pfd-pump-run-time.md), the model bench's band search runs four codes instead of six and skips an outer band that misses 4.80 GHz by more than 20 MHz on its neighbour's curve, the loop bench's fit runs the searched band's curve alone and its settling run's judged grid is 10 ps (doc/notes/model-run-time.md, doc/notes/loop-run-time.md), and the pump deck finds its floor from a coarse and a fine sweep with the enable case at steps of up to 0.2 ns, and the divider bench runs with device bypass and shorter first-stage runs (doc/notes/small-benches-run-time.md). The monitor_tank deck's source stepping, tried in the same round, was taken out after this run (its note says why), which adds about 10 s a corner.
+The loop bench's longest chain is its fit, its pre-runs one after the other, and its two twins (about 6 minutes each). Its first pre-run now runs beside the fit's lock-point runs (doc/notes/loop-run-time.md), and the pump deck sweeps in ngspice's own mode, which takes a third to nearly half off each pump run and about three minutes off the pump fault, so the filter fault now sets the faults' time (doc/notes/pump-dc-sweeps.md). Neither changed a printed figure beyond the pump's last digits. In this run the fit's runs at ff_cold ran slower than at 82573a2, because the model bench and the loop bench's other corners shared the cores with them, so the specification's rows gained nothing and the whole run gained a minute, from the faults.
 
 The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
 
-| Part of make test | Allowance | Last fresh-clone run (commit b794a0f) |
+| Part of make test | Allowance | Last fresh-clone run on a quiet machine (commit 3fe0031) |
 |---|---|---|
-| Parts built so far (unit tests, specification rows, faults) | 40 minutes | 72 minutes |
+| Parts built so far (unit tests, specification rows, faults) | 40 minutes | 56 minutes |
 | Logic and its long runs | 5 minutes | not built |
 | Jitter estimate | 4 minutes | not built |
 | Drawn tank | 8 minutes | not built |
 | OpenROAD flow of the logic | 3 minutes | not built |
-| All | 60 minutes (CI's hard limit 120) | 72 minutes |
+| All | 60 minutes (CI's hard limit 120) | 56 minutes |
 
 The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 

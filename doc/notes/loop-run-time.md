@@ -129,3 +129,5 @@ A run of the bench at ff_cold with this change (signoff sim, schematic, build/wo
 | second and third pre-runs | 111 and 131 |
 | twins | 379 and 392 |
 | settling run, beside the pre-runs and twins | 704 |
+
+In the fresh-clone run of `.ci/run` at commit 3fe0031 on the same quiet machine the bench again took 23.1 minutes at ff_cold and ended the specification's rows at 47.4 minutes. The first pre-run ran beside the lock-point run as planned, but between 24 and 32 minutes the three model bench runs and the loop bench's other corners kept about twenty ngspice runs on the 8 cores, and the lock-point run took 299 s of wall time against 210 s at 82573a2. The fit's stage with the first pre-run therefore took about as long as the lock-point run and the first pre-run had taken one after the other, and the gain is lost while the machine is that full. It returns wherever the bench runs with cores to spare, as in the signoff sim above.
