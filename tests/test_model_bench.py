@@ -357,17 +357,11 @@ def test_output_stage_names_the_cell_that_drives_the_port(tmp_path):
         decks.output_stage(path)
 
 
-@pytest.mark.parametrize("every_band, expected", [(True, [2, 3, 4, 5, 6]), (False, [4])])
-def test_fit_runs_the_other_bands_only_when_asked(monkeypatch, tmp_path, every_band, expected):
-    run = []
-
-    def curve(bench, runner, code):
-        run.append(code)
-        return np.array([4.8e9 + (code - 4) * 60e6 + (v - 0.9) * 300e6 for v in model.CURVE])
-
+def stand_in_fit(monkeypatch, tmp_path, code, curve):
+    """The fit's runs replaced by known readings, with the searched band code and the curve given; returns a bench."""
     charge = {"lag": np.array([-1e-11, 0.0, 1e-11]), "charge": np.array([-1e-15, 0.0, 1e-15]), "pump_current": 1.2e-4,
               "up_current": 1.2e-4, "down_current": -1.2e-4, "reset_pulse": 5.6e-10}
-    monkeypatch.setattr(model, "search", lambda bench, runner: (4, {4: (4.83e9, 0.95)}))
+    monkeypatch.setattr(model, "search", lambda bench, runner: (code, {code: (4.83e9, 0.95)}))
     monkeypatch.setattr(model, "curve", curve)
     monkeypatch.setattr(model, "tracking_window", lambda bench, runner: (0.7, 1.2))
     monkeypatch.setattr(model, "lock_run", lambda bench, runner, code, vtune: (7e-10, 1.4e-10, 3.2e-13, 1e-8))
@@ -378,7 +372,19 @@ def test_fit_runs_the_other_bands_only_when_asked(monkeypatch, tmp_path, every_b
     class Bench:
         folder = tmp_path
 
-    measured = model.fit(Bench(), SearchRunner(), lambda text: None, every_band)
+    return Bench()
+
+
+@pytest.mark.parametrize("every_band, expected", [(True, [2, 3, 4, 5, 6]), (False, [4])])
+def test_fit_runs_the_other_bands_only_when_asked(monkeypatch, tmp_path, every_band, expected):
+    run = []
+
+    def curve(bench, runner, code):
+        run.append(code)
+        return np.array([4.8e9 + (code - 4) * 60e6 + (v - 0.9) * 300e6 for v in model.CURVE])
+
+    bench = stand_in_fit(monkeypatch, tmp_path, 4, curve)
+    measured = model.fit(bench, SearchRunner(), lambda text: None, every_band)
     assert sorted(run) == sorted(measured["bands"]) == expected
     assert measured["code"] == 4
     assert measured["vtune"] == pytest.approx(0.9)
@@ -386,21 +392,10 @@ def test_fit_runs_the_other_bands_only_when_asked(monkeypatch, tmp_path, every_b
 
 
 def test_fit_runs_beside_with_the_searched_band_and_its_lock_point(monkeypatch, tmp_path):
-    charge = {"lag": np.array([-1e-11, 0.0, 1e-11]), "charge": np.array([-1e-15, 0.0, 1e-15]), "pump_current": 1.2e-4,
-              "up_current": 1.2e-4, "down_current": -1.2e-4, "reset_pulse": 5.6e-10}
-    monkeypatch.setattr(model, "search", lambda bench, runner: (5, {5: (4.83e9, 0.95)}))
-    monkeypatch.setattr(model, "curve", lambda bench, runner, code: np.array([4.8e9 + (v - 1.1) * 300e6 for v in model.CURVE]))
-    monkeypatch.setattr(model, "tracking_window", lambda bench, runner: (0.7, 1.2))
-    monkeypatch.setattr(model, "lock_run", lambda bench, runner, code, vtune: (7e-10, 1.4e-10, 3.2e-13, 1e-8))
-    monkeypatch.setattr(model, "charge_run", lambda bench, runner, vtune: charge)
-    monkeypatch.setattr(model, "loads", lambda bench, runner, vtune: ({"r": 1.2e4, "c1": 3.7e-11, "c2": 6e-13}, 1.35e-13))
-    monkeypatch.setattr(model.detector, "gains", lambda found: (1.18e-4, 1.1e-4))
-
-    class Bench:
-        folder = tmp_path
-
+    bench = stand_in_fit(monkeypatch, tmp_path, 5,
+                         lambda bench, runner, code: np.array([4.8e9 + (v - 1.1) * 300e6 for v in model.CURVE]))
     seen = []
-    measured = model.fit(Bench(), SearchRunner(), lambda text: None, False, lambda code, vtune: seen.append((code, vtune)) or "run")
+    measured = model.fit(bench, SearchRunner(), lambda text: None, False, lambda code, vtune: seen.append((code, vtune)) or "run")
     assert seen == [(5, pytest.approx(1.1))]
     assert measured["beside"] == "run"
-    assert model.fit(Bench(), SearchRunner(), lambda text: None, False)["beside"] is None
+    assert model.fit(bench, SearchRunner(), lambda text: None, False)["beside"] is None
