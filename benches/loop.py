@@ -369,6 +369,8 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     # where they lie far enough apart, since the frequency of a short pre-run scatters by a few tenths of a megahertz.
     gain = slope
     detector = []
+    if first is not None and abs(float(first["time"][-1]) - stop) > prerun_step:
+        raise measure.MeasureError(f"the first pre-run ends at {float(first['time'][-1]) * 1e9:g} ns, not at {stop * 1e9:g} ns")
     free(guess, table=first)
     dip[0] = start_dip(tried[0][2], warm, tau)
     detector = [node for node in tried[0][2]["state"] if node.startswith("xtop.xpfd.") or node in ("xtop.upb", "xtop.dnb")]

@@ -52,7 +52,8 @@ Xdut up upb dn dnb en out ibias vdd 0 charge_pump
 * signoff's start file selects HSPICE compatibility, in which every point of a dc sweep is a new
 * operating point from the junction guess, and each point then fails Newton and needs source stepping.
 * Each sweep therefore runs in ngspice's own mode, where a point starts from the one before, at reltol
-* 1e-5 so that it settles where the operating points do. The mode is back before each reset, and
+* 1e-5 so that it settles where the operating points do, and then back at ngspice's default 1e-3, at
+* which the rest of the deck runs. The mode is back before each reset, and
 * ngspice reads it again only when it reads a file, hence the empty source.
 save all
 + @m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat]

@@ -261,10 +261,19 @@ def test_ten_cycles_starts_from_a_given_first_pre_run(monkeypatch):
         names.append(name)
         raise Stop
 
-    time = np.arange(0.0, 32.5e-9, 2e-12)
+    time = np.arange(0.0, 32.5e-9 + 1e-12, 2e-12)
     first = {"time": time, "tank": np.sin(2 * np.pi * 4.79e9 * time), "vtune": np.full(time.size, 0.9),
              "zero": np.full(time.size, 0.9), "state": {}}
     monkeypatch.setattr(loop, "top_run", record)
     with pytest.raises(Stop):
         loop.ten_cycles("bench", "runner", 4, 0.9, 300e6, NETWORK, warm=28e-9, first=first)
     assert names == ["prerun1"]
+
+
+def test_ten_cycles_refuses_a_first_pre_run_of_another_length(monkeypatch):
+    monkeypatch.setattr(loop, "top_run", lambda *args, **kwargs: pytest.fail("no run expected"))
+    time = np.arange(0.0, 20e-9, 2e-12)
+    first = {"time": time, "tank": np.sin(2 * np.pi * 4.79e9 * time), "vtune": np.full(time.size, 0.9),
+             "zero": np.full(time.size, 0.9), "state": {}}
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycles("bench", "runner", 4, 0.9, 300e6, NETWORK, warm=28e-9, first=first)
