@@ -86,10 +86,11 @@ def test_body_holds_the_monitor_fed_from_the_bias_block():
     assert ".lib" not in body and ".include" not in body and "m=" not in body
 
 
-def test_ramp_spans_both_thresholds_both_ways():
-    points = window.ramp(1.71)
+@pytest.mark.parametrize("vdd", [1.71, 1.89])
+def test_ramp_spans_both_thresholds_both_ways(vdd):
+    points = window.ramp(vdd)
     volts = [v for _, v in points]
-    assert min(volts) < 0.39 * 1.71 - 0.03 and max(volts) > 0.67 * 1.71 + 0.03
+    assert min(volts) < 0.41 * vdd - 0.03 and max(volts) > 0.67 * vdd + 0.03
     assert volts[0] == volts[-1] and points[2][0] < points[-1][0]
     rate = (points[2][1] - points[1][1]) / (points[2][0] - points[1][0])
     assert rate == pytest.approx(2.5e3)

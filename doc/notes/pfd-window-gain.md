@@ -1,6 +1,6 @@
 # pfd_pump bench: the oscillator gain over the tracking window
 
-The loop may sit anywhere between the tune monitor's thresholds (0.39 and 0.67 of vdd), so the reference spur must be judged with the greatest oscillator gain in that window, not with the gain at the lock point alone. The gain of a band bends over the window. At tt, band 4 gives 197 MHz/V at the low threshold, 307 MHz/V at the preset and 248 MHz/V at the high threshold, so its greatest gain lies inside the window.
+The loop may sit anywhere between the tune monitor's thresholds (0.41 and 0.67 of vdd since the low one was raised from 0.39), so the reference spur must be judged with the greatest oscillator gain in that window, not with the gain at the lock point alone. The gain of a band bends over the window. At tt, band 4 gives 197 MHz/V at the low threshold, 307 MHz/V at the preset and 248 MHz/V at the high threshold, so its greatest gain lies inside the window.
 
 ## Method
 
