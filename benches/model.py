@@ -407,7 +407,7 @@ def fit(bench, runner, log, every_band=True, beside=None):
     if not holds_lock(freq, edges):
         raise measure.MeasureError(f"the searched band {code} does not hold 4.80 GHz within the tracking window")
     for c, curve_freq in sorted(bands.items()):
-        log(f"band {c}: " + ", ".join(f"{v:.1f} V {f / 1e6:.1f} MHz" for v, f in zip(CURVE, curve_freq)))
+        log(f"band {c}: " + ", ".join(f"{v:.1f} V {f / 1e6:.4f} MHz" for v, f in zip(CURVE, curve_freq)))
     parameters = {
         "reference": REFERENCE, "ratio": RATIO,
         "band": {"vtune": list(CURVE), "freq": [float(f) for f in freq]},
