@@ -18,7 +18,7 @@ Lock is declared after four windows of 2048 reference cycles whose counts agree 
 Tracking and hold
 -----------------
 
-While locked, the tracker reads ``vt_hi`` and ``vt_lo`` through a synchronizer and a debounce. When vtune stays above the high threshold or below the low one, it steps the band by one unit towards the window's centre and then waits 60 us before its next decision. At code 0 or 15 it sets ``track_limit`` instead. With ``hold`` set it makes no new step. A step already issued still slews its bank line for about 10 us, so STATUS has a ``held`` bit that is set once ``hold`` is set and the wait after the last step has ended. An ADC capture starts on ``held``, not on ``hold``.
+While locked, the tracker reads ``vt_hi`` and ``vt_lo`` through a synchronizer and a debounce. When vtune stays above the high threshold or below the low one, it steps the band by one unit towards the window's centre and then waits 60 us before its next decision. The thresholds are fractions of vdd. ``vt_lo`` asserts below 0.41 vdd and releases above 0.43 vdd, and ``vt_hi`` asserts above 0.67 vdd and releases below 0.65 vdd, so the window runs from 0.734 to 1.207 V at tt and is narrowest at ss_hot, 0.697 to 1.146 V (monitor preset bench). One unit moves the lock point by about 0.25 V, at most 0.55 of the window (vco bench at ss_hot and ff_cold), so a step always lands inside it. At code 0 or 15 it sets ``track_limit`` instead. With ``hold`` set it makes no new step. A step already issued still slews its bank line for about 10 us, so STATUS has a ``held`` bit that is set once ``hold`` is set and the wait after the last step has ended. An ADC capture starts on ``held``, not on ``hold``.
 
 Cases for the bench
 -------------------

@@ -20,10 +20,11 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
-| Bandwidth (open-loop unity-gain crossover) over the bands that hold lock and the tracking window | 1.42 to 2.25 MHz | 1.25 to 2.03 MHz | 1.47 to 2.42 MHz | 1.2 to 3 MHz | model bench, make test (model) |
-| Bandwidth at the lock points | 2.03 MHz (band 3), 2.14 MHz (band 4) | 1.91, 1.89 MHz | 2.32 MHz (band 4), 1.79 MHz (band 5) | 2.0 MHz nominal | model bench, make test (model) |
+| Bandwidth (open-loop unity-gain crossover) over the bands that hold lock and the tracking window | 1.56 to 2.25 MHz | 1.36 to 2.03 MHz | 1.61 to 2.42 MHz | 1.2 to 3 MHz | model bench, signoff sim at tt and ss_hot with the monitor's low threshold at 0.41 vdd; ff_cold by closed form (see below), its greatest from make test |
+| Bandwidth at the lock points | 2.04 MHz (band 3), 2.14 MHz (band 4) | 1.90, 1.89 MHz | 2.32 MHz (band 4), 1.79 MHz (band 5) | 2.0 MHz nominal | model bench, signoff sim at tt and ss_hot; ff_cold from make test (model) |
+| Least bandwidth at the worst of the pfd_pump bench's 10 seeds | 1.46 MHz | 1.29 MHz | 1.51 MHz | our aim, at least 1.26 MHz | closed form (see below) |
 | Closed-loop -3 dB and peaking at the lock points | 2.98 MHz, 1.06 dB; 3.17 MHz, 1.02 dB | 2.85 MHz, 0.88 dB; 2.82 MHz, 0.89 dB | 3.39 MHz, 1.21 dB; 2.55 MHz, 1.47 dB | printed only | model bench, make test (model) |
-| Phase margin, least | 67.6° | 67.5° | 65.5° | at least 55° | model bench, make test (model) |
+| Phase margin, least | 67.6° | 67.5° | 66.3° | at least 55° | model bench, signoff sim at tt and ss_hot; ff_cold by closed form |
 | Detector and pump gain near lock, model bench against pfd_pump bench (one method) | 118.6 and 118.8 uA | 97.0 and 97.2 uA | 143.5 and 143.6 uA | within 2 % of each other | model bench, make test; pfd_pump bench's nominal run, signoff sim of the day before the charge run's reset |
 | Settling time after a 1 ns feedback error, to within 50 ps | 1.20 us | 1.46 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
 | Phase error held over the last 1 us | 8.1 ps | 5.0 ps | 3.3 ps | at most 25 ps | settling run |
@@ -35,7 +36,7 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 | Supply power in lock | 13.0 mW | 12.4 mW | 14.5 mW | at most 36 mW (tt) | ten-cycle run |
 | Move of the twins' correction with vtune 5 mV off the pre-run's value | 0.31 % | | | our own row, at most 5 % | ten-cycle runs at tt |
 
-The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.206 V at tt, 0.665 to 1.146 V at ss_hot, 0.734 to 1.267 V at ff_cold) and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The least bandwidth, 1.249 MHz at ss_hot (band 3 at vt_lo, 175 MHz/V), leaves 4.1 % above the limit, under the 10 % we aim at. No segment count of the filter resistor gives both that margin and the nominal 2.0 MHz within 10 % at the tt lock points, so the margin is listed in `signoff/pending`.
+The model bench reads the tune monitor's thresholds in its own run (0.734 to 1.207 V at tt, 0.697 to 1.146 V at ss_hot) and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The least bandwidth is 1.364 MHz at ss_hot (band 3 at vt_lo, 191 MHz/V). The monitor's low threshold was raised from 0.39 to 0.41 vdd so that the pfd_pump bench's weakest detector seed still crosses over 5 % above the limit (doc/notes/monitor-low-threshold.md). The worst-seed figures and the ff_cold figures come from the model's own loop gain with each seed's detector gain and window, on the model bench's parameters, since the model bench was run at tt and ss_hot only (signoff sim, 2026-12-24, schematic). The seeds' windows there are the clean-clone run's, moved by the nominal move of vt_lo at their corner, and the per-seed rows of the pfd_pump bench judge them directly.
 
 | Block figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -52,7 +53,8 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 | Least over greatest local gain over 0.7 to 1.2 V, least band | 0.74 | 0.78 | 0.64 | our own row, at least 0.5 | vco bench, make test |
 | Supply pushing at DC (vtune held) and for 10 MHz on vdd (vtune held by the filter), and the latter over the lock-point gain | -537 and +27 MHz/V, 0.09 | -553 and +38 MHz/V, 0.14 | -450 and +24 MHz/V, 0.08 | our own row, at most 0.5 | vco bench, make test |
 | Lines that move in a one-unit step (7 to 8, 8 to 7, 3 to 4, 4 to 3) | 1 in each | 1 in each | 1 in each | our own row, exactly 1 | vco bench, make test |
-| Lock point's move for one bank step as the tracker makes it, over the monitor's window | 0.49 | 0.53 | 0.49 | our own row, at most 0.7 | vco bench, make test |
+| Lock point's move for one bank step as the tracker makes it, over the monitor's window | 0.49 | 0.54 | 0.50 | our own row, at most 0.7 | vco bench, signoff sim at ss_hot and ff_cold with the low threshold at 0.41 vdd; tt from make test, with the low threshold at 0.39 vdd |
+| Tune monitor: vtune at which vt_lo and vt_hi assert (0.41 and 0.67 vdd), and the window between | 0.734, 1.207 V; 0.473 V | 0.697, 1.146 V; 0.449 V | 0.770, 1.267 V; 0.497 V | our own rows: 0.62 to 0.80 V, 1.1 to 1.3 V, window at least 0.4 V | monitor_preset bench, signoff sim |
 | Peak gate voltage of the tuning devices, with the pump at its floor | 1.73 V | 1.63 V | 1.82 V | our own row, at most 1.95 V | vco bench, make test |
 | Start-up margin of the tail | 3.21 | 2.28 | 3.77 | our own row, at least 2 | vco bench, make test |
 | Start-up margin with the tank's MOS capacitors on NQS models, least over bands and vtune | 3.00 | 2.13 | 3.52 | our own row, at least 2 | vco_nqs bench (make stress) |
