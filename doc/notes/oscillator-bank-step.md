@@ -21,3 +21,5 @@ At tt, ss_hot and ff_cold every one of the four steps moves exactly one line, an
 | ff_cold | 0.734 to 1.267 V | 4 (1.051 V), 5 (0.812 V) | 0.262 V | 0.49 |
 
 The figures come from the schematic, at ss_hot and ff_cold from `signoff sim` of the vco bench (build/work/vco/new_ss_hot and new_ff_cold) and at tt from build/work/vco/new_tt, read as the pushing note describes. The moves in the table were read by the bench's code from those runs' files after the change of reading, without a new simulation.
+
+The monitor's low threshold has since moved from 0.39 to 0.41 vdd (see the note on the monitor's low threshold). The vco bench then read a window of 0.697 to 1.146 V at ss_hot with a largest move of 0.245 V, a share of 0.545, and 0.770 to 1.267 V at ff_cold with 0.250 V, a share of 0.504 (signoff sim, schematic, 2026-12-24). tt was not rerun.
