@@ -221,12 +221,20 @@ def band_curves(bench, runner, codes):
 def beyond(bands, code, edges, found=None):
     """The next band on each side of code that is still to be measured, if the band before it holds lock
     and the band's search reading does not already place it clear of the target (see far_off)."""
+    return outward(bands, code, lambda freq: holds_lock(freq, edges),
+                   lambda reach, inner: far_off((found or {}).get(reach), inner, edges))
+
+
+def outward(bands, code, holds, clear):
+    """The next band on each side of code past the bands that hold lock, where it is still to be measured
+    and clear(band, inner) does not rule it out from its measured neighbour inner. holds and clear take a
+    band's readings in whatever form the bench keeps them, so the model and pfd_pump benches pick alike."""
     wanted = []
     for direction in (-1, 1):
         reach = code
-        while reach in bands and holds_lock(bands[reach], edges):
+        while reach in bands and holds(bands[reach]):
             reach += direction
-        if 0 <= reach < 16 and reach not in bands and not far_off((found or {}).get(reach), bands[reach - direction], edges):
+        if 0 <= reach < 16 and reach not in bands and not clear(reach, bands[reach - direction]):
             wanted.append(reach)
     return wanted
 
@@ -242,12 +250,20 @@ def far_off(reading, inner, edges):
     return bool(ends.min() > TARGET + CLEAR or ends.max() < TARGET - CLEAR)
 
 
-def more_curves(bench, runner, bands, code, edges, found=None):
-    """The bands measured so far with their neighbours out to the first on each side that can't hold lock."""
+def lock_bands(bands, code, holds, clear, run):
+    """The bands measured so far with their neighbours out to the first on each side that can't hold lock,
+    run(codes) measuring the bands that are still wanted."""
     bands = dict(bands)
-    while wanted := beyond(bands, code, edges, found):
-        bands.update(band_curves(bench, runner, wanted))
+    while wanted := outward(bands, code, holds, clear):
+        bands.update(run(wanted))
     return bands
+
+
+def more_curves(bench, runner, bands, code, edges, found=None):
+    """The band curves measured so far with their neighbours out to the first on each side that can't hold lock."""
+    return lock_bands(bands, code, lambda freq: holds_lock(freq, edges),
+                      lambda reach, inner: far_off((found or {}).get(reach), inner, edges),
+                      lambda codes: band_curves(bench, runner, codes))
 
 
 # oscillator at the lock point: divider delay, reference buffer delay and the tank's capacitance on vtune

@@ -4,12 +4,16 @@ import os
 import pathlib
 import subprocess
 import sys
+from time import monotonic
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import decks  # noqa: E402
 import detector  # noqa: E402
+import loop_model  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
 import window  # noqa: E402
 from measure import printed  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -31,8 +35,9 @@ BUFFER = "sky130_fd_sc_hd__buf_4"
 TARGET_HZ = 4.8e9
 BANDS = 16
 PROBE_BANDS = (4, 10)
-# Two copies of the lock band run POINT_V apart through the preset and the two thresholds, so each
-# difference is a point gain there and what is left of the settling cancels in it.
+# One copy of a band runs POINT_V below, above and below again each of the preset and the two thresholds.
+# Two copies stepped POINT_V apart read a point gain off by up to 100 MHz/V in a mismatch sample, since
+# each oscillator instance draws its own mismatch and their frequencies differ by a few MHz.
 POINT_V = 0.05
 # The oscillator runs at 8 ps, and every frequency is mapped onto what trap reads at 4 ps, the step of
 # 50 a cycle that the figures were set at. Against a run at 4 ps (tt sample 5 and ff_cold sample 1) the
@@ -42,7 +47,7 @@ OSC_STEP = 8e-12
 MAPPED_STEP = 4e-12
 # The tail's amplitude loop takes about 15 ns to bring the swing and the frequency to rest at the three
 # sign-off corners, and before that the frequency reads up to 130 MHz off at ff_cold. Every frequency and
-# load is therefore read after OSC_SETTLE, and the copies step their vtune only once the swing has settled.
+# load is therefore read after OSC_SETTLE, and vtune steps only once the swing has settled.
 # At ss and -40 C, a crossing outside CI, the swing comes to rest only after about 26 ns (model bench), and
 # these readings are not checked for rest, so this bench's lock band and gain there may be off by a band.
 OSC_SETTLE = 16e-9
@@ -56,6 +61,7 @@ PROBE_SETTLE = 6e-9
 # so a near tie is settled by two measured bands.
 NEIGHBOUR_MARGIN = 2e6
 KICK_A = 2e-3
+CHAIN_NODES = ("clk0", "q0", "div4", "div8", "fb")
 # Both runs start with the detector's flip-flops reset. Left to the operating point, the flip-flops can
 # settle with dn held (tt sample 6). The pump's dump node then sits near vdd, and until it has come back
 # (about 100 ns) every up pulse carries extra charge out of the up source's drain, so the first lags of the
@@ -249,6 +255,56 @@ def lock_point(levels, freqs, gains, target):
     return at, hermite(levels, freqs, gains, at)[1]
 
 
+def loop_points(holding, levels):
+    """(band, label, vtune, point gain) at which the loop is judged: for each band that holds lock its lock
+    point and both thresholds, and the least and greatest gain between them where either passes both
+    thresholds' gains by more than the model bench's INSIDE."""
+    points = []
+    for code, reading in sorted(holding.items()):
+        freqs, gains = reading["freqs"], reading["gains"]
+        lock_v, kvco = lock_point(levels, freqs, gains, TARGET_HZ)
+        points += [(code, "lock", lock_v, kvco), (code, "vt_lo", levels[1], gains[1]), (code, "vt_hi", levels[2], gains[2])]
+        grid = np.linspace(min(levels), max(levels), 200)
+        slopes = np.array([hermite(levels, freqs, gains, at)[1] for at in grid])
+        ends = (gains[1], gains[2])
+        if slopes.min() < (1 - model.INSIDE) * min(ends):
+            points.append((code, "least", float(grid[np.argmin(slopes)]), float(slopes.min())))
+        if slopes.max() > (1 + model.INSIDE) * max(ends):
+            points.append((code, "greatest", float(grid[np.argmax(slopes)]), float(slopes.max())))
+    return points
+
+
+def loop_parameters(lock, found, gain, icp, filter_values, load):
+    """The model's parameters from this run's own figures. The loop gain reads neither the band curve nor
+    the leak's offset, and the band is the Hermite curve through the lock band's levels so that the model's
+    checks pass on it."""
+    levels = lock["levels"]
+    grid = np.linspace(min(levels), max(levels), 9)
+    band = [hermite(levels, lock["freqs"], lock["gains"], at)[0] for at in grid]
+    return {"reference": REFERENCE_HZ, "ratio": decks.RATIO,
+            "band": {"vtune": [float(v) for v in grid], "freq": band},
+            "kvco": lock["kvco"], "vtune_load": load, "vtune_leak": [0.0, 0.0],
+            "detector_gain": gain,
+            "detector_charge": {"lag": [float(x) for x in found["lag"]], "charge": [float(q) for q in found["charge"]]},
+            "pump_current": icp, "reset_pulse": found["reset_pulse"], "filter": filter_values,
+            "divider_delay": lock["divider_delay"]}
+
+
+def seed_loop(parameters, points):
+    """Bandwidth (Hz) and phase margin (deg) at each point through the model's loop gain, with the least
+    and greatest bandwidth and the least margin over them."""
+    if len(points) == 0:
+        raise MeasureError("no band holds 4.80 GHz inside the window, so the loop has no point to judge")
+    rows = []
+    for code, label, vtune, kvco in points:
+        bandwidth, margin = loop_model.bandwidth_and_margin(parameters, kvco=kvco)
+        if not (math.isfinite(bandwidth) and math.isfinite(margin)):
+            raise MeasureError(f"band {code} at {label} gives no finite bandwidth and margin")
+        rows.append({"code": code, "label": label, "vtune": vtune, "kvco": kvco, "bandwidth": bandwidth, "margin": margin})
+    bandwidths = [row["bandwidth"] for row in rows]
+    return rows, min(bandwidths), max(bandwidths), min(row["margin"] for row in rows)
+
+
 # ngspice
 
 class Bench:
@@ -266,23 +322,29 @@ class Bench:
             lines += [".control", control, ".endc"]
         deck = "\n".join(lines + [".end", ""])
         (self.folder / f"{name}.sp").write_text(deck)
+        began = monotonic()
         with open(self.folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        returncode = os.waitstatus_to_exitcode(status)
+        with open(self.folder / "run_times.log", "a") as times:
+            print(f"{name}: {monotonic() - began:.1f} s, CPU {usage.ru_utime + usage.ru_stime:.1f} s", file=times)
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         # a failed step of the operating-point search is only a warning, since the next method may converge
         failed = [line for line in text.splitlines()
                   if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line
                   or ("failed" in line.lower() and not line.startswith(("Warning", "Note")))]
-        if done.returncode != 0 or failed:
-            raise MeasureError(f"ngspice failed on {name}.sp ({failed[0] if failed else done.returncode}), see {name}.log")
+        if returncode != 0 or failed:
+            raise MeasureError(f"ngspice failed on {name}.sp ({failed[0] if failed else returncode}), see {name}.log")
         return text
 
     def table(self, name, count):
         return measure.read_columns(self.folder / name, count)
 
 
-def oscillator_deck(bench, instances):
-    """One oscillator level with its bias and loads for each (band code, tuning source) pair."""
+def oscillator_deck(bench, instances, chain=False):
+    """One oscillator level with its bias and loads for each (band code, tuning source) pair, and with chain
+    the rest of the divider on the first, into the detector as the model bench loads it."""
     lines = [f".include \"{bench.root}/blocks/oscillator.spice\"", "Vvdd vdd 0 {vdd}"]
     for k, (code, tune) in enumerate(instances):
         bands = " ".join(f"band{i}_{k}" for i in range(4))
@@ -299,19 +361,35 @@ def oscillator_deck(bench, instances):
                   # a 100 ps current pulse starts the tank without a DC current in the coil
                   f"Ikick{k} outn{k} outp{k} pulse(0 {KICK_A} 10p 20p 20p 100p 1)"]
         lines += [f"Vband{i}_{k} bandsrc{i}_{k} 0 {levels[i]}\nRband{i}_{k} bandsrc{i}_{k} band{i}_{k} 1k" for i in range(4)]
+    if chain:
+        edge = detector.EDGE
+        lines += ["Xsecond0 q0 div4 div4b vdd 0 tspc_div2", "Xthird0 div4 div8 div8b vdd 0 tspc_div2",
+                  "Xdivider0 div8 fb vdd 0 div4", "Cw_fb fb 0 10f",
+                  f"Vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} {edge:.6g} {edge:.6g} {PERIOD / 2 - edge:.6g} {PERIOD:.6g})",
+                  f"Rref ref_source ref {detector.SOURCE_OHMS}", f"Xref ref 0 0 vdd vdd refin {BUFFER}",
+                  "Xpfd refin fb up upb dn dnb vdd 0 pfd"]
     return "\n".join(lines)
 
 
-def free_running(bench, name, instances, stop):
+def free_running(bench, name, instances, stop, chain=False):
+    """Time, and for each instance its differential output and tuning current; with chain also the divider's
+    nodes of the first instance under the names that decks.divider_delay reads."""
     count = len(instances)
     vectors = " ".join(f"v(outp{k}) v(outn{k}) i(vtune{k})" for k in range(count))
+    if chain:
+        vectors += " " + " ".join(f"v({node})" for node in CHAIN_NODES)
     # KLU took a quarter off the band run of tt sample 1 with the same readings
     control = "\n".join(["option method=trap", "option klu", f"save {vectors}",
                          f"tran {OSC_STEP:.3g} {stop:.4g} 0 {OSC_STEP:.3g}",
                          "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {vectors}"])
-    bench.run(name, oscillator_deck(bench, instances), control)
-    data = bench.table(f"{name}.txt", 1 + 3 * count)
-    return data[0], [(data[1 + 3 * k] - data[2 + 3 * k], data[3 + 3 * k]) for k in range(count)]
+    bench.run(name, oscillator_deck(bench, instances, chain), control)
+    data = bench.table(f"{name}.txt", 1 + 3 * count + (len(CHAIN_NODES) if chain else 0))
+    waves = [(data[1 + 3 * k] - data[2 + 3 * k], data[3 + 3 * k]) for k in range(count)]
+    if not chain:
+        return data[0], waves
+    table = {"time": data[0], "outp": data[1], "outn": data[2]}
+    table |= {name: data[1 + 3 * count + j] for j, name in enumerate(("clk", "div2", "div4", "div8", "fb"))}
+    return data[0], waves, table
 
 
 def frequency_read(time, wave, start, stop):
@@ -325,50 +403,87 @@ def probe_bands(bench):
     return [frequency_read(time, wave, PROBE_SETTLE, stop) for wave, _ in waves]
 
 
-def band_points(bench, code, levels):
-    """Frequency and point gain of a band at each level, and the tank's load on vtune from the first step."""
-    windows = schedule(levels)[1]
-    copies = [(code, staircase(levels, -POINT_V / 2)), (code, staircase(levels, POINT_V / 2))]
-    time, waves = free_running(bench, f"osc_band{code:02d}", copies, windows[-1][1])
-    freqs, gains = [], []
-    for start, stop in windows:
-        low, high = (frequency_read(time, wave, start, stop) for wave, _ in waves)
-        freqs.append((low + high) / 2)
-        gains.append((high - low) / POINT_V)
+def point_levels(levels):
+    """The staircase of one copy: each level POINT_V / 2 below, above and below again."""
+    return [level + side * POINT_V / 2 for level in levels for side in (-1, 1, -1)]
+
+
+def point_readings(readings):
+    """Frequency and point gain at each level from the three readings of point_levels. The two readings
+    below flank the one above in time, so a drift that runs straight in time cancels in their mean."""
+    readings = np.asarray(readings, dtype=float)
+    if readings.ndim != 1 or readings.size == 0 or readings.size % 3 or not np.all(np.isfinite(readings)):
+        raise MeasureError("a band needs three finite readings at each level")
+    below, above = (readings[0::3] + readings[2::3]) / 2, readings[1::3]
+    return [float(f) for f in (below + above) / 2], [float(g) for g in (above - below) / POINT_V]
+
+
+def band_points(bench, code, levels, chain=False):
+    """Frequency and point gain of a band at each level, the tank's load on vtune from the step between the
+    first two levels and, with chain, the divider's delay."""
+    staircase_levels = point_levels(levels)
+    windows = schedule(staircase_levels)[1]
+    found = free_running(bench, f"osc_band{code:02d}", [(code, staircase(staircase_levels, 0.0))], windows[-1][1], chain)
+    time, ((wave, current),) = found[:2]
+    freqs, gains = point_readings([frequency_read(time, wave, start, stop) for start, stop in windows])
 
     # ngspice's source current flows into vtune, so the tank's charge rises as it falls
-    moved = levels[1] - levels[0]
-    load = -np.sign(moved) * np.mean([step_load(time, current, windows[0], windows[1], abs(moved))
-                                      for _, current in waves])
-    return freqs, gains, float(load)
+    moved = staircase_levels[3] - staircase_levels[2]
+    load = -np.sign(moved) * step_load(time, current, windows[2], windows[3], abs(moved))
+    reading = {"code": code, "freqs": freqs, "gains": gains, "load": float(load)}
+    if chain:
+        reading["divider_delay"] = decks.divider_delay(found[2], bench.vdd)
+    return reading
+
+
+def holds_lock(reading):
+    """Whether the target lies between a band's frequencies at the two thresholds."""
+    low, high = reading["freqs"][1:3]
+    return bool(min(low, high) <= TARGET_HZ <= max(low, high))
+
+
+def clear_of_target(code, inner, bands, probes):
+    """Whether band code misses the target at both thresholds by more than the model bench's CLEAR, with its
+    measured neighbour inner moved by the band step that the probes predict."""
+    step = band_frequency(bands, probes, code) - band_frequency(bands, probes, inner["code"])
+    ends = np.asarray(inner["freqs"][1:3]) + step
+    return bool(ends.min() > TARGET_HZ + model.CLEAR or ends.max() < TARGET_HZ - model.CLEAR)
 
 
 def oscillator_lock(bench, thresholds):
     """Lock band, the band's frequency and point gain at the preset and the two thresholds, the lock point
-    and its gain, and the tank's load on vtune. Each step goes to oscillator_steps.log in the run folder."""
+    and its gain, the tank's load on vtune, the divider's delay, and the readings of every band that holds
+    4.80 GHz inside the window. Each step goes to oscillator_steps.log in the run folder."""
     levels = [PRESET_V, thresholds[0], thresholds[1]]
     with open(bench.folder / "oscillator_steps.log", "w") as steps:
         probes = probe_bands(bench)
         print(", ".join(f"band {c}: {f / 1e6:.1f} MHz" for c, f in zip(PROBE_BANDS, probes)), file=steps)
 
-        # band nearest the target at the preset, checked against its neighbour
-        measured = {}
-
-        def points(band):
-            measured[band] = band_points(bench, band, levels)
-            freqs, gains, load = measured[band]
+        def points(band, chain=False):
+            reading = band_points(bench, band, levels, chain)
             print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f} MHz and {g / 1e6:.1f} MHz/V at {v:.4f} V"
-                                               for v, f, g in zip(levels, freqs, gains))
-                  + f", {load * 1e15:.1f} fF on vtune", file=steps)
+                                               for v, f, g in zip(levels, reading["freqs"], reading["gains"]))
+                  + f", {reading['load'] * 1e15:.1f} fF on vtune", file=steps)
+            return reading
 
+        # band nearest the target at the preset, checked against its neighbour
         code = nearest_band(PROBE_BANDS, probes, TARGET_HZ)
-        points(code)
-        other = nearer_neighbour(code, measured[code][0][0], TARGET_HZ, PROBE_BANDS, probes, NEIGHBOUR_MARGIN)
+        measured = {code: points(code, chain=True)}
+        delay = measured[code]["divider_delay"]
+        print(f"divider delay {delay * 1e12:.1f} ps in band {code}", file=steps)
+        other = nearer_neighbour(code, measured[code]["freqs"][0], TARGET_HZ, PROBE_BANDS, probes, NEIGHBOUR_MARGIN)
         if other != code:
-            points(other)
-            code = min(measured, key=lambda band: abs(measured[band][0][0] - TARGET_HZ))
+            measured[other] = points(other)
+            code = min(measured, key=lambda band: abs(measured[band]["freqs"][0] - TARGET_HZ))
 
-        freqs, gains, load = measured[code]
+        # every band that holds lock, picked outward from the lock band as the model bench picks its curves
+        measured = model.lock_bands(measured, code, holds_lock,
+                                    lambda reach, inner: clear_of_target(reach, inner, PROBE_BANDS, probes),
+                                    lambda codes: {band: points(band) for band in codes})
+        holding = {band: reading for band, reading in measured.items() if holds_lock(reading)}
+        print(f"bands holding lock: {', '.join(str(band) for band in sorted(holding)) or 'none'}", file=steps)
+
+        freqs, gains, load = (measured[code][key] for key in ("freqs", "gains", "load"))
         try:
             lock_v, kvco = lock_point(levels, freqs, gains, TARGET_HZ)
         except MeasureError:
@@ -384,7 +499,7 @@ def oscillator_lock(bench, thresholds):
             raise MeasureError(f"band {code} gives a load of {load:g} F on vtune")
         print(f"lock in band {code} at {lock_v:.4f} V, {kvco / 1e6:.1f} MHz/V", file=steps)
     return {"code": code, "levels": levels, "freqs": freqs, "gains": gains, "lock_v": lock_v, "kvco": kvco,
-            "tank_load": load}
+            "tank_load": load, "divider_delay": delay, "holding": holding}
 
 
 def thresholds(bench):
@@ -537,6 +652,12 @@ def main():
     icp = (up_ua + down_ua) / 2 * 1e-6
     load = lock["tank_load"] + pump_ff * 1e-15
 
+    # filter values and the other loads on vtune from the model bench's own AC run
+    shared = decks.Bench("blocks/oscillator.spice", "build/model")
+    filter_values, others = model.loads(shared, decks.Runner(shared, 1), at)
+    with open(bench.folder / "run_times.log", "a") as times:
+        print(f"loads: {shared.times['loads']:.1f} s, CPU {shared.cpu['loads']:.1f} s", file=times)
+
     # gains from the charge into a held vtune, the one method of the detector benches
     found, (width_up, width_dn), offset = held_charges(bench, at)
     gain_near, gain_wide = detector.gains(found)
@@ -559,6 +680,15 @@ def main():
     # anywhere in the window and the gain peaks inside it.
     spur_kvco, spur_at = greatest_gain(lock["levels"], lock["freqs"], lock["gains"])
     spur = measure.spur_dbc(spur_kvco, ripple, REFERENCE_HZ)
+
+    # the loop through the model's loop gain, at every band that holds lock
+    loop_load = lock["tank_load"] + others
+    parameters = loop_parameters(lock, found, gain_near, icp, filter_values, loop_load)
+    rows, least, greatest, margin = seed_loop(parameters, loop_points(lock["holding"], lock["levels"]))
+    with open(bench.folder / "loop_points.log", "w") as log:
+        for row in rows:
+            print(f"band {row['code']} {row['label']} at {row['vtune']:.4f} V: {row['kvco'] / 1e6:.1f} MHz/V, "
+                  f"{row['bandwidth'] / 1e6:.4f} MHz, {row['margin']:.2f} deg", file=log)
 
     figures = {
         "static_error_ps": worst_magnitude(static) * 1e12,
@@ -585,6 +715,15 @@ def main():
         "pulse_dn_ps": width_dn * 1e12,
         "static_edge_low_ps": static[1] * 1e12,
         "static_edge_high_ps": static[2] * 1e12,
+        "loop_bands": len(lock["holding"]),
+        "divider_delay_ps": lock["divider_delay"] * 1e12,
+        "loop_load_ff": loop_load * 1e15,
+        "filter_r_kohm": filter_values["r"] / 1e3,
+        "filter_c1_pf": filter_values["c1"] * 1e12,
+        "filter_c2_pf": filter_values["c2"] * 1e12,
+        "bandwidth_least_mhz": least / 1e6,
+        "bandwidth_greatest_mhz": greatest / 1e6,
+        "phase_margin_least_deg": margin,
     }
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -595,6 +734,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, KeyError, OSError) as error:
+    except (MeasureError, decks.SimulationError, KeyError, OSError) as error:
         print(f"pfd_pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

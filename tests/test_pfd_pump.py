@@ -358,3 +358,185 @@ def test_filter_runs_print_at_the_step_under_their_ceiling():
     lines = str(caught.value).splitlines()
     assert lines.count("tran 3e-12 2.1e-08 0 4e-12") == 2
     assert pfd_pump.STEP <= pfd_pump.FILTER_CEILING < 5e-12
+
+
+# seed loop
+
+def closed_form(detector_gain, kvco, resistance, c1, delay):
+    """Crossover (Hz) and margin (deg) of Kd Kv / (N s) (R + 1 / (s C1)) exp(-s delay)."""
+    k = detector_gain * kvco / 32
+    omega = np.sqrt(((k * resistance) ** 2 + np.sqrt((k * resistance) ** 4 + 4 * (k / c1) ** 2)) / 2)
+    return omega / (2 * np.pi), np.degrees(np.arctan(omega * resistance * c1) - omega * delay)
+
+
+def parameters(detector_gain=100e-6, divider_delay=700e-12):
+    lags = [-100e-12, 0.0, 100e-12]
+    return {"reference": 150e6, "ratio": 32, "kvco": 250e6, "vtune_load": 0.0, "vtune_leak": [0.0, 0.0],
+            "band": {"vtune": [0.5, 0.8, 1.0, 1.3], "freq": [4.6e9, 4.7e9, 4.8e9, 4.9e9]},
+            "detector_gain": detector_gain, "pump_current": 110e-6, "reset_pulse": 600e-12,
+            "detector_charge": {"lag": lags, "charge": [detector_gain * lag for lag in lags]},
+            # C2 so small that the filter is R and C1 alone
+            "filter": {"r": 12.7e3, "c1": 37e-12, "c2": 1e-18}, "divider_delay": divider_delay}
+
+
+def test_seed_loop_matches_the_closed_form():
+    delay = 0.5 / 150e6 + 700e-12
+    for gain, kvco in ((100e-6, 250e6), (91e-6, 175e6), (200e-6, 250e6)):
+        rows, least, greatest, margin = pfd_pump.seed_loop(parameters(gain), [(3, "vt_lo", 0.66, kvco)])
+        bandwidth, expected = closed_form(gain, kvco, 12.7e3, 37e-12, delay)
+        assert least == greatest == rows[0]["bandwidth"]
+        assert least == pytest.approx(bandwidth, rel=1e-4)
+        assert margin == pytest.approx(expected, abs=0.01)
+    # 1.613 MHz and 75.8 deg with 100 uA and 250 MHz/V, 3.2 MHz at twice the gain
+    assert closed_form(100e-6, 250e6, 12.7e3, 37e-12, delay)[0] == pytest.approx(1.613e6, rel=1e-3)
+    assert closed_form(200e-6, 250e6, 12.7e3, 37e-12, delay)[0] == pytest.approx(3.18e6, rel=1e-2)
+
+
+def test_seed_loop_counts_the_divider_delay():
+    _, _, _, with_delay = pfd_pump.seed_loop(parameters(), [(4, "lock", 0.9, 250e6)])
+    _, _, _, without = pfd_pump.seed_loop(parameters(divider_delay=0.0), [(4, "lock", 0.9, 250e6)])
+    bandwidth = closed_form(100e-6, 250e6, 12.7e3, 37e-12, 0.0)[0]
+    assert without - with_delay == pytest.approx(np.degrees(2 * np.pi * bandwidth * 700e-12), abs=0.01)
+
+
+def test_seed_loop_picks_the_worst_in_both_orders():
+    points = [(3, "vt_lo", 0.66, 175e6), (4, "lock", 0.86, 270e6), (4, "greatest", 0.99, 290e6)]
+    expected = [closed_form(100e-6, kvco, 12.7e3, 37e-12, 0.5 / 150e6 + 700e-12) for *_, kvco in points]
+    for order in (points, points[::-1]):
+        rows, least, greatest, margin = pfd_pump.seed_loop(parameters(), order)
+        assert least == pytest.approx(expected[0][0], rel=1e-4)
+        assert greatest == pytest.approx(expected[2][0], rel=1e-4)
+        # the margin falls as the crossover moves up into the delay
+        assert margin == pytest.approx(min(m for _, m in expected), abs=0.01)
+        assert [row["label"] for row in rows] == [p[1] for p in order]
+
+
+def test_seed_loop_refuses_missing_or_garbled_inputs():
+    with pytest.raises(MeasureError):
+        pfd_pump.seed_loop(parameters(), [])
+    for kvco in (0.0, -175e6, float("nan")):
+        with pytest.raises(MeasureError):
+            pfd_pump.seed_loop(parameters(), [(3, "vt_lo", 0.66, kvco)])
+    for key, value in (("detector_gain", None), ("detector_gain", float("nan")), ("divider_delay", -1e-12),
+                       ("filter", {"r": 12.7e3, "c1": 37e-12}), ("vtune_load", "fF")):
+        garbled = parameters()
+        if value is None:
+            del garbled[key]
+        else:
+            garbled[key] = value
+        with pytest.raises(MeasureError):
+            pfd_pump.seed_loop(garbled, [(3, "vt_lo", 0.66, 175e6)])
+
+
+def reading(code, shift=0.0):
+    levels = LEVELS
+    return {"code": code, "freqs": [curve(v) + shift for v in levels], "gains": [slope(v) for v in levels], "load": 300e-15}
+
+
+def test_holds_lock_between_the_thresholds():
+    # curve() runs from 4.6 GHz at 0.70 V to 4.701 GHz at 1.21 V
+    assert pfd_pump.holds_lock(reading(4, 4.8e9 - curve(0.9)))
+    assert not pfd_pump.holds_lock(reading(4, 4.8e9 - curve(0.69)))
+    assert not pfd_pump.holds_lock(reading(4, 4.8e9 - curve(1.22)))
+    falling = reading(4, 4.8e9 - curve(0.9))
+    falling["freqs"] = [falling["freqs"][0], falling["freqs"][2], falling["freqs"][1]]
+    assert pfd_pump.holds_lock(falling)
+    with pytest.raises(KeyError):
+        pfd_pump.holds_lock({"gains": [1, 2, 3]})
+
+
+def test_clear_of_target_moves_the_neighbour_by_the_predicted_step():
+    probes = (bank_frequency(4), bank_frequency(10))
+    step_up = bank_frequency(5) - bank_frequency(4)
+    # band 4 spans 4.75 to 4.851 GHz over the window, so band 5 misses from below by 4.75 GHz + step
+    inner = reading(4, 4.75e9 - curve(0.70))
+    assert pfd_pump.clear_of_target(5, inner, (4, 10), probes) == (4.75e9 + step_up > 4.82e9)
+    assert not pfd_pump.clear_of_target(3, inner, (4, 10), probes)
+    low = reading(4, 4.79e9 - curve(1.21))
+    assert pfd_pump.clear_of_target(3, low, (4, 10), probes)
+    assert not pfd_pump.clear_of_target(5, low, (4, 10), probes)
+
+
+def test_lock_bands_walk_out_to_the_first_band_that_cannot_hold():
+    probes = (bank_frequency(4), bank_frequency(10))
+    # Band 4 spans 4.742 to 4.894 GHz over the window and the steps are about 60 MHz, so bands 3 and 4
+    # hold 4.80 GHz, band 5 starts 4 MHz above it and band 2 ends 23 MHz below it.
+    offsets = {code: bank_frequency(code) - bank_frequency(4) for code in range(16)}
+    every = {code: reading(code, 4.742e9 - curve(0.70) + offsets[code]) for code in range(16)}
+    assert [c for c in range(16) if pfd_pump.holds_lock(every[c])] == [3, 4]
+    ran = []
+
+    def run(codes):
+        ran.append(sorted(codes))
+        return {code: every[code] for code in codes}
+
+    found = pfd_pump.model.lock_bands({4: every[4]}, 4, pfd_pump.holds_lock,
+                                      lambda reach, inner: pfd_pump.clear_of_target(reach, inner, (4, 10), probes), run)
+    assert sorted(found) == [3, 4, 5]
+    assert ran == [[3, 5]]
+    found = pfd_pump.model.lock_bands({3: every[3]}, 3, pfd_pump.holds_lock, lambda reach, inner: False, run)
+    assert sorted(found) == [2, 3, 4, 5]
+
+
+def test_loop_points_at_the_lock_point_thresholds_and_an_inner_peak():
+    def peaked(v):
+        return 4.8e9 + 300e6 * (v - 0.95) - 400e6 * (v - 0.95) ** 3 / 3
+
+    def peaked_slope(v):
+        return 300e6 - 400e6 * (v - 0.95) ** 2
+
+    holding = {4: {"freqs": [peaked(v) for v in LEVELS], "gains": [peaked_slope(v) for v in LEVELS]}}
+    points = pfd_pump.loop_points(holding, LEVELS)
+    labels = {label: (at, gain) for _, label, at, gain in points}
+    assert sorted(labels) == ["greatest", "lock", "vt_hi", "vt_lo"]
+    assert labels["lock"][0] == pytest.approx(0.95, abs=1e-6)
+    assert labels["vt_lo"] == (0.70, peaked_slope(0.70))
+    assert labels["vt_hi"] == (1.21, peaked_slope(1.21))
+    assert labels["greatest"][1] == pytest.approx(300e6, rel=1e-3)
+    # a band that does not reach 4.80 GHz in the window has no lock point
+    with pytest.raises(MeasureError):
+        pfd_pump.loop_points({4: {"freqs": [peaked(v) + 200e6 for v in LEVELS],
+                                  "gains": [peaked_slope(v) for v in LEVELS]}}, LEVELS)
+
+
+def test_loop_parameters_pass_the_model_s_checks():
+    lock = {"levels": LEVELS, "freqs": [curve(v) for v in LEVELS], "gains": [slope(v) for v in LEVELS],
+            "kvco": 270e6, "divider_delay": 900e-12}
+    found = {"lag": np.array([-100e-12, 0.0, 100e-12]), "charge": np.array([-1e-14, 1e-16, 1e-14]), "reset_pulse": 700e-12}
+    values = pfd_pump.loop_parameters(lock, found, 97e-6, 104e-6, {"r": 15e3, "c1": 41e-12, "c2": 0.68e-12}, 450e-15)
+    checked = pfd_pump.loop_model.checked(values)
+    assert checked["detector_gain"] == 97e-6 and checked["divider_delay"] == 900e-12
+    assert checked["vtune_load"] == 450e-15
+    assert checked["band"]["freq"][0] == pytest.approx(curve(0.70), abs=1e3)
+
+
+def test_lock_band_deck_carries_the_divider_into_the_detector():
+    class Bench:
+        vdd = 1.8
+        root = pathlib.Path("/nowhere")
+
+    deck = pfd_pump.oscillator_deck(Bench(), [(4, 0.95), (4, 1.0)], chain=True)
+    assert "Xdivider0 div8 fb vdd 0 div4" in deck and "Xpfd refin fb up upb dn dnb vdd 0 pfd" in deck
+    assert "Xsecond0 q0 div4" in deck and deck.count("tspc_div2") == 4
+    assert "div4" not in pfd_pump.oscillator_deck(Bench(), [(4, 0.95)])
+
+
+def test_point_readings_cancel_a_straight_drift():
+    levels = pfd_pump.point_levels(LEVELS)
+    assert levels[:3] == pytest.approx([0.925, 0.975, 0.925])
+    # 1 MHz of drift per reading, which two copies used to cancel
+    readings = [curve(v) + 1e6 * k for k, v in enumerate(levels)]
+    freqs, gains = pfd_pump.point_readings(readings)
+    for level, freq, gain, middle in zip(LEVELS, freqs, gains, (1, 4, 7)):
+        assert gain == pytest.approx(slope(level), rel=1e-3)
+        assert freq == pytest.approx(curve(level) + 1e6 * middle, abs=0.2e6)
+    # a reading taken above and below the other way round gives the gain's sign away
+    swapped = [readings[1], readings[0], readings[1]] + readings[3:]
+    assert pfd_pump.point_readings(swapped)[1][0] < 0
+
+
+def test_point_readings_refuse_a_missing_or_garbled_reading():
+    readings = [curve(v) for v in pfd_pump.point_levels(LEVELS)]
+    for garbled in (readings[:-1], readings[:2] + [float("nan")] + readings[3:], []):
+        with pytest.raises(MeasureError):
+            pfd_pump.point_readings(garbled)
