@@ -32,3 +32,5 @@ With the gain at the lock point the spur would read 0.23 dB lower.
 With ten mismatch seeds (build/work/pfd/pp_tt_s, pp_ss_hot_s and pp_ff_cold_s, schematic) the greatest gain in the window lies 0 to 34 % above the lock-point gain, between 0.86 and 1.08 V, and the spur reads -43.9 to -45.0 dBc at tt, -44.9 to -45.8 dBc at ss_hot and -45.4 to -46.3 dBc at ff_cold. All stay within -40 dBc. Ten of the 28 runs that gave a value miss the -45 dBc stretch goal, all nine at tt among them.
 
 The curve is sampled at three levels only, so the lock-point gain between the preset and the high threshold is an interpolation. At ff_cold sample 1 the two end gains (350 and 324 MHz/V) both exceed the chord between those levels (287 MHz/V), and the Hermite curve then dips to 276 MHz/V at the lock point. More levels inside the window would pin the interior of the curve down, at about 7 ns of oscillator time per level and copy.
+
+The two copies have since given way to one copy stepped below, above and below each level, because two instances draw different mismatch in a seed (see the note "pfd_pump bench: point gains of two oscillator copies under mismatch"). The results at tt above ran without mismatch, where the two copies are equal, but the gains and spurs of the seeds above came from two copies that differ.
