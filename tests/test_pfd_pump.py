@@ -447,11 +447,11 @@ def test_holds_lock_between_the_thresholds():
 
 def test_clear_of_target_moves_the_neighbour_by_the_predicted_step():
     probes = (bank_frequency(4), bank_frequency(10))
-    step_up = bank_frequency(5) - bank_frequency(4)
-    # band 4 spans 4.75 to 4.851 GHz over the window, so band 5 misses from below by 4.75 GHz + step
+    # band 5 lies 62 MHz above band 4, so it starts at 4.812 GHz, within 20 MHz of the target
     inner = reading(4, 4.75e9 - curve(0.70))
-    assert pfd_pump.clear_of_target(5, inner, (4, 10), probes) == (4.75e9 + step_up > 4.82e9)
+    assert not pfd_pump.clear_of_target(5, inner, (4, 10), probes)
     assert not pfd_pump.clear_of_target(3, inner, (4, 10), probes)
+    assert pfd_pump.clear_of_target(5, reading(4, 4.76e9 - curve(0.70)), (4, 10), probes)
     low = reading(4, 4.79e9 - curve(1.21))
     assert pfd_pump.clear_of_target(3, low, (4, 10), probes)
     assert not pfd_pump.clear_of_target(5, low, (4, 10), probes)
