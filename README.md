@@ -24,7 +24,7 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 | Bandwidth at the lock points | 2.03 MHz (band 3), 2.14 MHz (band 4) | 1.91, 1.89 MHz | 2.32 MHz (band 4), 1.79 MHz (band 5) | 2.0 MHz nominal | model bench, make test (model) |
 | Closed-loop -3 dB and peaking at the lock points | 2.98 MHz, 1.06 dB; 3.17 MHz, 1.02 dB | 2.85 MHz, 0.88 dB; 2.82 MHz, 0.89 dB | 3.39 MHz, 1.21 dB; 2.55 MHz, 1.47 dB | printed only | model bench, make test (model) |
 | Phase margin, least | 67.6° | 67.5° | 65.5° | at least 55° | model bench, make test (model) |
-| Bandwidth from each seed's own detector gain, window and point gains, least to greatest over the seeds | 1.34 to 2.33 MHz | 1.17 to 2.07 MHz | 1.37 to 2.39 MHz | our own rows, 1.2 to 3 MHz | pfd_pump bench through the model's loop gain, signoff sim of the schematic with 10, 10 and 3 seeds on 2026-12-24 |
+| Bandwidth from each seed's own detector gain, window and point gains, least to greatest over the seeds | 1.34 to 2.33 MHz | 1.17 to 2.07 MHz | 1.37 to 2.46 MHz | our own rows, 1.2 to 3 MHz | pfd_pump bench through the model's loop gain, signoff sim of the schematic with ten seeds at each corner on 2026-12-24 |
 | Phase margin over the seeds, least | 67.3° | 67.3° | 64.6° | our own row, at least 55° | the same runs |
 | Detector and pump gain near lock, model bench against pfd_pump bench (one method) | 118.6 and 118.8 uA | 97.0 and 97.2 uA | 143.5 and 143.6 uA | within 2 % of each other | model bench, make test; pfd_pump bench's nominal run, signoff sim of the day before the charge run's reset |
 | Settling time after a 1 ns feedback error, to within 50 ps | 1.20 us | 1.46 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
@@ -64,7 +64,7 @@ The pfd_pump bench judges the same loop gain at each of its seeds, with the seed
 | Start over running tail current after ready, from a supply ramp | 1.00 | 1.01 | 1.24 | printed only, the larger of the two ramps | power_up bench (make stress) |
 | Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, make test |
 
-The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds of that run. Those seeds took their point gains from two oscillator copies, which draw different mismatch and read a gain up to 100 MHz/V off. The bench now steps one copy below, above and below each level. With it, the spur reads -44.79 to -45.36 dBc over the ten tt seeds (six miss the stretch goal), -45.44 to -45.86 dBc over the ten ss_hot seeds and -46.56 to -46.72 dBc over three ff_cold seeds (signoff sim of the schematic on 2026-12-24), so the table's spur figures will move at the next run of make test.
+The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds of that run. Those seeds took their point gains from two oscillator copies, which draw different mismatch and read a gain up to 100 MHz/V off. The bench now steps one copy below, above and below each level. With it, the spur reads -44.79 to -45.36 dBc over the ten tt seeds (six miss the stretch goal), -45.44 to -45.86 dBc over the ten ss_hot seeds and -46.35 to -46.73 dBc over the ten ff_cold seeds (signoff sim of the schematic on 2026-12-24), so the table's spur figures will move at the next run of make test.
 
 The supply-ramp and NQS benches ran in make test until that first run of 2026-12-23, and have run outside CI since, as `make stress`, because that run went past CI's 120 minutes. The stress runs of the loop, with the feedback 3 ns early and 3 ns late when the pump is enabled, take about 20 minutes each on transistors and also run as `make stress`. Their last run, a signoff sim of `benches/stress.toml` at each corner on 2026-12-23 on the present circuits (schematic), met both rows at every corner.
 

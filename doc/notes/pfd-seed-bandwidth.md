@@ -17,18 +17,18 @@ The loop gain is the model's own (`loop_model.bandwidth_and_margin`), with these
 | Divider delay | the lock band's deck, whose copy drives the rest of the divider into the detector as in the model bench's lock run, read by `decks.divider_delay` |
 | Sampling delay | half a reference period |
 
-The bench prints bandwidth_least_mhz, bandwidth_greatest_mhz and phase_margin_least_deg once each, and writes every point to loop_points.log in the run folder. The divider chain runs at the oscillator's 8 ps step and reads 704 to 717 ps at tt against 708 ps in the model bench's 2 ps lock run, 926 to 948 ps at ss_hot against 935 ps and 559 to 560 ps at ff_cold against 558 ps. The tank's load is a chord over that step, about 340 fF at ss_hot, and with the pump, preset, monitor and wiring it gives 479 to 482 fF on vtune against the model bench's 475 fF.
+The bench prints bandwidth_least_mhz, bandwidth_greatest_mhz and phase_margin_least_deg once each, and writes every point to loop_points.log in the run folder. The divider chain runs at the oscillator's 8 ps step and reads 704 to 717 ps at tt against 708 ps in the model bench's 2 ps lock run, 926 to 948 ps at ss_hot against 935 ps and 552 to 564 ps at ff_cold against 558 ps. The tank's load is a chord over that step, about 340 fF at ss_hot, and with the pump, preset, monitor and wiring it gives 479 to 482 fF on vtune against the model bench's 475 fF.
 
 ## Results
 
-Schematic, signoff sim of the pfd_pump bench with ten seeds at tt (build/work/final10_tt), ten at ss_hot (build/work/final_ss_hot) and three at ff_cold (build/work/final_ff_cold), on the model's loop gain.
+Schematic, signoff sim of the pfd_pump bench with ten seeds at tt (build/work/final10_tt), ten at ss_hot (build/work/final_ss_hot) and ten at ff_cold (build/work/final10_ff_cold), on the model's loop gain.
 
-| Figure | tt, 10 seeds | ss_hot, 10 seeds | ff_cold, 3 seeds | Our own row |
+| Figure | tt, 10 seeds | ss_hot, 10 seeds | ff_cold, 10 seeds | Our own row |
 |---|---|---|---|---|
-| Least bandwidth | 1.335 to 1.469 MHz | 1.175 to 1.275 MHz | 1.370 to 1.465 MHz | at least 1.2 MHz |
-| Greatest bandwidth | 2.170 to 2.329 MHz | 1.989 to 2.074 MHz | 2.284 to 2.388 MHz | at most 3 MHz |
-| Least phase margin | 67.35 to 67.56° | 67.26 to 67.59° | 64.56 to 65.20° | at least 55° |
-| Detector gain near lock | 116.0 to 122.1 uA | 95.7 to 100.6 uA | 139.7 to 143.6 uA | |
+| Least bandwidth | 1.335 to 1.469 MHz | 1.175 to 1.275 MHz | 1.370 to 1.499 MHz | at least 1.2 MHz |
+| Greatest bandwidth | 2.170 to 2.329 MHz | 1.989 to 2.074 MHz | 2.284 to 2.457 MHz | at most 3 MHz |
+| Least phase margin | 67.35 to 67.56° | 67.26 to 67.59° | 64.56 to 65.45° | at least 55° |
+| Detector gain near lock | 116.0 to 122.1 uA | 95.7 to 100.6 uA | 139.7 to 147.3 uA | |
 | Bands that hold lock | 3 and 4 | 3 and 4 | 4 and 5 | |
 
 The least bandwidth lies at band 3's low threshold at tt and ss_hot and at band 4's at ff_cold, the greatest at band 4's or band 5's greatest gain inside the window. At ss_hot the least bandwidth follows the seed's low threshold more than its detector gain: sample 1 has 95.7 uA but its low threshold sits at 0.648 V, where band 3 gives 165 MHz/V, and crosses over at 1.175 MHz, while sample 8 (96.7 uA, 0.671 V, 179 MHz/V) gives 1.275 MHz. Sample 1 misses the specification's 1.2 MHz, and the row stands in `signoff/pending`.
