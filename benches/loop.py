@@ -181,7 +181,7 @@ def read_state(path):
         raise measure.MeasureError(f"{path} holds a value that is not a number") from None
 
 
-TOP = "Xtop ref band0 band1 band2 band3 en preset vt_hi vt_lo fb adc_p adc_n vdd 0 rumelo"
+TOP = "Xtop ref band0 band1 band2 band3 en preset vt_hi vt_lo ready fb adc_p adc_n vdd 0 rumelo"
 
 # Nodes that hold the state of the divider chain and the detector
 STATE = re.compile(r"^v\((xtop\.(xbuf|xdiv\d|xpfd)\.[^)]+|xtop\.(clk|div\d+b?|up|upb|dn|dnb)|fb)\)$")

@@ -75,7 +75,7 @@ def oscillator_body(bench, code, tuning, chain=False):
                     f"{bench.reference([2e-9 + k * PERIOD for k in range(3)], 30e-9)}")
     return f"""
 .include "{bench.oscillator}"
-Xosc outp outn vtune band0 band1 band2 band3 ib_tail ib_bank vdd 0 oscillator
+Xosc outp outn vtune band0 band1 band2 band3 ready ib_tail ib_bank vdd 0 oscillator
 Xout outp outn adc_p adc_n ib_cml vdd 0 cml_out
 Cadc_p adc_p 0 100f
 Cadc_n adc_n 0 100f

@@ -50,7 +50,7 @@ vhold hold 0 0.95
 * oscillating tank on vtune, band 5, with the loads it has in the IP
 .include blocks/oscillator.spice
 .subckt tank_fixture vtune vdd vss
-xosc outp outn vtune band0 band1 band2 band3 ib_tail ib_bank vdd vss oscillator
+xosc outp outn vtune band0 band1 band2 band3 ready ib_tail ib_bank vdd vss oscillator
 xbias vdd vss ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank bias
 xuser_pump ib_pump vss bias_user
 xuser_mon ib_mon vss bias_user

@@ -287,7 +287,7 @@ def oscillator_deck(bench, instances):
     for k, (code, tune) in enumerate(instances):
         bands = " ".join(f"band{i}_{k}" for i in range(4))
         levels = [bench.vdd if (code >> i) & 1 else 0 for i in range(4)]
-        lines += [f"Xosc{k} outp{k} outn{k} vtune{k} {bands} tail{k} bank{k} vdd 0 oscillator",
+        lines += [f"Xosc{k} outp{k} outn{k} vtune{k} {bands} ready{k} tail{k} bank{k} vdd 0 oscillator",
                   f"Xbuf{k} outp{k} outn{k} clk{k} buf{k} vdd 0 vco_buf",
                   f"Xfirst{k} clk{k} q{k} qb{k} vdd 0 tspc_div2",
                   f"Xout{k} outp{k} outn{k} adcp{k} adcn{k} cml{k} vdd 0 cml_out",

@@ -420,7 +420,7 @@ OSCILLATOR_LOADS = ["X_bias vdd 0 ib_tail ib_buf ib_cml ib_pump ib_mon ib_bank b
 
 def fixture(environment, vdd, code, pump=False, supply="{vdd}", code_from_supply=False, monitor=False):
     """Oscillator level fed from the bias block and loaded as in the IP, band code through 1 kOhm."""
-    lines = [f"X_osc outp outn vtune band0 band1 band2 band3 ib_tail ib_bank vdd 0 {environment['oscillator']}",
+    lines = [f"X_osc outp outn vtune band0 band1 band2 band3 ready ib_tail ib_bank vdd 0 {environment['oscillator']}",
              *OSCILLATOR_LOADS, f"V_supply vdd 0 {supply}"]
     if monitor:
         lines += ["X_monitor vtune vt_hi vt_lo ib_mon vdd 0 tune_monitor", "C_hi vt_hi 0 2f", "C_lo vt_lo 0 2f"]

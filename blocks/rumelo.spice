@@ -1,9 +1,11 @@
 * rumelo top level
-.subckt rumelo ref band0 band1 band2 band3 en preset vt_hi vt_lo fb adc_p adc_n vdd vss
+.subckt rumelo ref band0 band1 band2 band3 en preset vt_hi vt_lo ready fb adc_p adc_n vdd vss
 
 * oscillator and output
-Xosc outp outn vtune band0 band1 band2 band3 ib_tail ib_bank vdd vss oscillator
+Xosc outp outn vtune band0 band1 band2 band3 ready ib_tail ib_bank vdd vss oscillator
 Xout outp outn adc_p adc_n ib_cml vdd vss cml_out
+* ready runs to the logic
+Cw_ready ready vss 10f
 
 * feedback divider, 32
 Xbuf outp outn clk ib_buf vdd vss vco_buf

@@ -19,13 +19,13 @@ X_unit0_p b0 outp b0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=36
 .ends tank
 """
 OSCILLATOR = """* oscillator
-.subckt oscillator outp outn vtune band0 ib_tail vdd vss
+.subckt oscillator outp outn vtune band0 ready ib_tail vdd vss
 X_tank outp outn tail vtune b0 vss tank
 .ends oscillator
 """
 TOP = """* top
-.subckt rumelo ref band0 band1 band2 band3 en preset vt_hi vt_lo fb adc_p adc_n vdd vss
-Xosc outp outn vtune band0 ib_tail vdd vss oscillator
+.subckt rumelo ref band0 band1 band2 band3 en preset vt_hi vt_lo ready fb adc_p adc_n vdd vss
+Xosc outp outn vtune band0 ready ib_tail vdd vss oscillator
 .ends rumelo
 """
 

@@ -41,10 +41,10 @@ Cw_outp outp vss 15f
 """
 
 OSCILLATOR = """* oscillator
-.subckt oscillator outp outn vtune band0 ib_tail vdd vss
+.subckt oscillator outp outn vtune band0 ready ib_tail vdd vss
 X_coil outp outn vdd vss coil
 X_tank outp outn tail vtune b0 vss tank
-X_tail tail ib_tail outp outn vdd vss vco_tail
+X_tail tail ib_tail outp outn ready vdd vss vco_tail
 .ends oscillator
 """
 
