@@ -13,10 +13,20 @@ import vco
 RAMPS_NS = {"fast": 100, "slow": 2000}
 UNITS = 15
 CODE = 8
-LIMIT_US = 40
+SUPPLY_FLOOR_V = 1.71
+LIMIT_US = 200
 QUIET_STEP_NS = 20
 STEP_PS = 3.5
 RUN_NS = 240
+DIP_LEVELS_V = {"fast": 1.5, "slow": 1.2}
+DIP_LENGTHS_US = (1, 3)
+DIP_EDGE_NS = 50
+DIP_SETTLE_US = 20
+DIP_AFTER_US = 8
+DIP_READ_FROM_US = 1
+DIP_DRIFT_V = 0.01
+SHORT_DIP_NS = 100
+SHORT_AFTER_NS = 150
 SETTLE_WINDOW_NS = 40
 SETTLE_TOLERANCE = 0.02
 PERIOD_PS = 208
@@ -25,7 +35,7 @@ DRIVE_OHMS = 1000
 PRESET_OHMS = 10000
 TAIL_ID = "@m.x_osc.x_tail.x_source.msky130_fd_pr__nfet_01v8[id]"
 LINES = [f"x_osc.b{i}" for i in range(UNITS)]
-WAVES = ["outp", "outn", "vtune", "x_osc.tail", "x_osc.ready"] + LINES
+WAVES = ["vdd", "outp", "outn", "vtune", "x_osc.tail", "ready"] + LINES
 
 
 class MeasureError(ValueError):
@@ -61,6 +71,72 @@ def rise_time(time, signal, level):
         raise MeasureError("the signal never rises through the level")
     k = int(np.argmax(above))
     return float(time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1]))
+
+
+def fall_time(time, signal, level, after):
+    """First time after after that signal crosses level going down, interpolated, or None if it never does."""
+    time, (signal,) = checked(time, signal)
+    below = (signal < level) & (time > after)
+    if not below.any():
+        return None
+    k = int(np.argmax(below))
+    if k == 0:
+        raise MeasureError("the signal starts below the level")
+    return float(time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1]))
+
+
+def rise_after(time, signal, level, after):
+    """First rise of signal through level after the time after."""
+    time, (signal,) = checked(time, signal)
+    inside = time >= after
+    if inside.sum() < 2:
+        raise MeasureError("the record ends before the rise is looked for")
+    start = int(np.argmax(inside))
+    return rise_time(time[start:], signal[start:], level)
+
+
+def supply_to_ready(time, supply, ready, ready_level, floor=SUPPLY_FLOOR_V):
+    """Time from the supply first reaching floor to ready rising through ready_level. The floor is taken 1 mV
+    low, since at ss_hot the supply's own level is the floor."""
+    reached = rise_time(time, supply, floor - 1e-3)
+    risen = rise_time(time, ready, ready_level)
+    if risen < reached:
+        raise MeasureError(f"ready rose at {risen * 1e6:.3g} us, before the supply reached {floor} V")
+    return risen - reached
+
+
+def brown_out(time, supply, ready, lines, vdd, fall, back, floor=SUPPLY_FLOOR_V):
+    """Whether ready cleared after fall, the time from the supply's return through floor to ready again, and
+    the lines' largest departure from their values at fall, read from 1 us after back to the end."""
+    time, signals = checked(time, supply, ready, *lines)
+    supply, ready, lines = signals[0], signals[1], signals[2:]
+    if not lines:
+        raise MeasureError("no bank line was given")
+    read_from = back + DIP_READ_FROM_US * 1e-6
+    if not time[0] < fall < back < read_from < time[-1]:
+        raise MeasureError("the record does not hold the dip and a microsecond after it")
+    if np.interp(fall, time, ready) < vdd / 2:
+        raise MeasureError("ready was low before the dip")
+    cleared = fall_time(time, ready, vdd / 2, fall)
+    again = 0.0
+    if cleared is not None:
+        returned = rise_after(time, supply, floor - 1e-3, max(cleared, back - DIP_EDGE_NS * 1e-9))
+        risen = rise_after(time, ready, vdd / 2, cleared)
+        again = max(risen - returned, 0.0)
+    late = time >= read_from
+    departure = max(float(np.abs(line[late] - np.interp(fall, time, line)).max()) for line in lines)
+    return cleared is not None, again, departure
+
+
+def settled_before(time, lines, fall, span, tolerance):
+    """Largest move of any line over span before fall, failing when it exceeds tolerance."""
+    time, lines = checked(time, *lines)
+    if fall - span < time[0]:
+        raise MeasureError("the record starts too late to judge the lines before the dip")
+    drift = max(abs(float(np.interp(fall, time, line) - np.interp(fall - span, time, line))) for line in lines)
+    if drift > tolerance:
+        raise MeasureError(f"the lines still moved {drift * 1e3:.3g} mV in the {span * 1e6:g} us before the dip")
+    return drift
 
 
 def pair_oxide(outp, outn, tail):
@@ -110,14 +186,15 @@ def start_over_running(time, current, period, window):
     return float(mean.max()) / running, running
 
 
-def swing_settled(time, outp, outn, window, tolerance):
-    """Differential peak in the last window and in the one before, and whether they agree within tolerance."""
+def swing_settled(time, outp, outn, window, tolerance, end=None):
+    """Differential peak in the window that ends at end (the record's end by default) and in the one
+    before, and whether they agree within tolerance."""
     time, (outp, outn) = checked(time, outp, outn)
-    end = time[-1]
+    end = time[-1] if end is None else end
     if end - time[0] < 2 * window:
         raise MeasureError("the run is shorter than two settling windows")
-    last = time >= end - window
-    before = (time >= end - 2 * window) & ~last
+    last = (time >= end - window) & (time <= end)
+    before = (time >= end - 2 * window) & (time < end - window)
     difference = np.abs(outp - outn)
     peak_last, peak_before = float(difference[last].max()), float(difference[before].max())
     if peak_last < 0.1:
@@ -156,24 +233,27 @@ def read_raw(path):
 
 # decks
 
-def head(title, environment):
+def head(title, environment, oscillator=None):
+    oscillator = oscillator or f"{environment['root']}/blocks/oscillator.spice"
     return [f"* {title}", f".include {environment['header']}", f".include {environment['netlist']}",
-            f".include {environment['root']}/blocks/oscillator.spice", ".option method=trap"]
+            f".include {oscillator}", ".option method=trap"]
 
 
-def fixture(supply):
+def fixture(supply, oscillator="oscillator"):
     """The IP's analog blocks from vtune down, loaded as in the IP. supply is the source of vdd and of
-    every logic high, a ramp or a level."""
-    lines = ["X_osc outp outn vtune band0 band1 band2 band3 ib_tail ib_bank vdd 0 oscillator",
+    every logic high, a ramp, a dip or a level."""
+    lines = [f"X_osc outp outn vtune band0 band1 band2 band3 ready ib_tail ib_bank vdd 0 {oscillator}",
              *vco.OSCILLATOR_LOADS,
              "X_pump up upb dn dnb en vtune ib_pump vdd 0 charge_pump",
              "X_filter vtune vdd 0 loop_filter",
              "X_preset vtune preset vdd 0 tune_preset",
              "X_monitor vtune vt_hi vt_lo ib_mon vdd 0 tune_monitor",
              "Cw_vtune vtune 0 10f",
+             "Cw_ready ready 0 10f",
              f"V_supply vdd 0 {supply}",
              f"V_high high 0 {supply}"]
-    # pump off and idle as before lock, preset held on by the logic
+
+    # the logic's reset values: preset on, en off, band at the preset code 8, pump idle
     for name, high in (("up", False), ("upb", True), ("dn", False), ("dnb", True), ("en", False)):
         lines.append(f"R_{name} {'high' if high else '0'} {name} {DRIVE_OHMS}")
     lines.append(f"R_preset high preset {PRESET_OHMS}")
@@ -182,11 +262,39 @@ def fixture(supply):
     return lines
 
 
+def dip_supply(vdd, low, fall_s, length_s, edge_s=DIP_EDGE_NS * 1e-9):
+    """vdd down to low from fall_s, held for length_s, with edges of edge_s."""
+    if not 0 < low < vdd or min(fall_s, length_s, edge_s) <= 0:
+        raise MeasureError("a dip needs a level below vdd and positive times")
+    corners = [(0, vdd), (fall_s, vdd), (fall_s + edge_s, low), (fall_s + edge_s + length_s, low),
+               (fall_s + 2 * edge_s + length_s, vdd)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in corners) + ")"
+
+
+def held_oscillator(text):
+    """The oscillator level as oscillator_held, with the tail's ready input on vss, so the tank stays
+    quiet while the bank driver and its ready latch run as in the IP."""
+    found = re.search(r"^\.subckt\s+oscillator\s.*?^\.ends\s+oscillator\s*$", text, re.M | re.S)
+    if found is None:
+        raise MeasureError("blocks/oscillator.spice holds no oscillator")
+    body = found[0]
+    tails = [line for line in body.split("\n") if line.split()[-1:] == ["vco_tail"]]
+    if len(tails) != 1:
+        raise MeasureError(f"the oscillator holds {len(tails)} tails")
+    words = tails[0].split()
+    if words.count("ready") != 1:
+        raise MeasureError("the tail is not driven by ready")
+    held = " ".join("vss" if word == "ready" else word for word in words)
+    body = body.replace(tails[0], held)
+    body = re.sub(r"^(\.subckt\s+)oscillator\b", r"\1oscillator_held", body, flags=re.M)
+    return re.sub(r"^(\.ends\s+)oscillator\b", r"\1oscillator_held", body, flags=re.M) + "\n"
+
+
 def quiet_deck(environment, vdd, ramp_ns):
     """From zero supply until ready rises, in long steps, then the whole state into a raw file."""
     supply = f"pwl(0 0 {ramp_ns}n {vdd})"
     lines = head(f"power_up bench, {ramp_ns} ns ramp until ready", environment) + fixture(supply)
-    lines += [".control", "save all", f"stop when v(x_osc.ready) > {vdd / 2:.4f}",
+    lines += [".control", "save all", f"stop when v(ready) > {vdd / 2:.4f}",
               f"tran {QUIET_STEP_NS}n {LIMIT_US}u 0 {QUIET_STEP_NS}n", "write quiet.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -208,15 +316,37 @@ def state_lines(state, sources):
     return lines
 
 
-def running_deck(environment, vdd, state):
-    """From the quiet run's last point with the supply at its level, 50 steps a cycle until the swing settles."""
-    lines = head("power_up bench, soft start from ready", environment) + fixture(f"{vdd}")
+def dip_times(length_us):
+    fall = DIP_SETTLE_US * 1e-6
+    back = fall + 2 * DIP_EDGE_NS * 1e-9 + length_us * 1e-6
+    return fall, back, back + DIP_AFTER_US * 1e-6
+
+
+def dip_deck(environment, vdd, state, low, length_us):
+    """From the quiet run's last point with the tail held off, the lines settle for DIP_SETTLE_US, then the
+    supply dips to low for length_us, in long steps."""
+    fall, _, stop = dip_times(length_us)
+    supply = dip_supply(vdd, low, fall, length_us * 1e-6)
+    lines = head(f"power_up bench, dip to {low} V for {length_us} us", environment, environment["held"])
+    lines += fixture(supply, "oscillator_held") + state_lines(state, {"vdd", "high"})
+    vectors = " ".join(f"v({name})" for name in ["vdd", "ready", "vtune"] + LINES)
+    lines += [".control", f"save {vectors}", f"tran {QUIET_STEP_NS}n {stop:.6g} 0 {QUIET_STEP_NS}n",
+              f"write dip{length_us}us.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def running_deck(environment, vdd, state, low):
+    """From the quiet run's last point with the supply at its level, 50 steps a cycle until the swing
+    settles at RUN_NS, then a dip to low for SHORT_DIP_NS and SHORT_AFTER_NS after it."""
+    supply = dip_supply(vdd, low, RUN_NS * 1e-9, SHORT_DIP_NS * 1e-9)
+    stop = RUN_NS + 2 * DIP_EDGE_NS + SHORT_DIP_NS + SHORT_AFTER_NS
+    lines = head("power_up bench, soft start from ready and a short dip", environment) + fixture(supply)
     lines += state_lines(state, {"vdd", "high"})
     # A few fC each 10 ns seed the tank as its noise would, so it starts once the tail allows.
     lines.append(f"I_seed outn outp pulse(0 {SEED_A:.3g} 0 20p 20p 60p 10n)")
     vectors = " ".join(f"v({name})" for name in WAVES)
     lines += [".control", f"save {vectors} {TAIL_ID}",
-              f"tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p", "write running.raw", ".endc", ".end"]
+              f"tran {STEP_PS}p {stop}n 0 {STEP_PS}p", "write running.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -237,11 +367,16 @@ def simulate(folder, name, deck):
 
 # runs
 
-def stresses(table):
-    lines = [table[f"v({line})"] for line in LINES]
-    return {"pair": pair_oxide(table["v(outp)"], table["v(outn)"], table["v(x_osc.tail)"]),
-            "tune": tune_oxide(table["v(outp)"], table["v(outn)"], table["v(vtune)"]),
-            "unit": unit_oxide(table["v(outp)"], table["v(outn)"], lines)}
+def stresses(table, inside=None):
+    if inside is None:
+        inside = np.ones(table["time"].size, dtype=bool)
+    if inside.sum() < 2:
+        raise MeasureError("no samples to judge the oxide on")
+    outp, outn = table["v(outp)"][inside], table["v(outn)"][inside]
+    lines = [table[f"v({line})"][inside] for line in LINES]
+    return {"pair": pair_oxide(outp, outn, table["v(x_osc.tail)"][inside]),
+            "tune": tune_oxide(outp, outn, table["v(vtune)"][inside]),
+            "unit": unit_oxide(outp, outn, lines)}
 
 
 def named(table):
@@ -250,32 +385,56 @@ def named(table):
             for name, values in table.items()}
 
 
-def ramp_run(environment, folder, vdd, ramp_ns):
+def dip_run(environment, folder, vdd, quiet, low, length_us):
+    name = f"dip{length_us}us"
+    simulate(folder, name, dip_deck(environment, vdd, quiet, low, length_us))
+    table = named(read_raw(folder / f"{name}.raw"))
+    fall, back, _ = dip_times(length_us)
+    lines = [table[f"v({line})"] for line in LINES]
+    settled_before(table["time"], lines, fall, 2e-6, DIP_DRIFT_V)
+    cleared, again, departure = brown_out(table["time"], table["v(vdd)"], table["v(ready)"], lines, vdd, fall, back)
+    return {"ready_cleared": int(cleared), "ready_again_us": again * 1e6, "line_departure_mv": departure * 1e3}
+
+
+def ramp_run(environment, folder, vdd, ramp_ns, low):
     # ngspice can't change its largest step within a run, so the quiet part until ready runs in long
-    # steps and hands its state to a second run that steps 50 times a cycle or more.
+    # steps and hands its state to runs that step 50 times a cycle or more.
     simulate(folder, "quiet", quiet_deck(environment, vdd, ramp_ns))
     quiet = read_raw(folder / "quiet.raw")
     table = named(quiet)
-    ready_s = rise_time(table["time"], table["v(x_osc.ready)"], vdd / 2)
+    ready_s = rise_time(table["time"], table["v(ready)"], vdd / 2)
     if ready_s < ramp_ns * 1e-9:
         raise MeasureError(f"ready rose at {ready_s * 1e6:.3g} us, before the ramp's end")
+    after_floor = supply_to_ready(table["time"], table["v(vdd)"], table["v(ready)"], vdd / 2)
     quiet_stress = stresses(table)
 
-    simulate(folder, "running", running_deck(environment, vdd, quiet))
+    # the long dips with the tank held quiet
+    dips = {length: dip_run(environment, folder, vdd, quiet, low, length) for length in DIP_LENGTHS_US}
+
+    simulate(folder, "running", running_deck(environment, vdd, quiet, low))
     table = named(read_raw(folder / "running.raw"))
     time = table["time"]
-    running_stress = stresses(table)
-    peak, before, settled = swing_settled(time, table["v(outp)"], table["v(outn)"], SETTLE_WINDOW_NS * 1e-9,
-                                          SETTLE_TOLERANCE)
+    end = RUN_NS * 1e-9
+    before = time <= end
+    running_stress = stresses(table, before)
+    dip_stress = stresses(table, time >= end)
+    peak, previous, settled = swing_settled(time, table["v(outp)"], table["v(outn)"], SETTLE_WINDOW_NS * 1e-9,
+                                            SETTLE_TOLERANCE, end)
     if not settled:
-        raise MeasureError(f"the swing has not settled by {RUN_NS} ns after ready: {before:.4g} then {peak:.4g} V")
+        raise MeasureError(f"the swing has not settled by {RUN_NS} ns after ready: {previous:.4g} then {peak:.4g} V")
     current = table.get(f"i({TAIL_ID})", table.get(TAIL_ID))
     if current is None:
         raise MeasureError("the running run did not keep the tail current")
-    ratio, running = start_over_running(time, current, PERIOD_PS * 1e-12, SETTLE_WINDOW_NS * 1e-9)
+    ratio, running = start_over_running(time[before], current[before], PERIOD_PS * 1e-12, SETTLE_WINDOW_NS * 1e-9)
     worst = {key: max(quiet_stress[key], running_stress[key]) for key in quiet_stress}
-    return {"ready_us": ready_s * 1e6, "start_ratio": ratio, "running_ma": running * 1e3, "swing_v": peak,
-            "pair_v": worst["pair"], "tune_v": worst["tune"], "unit_v": worst["unit"]}
+    return {"ready_us": after_floor * 1e6, "start_ratio": ratio, "running_ma": running * 1e3, "swing_v": peak,
+            "pair_v": worst["pair"], "tune_v": worst["tune"], "unit_v": worst["unit"],
+            "dip_pair_v": dip_stress["pair"], "dip_tune_v": dip_stress["tune"], "dip_unit_v": dip_stress["unit"],
+            "dips": dips}
+
+
+def dip_name(low):
+    return f"dip_{low:.1f}".replace(".", "v")
 
 
 def main():
@@ -283,16 +442,34 @@ def main():
                    "root": str(pathlib.Path.cwd().resolve())}
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    folder.mkdir(parents=True, exist_ok=True)
+    environment["held"] = str(folder / "oscillator_held.spice")
+    pathlib.Path(environment["held"]).write_text(
+        held_oscillator((pathlib.Path(environment["root"]) / "blocks" / "oscillator.spice").read_text()))
     with ThreadPoolExecutor(max_workers=len(RAMPS_NS)) as pool:
-        jobs = {name: pool.submit(ramp_run, environment, folder / name, vdd, ramp) for name, ramp in RAMPS_NS.items()}
+        jobs = {name: pool.submit(ramp_run, environment, folder / name, vdd, ramp, DIP_LEVELS_V[name])
+                for name, ramp in RAMPS_NS.items()}
         results = {name: job.result() for name, job in jobs.items()}
 
+    # power-up from zero, ready timed from the supply at 1.71 V
     for name, result in results.items():
         for key in ("ready_us", "start_ratio", "running_ma", "swing_v", "pair_v", "tune_v", "unit_v"):
             print(f"{name}_{key} = {result[key]:.6g}")
     for key in ("pair_v", "tune_v", "unit_v"):
         print(f"{key.replace('_v', '_oxide_v')} = {max(result[key] for result in results.values()):.6g}")
     print(f"start_ratio = {max(result['start_ratio'] for result in results.values()):.6g}")
+    print(f"ready_us = {max(result['ready_us'] for result in results.values()):.6g}")
+
+    # brown-outs
+    for name, result in results.items():
+        label = dip_name(DIP_LEVELS_V[name])
+        for length, dip in result["dips"].items():
+            for key in ("ready_cleared", "ready_again_us", "line_departure_mv"):
+                print(f"{label}_{length}us_{key} = {dip[key]:.6g}")
+        for key in ("pair_v", "tune_v", "unit_v"):
+            print(f"{label}_{key} = {result['dip_' + key]:.6g}")
+    for key in ("pair", "tune", "unit"):
+        print(f"dip_{key}_oxide_v = {max(result[f'dip_{key}_v'] for result in results.values()):.6g}")
 
 
 if __name__ == "__main__":

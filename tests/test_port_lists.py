@@ -12,7 +12,7 @@ import measure  # noqa: E402
 LEVELS = {"oscillator": "oscillator.spice", "rumelo": "rumelo.spice"}
 # an instance of either level at the start of a line or of a string, in a deck, a block or a bench
 INSTANCE = re.compile(r"""(?:^|["'])[ \t]*(X\w*(?:\{\w+\})?)[ \t]+([^"'\n]*?)[ \t]+"""
-                      r"""(oscillator|rumelo|\{environment\['oscillator'\]\})(?=["'\s]|$)""", re.M | re.I)
+                      r"""(oscillator|rumelo|\{environment\['oscillator'\]\}|\{oscillator\})(?=["'\s]|$)""", re.M | re.I)
 
 # a bench's field that stands for several nodes
 WIDTHS = {"{bands}": 4}
@@ -21,7 +21,7 @@ WIDTHS = {"{bands}": 4}
 def instances(text):
     found = []
     for match in INSTANCE.finditer(text):
-        cell = "oscillator" if "environment" in match[3] else match[3].lower()
+        cell = "oscillator" if match[3].startswith("{") else match[3].lower()
         found.append((match[1], match[2].split(), cell))
     return found
 
@@ -54,7 +54,7 @@ def test_every_instance_of_a_level_matches_its_ports():
             count = sum(WIDTHS.get(node, 1) for node in nodes)
             assert count == len(ports(cell)), f"{path.name}: {name} has {count} nodes for {cell}"
             seen[cell] += 1
-    # vco, model, pfd_pump, power_up, monitor_tank and the top level; the loop bench's own line
+    # vco, model, pfd_pump, power_up, monitor_tank and the top level
     assert seen["oscillator"] >= 6
     assert seen["rumelo"] >= 1
 

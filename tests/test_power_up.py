@@ -149,11 +149,11 @@ def write_raw(path, names, values, points=None):
 
 def test_read_raw(tmp_path):
     values = np.array([[0.0, 1.0, 2.0], [1e-9, 1.5, 2.5], [2e-9, 1.7, 0.3]])
-    write_raw(tmp_path / "a.raw", ["time", "v(X_osc.ready)", "v(vtune)"], values)
+    write_raw(tmp_path / "a.raw", ["time", "v(X_osc.tail)", "v(vtune)"], values)
     table = power_up.read_raw(tmp_path / "a.raw")
-    assert list(table) == ["time", "v(x_osc.ready)", "v(vtune)"]
+    assert list(table) == ["time", "v(x_osc.tail)", "v(vtune)"]
     assert table["v(vtune)"][-1] == 0.3
-    assert table["v(x_osc.ready)"][1] == 1.5
+    assert table["v(x_osc.tail)"][1] == 1.5
 
 
 def test_short_or_missing_raw_fails(tmp_path):
@@ -180,3 +180,159 @@ def test_state_skips_sources_coil_and_inner_nodes():
 def test_empty_state_fails():
     with pytest.raises(MeasureError):
         power_up.state_lines({"time": np.zeros(2), "v(vdd)": np.zeros(2)}, {"vdd"})
+
+
+# time to ready from the supply floor
+
+def ramp(stop=20e-6, ramp_s=100e-9, vdd=1.8, points=200001):
+    time = np.linspace(0, stop, points)
+    return time, np.minimum(time / ramp_s, 1.0) * vdd
+
+
+def test_supply_to_ready_counts_from_the_floor():
+    time, supply = ramp()
+    ready = np.where(time < 7.2e-6, 0.0, 1.8)
+    # the floor is reached 1.709 / 1.8 of the way up the 100 ns ramp
+    expected = 7.2e-6 - 0.5 * (time[1] - time[0]) - 100e-9 * 1.709 / 1.8
+    assert power_up.supply_to_ready(time, supply, ready, 0.9) == pytest.approx(expected, abs=1e-9)
+
+
+def test_supply_to_ready_at_a_supply_on_the_floor():
+    time, supply = ramp(vdd=1.71, ramp_s=2e-6)
+    ready = np.where(time < 12e-6, 0.0, 1.71)
+    assert power_up.supply_to_ready(time, supply, ready, 0.855) == pytest.approx(12e-6 - 2e-6 * 1.709 / 1.71, abs=2e-9)
+
+
+def test_ready_before_the_floor_or_a_low_supply_fails():
+    time, supply = ramp(ramp_s=10e-6)
+    with pytest.raises(MeasureError):
+        power_up.supply_to_ready(time, supply, np.where(time < 3e-6, 0.0, 1.8), 0.9)
+    with pytest.raises(MeasureError):
+        power_up.supply_to_ready(time, supply * 0.9, np.where(time < 15e-6, 0.0, 1.8), 0.9)
+
+
+def test_fall_time_and_rise_after():
+    time = np.linspace(0, 10, 101)
+    signal = np.where((time > 3.05) & (time < 6.05), 0.0, 1.0)
+    assert power_up.fall_time(time, signal, 0.5, 1.0) == pytest.approx(3.05)
+    assert power_up.fall_time(time, signal, 0.5, 7.0) is None
+    assert power_up.rise_after(time, signal, 0.5, 3.5) == pytest.approx(6.05)
+    with pytest.raises(MeasureError):
+        power_up.rise_after(time, signal, 0.5, 9.95)
+
+
+# brown-outs
+
+def dip_record(vdd=1.8, low=1.2, clears=True, again=4e-6, offsets=(0.3, 0.0), stop=30e-6):
+    """Supply dips from 20 us to 1.2 V for 1 us with 50 ns edges. Each line steps by its offset at the dip
+    and relaxes with 2 us; ready clears at the fall and sets again after again from the supply's return."""
+    time = np.linspace(0, stop, 300001)
+    fall, back = 20e-6, 21.1e-6
+    supply = np.interp(time, [0, fall, fall + 50e-9, back - 50e-9, back], [vdd, vdd, low, low, vdd])
+    returned = back - 50e-9 + 50e-9 * (1.709 - low) / (vdd - low)
+    ready = np.full(time.size, vdd)
+    if clears:
+        ready[(time > fall + 30e-9) & (time < returned + again)] = 0.0
+    lines = []
+    for offset in offsets:
+        level = 0.7 if offset else vdd
+        bump = np.where(time > fall, offset * np.exp(-np.maximum(time - back, 0) / 2e-6), 0.0)
+        lines.append(level + bump)
+    return time, supply, ready, lines, fall, back
+
+
+def test_brown_out_reads_clearing_return_and_departure():
+    time, supply, ready, lines, fall, back = dip_record()
+    cleared, again, departure = power_up.brown_out(time, supply, ready, lines, 1.8, fall, back)
+    assert cleared
+    assert again == pytest.approx(4e-6, abs=2e-9)
+    # read from 1 us after the return, when the step has relaxed to exp(-0.5)
+    assert departure == pytest.approx(0.3 * np.exp(-0.5), rel=1e-3)
+
+
+def test_brown_out_takes_the_worst_line_in_either_order():
+    time, supply, ready, lines, fall, back = dip_record(offsets=(0.1, 0.3))
+    one = power_up.brown_out(time, supply, ready, lines, 1.8, fall, back)[2]
+    other = power_up.brown_out(time, supply, ready, lines[::-1], 1.8, fall, back)[2]
+    assert one == other == pytest.approx(0.3 * np.exp(-0.5), rel=1e-3)
+
+
+def test_brown_out_with_ready_held():
+    time, supply, ready, lines, fall, back = dip_record(clears=False)
+    cleared, again, _ = power_up.brown_out(time, supply, ready, lines, 1.8, fall, back)
+    assert not cleared and again == 0.0
+
+
+def test_brown_out_fails_on_a_bad_record():
+    time, supply, ready, lines, fall, back = dip_record()
+    with pytest.raises(MeasureError):
+        power_up.brown_out(time, supply, ready, [], 1.8, fall, back)
+    with pytest.raises(MeasureError):
+        power_up.brown_out(time, supply, np.zeros(time.size), lines, 1.8, fall, back)
+    with pytest.raises(MeasureError):
+        power_up.brown_out(time, supply, ready, lines, 1.8, fall, time[-1] - 0.5e-6)
+    never = ready.copy()
+    never[time > fall + 30e-9] = 0.0
+    with pytest.raises(MeasureError):
+        power_up.brown_out(time, supply, never, lines, 1.8, fall, back)
+    lines[0][100] = np.nan
+    with pytest.raises(MeasureError):
+        power_up.brown_out(time, supply, ready, lines, 1.8, fall, back)
+
+
+def test_lines_still_moving_before_the_dip_fail():
+    time = np.linspace(0, 20e-6, 2001)
+    still, moving = np.full(time.size, 0.7), 0.7 + 0.02 * time / 20e-6
+    assert power_up.settled_before(time, [still], 20e-6, 2e-6, 0.01) == pytest.approx(0.0)
+    assert power_up.settled_before(time, [moving, still], 20e-6, 2e-6, 0.01) == pytest.approx(0.002)
+    with pytest.raises(MeasureError):
+        power_up.settled_before(time, [still, moving * 10], 20e-6, 2e-6, 0.01)
+    with pytest.raises(MeasureError):
+        power_up.settled_before(time, [still], 1e-6, 2e-6, 0.01)
+
+
+def test_dip_supply_corners():
+    assert power_up.dip_supply(1.8, 1.2, 20e-6, 1e-6) == "pwl(0 1.8 2e-05 1.8 2.005e-05 1.2 2.105e-05 1.2 2.11e-05 1.8)"
+    with pytest.raises(MeasureError):
+        power_up.dip_supply(1.8, 1.9, 20e-6, 1e-6)
+
+
+def test_swing_settled_at_a_chosen_end():
+    time, outp, outn = tank(stop=300e-9)
+    grow = np.where(time > 200e-9, 1.5, 1.0)
+    outp, outn = 1.8 + (outp - 1.8) * grow, 1.8 + (outn - 1.8) * grow
+    assert power_up.swing_settled(time, outp, outn, 40e-9, 0.02, 200e-9)[2]
+    assert not power_up.swing_settled(time, outp, outn, 40e-9, 0.02, 230e-9)[2]
+
+
+OSCILLATOR = """* oscillator
+.subckt oscillator outp outn vtune band0 ready ib_tail vdd vss
+X_tank outp outn tail vtune b0 vss tank
+X_tail tail ib_tail outp outn ready vdd vss vco_tail
+X_driver band0 b0 vtune ready ib_bank vdd vss bank_driver
+.ends oscillator
+"""
+
+
+def test_held_oscillator_holds_the_tail_alone():
+    text = power_up.held_oscillator(OSCILLATOR)
+    assert ".subckt oscillator_held outp outn vtune band0 ready ib_tail vdd vss" in text
+    assert "X_tail tail ib_tail outp outn vss vdd vss vco_tail" in text
+    assert "X_driver band0 b0 vtune ready ib_bank vdd vss bank_driver" in text
+    assert ".ends oscillator_held" in text
+
+
+def test_held_oscillator_of_the_project():
+    root = pathlib.Path(__file__).resolve().parents[1]
+    text = power_up.held_oscillator((root / "blocks/oscillator.spice").read_text())
+    tail = [line for line in text.split("\n") if line.endswith("vco_tail")]
+    assert len(tail) == 1 and " ready " not in tail[0]
+
+
+def test_held_oscillator_needs_one_tail_on_ready():
+    with pytest.raises(MeasureError):
+        power_up.held_oscillator(OSCILLATOR.replace("vco_tail", "other"))
+    with pytest.raises(MeasureError):
+        power_up.held_oscillator(OSCILLATOR.replace("outn ready vdd vss vco_tail", "outn en vdd vss vco_tail"))
+    with pytest.raises(MeasureError):
+        power_up.held_oscillator(OSCILLATOR.replace("oscillator", "other"))
