@@ -106,8 +106,9 @@ def supply_to_ready(time, supply, ready, ready_level, floor=SUPPLY_FLOOR_V):
 
 
 def brown_out(time, supply, ready, lines, vdd, fall, back, floor=SUPPLY_FLOOR_V):
-    """Whether ready cleared after fall, the time from the supply's return through floor to ready again, and
-    the lines' largest departure from their values at fall, read from 1 us after back to the end."""
+    """Whether ready cleared after fall, the time from the supply's return through floor to ready again
+    (negative when ready sets before the supply is back at the floor), and the lines' largest departure
+    from their values at fall, read from 1 us after back to the end."""
     time, signals = checked(time, supply, ready, *lines)
     supply, ready, lines = signals[0], signals[1], signals[2:]
     if not lines:
@@ -122,7 +123,7 @@ def brown_out(time, supply, ready, lines, vdd, fall, back, floor=SUPPLY_FLOOR_V)
     if cleared is not None:
         returned = rise_after(time, supply, floor - 1e-3, max(cleared, back - DIP_EDGE_NS * 1e-9))
         risen = rise_after(time, ready, vdd / 2, cleared)
-        again = max(risen - returned, 0.0)
+        again = risen - returned
     late = time >= read_from
     departure = max(float(np.abs(line[late] - np.interp(fall, time, line)).max()) for line in lines)
     return cleared is not None, again, departure

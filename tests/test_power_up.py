@@ -257,6 +257,11 @@ def test_brown_out_takes_the_worst_line_in_either_order():
     assert one == other == pytest.approx(0.3 * np.exp(-0.5), rel=1e-3)
 
 
+def test_brown_out_with_ready_back_before_the_floor():
+    time, supply, ready, lines, fall, back = dip_record(again=-20e-9)
+    assert power_up.brown_out(time, supply, ready, lines, 1.8, fall, back)[1] == pytest.approx(-20e-9, abs=2e-9)
+
+
 def test_brown_out_with_ready_held():
     time, supply, ready, lines, fall, back = dip_record(clears=False)
     cleared, again, _ = power_up.brown_out(time, supply, ready, lines, 1.8, fall, back)
