@@ -24,7 +24,7 @@ Until ready rises, the tail's gate and the clamp's reference are held at vss. Th
 
 ## Power-up bench
 
-The power_up bench ramps the supply from zero in 100 ns and in 2 us, with the oscillator, the bias block, the pump (en low), the loop filter, the preset (held on through 10 kOhm, as the control logic does at start-up), the monitor and the tank's loads. The band code is 8, the first trial of the band search. Each ramp runs twice. The first run takes long steps until ready rises, while the tail is off, and writes its state there. The second starts from that state with the supply at its level and steps 3.5 ps, about 60 steps a cycle, for 240 ns, and the bench fails unless the differential peak of its last 40 ns agrees with that of the 40 ns before within 2%. A run in which ready never rises within 40 us fails the bench. The oxide peaks are taken over both runs of a ramp.
+The power_up bench ramps the supply from zero in 100 ns and in 2 us, with the oscillator, the bias block, the pump (en low), the loop filter, the preset (held on through 10 kOhm, as the control logic does at start-up), the monitor and the tank's loads. The band code is 8, the first trial of the band search. Each ramp runs twice. The first run takes long steps until ready rises, while the tail is off, and writes its state there. The second starts from that state with the supply at its level and steps 3.5 ps, about 60 steps a cycle, for 240 ns, and the bench fails unless the differential peak of its last 40 ns agrees with that of the 40 ns before within 2%. A run in which ready never rises within 200 us fails the bench. The oxide peaks are taken over both runs of a ramp.
 
 The figures below are from the schematic, one signoff sim of the bench at each corner.
 
@@ -39,7 +39,7 @@ The figures below are from the schematic, one signoff sim of the bench at each c
 
 The start current is the largest tail current averaged over a cycle, and the running current is its mean over the last 40 ns. The running current here is lower than the vco bench's at the preset band because the on lines are still about 0.25 V above their level and vtune about 0.1 V above its preset when the tank starts. The bench took 7 to 9 minutes a corner on a shared machine (8.2 at tt, 8.5 at ss_hot, 6.9 at ff_cold), nearly all of it in the two 240 ns runs, which go in parallel.
 
-Ready comes 5 to 12 us after the ramp starts, set by the on lines' slew. The sequencer waits for the bias and the oscillator to settle before its band search, so that wait has to cover this time.
+Ready comes 5 to 12 us after the ramp starts, set by the on lines' slew. The sequencer waits for ready itself, with a time-out of 100 us (doc/logic.rst and doc/notes/logic-reset-values.md).
 
 ## Limits
 
