@@ -11,8 +11,13 @@ X_bias_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2
 * The lines that switch a unit on stop near 0.7 V, not at vss, so that the tank's peak
 * near vdd + 0.55 V stays within the 1.95 V rating of the unit's gate oxide.
 * LVT diode, sinks and pull-down switches keep the sinks' current at 1.71 V and -40 C
-X_level_source bias_low bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-X_level_mirror bias_low bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* A 5 uA replica of the level stack sets bias_low, and the on level is a follower from vdd on bias_low
+* over a diode to vss at 20 uA. The level then sources as hard as it sinks, so a supply step that
+* moves the held lines' capacitors is taken back within about 0.2 us in either direction.
+X_level_source bias_low bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X_level_mirror bias_low bias_low level_replica vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+X_level_replica level_replica level_replica vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X_level_follower vdd bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * 8 um at L = 0.5 puts the level near 0.7 V with 20 uA
 X_level low low vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The on level tunes the tank as vtune does, so it is held by 3.6 pF against substrate noise.
@@ -138,86 +143,104 @@ X_command14_nb command14_mid three7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.8
 * about 0.2 uA each way into 1.8 pF and the units, 1.1 V in about 10 us
 * Each line's capacitor returns to vdd as the on level's hold does, so a line at either level follows
 * the supply with the tank. A line therefore starts at vdd on power-up, which leaves its units off.
+* Once every line that is commanded on has arrived (lines_ok), a long switch bypasses each on line's
+* sink, so an arrived line is held at the on level in both directions with about 0.15 us against a
+* supply step. While any line still moves, the holds are open and the lines slew at the sinks' rate.
 X_up_source0 up0 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch0 b0 command0 up0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch0 b0 command0 down0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink0 down0 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap0 b0 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold0 down0 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source1 up1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch1 b1 command1 up1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch1 b1 command1 down1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink1 down1 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap1 b1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold1 down1 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source2 up2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch2 b2 command2 up2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch2 b2 command2 down2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink2 down2 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap2 b2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold2 down2 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source3 up3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch3 b3 command3 up3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch3 b3 command3 down3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink3 down3 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap3 b3 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold3 down3 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source4 up4 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch4 b4 command4 up4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch4 b4 command4 down4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink4 down4 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap4 b4 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold4 down4 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source5 up5 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch5 b5 command5 up5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch5 b5 command5 down5 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink5 down5 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap5 b5 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold5 down5 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source6 up6 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch6 b6 command6 up6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch6 b6 command6 down6 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink6 down6 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap6 b6 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold6 down6 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source7 up7 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch7 b7 command7 up7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch7 b7 command7 down7 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink7 down7 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap7 b7 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold7 down7 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source8 up8 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch8 b8 command8 up8 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch8 b8 command8 down8 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink8 down8 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap8 b8 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold8 down8 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source9 up9 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch9 b9 command9 up9 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch9 b9 command9 down9 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink9 down9 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap9 b9 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold9 down9 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source10 up10 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch10 b10 command10 up10 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch10 b10 command10 down10 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink10 down10 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap10 b10 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold10 down10 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source11 up11 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch11 b11 command11 up11 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch11 b11 command11 down11 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink11 down11 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap11 b11 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold11 down11 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source12 up12 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch12 b12 command12 up12 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch12 b12 command12 down12 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink12 down12 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap12 b12 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold12 down12 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source13 up13 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch13 b13 command13 up13 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch13 b13 command13 down13 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink13 down13 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap13 b13 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold13 down13 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_source14 up14 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch14 b14 command14 up14 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch14 b14 command14 down14 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_down_sink14 down14 bias_low low vss sky130_fd_pr__nfet_01v8_lvt L=2.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_line_cap14 b14 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X_hold14 down14 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-up ready
 * ready enables the tail. It sets once every line that holds a unit on has come within about
-* 0.25 V of the on level and vtune has come down from vdd. Only a lost supply clears it, so a bank
-* step never stops the tank. The set path overrides the latch, so an operating point with the lines
+* 0.25 V of the on level and vtune has come down from vdd. Only a supply below about 1.53 V clears it,
+* so a bank step never stops the tank. The set path overrides the latch, so an operating point with the lines
 * and vtune at their levels finds ready high.
 
 * on level less one Vgs
@@ -279,20 +302,59 @@ X_tune_mirror_start tune_mirror vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 X_tune_load tune_ok tune_mirror vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X_tune_sink tune_common ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* supply-loss detector
+* The bias current through five segments of the bias resistor's geometry, hung from vdd (about 0.3 V,
+* within a few percent over the corners), is compared with the divider's tap at 0.8 vdd, so the
+* supply trips near 1.5 V. The sinks are nfet copies of ibias, because bias_p's mirror runs out of
+* headroom below about 1.6 V. While the supply reads low, 0.25 uA more raises the release by about 30 mV.
+X_reference1 vdd reference1 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+X_reference2 reference1 reference2 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+X_reference3 reference2 reference3 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+X_reference4 reference3 reference4 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+X_reference5 reference4 reference vss sky130_fd_pr__res_high_po w=1.41 l=12.56
+X_reference_sink reference ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=6.3 nf=2 ad=0.9135 as=1.827 pd=6.88 ps=13.76
+X_hysteresis_switch reference supply_bad hysteresis vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_hysteresis_sink hysteresis ibias vss vss sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 2 in the pair for its offset, which the divider multiplies by five. An lvt mirror, so the pair
+* keeps its drains above its sources at 1.4 V.
+X_detector_tail detector_common ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_detector_tap detector_mirror tap detector_common vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+X_detector_reference detector_out reference detector_common vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+X_detector_mirror detector_mirror detector_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X_detector_load detector_out detector_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* supply_good is pulled up by a copy of bias_p's current against a constant 70% of it from ibias. Below
+* about 1.4 V bias_p's mirror runs out of headroom and the bias's own Vgs/R branch drops, so the
+* reference falls faster than the tap and the comparator alone would read good again. A bias that is
+* not up leaves bias_down high through its long pull-up, so a missing bias never reads as good either.
+* The pair's low output stops near its common source, about 0.75 V, so a pfet takes it.
+X_good_up good_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_good_switch supply_good detector_out good_source vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_good_sink supply_good ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_bias_down_up bias_down vss vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_bias_down_sink bias_down ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X_bias_down supply_good bias_down vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_supply_bad_p supply_bad supply_good vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_supply_bad_n supply_bad supply_good vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_supply_ok_p supply_ok supply_bad vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_supply_ok_n supply_ok supply_bad vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * set-dominant latch
 * The comparator's low output stops near its common source, about 0.65 V, so the two conditions
 * pass through a gate before they reach the latch. The latch's pull-up is long, so the set device
 * overrides it. ready_b starts high with the supply, since its pull-up is the only device on while
-* ready is low.
+* ready is low. A low supply opens the latch's foot and pulls ready_b up, so it clears ready and
+* blocks the set until the supply is back.
 X_set_nand_pa set_b lines_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_set_nand_pb set_b tune_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_set_nand_na set_b lines_ok set_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_set_nand_nb set_mid tune_ok vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_set_p set set_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_set_n set set_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_set ready_b set vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_set ready_b set latch_foot vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_hold_up ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_hold_down ready_b ready vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_hold_down ready_b ready latch_foot vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X_latch_foot latch_foot supply_ok vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+X_clear ready_b supply_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_ready_p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_ready_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 50 fF each way, so a fast supply ramp also leaves the latch clear
@@ -304,6 +366,7 @@ X_ready_start ready vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Cw_ibias ibias vss 10f
 Cw_bias_p bias_p vss 20f
 Cw_bias_low bias_low vss 20f
+Cw_level_replica level_replica vss 2f
 Cw_low low vss 20f
 * decoder, whose three-bit outputs reach several line commands
 Cw_low_nor_mid low_nor_mid vss 2f
@@ -418,6 +481,21 @@ Cw_set_mid set_mid vss 1f
 Cw_set set vss 1f
 Cw_ready_b ready_b vss 2f
 Cw_ready ready vss 10f
+Cw_latch_foot latch_foot vss 1f
+Cw_reference reference vss 5f
+Cw_hysteresis hysteresis vss 1f
+Cw_reference1 reference1 vss 1f
+Cw_reference2 reference2 vss 1f
+Cw_reference3 reference3 vss 1f
+Cw_reference4 reference4 vss 1f
+Cw_detector_common detector_common vss 2f
+Cw_detector_mirror detector_mirror vss 2f
+Cw_detector_out detector_out vss 2f
+Cw_supply_good supply_good vss 2f
+Cw_good_source good_source vss 1f
+Cw_bias_down bias_down vss 1f
+Cw_supply_bad supply_bad vss 1f
+Cw_supply_ok supply_ok vss 5f
 
 * wiring to the tank
 Cw_b0 b0 vss 10f
