@@ -16,7 +16,7 @@ The oscillator has no varactor and no MIM capacitor in its tank. Every farad of 
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a fresh clone of main with an empty HOME, on a quiet machine on 2026-12-24 at commit 3fe0031 (see Time in CI). Every figure in these tables came out as in the run before it at commit b794a0f. The pump bench's DC sweep figures moved in their last digits only, below what the tables print (doc/notes/pump-dc-sweeps.md). "signoff sim" is a run of that bench alone at that corner. Figures of the supply-ramp and NQS benches come from a signoff sim of `benches/stress.toml` at each corner on 2026-12-24 (`make stress`), on the present circuits.
+Figures come from the schematic, with estimated wire loads, at the corners tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high R and C) and ff_cold (-40 °C, 1.89 V, low R and C). The tank is not drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner. The Run column names the run that made each figure. "make test" is the last run of `.ci/run` on a fresh clone of main with an empty HOME, on a quiet machine on 2026-12-24 at commit 3fe0031 (see Time in CI). Every figure in these tables came out as in the run before it at commit b794a0f. The pump bench's DC sweep figures moved in their last digits only, below what the tables print (doc/notes/pump-dc-sweeps.md). "signoff sim" is a run of that bench alone at that corner. Figures of the NQS bench come from a signoff sim of `benches/stress.toml` at each corner on 2026-12-24 (`make stress`), on the present circuits. Figures of the power_up bench come from a signoff sim of that bench alone at each corner on 2026-12-24, with the bank driver that holds arrived lines at the on level in both directions and clears ready on a lost supply.
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
@@ -56,8 +56,10 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 | Peak gate voltage of the tuning devices, with the pump at its floor | 1.73 V | 1.63 V | 1.82 V | our own row, at most 1.95 V | vco bench, make test |
 | Start-up margin of the tail | 3.21 | 2.28 | 3.77 | our own row, at least 2 | vco bench, make test |
 | Start-up margin with the tank's MOS capacitors on NQS models, least over bands and vtune | 3.00 | 2.13 | 3.52 | our own row, at least 2 | vco_nqs bench (make stress) |
-| Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.20, 1.24 V | 1.03, 1.15, 1.10 V | 0.99, 1.27, 1.38 V | our own rows, at most 1.95 V | power_up bench (make stress) |
-| Start over running tail current after ready, from a supply ramp | 1.00 | 1.01 | 1.24 | printed only, the larger of the two ramps | power_up bench (make stress) |
+| Time from the supply at 1.71 V to ready, from a supply ramp of 100 ns and 2 us | 6.47, 6.13 us | 8.69, 8.26 us | 4.61, 4.35 us | printed only, the sequencer's time-out is 100 us | power_up bench (make stress) |
+| Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.19, 1.24 V | 1.03, 1.13, 1.10 V | 0.96, 1.24, 1.46 V | our own rows, at most 1.95 V | power_up bench (make stress) |
+| Start over running tail current after ready, from a supply ramp | 1.01 | 1.01 | 1.16 | printed only, the larger of the two ramps | power_up bench (make stress) |
+| Peak oxide voltage through a 100 ns supply dip to 1.5 V and to 1.2 V: pair, tuning devices, bank units | 0.96, 1.19, 1.32 V | 1.03, 1.13, 1.12 V | 0.99, 1.25, 1.46 V | our own rows, at most 1.95 V | power_up bench (make stress) |
 | Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, make test |
 
 The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds.
@@ -70,6 +72,17 @@ The supply-ramp and NQS benches ran in make test until that first run of 2026-12
 | Peak gate-to-channel voltage of the tuning devices | 1.715 V | 1.623 V | 1.760 V | our own row, at most 1.95 V |
 
 In every corner the run with the feedback 3 ns early gave the worse figure of the two.
+
+The power_up bench also runs brown-outs from the state it reaches after each ramp (doc/notes/power-up-brown-out.md). vdd falls in 50 ns to 1.5 V (after the 100 ns ramp) or to 1.2 V (after the 2 us ramp), stays there for 1 or 3 us and returns in 50 ns, with the tank held quiet so that the run can take long steps. Each cell gives whether ready cleared, the time from the supply's return through 1.71 V to ready again (negative when ready sets before the supply reaches 1.71 V), and the largest departure of a bank line from its value before the dip, read from 1 us after the return to 8 us after it. The oxide rows above come from a resolved dip of 100 ns at the same levels. The 1 us and 3 us dips are not run with the tank oscillating, and the tank's frequency after the return is not measured.
+
+| Brown-out from the running state | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vdd at 1.5 V for 1 us | cleared, -3 ns, 2 mV | cleared, 18 ns, 2 mV | held, 0 ns, 41 mV |
+| vdd at 1.5 V for 3 us | cleared, -1 ns, 3 mV | cleared, 18 ns, 2 mV | held, 0 ns, 52 mV |
+| vdd at 1.2 V for 1 us | cleared, -20 ns, 278 mV | cleared, 7 ns, 125 mV | cleared, -19 ns, 285 mV |
+| vdd at 1.2 V for 3 us | cleared, -21 ns, 321 mV | cleared, 6 ns, 302 mV | cleared, -21 ns, 322 mV |
+
+At 1.2 V the on lines come back 0.13 to 0.32 V above their level, and ready sets again within the supply's return edge, so the tail restarts on a displaced bank. At ff_cold a dip to 1.5 V leaves ready set. Neither is repaired yet (doc/notes/power-up-brown-out.md).
 
 The crossings of the ranges that the corners miss are recorded in `doc/crossings.rst`, from older circuits, and are rerun before release. Every row that is not met, and every part of the specification that is not built yet (the jitter estimate, the logic and its flow, the drift and hold runs, the drawn tank and the datasheet), stands in `signoff/pending` with its reason.
 
@@ -84,7 +97,7 @@ On a fresh machine these commands do everything, including the set-up:
 ```
 make lock        # the oscillator bench at every corner and the loop at tt, with doc/plots/tuning_curves.png and doc/plots/lock_transient.png
 make test        # the unit tests, then signoff run on every configuration in signoff/ (56 minutes on a fresh clone on a quiet machine, see Time in CI)
-make stress      # the loop's stress runs at the enable, the supply ramps and the NQS tank, outside CI (benches/stress.toml)
+make stress      # the loop's stress runs at the enable, the supply ramps and dips and the NQS tank, outside CI (benches/stress.toml)
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
 
@@ -122,11 +135,11 @@ The parts built so far are meant to fit in 40 minutes, leaving room for the part
 | OpenROAD flow of the logic | 3 minutes | not built |
 | All | 60 minutes (CI's hard limit 120) | 56 minutes |
 
-The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
+The supply ramps and dips, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
 ## Design notes
 
-The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready, once every line that holds a unit on stands within about 0.25 V of the on level and vtune has come below 0.8 vdd. Only a lost supply clears it, so a bank step never does. The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.0 to 1.24 times its running current at every corner (power_up bench, make stress on 2026-12-24). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
+The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready, once every line that holds a unit on stands within about 0.25 V of the on level and vtune has come below 0.8 vdd. Only a lost supply clears it, so a bank step never does. ready is a port of the oscillator level and of the top level, because the control logic waits on it after reset, with the preset on and the pump off (doc/logic.rst). The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.01 to 1.16 times its running current at every corner (power_up bench, make stress on 2026-12-24). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
 
 The fine tuning is split between an nfet_01v8 pair with its gates on the tank and a pfet_01v8 pair with its gates on vtune. Their C-V centres sit towards the two edges of the window, so the local gain over 0.7 to 1.2 V stays within a ratio of 0.64 to 0.78 of its greatest value in every band that can hold lock. The tank has no fixed capacitor. The thick-oxide one of the first build is gone, and the coil grew from 1 to 1.16 nH a half instead, which puts 4.80 GHz in bands 3 to 5 with room for the wiring that the drawn tank will add.
 

@@ -19,3 +19,18 @@ Before the bank driver's repair of case 38, one signoff sim of the power_up benc
 | ff_cold | never | 171, 187 mV | 83, 318 mV | 0.93, 1.25, 1.37 V |
 
 Every departure is upward, on a line that holds a unit on, since the lines' capacitors to vdd lift them on the return and the line's restore only sinks. By the end of the run, 8 us after the return, every line is back within 10 mV. The oxide stays far below 1.95 V, because a line that stands high only takes stress off its units.
+
+## Repaired bank driver
+
+With the bank driver that holds an arrived line at the on level in both directions and clears ready below about 1.5 V, one signoff sim of the power_up bench at each corner (schematic) gave the following. Ready again is timed from the supply's return through 1.71 V, and is negative when ready sets before the supply has reached 1.71 V.
+
+| Corner | Dip | Ready again | Line departure, 1 and 3 us | Oxide in the 100 ns dips: pair, tuning devices, bank units |
+|---|---|---|---|---|
+| tt | 1.5 V | -3, -1 ns | 1.7, 2.8 mV | 0.96, 1.18, 1.32 V |
+| tt | 1.2 V | -20, -21 ns | 278, 321 mV | 0.96, 1.19, 1.24 V |
+| ss_hot | 1.5 V | 18, 18 ns | 1.8, 2.2 mV | 1.03, 1.13, 1.12 V |
+| ss_hot | 1.2 V | 7, 6 ns | 125, 302 mV | 1.03, 1.13, 1.10 V |
+| ff_cold | 1.5 V | held | 41, 52 mV | 0.93, 1.23, 1.46 V |
+| ff_cold | 1.2 V | -19, -21 ns | 285, 322 mV | 0.99, 1.25, 1.45 V |
+
+Ready cleared in every dip except at 1.5 V at ff_cold, where it stayed set and the lines came back 41 and 52 mV off. Elsewhere at 1.5 V the lines now hold within 3 mV. At 1.2 V they don't. The on lines fall with their capacitors to vdd at the dip, recover only partly during it, and the return lifts them well above the level (b14 at tt, 3 us: 0.721 V before, 0.226 V at the fall, 0.581 V at the end of the dip, 1.165 V after the return, back at 0.721 V only about 4 us later). ready nevertheless sets again within the return's 50 ns edge, although the set path should wait for the on lines to come within about 0.25 V of the level. The tail then restarts with the bank 0.4 V off its level on its on lines, which is the displacement of case 38 that the loop can't follow for microseconds. This is not repaired yet.
