@@ -18,7 +18,7 @@ band[3:0]  in        binary code, frequency rises with the code; code k turns th
 en         in        high enables the charge pump; low leaves it off and high impedance    0 (pump off)
 preset     in        high connects vtune to the divider at 0.53 vdd                        1 (preset on)
 vt_hi      out       high while vtune is above 0.67 vdd (released below 0.65 vdd)          none
-vt_lo      out       high while vtune is below 0.39 vdd (released above 0.41 vdd)          none
+vt_lo      out       high while vtune is below 0.41 vdd (released above 0.43 vdd)          none
 ready      out       high once the bank lines and vtune stand at their levels and the      none
                      tail runs; low from power-up and after a loss of the supply
 fb         out       feedback clock, 150 MHz in lock, counted on its rising edges          none
