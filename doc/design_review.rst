@@ -246,3 +246,18 @@ The loop as designed from its measured gains was read again in three parts (its 
      - minor
      - The vco bench reads the move that the tracker makes, from a threshold to the neighbouring band, against the window between the thresholds it measures.
      - vco row bank_step_in_window
+   * - 38
+     - After a supply dip the bank lines stood far above their on level and ready stayed set. A line at the on level was held only by its slew sink, which sinks about 0.2 uA, while its capacitor to vdd lifted it on the return, so a dip to 1.2 V for 3 us left a line 0.2 to 0.4 V high for microseconds (about 118 MHz on the running tank), and even a step to 1.71 V for 1 us left the lines 68 mV high for about 2 us.
+     - serious
+     - Once every line commanded on has arrived, a long switch beside each on line's sink ties it to the on level, which is now a follower over the old diode and sources as hard as it sinks. A supply-loss detector in the bank driver (the bias current through segments of the bias resistor's geometry against a tap of vdd, with hysteresis and a guard that reads a missing bias or a supply below about 1.3 V as lost) clears ready, so the tail stops and restarts through its soft start and the sequencer starts again from reset.
+     - supply rows line_departure (1.89 to 1.71 V for 1 us and back, codes 0 and 4), supply_trip, supply_release and supply_hysteresis (ten seeds), every corner; brown-out runs of the power_up bench to 1.5 and 1.2 V for 1 and 3 us with rows dip_pair_oxide, dip_tuning_oxide and dip_bank_oxide (make stress)
+   * - 39
+     - The tank could not start until the preset was on, while the logic's rules turned the preset on only after waiting for the oscillator, and ready was not a port, so a sequencer waiting on the tank would hang with no rule to end it.
+     - serious
+     - ready is a port of the oscillator level and the top level. The logic's rules give a port table with reset values (preset on, en off, band 8), and the sequencer waits for ready with a 100 us time-out that ends in cal_fail. ready falling sends it back to reset and sets ready_lost.
+     - power_up bench at the reset values with the time from 1.71 V to ready at every corner (make stress); supply row ready_after_supply from ramps of 100 ns and 2 us, every corner; the logic bench's cases for power-up to lock and ready held low (pending, logic); tests/test_port_lists.py
+   * - 40
+     - The least bandwidth was judged at the nominal detector gain, 1.249 MHz at ss_hot (band 3 at vt_lo), and a seed that the pfd_pump bench already simulates crossed over at 1.175 MHz.
+     - serious
+     - The monitor's low threshold moved from 0.39 to 0.41 vdd (release 0.43 vdd), where the oscillator gain is higher, with the filter unchanged. Each pfd_pump seed reads its own bandwidth and phase margin through the model's loop gain, with its own detector gain, thresholds and point gains at every band that holds lock. The point gains now come from one oscillator copy stepped on both sides, since two copies 50 mV apart carried their own mismatch.
+     - pfd_pump rows seed_bandwidth_least, seed_bandwidth_greatest and seed_phase_margin (ten seeds, every corner); model rows bandwidth and phase_margin
