@@ -239,7 +239,7 @@ X_hold14 down14 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.
 
 * power-up ready
 * ready enables the tail. It sets once every line that holds a unit on has come within about
-* 0.25 V of the on level and vtune has come down from vdd. Only a supply below about 1.53 V clears it,
+* 0.25 V of the on level and vtune has come down from vdd. Only a supply below about 1.5 V clears it,
 * so a bank step never stops the tank. The set path overrides the latch, so an operating point with the lines
 * and vtune at their levels finds ready high.
 
@@ -303,16 +303,17 @@ X_tune_load tune_ok tune_mirror vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=
 X_tune_sink tune_common ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * supply-loss detector
-* The bias current through five segments of the bias resistor's geometry, hung from vdd (about 0.3 V,
-* within a few percent over the corners), is compared with the divider's tap at 0.8 vdd, so the
-* supply trips near 1.5 V. The sinks are nfet copies of ibias, because bias_p's mirror runs out of
-* headroom below about 1.6 V. While the supply reads low, 0.25 uA more raises the release by about 30 mV.
+* The bias current through five segments of the bias resistor's geometry, hung from vdd (about 0.3 V),
+* is compared with the divider's tap at 0.8 vdd, so the supply trips near 1.5 V. The sinks are nfet
+* copies of ibias, because bias_p's mirror runs out of headroom below about 1.6 V, and the reference
+* sink keeps the diode's L = 1, since a longer sink moved the trip by 7% more over the corners.
+* While the supply reads low, 0.25 uA more raises the release by about 40 to 70 mV.
 X_reference1 vdd reference1 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 X_reference2 reference1 reference2 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 X_reference3 reference2 reference3 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 X_reference4 reference3 reference4 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 X_reference5 reference4 reference vss sky130_fd_pr__res_high_po w=1.41 l=12.56
-X_reference_sink reference ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=6.3 nf=2 ad=0.9135 as=1.827 pd=6.88 ps=13.76
+X_reference_sink reference ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.82 nf=1 ad=1.1078 as=1.1078 pd=8.22 ps=8.22
 X_hysteresis_switch reference supply_bad hysteresis vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_hysteresis_sink hysteresis ibias vss vss sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * L = 2 in the pair for its offset, which the divider multiplies by five. An lvt mirror, so the pair
@@ -322,7 +323,7 @@ X_detector_tap detector_mirror tap detector_common vss sky130_fd_pr__nfet_01v8 L
 X_detector_reference detector_out reference detector_common vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X_detector_mirror detector_mirror detector_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 X_detector_load detector_out detector_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* supply_good is pulled up by a copy of bias_p's current against a constant 70% of it from ibias. Below
+* supply_good is pulled up by a copy of bias_p's current against about half of it from ibias. Below
 * about 1.4 V bias_p's mirror runs out of headroom and the bias's own Vgs/R branch drops, so the
 * reference falls faster than the tap and the comparator alone would read good again. A bias that is
 * not up leaves bias_down high through its long pull-up, so a missing bias never reads as good either.

@@ -59,6 +59,13 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 | Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.20, 1.24 V | 1.03, 1.15, 1.10 V | 0.99, 1.27, 1.38 V | our own rows, at most 1.95 V | power_up bench (make stress) |
 | Start over running tail current after ready, from a supply ramp | 1.00 | 1.01 | 1.24 | printed only, the larger of the two ramps | power_up bench (make stress) |
 | Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, make test |
+| Largest move of an on bank line after a supply step from 1.89 to 1.71 V for 1 us and back, codes 0 and 4, worst of 10 seeds | 5.3 mV | 6.3 mV | 6.1 mV | our own row, at most 10 mV | supply bench, signoff sim |
+| Supply-loss detector trip on a falling supply, nominal (range over 10 seeds) | 1.550 V (1.255 to 1.723) | 1.589 V (1.473 to 1.739) | 1.484 V (1.312 to 1.729) | our own row, 1.40 to 1.65 V | supply bench, signoff sim |
+| Supply-loss detector release on a rising supply, nominal (range over 10 seeds) | 1.606 V (1.269 to 1.766) | 1.629 V (1.522 to 1.779) | 1.594 V (1.331 to 1.779) | our own row, at most 1.68 V | supply bench, signoff sim |
+| Hysteresis of the detector, nominal (range over 10 seeds) | 56 mV (14 to 61) | 40 mV (38 to 49) | 110 mV (3 to 110) | our own row, at least 20 mV | supply bench, signoff sim |
+| Time from the supply reaching 1.71 V to ready, ramps of 100 ns and 2 us from zero | 6.5 us | 8.7 us | 4.6 us | our own row, at most 50 us | supply bench, signoff sim |
+
+The supply bench (`benches/supply.sp`) holds the coil, tank, tail, bank driver, filter, preset and bias, with the tail's enable tied low so the tank stays quiet. Its figures come from a signoff sim at each corner with 10 seeds on 2026-12-24, on the schematic. The detector meets its rows at the three nominal corners, but mismatch spreads its trip over about 0.45 V, mostly through the reference sink's copy of the driver's small ibias diode, and two ss_hot seeds trip above 1.71 V, so ready never sets there. These three rows stand in `signoff/pending`.
 
 The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds.
 
@@ -122,11 +129,13 @@ The parts built so far are meant to fit in 40 minutes, leaving room for the part
 | OpenROAD flow of the logic | 3 minutes | not built |
 | All | 60 minutes (CI's hard limit 120) | 56 minutes |
 
+The supply bench, added after that run, takes about 18 CPU seconds a run, or about 10 CPU minutes for its 33 runs (signoff sim of 2026-12-24).
+
 The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
 ## Design notes
 
-The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready, once every line that holds a unit on stands within about 0.25 V of the on level and vtune has come below 0.8 vdd. Only a lost supply clears it, so a bank step never does. The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.0 to 1.24 times its running current at every corner (power_up bench, make stress on 2026-12-24). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
+The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready, once every line that holds a unit on stands within about 0.25 V of the on level and vtune has come below 0.8 vdd. A supply-loss detector in the bank driver (the bias current through segments of the bias resistor's geometry against a tap at 0.8 vdd) clears it when the supply falls below about 1.5 V, and a bank step never does. The tail then stops and restarts through its soft start once ready sets again. A line that has arrived at its on level is held there in both directions, through a long switch across its sink while every commanded line has arrived, and the on level is a follower over a diode that sources as hard as it sinks, so a supply step moves the on lines by at most a few millivolts after 1 us (supply bench, doc/notes/bank-lines-supply-dip.md). The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.0 to 1.24 times its running current at every corner (power_up bench, make stress on 2026-12-24). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
 
 The fine tuning is split between an nfet_01v8 pair with its gates on the tank and a pfet_01v8 pair with its gates on vtune. Their C-V centres sit towards the two edges of the window, so the local gain over 0.7 to 1.2 V stays within a ratio of 0.64 to 0.78 of its greatest value in every band that can hold lock. The tank has no fixed capacitor. The thick-oxide one of the first build is gone, and the coil grew from 1 to 1.16 nH a half instead, which puts 4.80 GHz in bands 3 to 5 with room for the wiring that the drawn tank will add.
 

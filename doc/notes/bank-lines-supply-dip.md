@@ -1,0 +1,32 @@
+# Bank driver: lines displaced by a supply step, and ready never cleared
+
+Each bank line has 1.8 pF to vdd, and a line that switches a unit on was pulled to its on level only through its slew sink of about 0.2 uA, which sinks and does not source. A supply step therefore moved every on line by the full step through its capacitor, and the line came back at 0.2 uA. The design review found a step to 1.71 V for 1 us leaving the lines 68 mV high for about 2 us, and a dip to 1.2 V for 3 us leaving b8 at 0.93 V 2 us after the return (about 118 MHz on the running tank, more than vtune can pull). The on level itself was a diode fed by 20 uA, so it could sink hard but source only those 20 uA. ready, the latch that enables the tail, was cleared only at power-up, so the tail kept running through the dip.
+
+## Fix
+
+We hold an arrived line in both directions and let the on level source as hard as it sinks.
+
+- Each line gets one long nfet (L = 1.5 um) that bypasses its sink while lines_ok is high, that is, once every line that is commanded on has come within about 0.25 V of the on level. The line is then tied to the on level through its pull-down switch and the bypass, with a time constant of about 0.1 us. While any line still moves, lines_ok is low and every line slews at the sink's rate as before. lines_ok rises while the moving line still stands about 0.5 V above the level at tt, so the hold takes that line over its last 0.5 V within about 1 us (see the figures below).
+- The on level is a follower from vdd on bias_low over the old diode at 20 uA, and bias_low comes from a 5 uA replica of the level stack. The level's voltage and the sinks' current are as before.
+- A supply-loss detector in the bank driver compares the bias current through five segments of the bias resistor's geometry, hung from vdd, with the divider tap at 0.8 vdd. When it reads low it opens the latch's foot and pulls ready_b up, so ready clears and can't set again until the supply is back. The tail then stops and restarts through its soft start. A hysteresis current adds 40 to 110 mV at the nominal corners.
+
+Two hazards came up on the way. The comparator's nfet pair leaves its low output near its common source (about 0.75 V), so the stage after it must be a pfet, or an nfet there stays on at ss_hot. Below about 1.3 V the bias's own Vgs/R branch and bias_p's mirror lose headroom, the reference falls faster than the tap, and the comparator reads good again near 1.1 V. supply_good is therefore pulled up only by a copy of bias_p's current against a constant half of it from ibias, so it falls as soon as bias_p's current drops. A long pull-up on bias_down keeps supply_good low when the bias is not up at all.
+
+## Figures
+
+Supply bench (benches/supply.sp), schematic, signoff sim at each corner with 10 seeds on 2026-12-24:
+
+| Figure | tt | ss_hot | ff_cold | Specification |
+|---|---|---|---|---|
+| Line departure, 1.89 to 1.71 V for 1 us and back, worst of 10 seeds | 5.3 mV | 6.3 mV | 6.1 mV | at most 10 mV |
+| Detector trip on a falling supply, nominal | 1.550 V | 1.589 V | 1.484 V | 1.40 to 1.65 V |
+| Trip over 10 seeds | 1.255 to 1.723 V | 1.473 to 1.739 V | 1.312 to 1.729 V | 1.40 to 1.65 V |
+| Release over 10 seeds | 1.269 to 1.766 V | 1.522 to 1.779 V | 1.331 to 1.779 V | at most 1.68 V |
+| Hysteresis over 10 seeds | 14 to 61 mV | 38 to 49 mV | 3 to 110 mV | at least 20 mV |
+| Time from 1.71 V to ready, worse of two ramps, nominal | 6.5 us | 8.7 us | 4.6 us | at most 50 us |
+
+The nominal trips sit well inside the window. Before the reference sink took the diode's length (L = 2 um against L = 1 um) they spread from 1.36 to 1.58 V over the corners. Mismatch is what fails. The reference sink copies the driver's ibias diode, which is 4 um by 1 um, so the copy alone carries about 5% of random error, and the trip moves by about 2.5 times the reference's share of error. Meeting the window over the seeds needs a diode and sink of about 100 um2 each, which moves every other mirror of the driver, and that is not done yet. The three detector rows stand in `signoff/pending`.
+
+The vco bench at tt on the new driver (signoff sim, schematic, against the last CI run) moved as follows: the on level rose from 0.702 to 0.721 V, because the follower's drain sits at vdd, and the band curves moved by up to 0.15% (lowest 4483.4 to 4490.0 MHz). A line going on now falls in 6.1 us (10 to 90%) instead of 10.7 us, because the hold takes it over its last 0.5 V within about 1 us once lines_ok rises. The rise stays at 9.2 us, and the slower of the two, the row's figure, is 9.2 us against 10.7 us. Pushing at 10 MHz went from 27 to 33 MHz/V (ratio 0.092 to 0.112) and at DC from -537 to -560 MHz/V, since the held lines no longer follow the supply. The load on vtune read 174 and 160 fF at 0.95 and 1.3 V against 375 and 230 fF, which is the step-dependent reading already listed in `signoff/pending` as vco_load_step. Every other figure moved by less than 2%. The monitor_tank bench at tt gave 0.137 pF of room on vtune against 0.130 pF.
+
+One band-curve deck of the vco bench (band 2, 80 ns at 7 ps) took 54.2 CPU seconds before and 55.5 after, about 2%, which is within what repeated runs scatter.
