@@ -6,7 +6,7 @@ Each bank line has 1.8 pF to vdd, and a line that switches a unit on was pulled 
 
 We hold an arrived line in both directions and let the on level source as hard as it sinks.
 
-- Each line gets one long nfet (L = 1.5 um) that bypasses its sink while lines_ok is high, that is, once every line that is commanded on has come within about 0.25 V of the on level. The line is then tied to the on level through its pull-down switch and the bypass, with a time constant of about 0.1 us. While any line still moves, lines_ok is low and every line slews at the sink's rate as before. lines_ok rises while the moving line still stands about 0.5 V above the level at tt, so the hold takes that line over its last 0.5 V within about 1 us (see the figures below).
+- Each line gets one long nfet (L = 1.5 um) that bypasses its sink while lines_ok is high, that is, once every line that is commanded on has come within about 0.25 V of the on level. The line is then tied to the on level through its pull-down switch and the bypass, with a time constant of about 0.1 us. While any line still moves, lines_ok is low and every line slews at the sink's rate as before. lines_ok rises while the moving line still stands about 0.4 V above the level at tt, because the 2 uA pull-up beats a sense device whose gate is less than about 0.9 V above sense_low, so the hold takes that line over its last 0.4 V in about 0.6 us (a step from code 8 to 7 in the supply bench's circuit, tt). A later arrival signal for the holds would keep the whole fall at the sink's rate and is not done yet.
 - The on level is a follower from vdd on bias_low over the old diode at 20 uA, and bias_low comes from a 5 uA replica of the level stack. The level's voltage and the sinks' current are as before.
 - A supply-loss detector in the bank driver compares the bias current through five segments of the bias resistor's geometry, hung from vdd, with the divider tap at 0.8 vdd. When it reads low it opens the latch's foot and pulls ready_b up, so ready clears and can't set again until the supply is back. The tail then stops and restarts through its soft start. A hysteresis current adds 40 to 110 mV at the nominal corners.
 
@@ -27,6 +27,6 @@ Supply bench (benches/supply.sp), schematic, signoff sim at each corner with 10 
 
 The nominal trips sit well inside the window. Before the reference sink took the diode's length (L = 2 um against L = 1 um) they spread from 1.36 to 1.58 V over the corners. Mismatch is what fails. The reference sink copies the driver's ibias diode, which is 4 um by 1 um, so the copy alone carries about 5% of random error, and the trip moves by about 2.5 times the reference's share of error. Meeting the window over the seeds needs a diode and sink of about 100 um2 each, which moves every other mirror of the driver, and that is not done yet. The three detector rows stand in `signoff/pending`.
 
-The vco bench at tt on the new driver (signoff sim, schematic, against the last CI run) moved as follows: the on level rose from 0.702 to 0.721 V, because the follower's drain sits at vdd, and the band curves moved by up to 0.15% (lowest 4483.4 to 4490.0 MHz). A line going on now falls in 6.1 us (10 to 90%) instead of 10.7 us, because the hold takes it over its last 0.5 V within about 1 us once lines_ok rises. The rise stays at 9.2 us, and the slower of the two, the row's figure, is 9.2 us against 10.7 us. Pushing at 10 MHz went from 27 to 33 MHz/V (ratio 0.092 to 0.112) and at DC from -537 to -560 MHz/V, since the held lines no longer follow the supply. The load on vtune read 174 and 160 fF at 0.95 and 1.3 V against 375 and 230 fF, which is the step-dependent reading already listed in `signoff/pending` as vco_load_step. Every other figure moved by less than 2%. The monitor_tank bench at tt gave 0.137 pF of room on vtune against 0.130 pF.
+The vco bench at tt on the new driver (signoff sim, schematic, against the last CI run) moved as follows: the on level rose from 0.702 to 0.721 V, because the follower's drain sits at vdd, and the band curves moved by up to 0.15% (lowest 4483.4 to 4490.0 MHz). A line going on now falls in 6.1 us (10 to 90%) instead of 10.7 us, because the hold takes it over its last 0.4 V once lines_ok rises. The rise stays at 9.2 us, and the slower of the two, the row's figure, is 9.2 us against 10.7 us. Pushing at 10 MHz went from 27 to 33 MHz/V (ratio 0.092 to 0.112) and at DC from -537 to -560 MHz/V, since the held lines no longer follow the supply. The load on vtune read 174 and 160 fF at 0.95 and 1.3 V against 375 and 230 fF, which is the step-dependent reading already listed in `signoff/pending` as vco_load_step. Every other figure moved by less than 2%. The monitor_tank bench at tt gave 0.137 pF of room on vtune against 0.130 pF.
 
 One band-curve deck of the vco bench (band 2, 80 ns at 7 ps) took 54.2 CPU seconds before and 55.5 after, about 2%, which is within what repeated runs scatter.
