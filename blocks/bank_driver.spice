@@ -2,8 +2,10 @@
 .subckt bank_driver band0 band1 band2 band3 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vtune ready ibias vdd vss
 
 * bias
-* 20 uA reference and a PMOS copy for the pull-up sources
-X_bias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 uA into a diode at L = 5, so the supply-loss detector's reference copies it at the same length
+* with about 65 um2 on each side. The short sinks below copy it at L = 1, and the diode's gate
+* stands within 3 mV of that of the 4 um by 1 um diode they were sized against.
+X_bias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=5 W=12.9 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
 X_bias_mirror bias_p ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X_bias_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -289,11 +291,13 @@ X_sense14 sense14 b14 sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0
 * The preset pulls vtune down from vdd, where the filter's capacitors start it. A comparator against
 * a tap at 0.8 vdd, well above any level that a bench starts vtune at, tells that the preset has taken it.
 * 2 uA each in the divider and the pair. An nfet pair, since both inputs sit near vdd.
-X_tap_top vdd tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
-X_tap1 tap tap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
-X_tap2 tap1 tap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
-X_tap3 tap2 tap3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
-X_tap4 tap3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=30
+* The supply-loss detector reads the same tap, and 1 um wide segments keep their mismatch to about
+* 0.5% each, where 0.35 um segments moved the detector's trip by about 40 mV rms.
+X_tap_top vdd tap vss sky130_fd_pr__res_xhigh_po w=1 l=100
+X_tap1 tap tap1 vss sky130_fd_pr__res_xhigh_po w=1 l=100
+X_tap2 tap1 tap2 vss sky130_fd_pr__res_xhigh_po w=1 l=100
+X_tap3 tap2 tap3 vss sky130_fd_pr__res_xhigh_po w=1 l=100
+X_tap4 tap3 vss vss sky130_fd_pr__res_xhigh_po w=1 l=100
 X_tune_in tune_ok vtune tune_common vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X_tune_ref tune_mirror tap tune_common vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X_tune_mirror tune_mirror tune_mirror vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -306,23 +310,25 @@ X_tune_sink tune_common ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad
 * The bias current through five segments of the bias resistor's geometry, hung from vdd (about 0.3 V),
 * is compared with the divider's tap at 0.8 vdd, so the supply trips near 1.5 V. The sinks are nfet
 * copies of ibias, because bias_p's mirror runs out of headroom below about 1.6 V, and the reference
-* sink keeps the diode's L = 1, since a longer sink moved the trip by 7% more over the corners.
-* While the supply reads low, 0.25 uA more raises the release by about 40 to 70 mV.
+* sink has the diode's length so that the pair tracks over the corners.
+* The bias current falls with the supply below about 1.6 V, which takes away most of the comparison's
+* gain there. Any error in the reference current therefore moves the trip by 3 to 10 times its share.
+* While the supply reads low, 0.4 uA more raises the release by about 40 to 90 mV.
 X_reference1 vdd reference1 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 X_reference2 reference1 reference2 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 X_reference3 reference2 reference3 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 X_reference4 reference3 reference4 vss sky130_fd_pr__res_high_po w=1.41 l=12.56
 X_reference5 reference4 reference vss sky130_fd_pr__res_high_po w=1.41 l=12.56
-X_reference_sink reference ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.82 nf=1 ad=1.1078 as=1.1078 pd=8.22 ps=8.22
+X_reference_sink reference ibias vss vss sky130_fd_pr__nfet_01v8 L=5 W=12.45 nf=1 ad=3.6105 as=3.6105 pd=25.48 ps=25.48
 X_hysteresis_switch reference supply_bad hysteresis vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_hysteresis_sink hysteresis ibias vss vss sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L = 2 in the pair for its offset, which the divider multiplies by five. An lvt mirror, so the pair
-* keeps its drains above its sources at 1.4 V.
+X_hysteresis_sink hysteresis ibias vss vss sky130_fd_pr__nfet_01v8 L=14 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 32 um2 in the pair and its mirror for their offsets, which the divider multiplies by five. An lvt
+* mirror, so the pair keeps its drains above its sources at 1.4 V.
 X_detector_tail detector_common ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-X_detector_tap detector_mirror tap detector_common vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X_detector_reference detector_out reference detector_common vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X_detector_mirror detector_mirror detector_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X_detector_load detector_out detector_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X_detector_tap detector_mirror tap detector_common vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+X_detector_reference detector_out reference detector_common vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+X_detector_mirror detector_mirror detector_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+X_detector_load detector_out detector_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * supply_good is pulled up by a copy of bias_p's current against about half of it from ibias. Below
 * about 1.4 V bias_p's mirror runs out of headroom and the bias's own Vgs/R branch drops, so the
 * reference falls faster than the tap and the comparator alone would read good again. A bias that is

@@ -59,13 +59,13 @@ The model bench reads the tune monitor's thresholds in its own run (0.700 to 1.2
 | Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.20, 1.24 V | 1.03, 1.15, 1.10 V | 0.99, 1.27, 1.38 V | our own rows, at most 1.95 V | power_up bench (make stress) |
 | Start over running tail current after ready, from a supply ramp | 1.00 | 1.01 | 1.24 | printed only, the larger of the two ramps | power_up bench (make stress) |
 | Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, make test |
-| Largest move of an on bank line after a supply step from 1.89 to 1.71 V for 1 us and back, codes 0 and 4, worst of 10 seeds | 5.3 mV | 6.3 mV | 6.1 mV | our own row, at most 10 mV | supply bench, signoff sim |
-| Supply-loss detector trip on a falling supply, nominal (range over 10 seeds) | 1.550 V (1.255 to 1.723) | 1.589 V (1.473 to 1.739) | 1.484 V (1.312 to 1.729) | our own row, 1.40 to 1.65 V | supply bench, signoff sim |
-| Supply-loss detector release on a rising supply, nominal (range over 10 seeds) | 1.606 V (1.269 to 1.766) | 1.629 V (1.522 to 1.779) | 1.594 V (1.331 to 1.779) | our own row, at most 1.68 V | supply bench, signoff sim |
-| Hysteresis of the detector, nominal (range over 10 seeds) | 56 mV (14 to 61) | 40 mV (38 to 49) | 110 mV (3 to 110) | our own row, at least 20 mV | supply bench, signoff sim |
-| Time from the supply reaching 1.71 V to ready, ramps of 100 ns and 2 us from zero | 6.5 us | 8.7 us | 4.6 us | our own row, at most 50 us | supply bench, signoff sim |
+| Largest move of an on bank line after a supply step from 1.89 to 1.71 V for 1 us and back, codes 0 and 4, worst of 10 seeds | 5.6 mV | 6.6 mV | 6.3 mV | our own row, at most 10 mV | supply bench, signoff sim |
+| Supply-loss detector trip on a falling supply, nominal (range over 10 seeds) | 1.525 V (1.479 to 1.607) | 1.576 V (1.552 to 1.635) | 1.450 V (1.383 to 1.596) | our own row, 1.40 to 1.65 V | supply bench, signoff sim |
+| Supply-loss detector release on a rising supply, nominal (range over 10 seeds) | 1.584 V (1.550 to 1.658) | 1.620 V (1.597 to 1.6795) | 1.547 V (1.441 to 1.651) | our own row, at most 1.68 V | supply bench, signoff sim |
+| Hysteresis of the detector, nominal (range over 10 seeds) | 59 mV (41 to 71) | 45 mV (43 to 45) | 96 mV (20 to 175) | our own row, at least 20 mV | supply bench, signoff sim |
+| Time from the supply reaching 1.71 V to ready, ramps of 100 ns and 2 us from zero | 6.4 us | 8.6 us | 4.6 us | our own row, at most 50 us | supply bench, signoff sim |
 
-The supply bench (`benches/supply.sp`) holds the coil, tank, tail, bank driver, filter, preset and bias, with the tail's enable tied low so the tank stays quiet. Its figures come from a signoff sim at each corner with 10 seeds on 2026-12-24, on the schematic. The detector meets its rows at the three nominal corners, but mismatch spreads its trip over about 0.45 V, mostly through the reference sink's copy of the driver's small ibias diode, and two ss_hot seeds trip above 1.71 V, so ready never sets there. These three rows stand in `signoff/pending`.
+The supply bench (`benches/supply.sp`) holds the coil, tank, tail, bank driver, filter, preset and bias, with the tail's enable tied low so the tank stays quiet. Its figures come from a signoff sim at each corner with 10 seeds on 2026-12-24, on the schematic. The detector's reference sink copies a long diode of the driver (12.9 um by 5 um) at the same length, so every seed releases below 1.68 V and ready sets at 1.71 V at every corner. Two ff_cold seeds still trip below 1.40 V, mostly from the bias block's own mismatch and the bias current's fall with the supply below about 1.6 V, so the trip row stands in `signoff/pending` (doc/notes/bank-lines-supply-dip.md).
 
 The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds.
 
@@ -129,7 +129,7 @@ The parts built so far are meant to fit in 40 minutes, leaving room for the part
 | OpenROAD flow of the logic | 3 minutes | not built |
 | All | 60 minutes (CI's hard limit 120) | 56 minutes |
 
-The supply bench, added after that run, takes about 18 CPU seconds a run, or about 10 CPU minutes for its 33 runs (signoff sim of 2026-12-24).
+The supply bench, added after that run, takes about 18.5 CPU seconds a run, or about 10 CPU minutes for its 33 runs (one tt run of the signoff sim of 2026-12-24, rerun alone in ngspice).
 
 The supply ramps, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
