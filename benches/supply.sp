@@ -68,11 +68,19 @@ foreach code 0 4
   let line = first
   while line < 15
     let index = line
+    * A failed meas keeps its old value, so each reading starts from a value that fails the row.
+    let before = 10
+    let shift = 10
+    let during = 10
+    let after = 10
     meas tran before find v(b$&index) at=0.99u
     let shift = abs(v(b$&index) - before)
     meas tran during max shift from=2.0u to=2.05u
     meas tran after max shift from=3.1u to=7.1u
     let worst = (during + after + abs(during - after)) / 2
+    * An on line stands near 0.7 V before the step, so any other reading is a missing line.
+    let plausible = (before gt 0.3) and (before lt 1.2)
+    let worst = worst * plausible + 10 * (1 - plausible)
     let const.departure = (const.departure + worst + abs(const.departure - worst)) / 2
     let line = line + 1
   end
@@ -100,6 +108,8 @@ alterparam t7=113u
 alterparam s7=1.8
 reset
 tran 10n 112u 0 50n
+let supply_trip_v = 10
+let supply_release_v = 10
 meas tran supply_trip_v find v(vdd) when v(xdriver.supply_ok)=0.7 fall=1
 meas tran supply_release_v find v(vdd) when v(xdriver.supply_ok)=0.7 rise=1
 let supply_hysteresis_mv = (supply_release_v - supply_trip_v) * 1e3
@@ -125,6 +135,8 @@ foreach ramp 100n 2u
   alterparam s7=-1
   reset
   tran 10n 80u 0 50n
+  let supply_up = -1
+  let ready_up = 1
   meas tran supply_up when v(vdd)=1.7099 rise=1
   meas tran ready_up when v(ready)=0.9 rise=1
   let ready_time = ready_up - supply_up
