@@ -181,6 +181,22 @@ def read_state(path):
         raise measure.MeasureError(f"{path} holds a value that is not a number") from None
 
 
+NUDGE = 50e-15
+
+
+def nudged(run):
+    """run(0.0), or run(NUDGE) once when ngspice stopped on too small a time step.
+
+    ngspice can stop with a step of about 1e-24 s when its time lands a rounding error short of a source's
+    corner (the twins at ss_hot, reference edge at 22.4909 ns). Every reference edge NUDGE later moves both
+    twins alike and leaves that corner off the solver's path."""
+    try:
+        return run(0.0)
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        return run(NUDGE)
+
 TOP = "Xtop ref band0 band1 band2 band3 en preset vt_hi vt_lo ready fb adc_p adc_n vdd 0 rumelo"
 
 # Nodes that hold the state of the divider chain and the detector
@@ -427,13 +443,18 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     stop = aligned[-1] + 1e-9
     stepped = [edge + (100e-12 if k >= first else 0.0) for k, edge in enumerate(aligned)]
 
-    plans = [("cycles", start, aligned), ("cycles_step", start, stepped)]
-    if offset:
-        shifted = filter_start(vtune + dip[0] + offset, vtune + offset)
-        plans += [("cycles_offset", shifted, aligned), ("cycles_offset_step", shifted, stepped)]
-    tables = runner.together([lambda plan=plan: top_run(bench, runner, plan[0], code, plan[1], plan[2], 1, stop, state=state,
-                                                        high=reference_high, step=twin_step) for plan in plans])
-    runs = {plan[0]: table for plan, table in zip(plans, tables)}
+    def twins(nudge):
+        late, late_step = [edge + nudge for edge in aligned], [edge + nudge for edge in stepped]
+        plans = [("cycles", start, late), ("cycles_step", start, late_step)]
+        if offset:
+            shifted = filter_start(vtune + dip[0] + offset, vtune + offset)
+            plans += [("cycles_offset", shifted, late), ("cycles_offset_step", shifted, late_step)]
+        tables = runner.together([lambda plan=plan: top_run(bench, runner, plan[0], code, plan[1], plan[2], 1, stop,
+                                                            state=state, high=reference_high, step=twin_step)
+                                  for plan in plans])
+        return {plan[0]: table for plan, table in zip(plans, tables)}
+
+    runs = nudged(twins)
 
     errors, counts, power = {}, None, None
     for name, table in runs.items():

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import decks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -277,3 +278,38 @@ def test_ten_cycles_refuses_a_first_pre_run_of_another_length(monkeypatch):
              "zero": np.full(time.size, 0.9), "state": {}}
     with pytest.raises(measure.MeasureError):
         loop.ten_cycles("bench", "runner", 4, 0.9, 300e6, NETWORK, warm=28e-9, first=first)
+
+
+# twins nudged past a solver stop
+
+def test_nudged_runs_once_more_later_after_too_small_a_step():
+    calls = []
+
+    def run(nudge):
+        calls.append(nudge)
+        if nudge == 0.0:
+            raise decks.SimulationError("cycles: ngspice 1: doAnalyses: TRAN:  Timestep too small; time = 2.24909e-08")
+        return {"nudge": nudge}
+
+    assert loop.nudged(run) == {"nudge": loop.NUDGE}
+    assert calls == [0.0, loop.NUDGE]
+    assert 1e-15 <= loop.NUDGE <= 1e-13
+
+
+def test_nudged_passes_other_failures_and_a_second_stop():
+    def other(nudge):
+        raise decks.SimulationError("cycles: ngspice 1: Error: no such vector")
+
+    def always(nudge):
+        raise decks.SimulationError("cycles: ngspice 1: Timestep too small")
+
+    with pytest.raises(decks.SimulationError, match="no such vector"):
+        loop.nudged(other)
+    with pytest.raises(decks.SimulationError, match="Timestep too small"):
+        loop.nudged(always)
+
+
+def test_nudged_runs_once_when_nothing_fails():
+    calls = []
+    assert loop.nudged(lambda nudge: calls.append(nudge) or nudge) == 0.0
+    assert calls == [0.0]
