@@ -239,7 +239,7 @@ The loop as designed from its measured gains was read again in three parts (its 
    * - 36
      - make test took 79 of CI's 120 minutes with much of the specification still to come.
      - serious
-     - The monitor bench is split into three decks, the offset twins run inside the loop bench at tt, each pfd_pump run probes the oscillator for less, and the model bench runs its band curves at 4 ps. The loop bench's pre-runs and twins step at 2 ps, which moved the twin drift by at most 0.4 ps and the model error by at most 0.1 % over the three corners (3.5 ps moved the drift by 0.506 ps at tt). The vco bench's oscillator decks step at 7 ps with each frequency converted to its 3.5 ps reading, the pfd_pump bench's charge run, probes and filter runs are shorter, and the loop bench fits only its own band with a 10 ps grid in its judged microsecond. The loop bench's first pre-run runs beside the fit's lock-point runs, and the pump deck sweeps in ngspice's own mode, each with the same figures. make test took 56 minutes on a fresh clone at commit 3fe0031 on a quiet machine, still over the 40 aimed at.
+     - The monitor bench is split into three decks, the offset twins run inside the loop bench at tt, each pfd_pump run probes the oscillator for less, and the model bench runs its band curves at 4 ps. The loop bench's pre-runs and twins step at 2 ps, which moved the twin drift by at most 0.4 ps and the model error by at most 0.1 % over the three corners (3.5 ps moved the drift by 0.506 ps at tt). The vco bench's oscillator decks step at 7 ps with each frequency converted to its 3.5 ps reading, the pfd_pump bench's charge run, probes and filter runs are shorter, and the loop bench fits only its own band with a 10 ps grid in its judged microsecond. The loop bench's first pre-run runs beside the fit's lock-point runs, and the pump deck sweeps in ngspice's own mode, each with the same figures. make test took 56 minutes on a fresh clone at commit 3fe0031 on a quiet machine, still over the 40 aimed at. The seed bandwidth of the pfd_pump bench and the supply bench then took it to 64 minutes at commit 74b2435.
      - the run times in the README (pending, ci_time)
    * - 37
      - No row held one bank step inside the tracking window.

@@ -20,13 +20,13 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 
 | Loop figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
-| Bandwidth (open-loop unity-gain crossover) over the bands that hold lock and the tracking window | 1.56 to 2.25 MHz | 1.36 to 2.03 MHz | 1.61 to 2.42 MHz | 1.2 to 3 MHz | model bench, signoff sim at tt and ss_hot with the monitor's low threshold at 0.41 vdd; ff_cold by closed form (see below), its greatest from make test |
-| Bandwidth at the lock points | 2.04 MHz (band 3), 2.14 MHz (band 4) | 1.90, 1.89 MHz | 2.32 MHz (band 4), 1.79 MHz (band 5) | 2.0 MHz nominal | model bench, signoff sim at tt and ss_hot; ff_cold from make test (model) |
-| Least bandwidth at the worst of the pfd_pump bench's 10 seeds | 1.46 MHz | 1.29 MHz | 1.51 MHz | our aim, at least 1.26 MHz | closed form (see below) |
-| Closed-loop -3 dB and peaking at the lock points | 2.98 MHz, 1.06 dB; 3.17 MHz, 1.02 dB | 2.85 MHz, 0.88 dB; 2.82 MHz, 0.89 dB | 3.39 MHz, 1.21 dB; 2.55 MHz, 1.47 dB | printed only | model bench, make test (model) |
-| Phase margin, least | 67.6° | 67.5° | 66.3° | at least 55° | model bench, signoff sim at tt and ss_hot; ff_cold by closed form |
-| Bandwidth from each seed's own detector gain, window and point gains, least to greatest over the seeds | 1.34 to 2.33 MHz | 1.17 to 2.07 MHz | 1.37 to 2.46 MHz | our own rows, 1.2 to 3 MHz | pfd_pump bench through the model's loop gain, signoff sim of the schematic with ten seeds at each corner on 2026-12-24 |
-| Phase margin over the seeds, least | 67.3° | 67.3° | 64.6° | our own row, at least 55° | the same runs |
+| Bandwidth (open-loop unity-gain crossover) over the bands that hold lock and the tracking window | 1.57 to 2.26 MHz | 1.37 to 2.04 MHz | 1.62 to 2.42 MHz | 1.2 to 3 MHz | model bench, clean-clone run of make test at 74b2435 on 2026-12-24 (model) |
+| Bandwidth at the lock points | 2.09 MHz (band 3), 2.11 MHz (band 4) | 1.95, 1.82 MHz | 2.32 MHz (band 4), 1.72 MHz (band 5) | 2.0 MHz nominal | model bench, clean-clone run of make test at 74b2435 on 2026-12-24 (model) |
+| Least bandwidth at the worst of the pfd_pump bench's 10 seeds | 1.49 MHz | 1.30 MHz | 1.52 MHz | our aim, at least 1.26 MHz | pfd_pump bench through the model's loop gain, the same run (schematic) |
+| Closed-loop -3 dB and peaking at the lock points | 3.08 MHz, 1.04 dB; 3.12 MHz, 1.03 dB | 2.94 MHz, 0.87 dB; 2.71 MHz, 0.91 dB | 3.40 MHz, 1.21 dB; 2.45 MHz, 1.52 dB | printed only | model bench, clean-clone run of make test at 74b2435 on 2026-12-24 (model) |
+| Phase margin, least | 67.5° | 67.3° | 66.2° | at least 55° | model bench, clean-clone run of make test at 74b2435 on 2026-12-24 (model) |
+| Bandwidth from each seed's own detector gain, window and point gains, least to greatest over the seeds | 1.49 to 2.35 MHz | 1.30 to 2.08 MHz | 1.52 to 2.44 MHz | our own rows, 1.2 to 3 MHz | pfd_pump bench through the model's loop gain, clean-clone run of make test at 74b2435 (schematic) |
+| Phase margin over the seeds, least | 67.3° | 67.3° | 65.5° | our own row, at least 55° | the same run |
 | Detector and pump gain near lock, model bench against pfd_pump bench (one method) | 118.6 and 118.8 uA | 97.0 and 97.2 uA | 143.5 and 143.6 uA | within 2 % of each other | model bench, make test; pfd_pump bench's nominal run, signoff sim of the day before the charge run's reset |
 | Settling time after a 1 ns feedback error, to within 50 ps | 1.20 us | 1.46 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
 | Phase error held over the last 1 us | 8.1 ps | 5.0 ps | 3.3 ps | at most 25 ps | settling run |
@@ -38,14 +38,14 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 | Supply power in lock | 13.0 mW | 12.4 mW | 14.5 mW | at most 36 mW (tt) | ten-cycle run |
 | Move of the twins' correction with vtune 5 mV off the pre-run's value | 0.31 % | | | our own row, at most 5 % | ten-cycle runs at tt |
 
-The model bench reads the tune monitor's thresholds in its own run (0.734 to 1.207 V at tt, 0.697 to 1.146 V at ss_hot) and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The least bandwidth is 1.364 MHz at ss_hot (band 3 at vt_lo, 191 MHz/V). The monitor's low threshold was raised from 0.39 to 0.41 vdd so that the pfd_pump bench's weakest detector seed still crosses over 5 % above the limit (doc/notes/monitor-low-threshold.md). The worst-seed figures and the ff_cold figures come from the model's own loop gain with each seed's detector gain and window, on the model bench's parameters, since the model bench was run at tt and ss_hot only (signoff sim, 2026-12-24, schematic). The seeds' windows there are the clean-clone run's, moved by the nominal move of vt_lo at their corner, and the per-seed rows of the pfd_pump bench judge them directly.
+The model bench reads the tune monitor's thresholds in its own run and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The monitor's low threshold was raised from 0.39 to 0.41 vdd (release 0.43 vdd) so that the pfd_pump bench's weakest detector seed still crosses over 5 % above the specification's 1.2 MHz (doc/notes/monitor-low-threshold.md). In the clean-clone run at 74b2435 the least bandwidth at nominal is 1.373 MHz at ss_hot and the worst seed's is 1.303 MHz at ss_hot sample 1, against 1.249 and 1.175 MHz with the threshold at 0.39 vdd.
 
-The pfd_pump bench judges the same loop gain at each of its seeds, with the seed's own detector gain near lock, its own thresholds, the point gains of every band that holds 4.80 GHz between them, the divider delay from the lock band's deck and the filter and vtune loads from the model bench's AC run. At ss_hot sample 1 the low threshold sits at 0.648 V, where band 3 gives 165 MHz/V, and the loop crosses over at 1.175 MHz, below the specification's 1.2 MHz. The other nine ss_hot seeds give 1.215 to 1.275 MHz. This miss is listed in `signoff/pending`.
+The pfd_pump bench judges the same loop gain at each of its seeds, with the seed's own detector gain near lock, its own thresholds, the point gains of every band that holds 4.80 GHz between them (read from one oscillator copy stepped on both sides of each level, since two copies carry their own mismatch), the divider delay from the lock band's deck and the filter and vtune loads from the model bench's AC run.
 
 | Block figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
 | Static phase error, worst of 10 seeds | 12.4 ps | 11.5 ps | 8.5 ps | at most 25 ps | pfd_pump bench, make test |
-| Reference spur with the greatest oscillator gain in the window, worst of 10 seeds | -43.9 dBc | -44.3 dBc | -45.4 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench, make test |
+| Reference spur with the greatest oscillator gain in the window, worst of 10 seeds | -44.6 dBc | -45.4 dBc | -46.3 dBc | at most -40 dBc (-45 stretch) | pfd_pump bench, clean-clone run of make test at 74b2435 (schematic) |
 | Detector and pump gain error against the DC pump current, worst of 10 seeds | 6.5 % | 8.7 % | 5.4 % | our own row, within 15 % | pfd_pump bench, make test |
 | Pump up/down mismatch over 0.5 to 1.3 V, worst of 10 seeds | 1.72 % | 1.74 % | 1.80 % | at most 3 % | pump bench, make test |
 | Pump floor with dn held on, least of 10 seeds | 0.416 V | 0.421 V | 0.416 V | our own row, at least 0.4 V | pump bench, make test |
@@ -57,7 +57,7 @@ The pfd_pump bench judges the same loop gain at each of its seeds, with the seed
 | Least over greatest local gain over 0.7 to 1.2 V, least band | 0.74 | 0.78 | 0.64 | our own row, at least 0.5 | vco bench, make test |
 | Supply pushing at DC (vtune held) and for 10 MHz on vdd (vtune held by the filter), and the latter over the lock-point gain | -537 and +27 MHz/V, 0.09 | -553 and +38 MHz/V, 0.14 | -450 and +24 MHz/V, 0.08 | our own row, at most 0.5 | vco bench, make test |
 | Lines that move in a one-unit step (7 to 8, 8 to 7, 3 to 4, 4 to 3) | 1 in each | 1 in each | 1 in each | our own row, exactly 1 | vco bench, make test |
-| Lock point's move for one bank step as the tracker makes it, over the monitor's window | 0.49 | 0.54 | 0.50 | our own row, at most 0.7 | vco bench, signoff sim at ss_hot and ff_cold with the low threshold at 0.41 vdd; tt from make test, with the low threshold at 0.39 vdd |
+| Lock point's move for one bank step as the tracker makes it, over the monitor's window | 0.50 | 0.54 | 0.50 | our own row, at most 0.7 | vco bench, clean-clone run of make test at 74b2435 (schematic) |
 | Tune monitor: vtune at which vt_lo and vt_hi assert (0.41 and 0.67 vdd), and the window between | 0.734, 1.207 V; 0.473 V | 0.697, 1.146 V; 0.449 V | 0.770, 1.267 V; 0.497 V | our own rows: 0.62 to 0.80 V, 1.1 to 1.3 V, window at least 0.4 V | monitor_preset bench, signoff sim |
 | Peak gate voltage of the tuning devices, with the pump at its floor | 1.73 V | 1.63 V | 1.82 V | our own row, at most 1.95 V | vco bench, make test |
 | Start-up margin of the tail | 3.21 | 2.28 | 3.77 | our own row, at least 2 | vco bench, make test |
@@ -67,15 +67,15 @@ The pfd_pump bench judges the same loop gain at each of its seeds, with the seed
 | Start over running tail current after ready, from a supply ramp | 1.01 | 1.01 | 1.16 | printed only, the larger of the two ramps | power_up bench (make stress) |
 | Peak oxide voltage through a 100 ns supply dip to 1.5 V and to 1.2 V: pair, tuning devices, bank units | 0.96, 1.19, 1.32 V | 1.03, 1.13, 1.12 V | 0.99, 1.25, 1.46 V | our own rows, at most 1.95 V | power_up bench (make stress) |
 | Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, make test |
-| Largest move of an on bank line after a supply step from 1.89 to 1.71 V for 1 us and back, codes 0 and 4, worst of 10 seeds | 5.6 mV | 6.6 mV | 6.3 mV | our own row, at most 10 mV | supply bench, signoff sim |
-| Supply-loss detector trip on a falling supply, nominal (range over 10 seeds) | 1.525 V (1.479 to 1.607) | 1.576 V (1.552 to 1.635) | 1.450 V (1.383 to 1.596) | our own row, 1.40 to 1.65 V | supply bench, signoff sim |
-| Supply-loss detector release on a rising supply, nominal (range over 10 seeds) | 1.584 V (1.550 to 1.658) | 1.620 V (1.597 to 1.6795) | 1.547 V (1.441 to 1.651) | our own row, at most 1.68 V | supply bench, signoff sim |
-| Hysteresis of the detector, nominal (range over 10 seeds) | 59 mV (41 to 71) | 45 mV (43 to 45) | 96 mV (20 to 175) | our own row, at least 20 mV | supply bench, signoff sim |
-| Time from the supply reaching 1.71 V to ready, ramps of 100 ns and 2 us from zero | 6.4 us | 8.6 us | 4.6 us | our own row, at most 50 us | supply bench, signoff sim |
+| Largest move of an on bank line after a supply step from 1.89 to 1.71 V for 1 us and back, codes 0 and 4, worst of 10 seeds | 5.6 mV | 6.6 mV | 6.3 mV | our own row, at most 10 mV | supply bench, clean-clone run of make test at 74b2435 (schematic) |
+| Supply-loss detector trip on a falling supply, nominal (range over 10 seeds) | 1.525 V (1.479 to 1.607) | 1.576 V (1.552 to 1.635) | 1.450 V (1.383 to 1.596) | our own row, 1.40 to 1.65 V | supply bench, clean-clone run of make test at 74b2435 (schematic) |
+| Supply-loss detector release on a rising supply, nominal (range over 10 seeds) | 1.584 V (1.550 to 1.658) | 1.620 V (1.597 to 1.6795) | 1.547 V (1.441 to 1.651) | our own row, at most 1.68 V | supply bench, clean-clone run of make test at 74b2435 (schematic) |
+| Hysteresis of the detector, nominal (range over 10 seeds) | 59 mV (41 to 71) | 45 mV (43 to 45) | 96 mV (20 to 175) | our own row, at least 20 mV | supply bench, clean-clone run of make test at 74b2435 (schematic) |
+| Time from the supply reaching 1.71 V to ready, ramps of 100 ns and 2 us from zero, nominal (greatest over 10 seeds) | 6.4 us (7.2) | 8.6 us (9.6) | 4.6 us (5.2) | our own row, at most 50 us | supply bench, clean-clone run of make test at 74b2435 (schematic) |
 
-The supply bench (`benches/supply.sp`) holds the coil, tank, tail, bank driver, filter, preset and bias, with the tail's enable tied low so the tank stays quiet. Its figures come from a signoff sim at each corner with 10 seeds on 2026-12-24, on the schematic. The detector's reference sink copies a long diode of the driver (12.9 um by 5 um) at the same length, so every seed releases below 1.68 V and ready sets at 1.71 V at every corner. Two ff_cold seeds still trip below 1.40 V, mostly from the bias block's own mismatch and the bias current's fall with the supply below about 1.6 V, so the trip row stands in `signoff/pending` (doc/notes/bank-lines-supply-dip.md).
+The supply bench (`benches/supply.sp`) holds the coil, tank, tail, bank driver, filter, preset and bias, with the tail's enable tied low so the tank stays quiet. Its figures come from the clean-clone run of make test at 74b2435 on 2026-12-24 (schematic, 10 seeds at each corner), which gave the same figures as the signoff sims of the design work. The detector's reference sink copies a long diode of the driver (12.9 um by 5 um) at the same length, so every seed releases below 1.68 V and ready sets at 1.71 V at every corner. Two ff_cold seeds still trip below 1.40 V, mostly from the bias block's own mismatch and the bias current's fall with the supply below about 1.6 V, so the trip row stands in `signoff/pending` (doc/notes/bank-lines-supply-dip.md).
 
-The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The reference spur misses the -45 dBc stretch goal in 13 of the 30 seeds of that run. Those seeds took their point gains from two oscillator copies, which draw different mismatch and read a gain up to 100 MHz/V off. The bench now steps one copy below, above and below each level. With it, the spur reads -44.79 to -45.36 dBc over the ten tt seeds (six miss the stretch goal), -45.44 to -45.86 dBc over the ten ss_hot seeds and -46.35 to -46.73 dBc over the ten ff_cold seeds (signoff sim of the schematic on 2026-12-24), so the table's spur figures will move at the next run of make test.
+The pfd_pump bench's charge run starts with both detector flip-flops reset. Left to the operating point, the flip-flops at tt sample 6 settled with dn held, and the pump's dump node then took about 100 ns to return, which spoiled the near-lock charges (doc/notes/pfd-armed-floor-seed.md). The bench reads each point gain from one oscillator copy stepped below, above and below each level, since two copies draw different mismatch and read a gain up to 100 MHz/V off (doc/notes/pfd-point-gain-mismatch.md). With it the spur misses the -45 dBc stretch goal in 8 of the 10 tt seeds and in no ss_hot or ff_cold seed (clean-clone run of make test at 74b2435, schematic), against 13 of the 30 seeds before it.
 
 The supply-ramp and NQS benches ran in make test until that first run of 2026-12-23, and have run outside CI since, as `make stress`, because that run went past CI's 120 minutes. The stress runs of the loop, with the feedback 3 ns early and 3 ns late when the pump is enabled, take about 20 minutes each on transistors and also run as `make stress`. Their last run, a signoff sim of `benches/stress.toml` at each corner on 2026-12-23 on the present circuits (schematic), met both rows at every corner.
 
@@ -109,7 +109,7 @@ On a fresh machine these commands do everything, including the set-up:
 
 ```
 make lock        # the oscillator bench at every corner and the loop at tt, with doc/plots/tuning_curves.png and doc/plots/lock_transient.png
-make test        # the unit tests, then signoff run on every configuration in signoff/ (56 minutes on a fresh clone on a quiet machine, see Time in CI)
+make test        # the unit tests, then signoff run on every configuration in signoff/ (64 minutes on a fresh clone on a quiet machine, see Time in CI)
 make stress      # the loop's stress runs at the enable, the supply ramps and dips and the NQS tank, outside CI (benches/stress.toml)
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
@@ -118,39 +118,36 @@ The two plots in doc/plots were drawn by benches/plot_vco.py and benches/plot_lo
 
 ## Time in CI
 
-CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-24, commit 3fe0031) ran on a quiet machine, with no other simulation beside it. It ended with SIGNOFF OPEN and exit 0 after 56 minutes: set-up and unit tests about half a minute, 47.4 minutes for signoff's specification rows and 8.0 for the three faults. A run of the same command at commit 82573a2, before the two cuts below, took 56.2 minutes on the same quiet machine (46.8 and 8.9). The 70 and 72 minutes quoted before for commits b3246c6 and b794a0f were not taken on a quiet machine. The last design review timed a fresh-clone run of 82573a2 on a quiet 8-core machine at 45.6 minutes, so the speed of the machine itself moves these figures by a fifth or more.
+CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-24, commit 74b2435) ran on a quiet machine, with no other simulation beside it for its first 57 minutes; short ngspice runs of one deck shared the machine with the faults after that. It took 64 minutes: set-up and unit tests about half a minute, 56.0 minutes for signoff's specification rows and 7.2 for the three faults. It ended with SIGNOFF FAIL, because the loop bench's twins at ss_hot stopped on a time step of 2.5e-24 s at a reference edge (doc/notes/loop-twins-time-step.md). The twins now run once more with the reference 50 fs later when that happens, so the loop bench at ss_hot will take about 6 minutes longer than in that run, and make test should take about 66 to 72 minutes. The run before it, at commit 3fe0031 on the same quiet machine, took 55.9 minutes (47.4 and 8.0).
 
-`signoff run` simulates eight bench runs side by side, in the order of the specification's rows, and the vco, model and loop benches start three ngspice runs each. The vco bench's three corners and the first pfd_pump seeds start at once, the 30 pfd_pump and 30 pump seeds follow, and the model and loop benches start 24 minutes in. The machine is busy until about 35 minutes, and from there the loop bench's three corners are nearly all that runs, so the loop bench at ff_cold ends the specification's rows. Each fault runs its row with two runs at a time, so the filter fault runs the model bench at tt and ss_hot together and at ff_cold after them, and that sets the faults' 8 minutes.
+`signoff run` simulates eight bench runs side by side, in the order of the specification's rows, and the vco, model and loop benches start three ngspice runs each. The vco bench's three corners and the first pfd_pump seeds start at once, the 30 pfd_pump and 30 pump seeds follow, and the model and loop benches start 31 minutes in, against 24 at 3fe0031. The pfd_pump seeds now read the loop's bandwidth at every band that holds lock, with the divider chain, and their 30 runs took 171 minutes of wall time summed against about 95. The machine is busy until about 45 minutes, and from there the loop bench's three corners are nearly all that runs, so the loop bench ends the specification's rows. Each fault runs its row with two runs at a time, and the filter fault's two rounds of the model bench set the faults' time.
 
-Minutes of each bench's run in the run at 3fe0031, from its first file to its last:
+Minutes of each bench's run in the run at 74b2435, from its first file to its last:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 17.9 | 17.2 | 17.6 |
-| pfd_pump, longest of its 10 seeds | 6.1 | 5.0 | 4.0 |
-| pump, longest of its 11 runs | 0.6 | 0.5 | 1.0 |
+| vco | 21.9 | 21.4 | 22.6 |
+| pfd_pump, longest of its 10 seeds | 8.6 | 7.1 | 4.8 |
+| pump, longest of its 11 runs | 0.6 | 0.6 | 1.1 |
+| supply, longest of its 11 runs | 0.6 | 0.5 | 0.6 |
 | bias | 0.1 | 0.1 | 0.1 |
-| divider | 1.1 | 1.1 | 0.8 |
-| monitor, monitor_preset, monitor_tank | 0.3, 0.8, 4.1 | 0.2, 0.8, 3.8 | 0.5, 0.8, 1.9 |
-| model | 8.6 | 8.4 | 8.7 |
-| loop | 20.2 | 19.1 | 23.1 |
+| divider | 1.3 | 1.2 | 0.9 |
+| monitor, monitor_preset, monitor_tank | 0.4, 1.0, 5.0 | 0.5, 0.9, 4.7 | 0.6, 0.9, 3.0 |
+| model | 10.1 | 10.5 | 10.7 |
+| loop | 21.8 | 21.5, stopped in its twins | 24.7 |
 
-The pfd_pump bench's seed bandwidth, with every band that holds lock and the divider chain in each seed, adds 43, 42 and 5 CPU seconds a seed at tt, ss_hot and ff_cold against the bench before it (signoff sim of the schematic with two to ten seeds at each corner on 2026-12-24, see the note "pfd_pump bench: the loop's bandwidth and phase margin at each seed"). Over the 30 seeds that is about 15 CPU minutes, which should add about 2 minutes to make test while all 8 cores are busy. make test has not been run with it yet.
-
-The loop bench's longest chain is its fit, its pre-runs one after the other, and its two twins (about 6 minutes each). Its first pre-run now runs beside the fit's lock-point runs (doc/notes/loop-run-time.md), and the pump deck sweeps in ngspice's own mode, which takes a third to nearly half off each pump run and about three minutes off the pump fault, so the filter fault now sets the faults' time (doc/notes/pump-dc-sweeps.md). Neither changed a printed figure beyond the pump's last digits. In this run the fit's runs at ff_cold ran slower than at 82573a2, because the model bench and the loop bench's other corners shared the cores with them, so the specification's rows gained nothing and the whole run gained a minute, from the faults.
+The vco, model and loop benches each ran about a fifth longer than at 3fe0031. Part of that is the load of the longer pfd_pump seeds while they ran, and part may be the bank driver's added devices, which one vco deck timed alone at about 2% (doc/notes/bank-lines-supply-dip.md). The machine's own speed also moves these figures by a fifth from one run to the next.
 
 The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
 
-| Part of make test | Allowance | Last fresh-clone run on a quiet machine (commit 3fe0031) |
+| Part of make test | Allowance | Last fresh-clone run on a quiet machine (commit 74b2435) |
 |---|---|---|
-| Parts built so far (unit tests, specification rows, faults) | 40 minutes | 56 minutes |
+| Parts built so far (unit tests, specification rows, faults) | 40 minutes | 64 minutes, with the ss_hot twins stopped early; about 66 to 72 expected with them |
 | Logic and its long runs | 5 minutes | not built |
 | Jitter estimate | 4 minutes | not built |
 | Drawn tank | 8 minutes | not built |
 | OpenROAD flow of the logic | 3 minutes | not built |
-| All | 60 minutes (CI's hard limit 120) | 56 minutes |
-
-The supply bench, added after that run, takes about 18.5 CPU seconds a run, or about 10 CPU minutes for its 33 runs (one tt run of the signoff sim of 2026-12-24, rerun alone in ngspice).
+| All | 60 minutes (CI's hard limit 120) | 64 minutes |
 
 The supply ramps and dips, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
