@@ -131,13 +131,13 @@ class Bench:
         return (f"V{name} {node}_source 0 pwl(0 {low} {at:.6e} {low} {at + EDGE:.6e} {high})\n"
                 f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
 
-    def reference(self, edges, stop, high=False):
+    def reference(self, edges, stop, high=False, edge=EDGE):
         points = [(0.0, 0.0)]
         if high:
-            points = [(0.0, self.vdd), (0.3e-9, self.vdd), (0.3e-9 + EDGE, 0.0)]
+            points = [(0.0, self.vdd), (0.3e-9, self.vdd), (0.3e-9 + edge, 0.0)]
         for rising in edges:
-            for start, level in ((rising - EDGE / 2, 0.0), (rising + EDGE / 2, self.vdd),
-                                 (rising + PERIOD / 2 - EDGE / 2, self.vdd), (rising + PERIOD / 2 + EDGE / 2, 0.0)):
+            for start, level in ((rising - edge / 2, 0.0), (rising + edge / 2, self.vdd),
+                                 (rising + PERIOD / 2 - edge / 2, self.vdd), (rising + PERIOD / 2 + edge / 2, 0.0)):
                 if start > points[-1][0]:
                     points.append((start, level))
         points.append((stop, points[-1][1]))

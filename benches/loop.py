@@ -139,14 +139,14 @@ def filter_start(vtune, zero):
     return values
 
 
-def top_body(bench, code, start, reference, enabled, stop, state="", high=False):
+def top_body(bench, code, start, reference, enabled, stop, state="", high=False, edge=EDGE):
     """The top level on transistors. enabled is 0 or 1 for a pump held off or on, or the time at which
     the pump is enabled and the preset released. reference is a list of reference edges or a source."""
     nodes = " ".join(f"v({node})={value:.7f}" for node, value in start.items())
     if isinstance(reference, str):
         source = reference
     else:
-        source = bench.reference(reference, stop, high=high)
+        source = bench.reference(reference, stop, high=high, edge=edge)
     if enabled in (0, 1):
         controls = bench.logic("en", "en", enabled, enabled, 0) + bench.logic("preset", "preset", 0, 0, 0)
     else:
@@ -181,15 +181,16 @@ def read_state(path):
         raise measure.MeasureError(f"{path} holds a value that is not a number") from None
 
 
-NUDGE = 50e-15
+NUDGE = 0.1e-12
 
 
 def nudged(run):
     """run(0.0), or run(NUDGE) once when ngspice stopped on too small a time step.
 
     ngspice can stop with a step of about 1e-24 s when its time lands a rounding error short of a source's
-    corner (the twins at ss_hot, reference edge at 22.4909 ns). Every reference edge NUDGE later moves both
-    twins alike and leaves that corner off the solver's path."""
+    corner (the twins at ss_hot, reference edge at 22.4909 ns). Every reference edge NUDGE longer moves the
+    corners against each other, and so off the solver's path, which delaying every edge alike does not, and
+    changes both twins alike."""
     try:
         return run(0.0)
     except SimulationError as error:
@@ -204,12 +205,12 @@ STATE = re.compile(r"^v\((xtop\.(xbuf|xdiv\d|xpfd)\.[^)]+|xtop\.(clk|div\d+b?|up
 
 
 
-def top_run(bench, runner, name, code, start, reference, enabled, stop, state=None, high=False, keep=(), step=1e-12,
+def top_run(bench, runner, name, code, start, reference, enabled, stop, state=None, high=False, keep=(), step=1e-12, edge=EDGE,
             starting=True):
     """A transistor run of the top level with time steps of at most step; with state=None and starting set
     it also writes its starting state. The node voltages named in keep come back under their names."""
     lines = "" if state is None else "".join(f".ic v({node})={value:.6f}\n" for node, value in state.items())
-    body = top_body(bench, code, start, reference, enabled, stop, lines, high)
+    body = top_body(bench, code, start, reference, enabled, stop, lines, high, edge)
     vectors = "v(xtop.refin) v(fb) v(xtop.outp) v(xtop.outn) v(xtop.vtune) v(xtop.xfilter.zero) v(xtop.up) v(xtop.dn) i(vdd)"
     vectors += "".join(f" v({node})" for node in keep if node not in ("xtop.up", "xtop.dn"))
     control = f"save {vectors}\ntran {step:.4g} {stop:.4e} 0 {step:.4g}\nwrdata {name}_wave.txt {vectors}"
@@ -444,13 +445,13 @@ def ten_cycles(bench, runner, code, guess, slope, network, lag=0.0, *, warm, win
     stepped = [edge + (100e-12 if k >= first else 0.0) for k, edge in enumerate(aligned)]
 
     def twins(nudge):
-        late, late_step = [edge + nudge for edge in aligned], [edge + nudge for edge in stepped]
-        plans = [("cycles", start, late), ("cycles_step", start, late_step)]
+        plans = [("cycles", start, aligned), ("cycles_step", start, stepped)]
         if offset:
             shifted = filter_start(vtune + dip[0] + offset, vtune + offset)
-            plans += [("cycles_offset", shifted, late), ("cycles_offset_step", shifted, late_step)]
+            plans += [("cycles_offset", shifted, aligned), ("cycles_offset_step", shifted, stepped)]
         tables = runner.together([lambda plan=plan: top_run(bench, runner, plan[0], code, plan[1], plan[2], 1, stop,
-                                                            state=state, high=reference_high, step=twin_step)
+                                                            state=state, high=reference_high, step=twin_step,
+                                                            edge=EDGE + nudge)
                                   for plan in plans])
         return {plan[0]: table for plan, table in zip(plans, tables)}
 

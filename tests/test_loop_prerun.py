@@ -293,7 +293,7 @@ def test_nudged_runs_once_more_later_after_too_small_a_step():
 
     assert loop.nudged(run) == {"nudge": loop.NUDGE}
     assert calls == [0.0, loop.NUDGE]
-    assert 1e-15 <= loop.NUDGE <= 1e-13
+    assert 1e-15 <= loop.NUDGE <= 1e-12
 
 
 def test_nudged_passes_other_failures_and_a_second_stop():
@@ -313,3 +313,18 @@ def test_nudged_runs_once_when_nothing_fails():
     calls = []
     assert loop.nudged(lambda nudge: calls.append(nudge) or nudge) == 0.0
     assert calls == [0.0]
+
+
+def test_reference_edges_stretch_about_their_times():
+    bench = decks.Bench.__new__(decks.Bench)
+    bench.vdd = 1.8
+    plain = bench.reference([5e-9], 12e-9)
+    longer = bench.reference([5e-9], 12e-9, edge=decks.EDGE + loop.NUDGE)
+
+    def corners(text):
+        values = [float(x) for x in text.split("pwl(")[1].split(")")[0].split()]
+        return values[0::2]
+
+    moved = [b - a for a, b in zip(corners(plain), corners(longer))]
+    half = loop.NUDGE / 2
+    assert moved == pytest.approx([0.0, -half, half, -half, half, 0.0], abs=1e-18)

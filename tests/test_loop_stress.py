@@ -148,7 +148,7 @@ class Supply:
     def logic(self, name, node, level_from, level_to, at):
         return f"{name} {level_from} {level_to} {at:g}\n"
 
-    def reference(self, edges, stop, high=False):
+    def reference(self, edges, stop, high=False, edge=None):
         return "edges\n"
 
 
