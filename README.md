@@ -62,10 +62,10 @@ The pfd_pump bench judges the same loop gain at each of its seeds, with the seed
 | Peak gate voltage of the tuning devices, with the pump at its floor | 1.73 V | 1.63 V | 1.82 V | our own row, at most 1.95 V | vco bench, make test |
 | Start-up margin of the tail | 3.21 | 2.28 | 3.77 | our own row, at least 2 | vco bench, make test |
 | Start-up margin with the tank's MOS capacitors on NQS models, least over bands and vtune | 3.00 | 2.13 | 3.52 | our own row, at least 2 | vco_nqs bench (make stress) |
-| Time from the supply at 1.71 V to ready, from a supply ramp of 100 ns and 2 us | 6.47, 6.13 us | 8.69, 8.26 us | 4.61, 4.35 us | printed only, the sequencer's time-out is 100 us | power_up bench (make stress) |
-| Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.19, 1.24 V | 1.03, 1.13, 1.10 V | 0.96, 1.24, 1.46 V | our own rows, at most 1.95 V | power_up bench (make stress) |
+| Time from the supply at 1.71 V to ready, from a supply ramp of 100 ns and 2 us | 6.41, 6.07 us | 8.56, 8.12 us | 4.59, 4.36 us | printed only, the sequencer's time-out is 100 us | power_up bench (make stress), signoff sim at each corner on 2026-12-24 with the final bank driver (schematic) |
+| Peak oxide voltage from a supply ramp of 100 ns and 2 us: pair, tuning devices, bank units | 0.96, 1.19, 1.25 V | 1.03, 1.13, 1.10 V | 0.95, 1.24, 1.47 V | our own rows, at most 1.95 V | power_up bench (make stress), signoff sim at each corner on 2026-12-24 with the final bank driver (schematic) |
 | Start over running tail current after ready, from a supply ramp | 1.01 | 1.01 | 1.16 | printed only, the larger of the two ramps | power_up bench (make stress) |
-| Peak oxide voltage through a 100 ns supply dip to 1.5 V and to 1.2 V: pair, tuning devices, bank units | 0.96, 1.19, 1.32 V | 1.03, 1.13, 1.12 V | 0.99, 1.25, 1.46 V | our own rows, at most 1.95 V | power_up bench (make stress) |
+| Peak oxide voltage through a 100 ns supply dip to 1.5 V and to 1.2 V: pair, tuning devices, bank units | 0.96, 1.19, 1.32 V | 1.03, 1.13, 1.13 V | 1.10, 1.30, 1.47 V | our own rows, at most 1.95 V | power_up bench (make stress), signoff sim at each corner on 2026-12-24 with the final bank driver (schematic) |
 | Pump current times the filter resistor, deviation from 1.524 V | 0.15 % | 0.74 % | 0.16 % | our own row, at most 10 % | bias bench, make test |
 | Largest move of an on bank line after a supply step from 1.89 to 1.71 V for 1 us and back, codes 0 and 4, worst of 10 seeds | 5.6 mV | 6.6 mV | 6.3 mV | our own row, at most 10 mV | supply bench, clean-clone run of make test at 74b2435 (schematic) |
 | Supply-loss detector trip on a falling supply, nominal (range over 10 seeds) | 1.525 V (1.479 to 1.607) | 1.576 V (1.552 to 1.635) | 1.450 V (1.383 to 1.596) | our own row, 1.40 to 1.65 V | supply bench, clean-clone run of make test at 74b2435 (schematic) |
@@ -90,12 +90,12 @@ The power_up bench also runs brown-outs from the state it reaches after each ram
 
 | Brown-out from the running state | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vdd at 1.5 V for 1 us | cleared, -3 ns, 2 mV | cleared, 18 ns, 2 mV | held, 0 ns, 41 mV |
-| vdd at 1.5 V for 3 us | cleared, -1 ns, 3 mV | cleared, 18 ns, 2 mV | held, 0 ns, 52 mV |
-| vdd at 1.2 V for 1 us | cleared, -20 ns, 278 mV | cleared, 7 ns, 125 mV | cleared, -19 ns, 285 mV |
-| vdd at 1.2 V for 3 us | cleared, -21 ns, 321 mV | cleared, 6 ns, 302 mV | cleared, -21 ns, 322 mV |
+| vdd at 1.5 V for 1 us | cleared, 2 ns, 2 mV | cleared, 9 ns, 2 mV | cleared, -4 ns, 46 mV |
+| vdd at 1.5 V for 3 us | cleared, 6 ns, 3 mV | cleared, 9 ns, 2 mV | cleared, -3 ns, 45 mV |
+| vdd at 1.2 V for 1 us | cleared, -21 ns, 275 mV | cleared, -7 ns, 127 mV | cleared, -19 ns, 284 mV |
+| vdd at 1.2 V for 3 us | cleared, -21 ns, 319 mV | cleared, -5 ns, 297 mV | cleared, -18 ns, 319 mV |
 
-At 1.2 V the on lines come back 0.13 to 0.32 V above their level, and ready sets again within the supply's return edge, so the tail restarts on a displaced bank. At ff_cold a dip to 1.5 V leaves ready set. Neither is repaired yet (doc/notes/power-up-brown-out.md).
+At 1.2 V the on lines come back 0.13 to 0.32 V above their level, and ready sets again within the supply's return edge, so the tail restarts on a displaced bank while the sequencer starts again from reset. At ff_cold a dip to 1.5 V leaves the lines 46 mV off. Neither is repaired yet, and both stand in `signoff/pending` as brown_out_lines (doc/notes/power-up-brown-out.md). The table comes from the same signoff sims as the rows above.
 
 The crossings of the ranges that the corners miss are recorded in `doc/crossings.rst`, from older circuits, and are rerun before release. Every row that is not met, and every part of the specification that is not built yet (the jitter estimate, the logic and its flow, the drift and hold runs, the drawn tank and the datasheet), stands in `signoff/pending` with its reason.
 

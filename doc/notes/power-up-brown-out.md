@@ -34,3 +34,7 @@ With the bank driver that holds an arrived line at the on level in both directio
 | ff_cold | 1.2 V | -19, -21 ns | 285, 322 mV | 0.99, 1.25, 1.45 V |
 
 Ready cleared in every dip except at 1.5 V at ff_cold, where it stayed set and the lines came back 41 and 52 mV off. Elsewhere at 1.5 V the lines now hold within 3 mV. At 1.2 V they don't. The on lines fall with their capacitors to vdd at the dip, recover only partly during it, and the return lifts them well above the level (b14 at tt, 3 us: 0.721 V before, 0.226 V at the fall, 0.581 V at the end of the dip, 1.165 V after the return, back at 0.721 V only about 4 us later). ready nevertheless sets again within the return's 50 ns edge, although the set path should wait for the on lines to come within about 0.25 V of the level. The tail then restarts with the bank 0.4 V off its level on its on lines, which is the displacement of case 38 that the loop can't follow for microseconds. This is not repaired yet.
+
+## Final bank driver
+
+After the detector's reference moved to a long diode of its own length, one more signoff sim of the power_up bench at each corner (schematic) cleared ready in every dip, also at 1.5 V at ff_cold, where the nominal trip is now 1.450 V against the 1.484 V before. The lines came back 2 to 3 mV off after the 1.5 V dips at tt and ss_hot and 46 mV off at ff_cold, and 0.13 to 0.32 V off after the 1.2 V dips at every corner, with ready set again within the return edge as before. The times to ready from the ramps were 6.41, 8.56 and 4.59 us at tt, ss_hot and ff_cold, and every oxide row held (README, power_up rows).
