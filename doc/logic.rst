@@ -30,7 +30,7 @@ The reset values matter for the analog side, not only for the logic. C1 and C2 o
 Start-up and band search
 ------------------------
 
-From reset the loop is open, with ``preset`` high, ``en`` low and the band at 8. The sequencer first waits for ``ready``. The power_up bench measures the time from the supply reaching 1.71 V to ``ready`` at 4.3 to 8.7 us over the corners and both of its ramps, the slowest at ss_hot after a 100 ns ramp (signoff sim of the power_up bench at tt, ss_hot and ff_cold, schematic, with the bank driver of the brown-out repair; 10.8 us with the driver before it). The wait ends after 100 us, more than nine times the slowest, with ``cal_fail`` set, so a tank that never starts can't hang the sequencer.
+From reset the loop is open, with ``preset`` high, ``en`` low and the band at 8. The sequencer first waits for ``ready``. The power_up bench measures the time from the supply reaching 1.71 V to ``ready`` at 4.4 to 8.6 us over the corners and both of its ramps, the slowest at ss_hot after a 100 ns ramp (signoff sim of the power_up bench at tt, ss_hot and ff_cold, schematic, with the final bank driver; 10.8 us with the driver before the brown-out repair). The wait ends after 100 us, more than nine times the slowest, with ``cal_fail`` set, so a tank that never starts can't hang the sequencer.
 
 Once ``ready`` is high, the sequencer runs a binary search over ``band[3:0]``. Each trial waits 30 us for the bank lines and counts feedback edges against 1024 reference cycles. The loop then closes, and the tracking rule below already acts during acquisition, so a band picked one step off is corrected before lock is declared. ``cal_fail`` is also set when the code is at 0 or 15 and the monitor is still out of its window 60 us after the last step, or when no trial comes within 1.5 steps of 4.80 GHz. In ``cal_fail`` the preset stays on and the pump off until a restart.
 
