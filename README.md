@@ -28,15 +28,17 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 | Bandwidth from each seed's own detector gain, window and point gains, least to greatest over the seeds | 1.49 to 2.35 MHz | 1.30 to 2.08 MHz | 1.52 to 2.44 MHz | our own rows, 1.2 to 3 MHz | pfd_pump bench through the model's loop gain, clean-clone run of make test at 74b2435 (schematic) |
 | Phase margin over the seeds, least | 67.3° | 67.3° | 65.5° | our own row, at least 55° | the same run |
 | Detector and pump gain near lock, model bench against pfd_pump bench (one method) | 118.6 and 118.8 uA | 97.0 and 97.2 uA | 143.5 and 143.6 uA | within 2 % of each other | model bench, make test; pfd_pump bench's nominal run, signoff sim of the day before the charge run's reset |
-| Settling time after a 1 ns feedback error, to within 50 ps | 1.20 us | 1.46 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
-| Phase error held over the last 1 us | 8.1 ps | 5.0 ps | 3.3 ps | at most 25 ps | settling run |
-| Lowest vtune after the pump is enabled | 0.86 V | 0.83 V | 0.92 V | our own row, at least 0.5 V | settling run |
+| Settling time after a 1 ns feedback error, to within 50 ps | 1.22 us | 1.58 us | 0.82 us | at most 5 us | loop bench, make test: settling run (transistor detector, pump, filter, bias, preset and monitor; behavioural oscillator and dividers) |
+| Phase error held over the last 1 us | 8.3 ps | 5.5 ps | 3.8 ps | at most 25 ps | settling run |
+| Lowest vtune after the pump is enabled | 0.83 V | 0.79 V | 0.92 V | our own row, at least 0.5 V | settling run |
 | Oscillator cycles in each of ten feedback cycles | 32, all ten | 32, all ten | 32, all ten | exactly 32 | ten-cycle run, every block as transistors |
-| Twin difference at the tenth reference edge over the first | 0.423 | 0.503 | 0.364 | 0 to 0.9 | ten-cycle run, twins at 2 ps |
-| Drift of the nominal twin over the ten cycles | 4.33 ps | 3.42 ps | 4.85 ps | our own row, at most 6 ps | ten-cycle run |
-| Largest difference of the model's correction from the transistors' | 0.51 % | 0.65 % | 0.52 % | at most 20 % | ten-cycle runs against the model |
-| Supply power in lock | 13.0 mW | 12.4 mW | 14.5 mW | at most 36 mW (tt) | ten-cycle run |
-| Move of the twins' correction with vtune 5 mV off the pre-run's value | 0.31 % | | | our own row, at most 5 % | ten-cycle runs at tt |
+| Twin difference at the tenth reference edge over the first | 0.432 | 0.519 | 0.364 | 0 to 0.9 | ten-cycle run, twins at 2 ps |
+| Drift of the nominal twin over the ten cycles | 4.45 ps | 2.98 ps | 4.90 ps | our own row, at most 6 ps | ten-cycle run |
+| Largest difference of the model's correction from the transistors' | 0.64 % | 0.41 % | 0.52 % | at most 20 % | ten-cycle runs against the model |
+| Supply power in lock | 13.1 mW | 12.4 mW | 14.5 mW | at most 36 mW (tt) | ten-cycle run |
+| Move of the twins' correction with vtune 5 mV off the pre-run's value | 0.33 % | | | our own row, at most 5 % | ten-cycle runs at tt |
+
+The loop bench's figures at tt and ff_cold come from the clean-clone run of make test at 74b2435, and those at ss_hot from a signoff sim of the loop bench at ss_hot on 2026-12-24 with the twins' rerun, since that run's twins at ss_hot stopped on too small a time step (doc/notes/loop-twins-time-step.md); all on the schematic.
 
 The model bench reads the tune monitor's thresholds in its own run and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The monitor's low threshold was raised from 0.39 to 0.41 vdd (release 0.43 vdd) so that the pfd_pump bench's weakest detector seed still crosses over 5 % above the specification's 1.2 MHz (doc/notes/monitor-low-threshold.md). In the clean-clone run at 74b2435 the least bandwidth at nominal is 1.373 MHz at ss_hot and the worst seed's is 1.303 MHz at ss_hot sample 1, against 1.249 and 1.175 MHz with the threshold at 0.39 vdd.
 
