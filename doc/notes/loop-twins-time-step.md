@@ -8,4 +8,4 @@ We reran the deck of that run (cycles.sp, cut to 30 ns) alone in ngspice with on
 
 When a twin stops on too small a time step, the loop bench runs all its twins once more with every reference edge 0.1 ps longer (`nudged` in benches/loop.py), which moves each edge's two corners 0.05 ps apart about its time. Every twin gets the same reference, and the correction is the difference of two twins, so the longer edges move a compared figure by far less than its last printed digit. A second stop, or any other failure, still fails the bench. At ss_hot this costs one more pair of twins, about 6 minutes of the loop bench.
 
-A signoff sim of the loop bench at ss_hot on the schematic with this change (2026-12-24) stopped in the first twins as before, ran both twins again with the longer edges and met every loop row there: 32 cycles in each of ten, twin ratio 0.519, twin drift 2.98 ps, model error 0.41 %. The bench took 15.8 minutes with the rerun, alone on the machine.
+A signoff sim of the loop bench at ss_hot on the schematic with this change (2026-12-24) stopped in the first twins as before, ran both twins again with the longer edges and met every loop row there: 32 cycles in each of ten, twin ratio 0.519, twin drift 2.98 ps, model error 0.41 %. The bench took 15.8 minutes with the rerun, with power_up runs beside it for its first half.
