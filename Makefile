@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt | tools
 	touch $@
 
 tools:
-	@for tool in python3 ngspice openvaf signoff patch stdbuf; do \
+	@for tool in python3 ngspice openvaf signoff patch stdbuf iverilog vvp yosys; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@python3 -c "import ensurepip, venv" 2>/dev/null || { echo "python3-venv is not installed"; exit 1; }
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds sky130A"; exit 1; }
