@@ -20,7 +20,7 @@ rtl_tb.sv:294: $finish called at 1580770841923 (1fs)
 
 # every rule of the logic's documentation that the testbench covers
 EXPECTED = {
-    "reset_outputs", "reset_band", "reset_ctrl", "reset_band_register", "reset_status",
+    "reset_outputs", "reset_band", "reset_ctrl", "reset_band_register", "reset_status", "hold_reserved",
     "ready_wait", "ready_timeout", "ready_timeout_status", "ready_timeout_state",
     "restart_clears", "restart_waits", "restart_times_out",
     "count_plus_2", "count_plus_5", "count_minus_5",

@@ -42,7 +42,7 @@ module rtl_tb;
     int  swallow = 0;
     real fb_period;
 
-    always_comb fb_period = REF_PERIOD / (by_band ? 1.0 + STEP * (real'(band) - target) : fb_ratio);
+    always @* fb_period = REF_PERIOD / (by_band ? 1.0 + STEP * (real'(band) - target) : fb_ratio);
 
     initial begin
         #(REF_PERIOD / 4.0);
@@ -159,6 +159,9 @@ module rtl_tb;
         check("reset_band_register", value == 8'h08);
         read_reg(3'd2, value);
         check("reset_status", value == 8'h00);
+        write_reg(3'd0, 8'h07);
+        read_reg(3'd0, value);
+        check("hold_reserved", value == 8'h05);
 
         // ready held low: cal_fail 100 us after reset, and a restart waits again
         wait_us(99.0);
@@ -201,8 +204,9 @@ module rtl_tb;
         ready = 1'b1;
         `WAIT_FOR(locked === 1'b1, 200.0, taken)
         check("lock", taken > 50.0 && taken < 80.0 && band == 4'd7 && en && !preset);
-        fb_ratio = 1.0006;
-        `WAIT_FOR(lol === 1'b1, 100.0, taken)
+        // 4.80 GHz held 2 MHz beyond the fine range: 0.85 edge a window
+        fb_ratio = 1.000417;
+        `WAIT_FOR(lol === 1'b1, 120.0, taken)
         check("lol_one_edge_a_window", taken > 0.0 && !locked);
         fb_ratio = 1.0;
         `WAIT_FOR(locked === 1'b1, 200.0, taken)

@@ -103,7 +103,7 @@ The crossings of the ranges that the corners miss are recorded in `doc/crossings
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on our machines, to judge what it builds. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. The machine must already carry signoff, ngspice 45, OpenVAF and the sky130A PDK under `$PDK_ROOT`; the Makefile stops with a message when one is missing or PDK_ROOT is unset. `.ci/run` installs the Debian packages that the Makefile uses (bash, make, patch, coreutils, python3 and python3-venv). The Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile.
+The project needs `signoff`, the sign-off command installed on our machines, to judge what it builds. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. The machine must already carry signoff, ngspice 45, OpenVAF, Icarus Verilog 13 (iverilog and vvp), yosys with its built-in slang frontend and the sky130A PDK under `$PDK_ROOT`; the Makefile stops with a message when one is missing or PDK_ROOT is unset. `.ci/run` installs the Debian packages that the Makefile uses (bash, make, patch, coreutils, python3 and python3-venv). The Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile.
 
 ## Running it
 
@@ -172,7 +172,8 @@ The model bench (`benches/model.py`) measures the blocks on transistors at the c
 | Folder | Contents |
 |---|---|
 | `blocks/` | One SPICE subcircuit per leaf block, plus `oscillator.spice` and `rumelo.spice`, the levels above them, which benches include |
-| `benches/` | ngspice decks and the command benches named after the locked figures (vco, pump, pfd_pump, model, loop), plus vco_nqs, divider, bias, power_up and the three monitor decks; the shared measurements in `measure.py`, deck writing in `decks.py`, the window's thresholds in `window.py`, the detector charge run in `detector.py`, the behavioural loop in `loop_model.py`, and the crossings' and stress runs' configurations |
+| `benches/` | ngspice decks and the command benches named after the locked figures (vco, pump, pfd_pump, model, loop), plus vco_nqs, divider, bias, power_up and the three monitor decks; the shared measurements in `measure.py`, deck writing in `decks.py`, the window's thresholds in `window.py`, the detector charge run in `detector.py`, the behavioural loop in `loop_model.py`, the crossings' and stress runs' configurations, and the logic's Icarus testbenches in `logic/` with their runners and its synthesis check (`logic_rtl.py`, `logic_reset.py`, `logic_synth.py`) |
+| `rtl/` | The control logic in SystemVerilog, one module a file, with `rumelo_ctrl` as its top (doc/logic.rst) |
 | `model/` | Verilog-A oscillator and filter for OpenVAF, and the behavioural detector |
 | `sizing/` | gm/ID and inverter delay tables built from ngspice sweeps, which the sizes in `blocks/` cite |
 | `signoff/` | The sign-off configuration, the copied lock of the specification's limits, and the pending list |
