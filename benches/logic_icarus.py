@@ -1,4 +1,4 @@
-# Icarus runs of the control logic: compile with iverilog, run with vvp, keep both logs
+# Icarus runs of the control logic, compiled with iverilog and run with vvp
 import subprocess
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-# Reset test of the control logic in Icarus: output bits that are X or Z in or just after reset
+# Reset test of the control logic in Icarus
 import re
 import sys
 from pathlib import Path

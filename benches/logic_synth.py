@@ -1,4 +1,4 @@
-# Synthesis check of the control logic: yosys with the sky130hd Liberty, cell, flop and latch counts
+# Synthesis check of the control logic with yosys and the sky130hd Liberty
 import os
 import re
 import subprocess

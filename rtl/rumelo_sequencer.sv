@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 // Start-up sequencer and band search. From its reset state (band 8, pump off, preset on) it waits
-// for ready, then runs a binary search: each trial sets the band, waits BANK_WAIT cycles for the
-// bank lines and counts one search window with the preset on, and a count short of the reference
-// keeps the trial's bit. The band that came nearest is used, and the loop closes unless even that
-// one is more than CAL_TOLERANCE edges off. ready falling sends it back to the reset state, while
-// cal_fail and a lost reference hold the preset on and the pump off until a restart.
+// for ready and then runs a binary search, in which each trial waits BANK_WAIT cycles for the bank
+// lines and counts one search window with the preset on. The nearest trial's band is used, and the
+// loop closes unless even that one is more than CAL_TOLERANCE edges off. ready falling sends it back
+// to the reset state, while cal_fail and a lost reference hold the preset on and the pump off until
+// a restart.
 
 module rumelo_sequencer #(
     parameter int READY_TIMEOUT = 7500,
@@ -54,7 +54,7 @@ module rumelo_sequencer #(
     logic                  ever_locked;
     logic                  next_track_limit;
 
-    // search: kept bits, bit on trial, best trial so far
+    // search bits and best trial
     logic [3:0]  code;
     logic [3:0]  probe;
     logic [3:0]  best_band;

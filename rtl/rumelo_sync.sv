@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Two-flop synchroniser
+// Two-flop synchronizer
 
 module rumelo_sync #(
     parameter int WIDTH = 1,

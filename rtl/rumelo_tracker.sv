@@ -1,10 +1,9 @@
 `timescale 1ns/1ps
-// Band tracker. vt_hi and vt_lo (already synchronised) must each be held for DEBOUNCE cycles
-// before they count. A held vt_hi asks for band + 1 and a held vt_lo for band - 1. After each
-// step the tracker waits WAIT cycles before its next decision, but its first decision after the
-// loop closes is made at once, so a band picked one step off is corrected during acquisition.
-// At code 15 (up) or 0 (down) it makes no step and raises limit once WAIT cycles have passed since
-// the last step or the closing of the loop with the monitor still out.
+// Band tracker. vt_hi and vt_lo count once each has been held for DEBOUNCE cycles, and a held
+// vt_hi asks for band + 1, a held vt_lo for band - 1. Each step is followed by a wait of WAIT
+// cycles, but the first decision after the loop closes comes at once, so that a band picked one
+// step off is corrected during acquisition. At code 15 (up) or 0 (down) it raises limit instead,
+// once WAIT cycles have passed since the last step or the closing of the loop.
 
 module rumelo_tracker #(
     parameter int DEBOUNCE = 150,

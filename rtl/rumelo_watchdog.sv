@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // Reference watchdog in the feedback domain. ctrl_clk toggles ref_tick every cycle, and the
-// watchdog counts feedback cycles since the synchronised tick last changed. After TIMEOUT of
+// watchdog counts feedback cycles since the synchronized tick last changed. After TIMEOUT of
 // them (150, about 1 us in lock) it raises ref_lost, which stays set until a restart, signalled
 // by a toggle from the ctrl_clk domain. ref_lost is a flop output because it gates en and preset
 // asynchronously.
