@@ -157,7 +157,7 @@ reset test, Icarus 13      output bits X or Z                  0
 synthesis, yosys 0.69      cells, flops, latches               1022, 211, 0
 ========================== =================================== ==========================
 
-These are RTL runs at commit level, with no timing, and the checks take about 5 s, the reset test under 1 s and the synthesis about 3 s of one core. The unit tests in ``tests/test_logic_*.py`` run all three and also check that a planted undriven output, a latch and a feedback counter that loses every other edge are caught.
+The figures come from runs of the RTL at commit a27ac89 on 2026-12-25, through the three Python functions, and no timing was checked. The checks took about 5 s, the reset test under 1 s and the synthesis about 3 s of one core. The unit tests in ``tests/test_logic_*.py`` run all three and also check that a planted undriven output, a latch and a feedback counter that loses every other edge are caught.
 
 In Icarus the asynchronous reset acts on edges only. A ``rst_n`` that is low from time zero with no edge still resets the logic once ``ref_clk`` and ``fb_clk`` run. With the tank off, the feedback domain then stays unknown until the first ``fb_clk`` edge, so ``ref_lost`` and its STATUS bit read X while ``en`` and ``preset`` keep their reset values (a variant of the reset test with ``fb_clk`` stopped, run once and not kept). A testbench or co-simulation that starts with the tank off should therefore drive ``rst_n`` from 1 or X to 0, which leaves no unknown output in the same variant.
 
