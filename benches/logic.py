@@ -110,6 +110,7 @@ class Record:
     def __init__(self, log):
         self.times = np.array([moment for moment, _ in log["states"]])
         self.states = [state for _, state in log["states"]]
+        self.writes = log["writes"]
         self.end = log["end"]
 
     def at(self, moment):
@@ -117,6 +118,10 @@ class Record:
         if index < 0:
             raise long_loop.LongLoopError(f"no state logged by {moment / US:.3f} us")
         return self.states[index]
+
+    def written(self, address, after=0.0):
+        """Time of the first logged write to address from after on, or None."""
+        return next((moment for moment, target, _ in self.writes if target == address and moment >= after), None)
 
     def first(self, key, value, after=0.0):
         """First moment from after on at which key holds value, or None."""
@@ -249,7 +254,7 @@ def drift_beyond_range():
                   ("no lol inside the range", lol is None or lol > leaves),
                   ("lol set", lol is not None),
                   ("on code 15", record.at(begin)["band"] == 15),
-                  ("locked drops", record.at(record.end)["locked"] == 0)]
+                  ("locked drops with lol", lol is not None and record.at(lol + 2 * CYCLE)["locked"] == 0)]
         reading = (f"warmed 27 to {hot:.1f} C, target left the range at {microseconds(leaves)}, "
                    f"lol at {microseconds(lol)}, last COUNT {signed(record.at(record.end)['rdata'])}")
         return checks, reading
@@ -282,17 +287,18 @@ def restart_register():
     offset = TARGET - band_frequency(8, preset_vtune())
 
     def check(record):
-        write = restart + 2 * CYCLE
-        drop = record.first("locked", 0, restart)
-        back = record.at(write + 4 * CYCLE)
-        relock = record.first("locked", 1, write)
+        write = record.written(CTRL, restart)
+        drop = record.first("locked", 0, write) if write else None
+        back = record.at(drop + 2 * CYCLE) if drop else {}
+        relock = record.first("locked", 1, drop) if drop else None
         checks = [("locked before", record.at(restart)["locked"] == 1),
                   ("reset state after the restart", drop is not None and drop < write + 4 * CYCLE
                    and (back["band"], back["en"], back["preset"]) == (8, 0, 1)),
-                  ("searches and locks again", relock is not None and len(record.bands(write, relock)) > 2
+                  ("searches and locks again", relock is not None and len(record.bands(drop, relock)) > 2
                    and record.at(record.end)["locked"] == 1)]
-        reading = (f"locked dropped at {microseconds(drop)}, trials {'-'.join(map(str, record.bands(write, relock or record.end)))}, "
-                   f"locked again at {microseconds(relock)}")
+        trials = record.bands(drop, relock or record.end) if drop else []
+        reading = (f"restart written at {microseconds(write)}, locked dropped at {microseconds(drop)}, "
+                   f"trials {'-'.join(map(str, trials))}, locked again at {microseconds(relock)}")
         return checks, reading
     return {"stop": 310 * US, "offset": offset,
             "writes": [(1 * US, BAND, FORCE | 8), (restart - 2 * CYCLE, BAND, 0), (restart, CTRL, RESTART)]}, check
@@ -382,6 +388,24 @@ def run_case(name, folder, sources, models):
     return not failed, len(failed), f"case {name} {verdict} ({reading})"
 
 
+VERDICT = re.compile(r"^case (\w+) (pass|fail) \((.*)\)$")
+
+
+def tally(lines):
+    """(cases, failed cases) from the printed case lines; a garbled or repeated line raises LogicError."""
+    seen = {}
+    for line in lines:
+        match = VERDICT.match(line)
+        if not match:
+            raise LogicError(f"unreadable case line: {line[:80]!r}")
+        if match[1] in seen:
+            raise LogicError(f"case {match[1]} printed twice")
+        seen[match[1]] = match[2] == "pass"
+    if not seen:
+        raise LogicError("no case was run")
+    return len(seen), sum(not passed for passed in seen.values())
+
+
 def main():
     parser = argparse.ArgumentParser(description="Logic bench")
     parser.add_argument("--jobs", type=int, default=2)
@@ -393,14 +417,15 @@ def main():
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     began = time.time()
 
-    failures = 0
     names = arguments.only or list(CASES)
     models = long_loop.build_models(folder / "models")
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         verdicts = list(pool.map(lambda name: run_case(name, folder, sources, models), names))
-    for passed, count, line in verdicts:
+    for _, _, line in verdicts:
         print(line, flush=True)
-        failures += count
+    cases, _ = tally([line for _, _, line in verdicts])
+    failures = sum(count for _, count, _ in verdicts)
+    ran = all("run failed" not in line for _, _, line in verdicts)
 
     try:
         unknowns = logic_reset.reset_unknowns(folder / "reset", sources)
@@ -414,14 +439,15 @@ def main():
         found = re.search(r"(\d+) latches inferred", str(error))
         latches, failures = (int(found[1]) if found else None), failures + 1
 
-    print(f"cases = {len(verdicts)}")
+    print(f"cases = {cases}")
     print(f"failures = {failures}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     if latches is not None:
         print(f"latches = {latches}")
     print(f"bench took {(time.time() - began) / 60:.1f} minutes with {arguments.jobs} jobs")
-    return 0 if unknowns is not None and latches is not None else 1
+    # A run that could not finish is a failed case and, like any failed simulation, fails the command.
+    return 0 if ran and unknowns is not None and latches is not None else 1
 
 
 if __name__ == "__main__":

@@ -526,3 +526,27 @@ def edge_errors(reference, feedback):
     errors = nearest - reference
     kept = np.abs(errors) < half
     return reference[kept], errors[kept]
+
+
+def step_comparison(parameters, case, folder, fine, sources=None, osdi=None, spans=(1e-6, 100e-12)):
+    """The case run twice, with its own largest step and with fine, and the feedback edges compared:
+    the largest difference of edge time, both over the whole run and over the reference edges where
+    the detector's error is under each of spans, with each run's seconds."""
+    runs = {}
+    for name, step in (("coarse", case.get("maxstep", 10e-9)), ("fine", fine)):
+        runs[name] = run(parameters, dict(case, maxstep=step, edges=True), Path(folder) / name, sources,
+                         f"long-run loop, {name} steps", osdi)
+    coarse, fine_run = runs["coarse"], runs["fine"]
+    count = min(len(coarse["fb"]), len(fine_run["fb"]))
+    if count < 2 or abs(len(coarse["fb"]) - len(fine_run["fb"])) > 1:
+        raise LongLoopError(f"the runs give {len(coarse['fb'])} and {len(fine_run['fb'])} feedback edges")
+    feedback = coarse["fb"][:count]
+    difference = np.abs(feedback - fine_run["fb"][:count])
+    reference = coarse["ref"]
+    index = np.clip(np.searchsorted(reference, feedback), 1, len(reference) - 1)
+    error = np.minimum(np.abs(feedback - reference[index - 1]), np.abs(feedback - reference[index]))
+    result = {"largest": float(difference.max()), "seconds": (coarse["seconds"], fine_run["seconds"])}
+    for span in spans:
+        chosen = error < span
+        result[span] = float(difference[chosen].max()) if chosen.any() else None
+    return result
