@@ -172,10 +172,10 @@ The model bench (`benches/model.py`) measures the blocks on transistors at the c
 | Folder | Contents |
 |---|---|
 | `blocks/` | One SPICE subcircuit per leaf block, plus `oscillator.spice` and `rumelo.spice`, the levels above them, which benches include |
-| `benches/` | ngspice decks and the command benches named after the locked figures (vco, pump, pfd_pump, model, loop), plus vco_nqs, divider, bias, power_up and the three monitor decks; the shared measurements in `measure.py`, deck writing in `decks.py`, the window's thresholds in `window.py`, the detector charge run in `detector.py`, the behavioural loop in `loop_model.py`, the crossings' and stress runs' configurations, and the logic's Icarus testbenches in `logic/` with their runners and its synthesis check (`logic_rtl.py`, `logic_reset.py`, `logic_synth.py`) |
+| `benches/` | ngspice decks and the command benches named after the locked figures (vco, pump, pfd_pump, model, loop), plus vco_nqs, divider, bias, power_up and the three monitor decks; the shared measurements in `measure.py`, deck writing in `decks.py`, the window's thresholds in `window.py`, the detector charge run in `detector.py`, the behavioural loop in `loop_model.py`, the long-run loop with the logic through d_cosim in `long_loop.py` and the logic bench around it in `logic.py`, the crossings' and stress runs' configurations, and the logic's Icarus testbenches in `logic/` with their runners and its synthesis check (`logic_rtl.py`, `logic_reset.py`, `logic_synth.py`) |
 | `rtl/` | The control logic in SystemVerilog, one module a file, with `rumelo_ctrl` as its top (doc/logic.rst) |
-| `model/` | Verilog-A oscillator and filter for OpenVAF, and the behavioural detector |
+| `model/` | Verilog-A oscillator and filter for OpenVAF, the behavioural detector, and the long-run loop's detector, monitor and logic harness (doc/long_loop.rst) |
 | `sizing/` | gm/ID and inverter delay tables built from ngspice sweeps, which the sizes in `blocks/` cite |
 | `signoff/` | The sign-off configuration, the copied lock of the specification's limits, and the pending list |
 | `tests/` | pytest tests of the measurement code, and the deliberate test bugs in `tests/faults/` |
-| `doc/` | `design_review.rst`, a note per design failure in `notes/`, and the plots |
+| `doc/` | `design_review.rst`, `logic.rst`, `long_loop.rst` (the long-run loop and the logic bench), a note per design failure in `notes/`, and the plots |
