@@ -1,13 +1,5 @@
 `timescale 1ns/1fs
-// Harness of the control logic in the long-run loop deck. It generates rst_n, ready and a case's
-// register writes from case.svh, which the deck builder writes into the run folder, and logs the
-// logic's outputs and a watched register to harness.log. d_cosim sees one input vector (ref, fb,
-// vt_hi, vt_lo) and one output vector (band, en, preset).
-//
-// The reference comes from the deck, and the harness keeps no clock or timer of its own, because an
-// input edge that reaches Icarus at the time of one of its own events is lost. Edge times are not
-// logged here either, since Icarus takes an input change at its last event time, not at the
-// simulator's.
+// Control logic in the long-run loop, with a case's reset, ready and register writes from case.svh
 
 module long_harness (
     input  logic [3:0] sense,
@@ -27,6 +19,9 @@ module long_harness (
     logic [7:0] rdata;
     integer     log;
 
+    // The reference comes from the deck, and the harness keeps no clock or timer of its own, because
+    // an input edge that reaches Icarus at the time of one of its own events is lost. Edge times
+    // aren't logged here either, since Icarus takes an input at its last event time.
     wire ref_clk = sense[3];
     wire fb_clk = sense[2];
     wire vt_hi = sense[1];
@@ -85,6 +80,6 @@ module long_harness (
     initial begin
         #(STOP);
         $fdisplay(log, "end %.6f", $realtime);
-        $fclose(log);
+        $fflush(log);
     end
 endmodule
