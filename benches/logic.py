@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # The loop's nominal values. The bench fits nothing and simulates no corner; these were typed in from
 # the tt runs named beside each group (signoff sim, schematic).
 NOMINAL = {
-    # model bench at tt, parameters.json of the clean-clone run of 2026-12-24 (schematic)
+    # model bench at tt, parameters.json of the clean-clone run of make test at 74b2435 on 2026-12-24
     "reference": 150e6,
     "ratio": 32,
     "detector_charge": {
@@ -281,6 +281,26 @@ def drift_lands_a_step():
             "writes": [(1 * US, BAND, FORCE | 8)]}, check
 
 
+def injected_slip():
+    # Locked on band 8, the oscillator is pulled 800 MHz low for 200 ns, which the pump can't follow,
+    # so the loop slips feedback edges before it recovers (design review, case 3).
+    base = TARGET - band_frequency(8, preset_vtune())
+    start, width, edge = 100 * US, 200e-9, 10e-9
+    offset = [(0, base), (start, base), (start + edge, base - 800e6), (start + edge + width, base - 800e6),
+              (start + 2 * edge + width, base)]
+
+    def check(record):
+        lol = record.first("lol", 1)
+        checks = [("locked before", locked_by(record, start) and record.at(start)["locked"] == 1),
+                  ("no lol before the slip", lol is None or lol > start),
+                  ("lol within two windows", lol is not None and lol < start + 2 * 1024 * CYCLE + 2 * US),
+                  ("locked drops with lol", lol is not None and record.at(lol + 2 * CYCLE)["locked"] == 0)]
+        count = signed(record.at(lol + 2 * CYCLE)["rdata"]) if lol else None
+        reading = f"slip at {microseconds(start)}, lol at {microseconds(lol)}, COUNT of that window {count}"
+        return checks, reading
+    return {"stop": 135 * US, "offset": offset, "watch": COUNT, "writes": [(1 * US, BAND, FORCE | 8)]}, check
+
+
 def restart_register():
     # forced band for the first lock, then a restart with the force cleared runs the search
     restart = 90 * US
@@ -365,6 +385,7 @@ CASES = {
     "band_one_step_high": band_one_step_high,
     "ready_held_low": ready_held_low,
     "ready_falls": ready_falls,
+    "injected_slip": injected_slip,
     "count_plus_0p2": lambda: count_offset(0.002),
     "count_minus_0p5": lambda: count_offset(-0.005),
 }

@@ -36,7 +36,7 @@ A case says what happens in one run (times in seconds, None for never):
     writes          [(time, address, data)], register writes, in time order
     watch           register address whose read data the harness logs (default 3, COUNT)
     edges           log every reference and feedback edge (default False)
-    offset          Hz added to every band (default 0)
+    offset          Hz added to every band, a number or [(time, Hz), ...] (default 0)
     temperature     degrees C, a number or [(time, degrees), ...] (default 27)
     vtune           starting vtune (default the supply, since C1 and C2 return to vdd)
     phase           degrees, the divided phase at the start (default 0)
@@ -179,6 +179,27 @@ def checked(parameters):
     return values
 
 
+def _curve_of(given, name):
+    """A number or (time, value) pairs as a list of pairs with rising times."""
+    if isinstance(given, (int, float)):
+        given = [(0.0, float(given))]
+    try:
+        pairs = [(float(at), float(value)) for at, value in given]
+    except (TypeError, ValueError):
+        raise LongLoopError(f"{name} must be a number or (time, value) pairs") from None
+    if not pairs or any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])):
+        raise LongLoopError(f"the times of {name} must rise")
+    if not all(math.isfinite(value) for _, value in pairs):
+        raise LongLoopError(f"{name} holds a value that is not finite")
+    return pairs
+
+
+def _source(name, node, pairs, scale=1.0):
+    if len(pairs) == 1:
+        return f"{name} {node} 0 {pairs[0][1] * scale:.9g}"
+    return f"{name} {node} 0 pwl(" + " ".join(f"{at:.9e} {value * scale:.9g}" for at, value in pairs) + ")"
+
+
 def _case(case):
     if not isinstance(case, dict):
         raise LongLoopError("a case must be a dictionary")
@@ -206,17 +227,8 @@ def _case(case):
     if not 0 <= result["watch"] < 8:
         raise LongLoopError("the watched address must lie within 0 to 7")
     result["edges"] = bool(case.get("edges", False))
-    result["offset"] = _number({"offset": case.get("offset", 0.0)}, "offset")
-    temperature = case.get("temperature", NOMINAL_TEMPERATURE)
-    if isinstance(temperature, (int, float)):
-        temperature = [(0.0, float(temperature))]
-    try:
-        temperature = [(float(at), float(degrees)) for at, degrees in temperature]
-    except (TypeError, ValueError):
-        raise LongLoopError("temperature must be a number or (time, degrees) pairs") from None
-    if not temperature or any(b[0] <= a[0] for a, b in zip(temperature, temperature[1:])):
-        raise LongLoopError("the temperature's times must rise")
-    result["temperature"] = temperature
+    result["offset"] = _curve_of(case.get("offset", 0.0), "offset")
+    result["temperature"] = _curve_of(case.get("temperature", NOMINAL_TEMPERATURE), "temperature")
     result["vtune"] = case.get("vtune")
     result["phase"] = _number({"phase": case.get("phase", 0.0)}, "phase")
     result["maxstep"] = _number({"maxstep": case.get("maxstep", 10e-9)}, "maxstep", 0.0)
@@ -254,14 +266,10 @@ def netlist(values, case):
     grid = values["bands"]["vtune"]
     curves = values["bands"]["freq"]
     lowest, highest = min(curves), max(curves)
-    offset = case["offset"]
 
-    text = [f'.include "{PARTS}"', f"Vdd vdd 0 {supply:g}"]
-    temperature = case["temperature"]
-    if len(temperature) == 1:
-        text.append(f"Vtemp temp 0 {temperature[0][1]:g}")
-    else:
-        text.append("Vtemp temp 0 pwl(" + " ".join(f"{at:.9e} {degrees:g}" for at, degrees in temperature) + ")")
+    # temperature in degrees C and the offset in GHz
+    text = [f'.include "{PARTS}"', f"Vdd vdd 0 {supply:g}", _source("Vtemp", "temp", case["temperature"]),
+            _source("Voffset", "offset", case["offset"], 1e-9)]
 
     # With the default output delay of 1 ns Icarus runs up to 1 ns ahead of the simulator, and a
     # feedback edge that comes in behind it is lost; 1 ps keeps every edge.
@@ -297,7 +305,7 @@ def netlist(values, case):
     for unit in range(lowest, highest):
         terms.append(f"v(share{unit}) * pwl(v(vclamp), {_pwl(grid, (curves[unit + 1] - curves[unit]) / 1e9)})")
     terms.append(f"{values['temperature_coefficient'] / 1e9:.9g} * (v(temp) - {NOMINAL_TEMPERATURE:g})")
-    terms.append(f"{offset / 1e9:.9g}")
+    terms.append("v(offset)")
     text.append("Bfreq freq 0 V = " + "\n+ + ".join(terms))
     # The digital oscillator integrates the divided phase at each time point and queues its next edge
     # as an event, so a time point lands exactly on it. The divider delay is its rise delay.

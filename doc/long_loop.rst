@@ -40,12 +40,12 @@ Parameters
 
 The keys are those of the loop model's twin runs where they are shared, so a fit's ``parameters.json`` gives most of them. The module's docstring lists every key with its unit. The bands are given as one curve a code over one voltage grid, for every code that a run can visit. The lines' share table gives, for a unit whose line stands at a voltage, the share of that unit's frequency step that the tank has made; at tt it is 0, 0.20, 0.55, 0.86 and 1 at 0.72, 0.99, 1.26, 1.53 and 1.80 V (snapshots of the vco bench's step from code 3).
 
-A case gives the run's length, when ``ready`` rises and falls, when the reference stops and resumes, the register writes, the watched address, the temperature as a number or a piecewise-linear curve in degrees C, a constant frequency offset and whether edges are written. ``run()`` returns the harness log's states and writes and, when asked, the edges; ``edge_errors()`` gives the detector's error at each reference edge (positive with the feedback late).
+A case gives the run's length, when ``ready`` rises and falls, when the reference stops and resumes, the register writes, the watched address, the temperature as a number or a piecewise-linear curve in degrees C, a frequency offset in the same two forms, the largest time step and whether edges are written. ``run()`` returns the harness log's states and writes and, when asked, the edges; ``edge_errors()`` gives the detector's error at each reference edge (positive with the feedback late).
 
 The logic bench
 ---------------
 
-The bench simulates no corner and fits nothing. Its loop takes nominal values typed in from the tt runs of the clean-clone run of 2026-12-24 (model, vco, pump and monitor_preset benches, schematic), each group with its source beside it. Each case is one run of the long-run loop, two at a time (``--jobs``), and prints one line, ``case NAME pass|fail (what was read)``. A run that fails is a failed case and fails the command. The bench then runs the logic's reset test and its synthesis check and prints ``cases``, ``failures`` (failed checks, the reset test and synthesis included), ``reset_unknowns`` and ``latches``.
+The bench simulates no corner and fits nothing. Its loop takes nominal values typed in from the tt runs of the clean-clone run of make test at 74b2435 on 2026-12-24 (model, vco, pump and monitor_preset benches, schematic), each group with its source beside it. Each case is one run of the long-run loop, two at a time (``--jobs``), and prints one line, ``case NAME pass|fail (what was read)``. A run that fails is a failed case and fails the command. The bench then runs the logic's reset test and its synthesis check and prints ``cases``, ``failures`` (failed checks, the reset test and synthesis included), ``reset_unknowns`` and ``latches``.
 
 =================== ===================================================================================================
 Case                What it runs and checks
@@ -63,6 +63,8 @@ drift_beyond_range  the search picks code 15, which locks near 1.1 V; warming ta
                     leaves the range and not before, and ``locked`` drops with it
 drift_lands_a_step  code 8 locks near 1.15 V and 30 C of warming takes vtune over ``vt_hi`` (case 9): the tracker steps
                     once, to 9, with ``locked`` held and no ``lol``
+injected_slip       locked on band 8, the oscillator is pulled 800 MHz low for 200 ns, faster than the pump can
+                    follow (case 3's injected slip): ``lol`` within two windows and not before, ``locked`` drops
 restart_register    locked on a forced band 8, the force is cleared and CTRL.restart written: the reset state comes
                     back, the search runs again and the loop locks again
 count_plus_0p2,     band 8 at the preset runs 0.2 % fast or 0.5 % slow, and COUNT after the first trial reads 2 or

@@ -116,3 +116,11 @@ def test_a_garbled_log_is_a_failed_case(monkeypatch, tmp_path):
     monkeypatch.setattr(long_loop, "run", garbled)
     passed, count, line = logic.run_case("ready_falls", tmp_path, [], tmp_path)
     assert not passed and "garbled" in line
+
+
+def test_slip_must_set_lol_after_it_and_soon():
+    _, check = logic.injected_slip()
+    base = [(60 * US, {"locked": 1, "en": 1, "preset": 0})]
+    assert all(passed for _, passed in check(record(*base, (105 * US, {"lol": 1, "locked": 0}), end=135 * US))[0])
+    assert not all(passed for _, passed in check(record(*base, (90 * US, {"lol": 1, "locked": 0}), end=135 * US))[0])
+    assert not all(passed for _, passed in check(record(*base, (133 * US, {"lol": 1, "locked": 0}), end=135 * US))[0])

@@ -92,7 +92,7 @@ def test_deck_holds_every_unit_and_the_case(tmp_path):
     text = path.read_text()
     assert text.startswith("* long-run loop")
     assert text.count("Bshare") == 15 and text.count("v(share") == 15
-    assert "-0.002" in text and "pwl(0.000000000e+00 27 4.000000000e-05 60)" in text
+    assert "Voffset offset 0 -0.002" in text and "Vtemp temp 0 pwl(0.000000000e+00 27 4.000000000e-05 60)" in text
     assert "eprvcd" in text and "xtrtol=100" in text
     include = (tmp_path / "case.svh").read_text()
     assert "write_at(1000.000, 3'd1, 8'd20);" in include

@@ -99,7 +99,7 @@ The power_up bench also runs brown-outs from the state it reaches after each ram
 
 At 1.2 V the on lines come back 0.13 to 0.32 V above their level, and ready sets again within the supply's return edge, so the tail restarts on a displaced bank while the sequencer starts again from reset. At ff_cold a dip to 1.5 V leaves the lines 46 mV off. Neither is repaired yet, and both stand in `signoff/pending` as brown_out_lines (doc/notes/power-up-brown-out.md). The table comes from the same signoff sims as the rows above.
 
-The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic in Icarus through d_cosim inside the long-run behavioural loop, one run a case, with nominal loop values typed in from the tt runs of 2026-12-24. It simulates no corner. Its last run (signoff sim of the logic bench on 2026-12-25, model, 4.7 minutes on two jobs) met all three rows: 11 cases, 0 failures, 0 output bits unknown after reset, and yosys inferred no latch.
+The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic in Icarus through d_cosim inside the long-run behavioural loop, one run a case, with nominal loop values typed in from the tt runs of 2026-12-24. It simulates no corner. Its last run (signoff sim of the logic bench on 2026-12-25, model, 4.7 minutes on two jobs) met all three rows: 12 cases, 0 failures, 0 output bits unknown after reset, and yosys inferred no latch.
 
 | Logic bench case | What was read |
 |---|---|
@@ -109,6 +109,7 @@ The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic i
 | Reference stopped at 100 us for 20 us (case 5) | ref_lost at 101.04 us; pump off and preset on until the restart at 126 us; locked again at 180.7 us |
 | 4.80 GHz taken 2 MHz beyond code 15's range by warming (case 10) | target left the range at 337.8 us; lol at 362.2 us, locked dropped with it |
 | Warming takes vtune over vt_hi while locked (case 9) | one step, 8 to 9, at 176.7 us; locked held, no lol |
+| Locked, the oscillator pulled 800 MHz low for 200 ns (case 3's injected slip) | COUNT -4 in that window; lol at 105.6 us, locked dropped with it |
 | Restart from CTRL with the force cleared | reset state at once; trials 8, 4, 6, 7, 8; locked again at 292.0 us |
 | Band 8 at 0.2 % fast and 0.5 % slow (case 3) | COUNT 2 and -5 |
 | ready held low | cal_fail at 100.04 us, STATUS reads it, a restart clears it |
@@ -162,7 +163,7 @@ The parts built so far are meant to fit in 40 minutes, leaving room for the part
 | Part of make test | Allowance | Last fresh-clone run on a quiet machine (commit 74b2435) |
 |---|---|---|
 | Parts built so far (unit tests, specification rows, faults) | 40 minutes | 64 minutes, with the ss_hot twins stopped early; about 66 to 72 expected with them |
-| Logic and its long runs | 5 minutes | logic bench 4.7 minutes on two jobs (8.7 CPU minutes), signoff sim on 2026-12-25 on a machine shared with other runs; the model bench's long runs are counted with it |
+| Logic and its long runs | 5 minutes | logic bench 4.7 minutes on two jobs (8.9 CPU minutes), signoff sim on 2026-12-25 on a machine shared with other runs; the model bench's long runs are counted with it |
 | Jitter estimate | 4 minutes | not built |
 | Drawn tank | 8 minutes | not built |
 | OpenROAD flow of the logic | 3 minutes | not built |
