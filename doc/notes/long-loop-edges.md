@@ -1,8 +1,8 @@
 # Long-run loop: feedback edge times against a fine-step run
 
-The long-run loop's oscillator (XSPICE `d_osc`) adds the frequency at the end of each step times the step to its phase. After each pump pulse vtune relaxes into C1 with a time constant of about 14 ns, so the frequency falls across the next steps, and with steps of several nanoseconds the oscillator integrates that tail short. The loop corrects what this costs like any other phase error, so the edges wander from a fine-step run by an amount that grows with the detector's error. The deck's largest step (a case's `maxstep`) sets the trade.
+The long-run loop's oscillator (XSPICE `d_osc`) adds the frequency at the end of each step times the step to its phase. After each pump pulse vtune relaxes into C1 with a time constant of about 14 ns (R times C2 and the load), so the frequency falls across the next steps, and with steps of several nanoseconds the oscillator integrates that tail short, by about the step over twice the time constant. That tail is the proportional path's share of each correction, so a long step weakens it (by about 15 % at a 4 ns step, by that estimate) and the edges wander from a fine-step run by an amount that grows with the detector's error. The deck's largest step (a case's `maxstep`) sets the trade.
 
-We ran the logic bench's case band_one_step_high (band 8 holds 4.80 GHz near the preset, code 9 is forced, so the loop closes at 10 us 3.3 ns off with a line slewing for 9 us, then steps to band 8 and locks), cut to 30 us, with the nominal parameters of the logic bench, at several largest steps, and compared each of its 4516 feedback edges with the same run at a largest step of 10 ps (1.6 M time points, 257 s). The figures are the largest difference of an edge's time, model, long-run deck at commit 08eb96e plus the reference from the deck.
+We ran the logic bench's case band_one_step_high (band 8 holds 4.80 GHz near the preset, code 9 is forced, so the loop closes at 10 us 3.3 ns off with a line slewing for 9 us, then steps to band 8 and locks), cut to 30 us, with the nominal parameters of the logic bench, at several largest steps, and compared each of its 4516 feedback edges with the same run at a largest step of 10 ps (1.6 M time points, 257 s). The figures are the largest difference of an edge's time, model, long-run deck at commit c97b8ec.
 
 | Largest step | Whole run (pull-in from 3.3 ns) | 12 to 30 us (slewing line, errors up to 110 ps) | 28 to 30 us (locked, errors under 5 ps) | Time points | Wall seconds |
 |---|---|---|---|---|---|
