@@ -121,7 +121,7 @@ The crossings of the ranges that the corners miss are recorded in `doc/crossings
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on our machines, to judge what it builds. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. The machine must already carry signoff, ngspice 45, OpenVAF, Icarus Verilog 13 (iverilog and vvp), yosys with its built-in slang frontend and the sky130A PDK under `$PDK_ROOT`; the Makefile stops with a message when one is missing or PDK_ROOT is unset. `.ci/run` installs the Debian packages that the Makefile uses (bash, make, patch, coreutils, python3 and python3-venv). The Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile.
+The project needs `signoff`, the sign-off command installed on our machines, to judge what it builds. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. The machine must already carry signoff, ngspice 45 with its d_cosim shim for Icarus (ivlng.so and ivlng.vpi, which the long-run loop loads), OpenVAF, Icarus Verilog 13 (iverilog, vvp and libvvp), yosys with its built-in slang frontend and the sky130A PDK under `$PDK_ROOT`; the Makefile stops with a message when one is missing or PDK_ROOT is unset. `.ci/run` installs the Debian packages that the Makefile uses (bash, make, patch, coreutils, python3 and python3-venv). The Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile.
 
 ## Running it
 
