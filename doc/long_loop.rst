@@ -33,7 +33,7 @@ Logic              ``rumelo_ctrl`` inside ``model/long_harness.sv`` through d_co
 
 The harness drives ``rst_n`` (from X to low at time zero, high at 20 ns), ``ready`` and the case's register writes, each between two falling edges of ``ctrl_clk``, and keeps ``sel`` high on a watched address in between. It logs every change of the logic's outputs and the watched register's read data to ``harness.log``, and the deck writes the reference and feedback edges that the detector sees to ``edges.vcd`` when a case asks for them. The harness keeps no clock or timer of its own besides those few events, and d_cosim's output delay is 1 ps, since Icarus otherwise loses feedback edges (doc/notes/long-loop-cosim.md).
 
-The deck runs 210 to 375 model microseconds a wall minute on one core (logic bench cases of 50 to 420 us), so a millisecond takes 3 to 5 minutes. Near lock the feedback edges agree with a run of the same deck at a tenth of the time step to well under a picosecond, and during pull-in from nanoseconds of error to about 1 % of that error (doc/notes/long-loop-edges.md).
+The deck runs 210 to 375 model microseconds a wall minute on one core at its default largest step of 10 ns (logic bench cases of 50 to 420 us). A cold start of 1 ms with the logic bench's nominal values, warmed from 27 to 60 C after 300 us, ran in 3.8 minutes (264 us a minute, 2.2 million time points, 150 345 feedback edges) beside one other run, and held lock on band 4 to the end with a largest detector error of 4.8 ps after 300 us. Near lock the feedback edges agree with a run of the same deck at a tenth of the time step to well under a picosecond, and during pull-in from nanoseconds of error to about 1 % of that error (doc/notes/long-loop-edges.md).
 
 Parameters
 ----------

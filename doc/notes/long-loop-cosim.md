@@ -24,4 +24,4 @@ Icarus also takes an input change at its last event time rather than at ngspice'
 
 ## Speed and accuracy
 
-With the logic in the loop the deck runs 210 to 375 model microseconds a wall minute on one core (logic bench cases of 50 to 420 us, one or two runs beside it), so 1 ms takes 3 to 5 minutes. The edge times were compared with a run of the same deck at a largest step of 10 ps in place of 10 ns, in the logic bench's case with the band forced one step high (closing at 10 us on band 9 with the lines slewing, 30 us in all); the figures are in long-loop-edges.md.
+With the logic in the loop the deck runs 210 to 375 model microseconds a wall minute on one core (logic bench cases of 50 to 420 us, one or two runs beside it), and a 1 ms cold start took 3.8 minutes. About half of that time is the logic: 100 us of a locked case took 23.5 s with it and 10.5 s with band, en and preset held by constant digital sources. The edge times were compared with a run of the same deck at a largest step of 10 ps in place of 10 ns, in the logic bench's case with the band forced one step high (closing at 10 us on band 9 with the lines slewing, 30 us in all); the figures are in long-loop-edges.md.
