@@ -40,7 +40,8 @@ A case says what happens in one run (times in seconds, None for never):
     temperature     degrees C, a number or [(time, degrees), ...] (default 27)
     vtune           starting vtune (default the supply, since C1 and C2 return to vdd)
     phase           degrees, the divided phase at the start (default 0)
-    maxstep         s, largest time step (default 10 ns)
+    maxstep         s, largest time step (default 10 ns); 0.3 ns keeps the feedback edges within about 2 ps
+                    of a fine-step run at half the speed (doc/notes/long-loop-edges.md)
 """
 import math
 import re
