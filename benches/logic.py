@@ -17,8 +17,8 @@ from logic_icarus import LogicError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The loop's nominal values. The bench fits nothing and simulates no corner; these were typed in from
-# the tt runs named beside each group (signoff sim, schematic).
+# Nominal loop. The bench fits nothing and simulates no corner, so these values were typed in from the
+# tt runs named beside each group (schematic).
 NOMINAL = {
     # model bench at tt, parameters.json of the clean-clone run of make test at 74b2435 on 2026-12-24
     "reference": 150e6,

@@ -103,14 +103,14 @@ The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic i
 
 | Logic bench case | What was read |
 |---|---|
-| Cold start, ready 10 us after reset | trials 8, 4, 2, 3, 4; loop closed at 157.4 us on band 4 with the preset on and the pump off until then; locked at 212.0 us |
-| Band forced one step high (code 9, design review case 4) | tracker stepped 9 to 8 before lock; locked at 64.7 us on band 8 |
-| Code 15 still 100 MHz short | trials 8, 12, 14, 15; cal_fail at 157.4 us, preset on, pump never on |
-| Reference stopped at 100 us for 20 us (case 5) | ref_lost at 101.04 us; pump off and preset on until the restart at 126 us; locked again at 180.7 us |
-| 4.80 GHz taken 2 MHz beyond code 15's range by warming (case 10) | target left the range at 337.8 us; lol at 362.2 us, locked dropped with it |
-| Warming takes vtune over vt_hi while locked (case 9) | one step, 8 to 9, at 176.7 us; locked held, no lol |
-| Locked, the oscillator pulled 800 MHz low for 200 ns (case 3's injected slip) | COUNT -4 in that window; lol at 105.6 us, locked dropped with it |
-| Restart from CTRL with the force cleared | reset state at once; trials 8, 4, 6, 7, 8; locked again at 292.0 us |
+| Cold start, ready 10 us after reset | trials 8, 4, 2, 3 and 4, loop closed at 157.4 us on band 4 with the preset on and the pump off until then, locked at 212.0 us |
+| Band forced one step high (code 9, design review case 4) | tracker stepped 9 to 8 before lock, locked at 64.7 us on band 8 |
+| Code 15 still 100 MHz short | trials 8, 12, 14 and 15, cal_fail at 157.4 us, preset on, pump never on |
+| Reference stopped at 100 us for 20 us (case 5) | ref_lost at 101.04 us, pump off and preset on until the restart at 126 us, locked again at 180.7 us |
+| 4.80 GHz taken 2 MHz beyond code 15's range by warming (case 10) | target left the range at 337.8 us, lol at 362.2 us with locked dropping |
+| Warming takes vtune over vt_hi while locked (case 9) | one step (8 to 9) at 176.7 us, locked held, no lol |
+| Locked, the oscillator pulled 800 MHz low for 200 ns (case 3's injected slip) | COUNT -4 in that window, lol at 105.6 us with locked dropping |
+| Restart from CTRL with the force cleared | reset state at once, trials 8, 4, 6, 7 and 8, locked again at 292.0 us |
 | Band 8 at 0.2 % fast and 0.5 % slow (case 3) | COUNT 2 and -5 |
 | ready held low | cal_fail at 100.04 us, STATUS reads it, a restart clears it |
 | ready falling while locked | within 10 ctrl_clk cycles band 8, pump off, preset on, locked low, ready_lost set |
