@@ -545,16 +545,23 @@ def step_comparison(parameters, case, folder, fine, sources=None, osdi=None, spa
     for name, step in (("coarse", case.get("maxstep", 10e-9)), ("fine", fine)):
         runs[name] = run(parameters, dict(case, maxstep=step, edges=True), Path(folder) / name, sources,
                          f"long-run loop, {name} steps", osdi)
-    coarse, fine_run = runs["coarse"], runs["fine"]
-    count = min(len(coarse["fb"]), len(fine_run["fb"]))
-    if count < 2 or abs(len(coarse["fb"]) - len(fine_run["fb"])) > 1:
-        raise LongLoopError(f"the runs give {len(coarse['fb'])} and {len(fine_run['fb'])} feedback edges")
-    feedback = coarse["fb"][:count]
-    difference = np.abs(feedback - fine_run["fb"][:count])
-    reference = coarse["ref"]
+    result = edge_differences(runs["coarse"]["ref"], runs["coarse"]["fb"], runs["fine"]["fb"], spans)
+    result["seconds"] = (runs["coarse"]["seconds"], runs["fine"]["seconds"])
+    return result
+
+
+def edge_differences(reference, feedback, other, spans=(1e-6, 100e-12)):
+    """Largest difference between the feedback edges of two runs, edge by edge, over the whole run
+    ("largest") and over the edges that lie within each of spans of a reference edge of the first."""
+    feedback, other = np.asarray(feedback, dtype=float), np.asarray(other, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    count = min(len(feedback), len(other))
+    if count < 2 or abs(len(feedback) - len(other)) > 1 or len(reference) < 2:
+        raise LongLoopError(f"the runs give {len(feedback)} and {len(other)} feedback edges")
+    feedback, difference = feedback[:count], np.abs(feedback[:count] - other[:count])
     index = np.clip(np.searchsorted(reference, feedback), 1, len(reference) - 1)
     error = np.minimum(np.abs(feedback - reference[index - 1]), np.abs(feedback - reference[index]))
-    result = {"largest": float(difference.max()), "seconds": (coarse["seconds"], fine_run["seconds"])}
+    result = {"largest": float(difference.max())}
     for span in spans:
         chosen = error < span
         result[span] = float(difference[chosen].max()) if chosen.any() else None

@@ -122,3 +122,33 @@ def test_cases_out_of_order_or_range_fail(tmp_path):
                  {"stop": 1e-6, "ref_stop": 0.5e-6, "ref_resume": 0.4e-6}):
         with pytest.raises(long_loop.LongLoopError):
             long_loop.deck(logic.NOMINAL, case, tmp_path)
+
+
+def test_edge_errors_take_the_nearer_edge_on_either_side():
+    reference = np.array([10e-9, 20e-9, 30e-9])
+    early = np.array([9.9e-9, 19.9e-9, 29.9e-9, 35e-9])
+    late = np.array([5e-9, 10.1e-9, 20.1e-9, 30.1e-9])
+    assert long_loop.edge_errors(reference, early)[1] == pytest.approx([-0.1e-9] * 3, abs=1e-18)
+    assert long_loop.edge_errors(reference, late)[1] == pytest.approx([0.1e-9] * 3, abs=1e-18)
+
+
+def test_edge_differences_find_the_largest_in_either_run():
+    reference = np.arange(1, 7) * 10e-9
+    feedback = reference + 2e-12
+    other = feedback.copy()
+    other[1] += 5e-12
+    other[4] -= 3e-12
+    result = long_loop.edge_differences(reference, feedback, other, spans=(1e-9,))
+    assert result["largest"] == pytest.approx(5e-12, abs=1e-18)
+    swapped = long_loop.edge_differences(reference, other, feedback, spans=(1e-9,))
+    assert swapped["largest"] == pytest.approx(5e-12, abs=1e-18)
+    far = feedback.copy()
+    far[1] += 3e-9
+    result = long_loop.edge_differences(reference, far, feedback, spans=(1e-9,))
+    assert result["largest"] == pytest.approx(3e-9, abs=1e-18) and result[1e-9] == pytest.approx(0, abs=1e-18)
+
+
+def test_edge_differences_refuse_runs_of_unequal_length():
+    reference = np.arange(1, 7) * 10e-9
+    with pytest.raises(long_loop.LongLoopError):
+        long_loop.edge_differences(reference, reference, reference[:3])
