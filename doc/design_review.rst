@@ -16,7 +16,7 @@ Each reading of the architecture hunted one kind of failure and worked concrete 
      - With a binary bank, a tracker step across code 7 to 8 lets the slewed lines cross their switching points at different times. For about 0.6 us the tank carries up to seven extra units (400 MHz against a fine range of 174 MHz) and the loop slips four to six cycles.
      - blocker
      - Thermometer bank. The driver decodes band[3:0] into 15 equal units on their own lines, so one code step moves one line.
-     - vco rows bank_step_slew and bank_step_lines (exactly one line moves in each of four steps), with the excursion from snapshots printed as step_excursion_mhz; model drift run (pending)
+     - vco rows bank_step_slew and bank_step_lines (exactly one line moves in each of four steps), with the excursion from snapshots printed as step_excursion_mhz; model rows drift_no_loss and drift_steps (drift run with the logic, every corner)
    * - 2
      - An LVT tuning pair crosses threshold near 1.15 V, so the gain is 0 to 50 MHz/V at the bottom of the window and 310 to 450 MHz/V at the top. Bandwidth and phase margin fail at both window edges.
      - blocker
@@ -26,17 +26,17 @@ Each reading of the architecture hunted one kind of failure and worked concrete 
      - A divide-by-8 prescaler ahead of the counter makes one count 0.78 % of frequency. The search can end a band off, and a loss of lock needs nine slipped cycles before it is flagged.
      - serious
      - Gray counter on the feedback clock, sampled every 75 MHz cycle, so every feedback edge is counted.
-     - logic bench (pending)
+     - logic bench case count_plus_0p2 and count_minus_0p5 (COUNT reads 2 and -5)
    * - 4
      - A band picked one step off can need more pull than the fine range has, and the tracker only acts once locked, so the loop sits at the pump rail.
      - serious
      - The tracker rule runs during acquisition. cal_fail when the code is at 0 or 15 and the monitor is still out of window 60 us after the step, or when no trial comes within 1.5 steps.
-     - logic bench around the loop model (pending)
+     - logic bench cases band_one_step_high and calibration_fails
    * - 5
      - A lost reference stops the logic clock with the pump on, so vtune falls to the floor within 0.13 us and STATUS can't be read.
      - serious
      - Watchdog in the feedback domain raises ref_lost after about 1 us and asynchronously turns the pump off and the preset on.
-     - logic bench and model run (pending)
+     - logic bench case reference_lost (ref_lost, pump off and preset on until a restart, then lock again)
    * - 6
      - At ss_hot with vtune at the top of the window, Icp, R and C all rise and the tuning pair adds 0.2 pF on vtune. Phase margin is 53 to 54 degrees with the sampling and divider delays.
      - serious
@@ -56,12 +56,12 @@ Each reading of the architecture hunted one kind of failure and worked concrete 
      - A bank line slewed in 1 us still leaves a 0.3 ns detector error, and a lock point at the window centre lands no step in the drift run, so its rows pass vacuously.
      - minor
      - Line slew of about 10 us, tracker wait of 60 us, and a drift run that starts near a window edge.
-     - vco bench (step_slew_us); model drift run (pending)
+     - vco bench (step_slew_us); model drift run from a lock point near a threshold, with the peak detector error of each step in the model bench's log (rows drift_no_loss and drift_steps, every corner)
    * - 10
      - Locked with hold set, the oscillator drifts until 4.80 GHz sits 2 MHz beyond the fine range. The feedback runs 417 ppm off, 0.85 edge a window, so every window reads 0 or 1 and lol never sets, while the ADC clock slips a cycle every 16 us.
      - serious
      - After lock, the count error is carried across windows and lol sets when the total reaches two.
-     - logic bench case with a constant 2 MHz offset (pending)
+     - logic bench case drift_beyond_range (4.80 GHz 2 MHz beyond code 15 sets lol) and the fault lol_cleared_each_window, which that case catches
    * - 11
      - Hold written 1 us after a tracker step does not stop the line that is still slewing, and no status field tells when the step has landed, so a capture started on hold is spoiled.
      - serious
@@ -255,7 +255,7 @@ The loop as designed from its measured gains was read again in three parts (its 
      - The tank could not start until the preset was on, while the logic's rules turned the preset on only after waiting for the oscillator, and ready was not a port, so a sequencer waiting on the tank would hang with no rule to end it.
      - serious
      - ready is a port of the oscillator level and the top level. The logic's rules give a port table with reset values (preset on, en off, band 8), and the sequencer waits for ready with a 100 us time-out that ends in cal_fail. ready falling sends it back to reset and sets ready_lost.
-     - power_up bench at the reset values with the time from 1.71 V to ready at every corner (make stress); supply row ready_after_supply from ramps of 100 ns and 2 us, every corner; the logic bench's cases for power-up to lock and ready held low (pending, logic); tests/test_port_lists.py
+     - power_up bench at the reset values with the time from 1.71 V to ready at every corner (make stress); supply row ready_after_supply from ramps of 100 ns and 2 us, every corner; the logic bench's cases cold_start, ready_held_low and ready_falls; model row cold_start_lock; tests/test_port_lists.py
    * - 40
      - The least bandwidth was judged at the nominal detector gain, 1.249 MHz at ss_hot (band 3 at vt_lo), and a seed that the pfd_pump bench already simulates crossed over at 1.175 MHz.
      - serious
