@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -16,6 +17,7 @@ import detector  # noqa: E402
 from decks import figure  # noqa: E402
 import loop_model  # noqa: E402
 import measure  # noqa: E402
+import vco  # noqa: E402
 import window  # noqa: E402
 
 REFERENCE = decks.REFERENCE
@@ -61,6 +63,13 @@ LEAK_END = 40e-9
 RAMP = 0.04
 STEP = 100e-12
 CYCLES = 10
+# The drift's coefficient comes from the lock band at its lock point, at the corner and TEMPERATURE_SHIFT
+# away from it inside -40 to 125 C. A 20 C shift moves the tank by about 20 MHz, so the count's 0.2 MHz
+# would be 1 % of the reading. The unit's share is read with its line held at LINE_LEVELS voltages from
+# LINE_FLOOR to vdd, which straddle the on level at every corner (0.69 to 0.75 V in the vco bench).
+TEMPERATURE_SHIFT = 40
+LINE_FLOOR = 0.6
+LINE_LEVELS = 9
 
 
 # decks
@@ -163,15 +172,21 @@ def search(bench, runner):
 
 # band curves
 
+def staircase(levels):
+    """Start of each level, the end of the last and the pwl points of a source that holds the first level
+    for FIT_SETTLE and each next one for CURVE_LEVEL."""
+    starts = [0.0] + [FIT_SETTLE + k * CURVE_LEVEL for k in range(len(levels) - 1)]
+    stop = starts[-1] + CURVE_LEVEL
+    points = [(0.0, levels[0])]
+    for begin, level in zip(starts[1:], levels[1:]):
+        points += [(begin, points[-1][1]), (begin + decks.EDGE, level)]
+    return starts, stop, " ".join(f"{t:.4e} {v:.6g}" for t, v in points)
+
+
 def curve(bench, runner, code):
     """Frequency of a band at each point of CURVE, from one run that steps vtune."""
     name = f"curve{code}"
-    starts = [0.0] + [FIT_SETTLE + k * CURVE_LEVEL for k in range(len(CURVE) - 1)]
-    stop = starts[-1] + CURVE_LEVEL
-    points = [(0.0, CURVE[0])]
-    for begin, vtune in zip(starts[1:], CURVE[1:]):
-        points += [(begin, points[-1][1]), (begin + decks.EDGE, vtune)]
-    wave = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+    starts, stop, wave = staircase(CURVE)
     control = f"save v(outp) v(outn)\ntran {TANK_STEP:.3e} {stop:.4e} 0 {TANK_STEP:.3e}\nwrdata {name}.txt v(outp) v(outn)"
     body = oscillator_body(bench, code, f"Vtune vtune 0 pwl({wave})\n")
     runner.simulate(name, bench.deck(f"band {code} curve, {bench.corner}", body, control))
@@ -193,10 +208,13 @@ def curve_readings(table, starts, stop, what):
 
 
 def tracking_window(bench, runner):
-    """vtune at which the tune monitor's vt_lo asserts on a falling ramp and vt_hi on a rising one."""
+    """vtune at which the tune monitor's vt_lo asserts on a falling ramp and vt_hi on a rising one, and the
+    levels at which vt_lo and vt_hi release."""
     text = (f"* tune monitor thresholds, {bench.corner}\n.include \"{bench.header}\"\n{bench.cells}\n"
             f"{window.threshold_body(bench.vdd)}\n.end\n")
-    return window.thresholds(runner.simulate("window", text))
+    output = runner.simulate("window", text)
+    _, _, low_release, high_release = window.levels(output)
+    return window.thresholds(output), (low_release, high_release)
 
 
 def holds_lock(freq, edges):
@@ -362,6 +380,108 @@ def filter_values(low_susceptance, low_omega, high_admittance, high_omega):
     return float(r), float(total - c2), float(c2)
 
 
+# the oscillator's drift and the bank lines at the lock band
+
+def shifted_temperature(temperature):
+    """The second temperature of the coefficient, TEMPERATURE_SHIFT above the corner's or below it at 125 C."""
+    if not -40 <= temperature <= 125:
+        raise measure.MeasureError(f"{temperature:g} C lies outside -40 to 125 C")
+    return temperature + TEMPERATURE_SHIFT if temperature + TEMPERATURE_SHIFT <= 125 else temperature - TEMPERATURE_SHIFT
+
+
+def temperature_run(bench, runner, code, vtune, temperature):
+    """Frequency of a band with vtune held, at the corner's temperature and at the shifted one, as
+    (temperature, Hz) pairs from one deck."""
+    stop = FIT_SETTLE + SEARCH_SPAN
+    temperatures = (temperature, shifted_temperature(temperature))
+    control = []
+    for index, value in enumerate(temperatures):
+        control += [f"option temp={value:g}", "save v(outp) v(outn)",
+                    f"tran {TANK_STEP:.3e} {stop:.4e} 0 {TANK_STEP:.3e}",
+                    f"wrdata temperature{index}.txt v(outp) v(outn)", "destroy all"]
+    body = oscillator_body(bench, code, f"Vtune vtune 0 {vtune:.6f}\n")
+    runner.simulate("temperature", bench.deck(f"band {code} at {vtune:.3f} V and two temperatures, {bench.corner}",
+                                              body, "\n".join(control)))
+    readings = []
+    for index, value in enumerate(temperatures):
+        table = bench.waveforms(f"temperature{index}.txt")
+        reading = settled_frequency(table, FIT_SETTLE, stop, f"band {code} at {value:g} C")
+        readings.append((value, measure.trapezoidal_frequency(reading, TANK_STEP)))
+    return readings
+
+
+def temperature_coefficient(readings):
+    """Hz per degree C from (temperature, Hz) readings at two temperatures."""
+    if len(readings) != 2:
+        raise measure.MeasureError(f"a temperature coefficient needs two readings, not {len(readings)}")
+    (first, low), (second, high) = readings
+    values = (first, low, second, high)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise measure.MeasureError("a temperature reading is not a finite number")
+    if first == second:
+        raise measure.MeasureError(f"both readings were taken at {first:g} C")
+    if low <= 0 or high <= 0:
+        raise measure.MeasureError("a frequency reading is not positive")
+    return (high - low) / (second - first)
+
+
+def line_step(bench, runner, code):
+    """The bank driver stepping from code to code + 1 and back with the tank's tail off, as the vco bench
+    runs it: the on and off levels, the rise and fall of the moving line and its waveform."""
+    environment = {"header": str(bench.header), "netlist": str(bench.netlist)}
+    text = runner.simulate(f"step{code:02d}", vco.step_deck(environment, bench.vdd, code))
+    reading = vco.step_reading(bench.folder, text, code)
+    columns = measure.read_columns(bench.folder / f"step{code:02d}.txt", vco.UNITS + 1)
+    reading["time"], reading["line"] = columns[0], columns[1 + code]
+    (bench.folder / f"step{code:02d}.txt").unlink()
+    return reading
+
+
+def line_levels(vdd):
+    return [LINE_FLOOR + k * (vdd - LINE_FLOOR) / (LINE_LEVELS - 1) for k in range(LINE_LEVELS)]
+
+
+def line_run(bench, runner, code, vtune):
+    """Frequency of a band at its lock point with the unit line b(code), the first that is on, held at each
+    of line_levels in one run, as the curves hold vtune."""
+    levels = line_levels(bench.vdd)
+    starts, stop, wave = staircase(levels)
+    name = "line_share"
+    control = f"save v(outp) v(outn)\ntran {TANK_STEP:.3e} {stop:.4e} 0 {TANK_STEP:.3e}\nwrdata {name}.txt v(outp) v(outn)"
+    body = oscillator_body(bench, code, f"Vtune vtune 0 {vtune:.6f}\nVline xosc.b{code} 0 pwl({wave})\n")
+    runner.simulate(name, bench.deck(f"band {code} with line b{code} stepped, {bench.corner}", body, control))
+    table = bench.waveforms(f"{name}.txt")
+    (bench.folder / f"{name}.txt").unlink()
+    return levels, curve_readings(table, starts, stop, f"band {code} with b{code} at {levels[0]:.3f} V")
+
+
+def line_share(levels, freq, on, off):
+    """Share of the unit's step at each level: 0 where the line stands at its on level and 1 at its off
+    level, by linear interpolation of the frequency between the levels."""
+    levels, freq = np.asarray(levels, dtype=float), np.asarray(freq, dtype=float)
+    if levels.ndim != 1 or levels.shape != freq.shape or len(levels) < 3:
+        raise measure.MeasureError("a line share needs three levels or more, each with one frequency")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(freq))) or np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("the line's levels must rise and every value must be finite")
+    if not (levels[0] <= min(on, off) and max(on, off) <= levels[-1]):
+        raise measure.MeasureError(f"the on and off levels {on:.3f} and {off:.3f} V lie outside the levels run")
+    start, end = np.interp([on, off], levels, freq)
+    if end == start:
+        raise measure.MeasureError("the unit moves no frequency between its on and off levels")
+    return (freq - start) / (end - start)
+
+
+def drift_figures(readings, step, levels, freq):
+    """The coefficient, the lines' levels and slews and the unit's share, from the three runs."""
+    on, off = step["low"], step["high"]
+    shares = line_share(levels, freq, on, off)
+    middle = float(np.interp((on + off) / 2, levels, shares))
+    unit = float(np.interp(off, levels, freq) - np.interp(on, levels, freq))
+    return {"tc": temperature_coefficient(readings), "on": on, "off": off, "rise": step["rise"],
+            "fall": step["fall"], "levels": [float(v) for v in levels], "shares": [float(v) for v in shares],
+            "share_mid": middle, "unit": unit}
+
+
 # loop gain over the bands
 
 def loop_figures(parameters, bands, edges):
@@ -409,17 +529,34 @@ def fit(bench, runner, log, every_band=True, beside=None):
     # The window and the bands further out run beside the lock point's runs, which take longest. The
     # window used to hold up the third search run by the window's whole run.
     def window_and_curves():
-        edges = tracking_window(bench, runner)
-        return edges, (more_curves(bench, runner, first, code, edges, found) if every_band else first)
+        edges, releases = tracking_window(bench, runner)
+        return edges, (more_curves(bench, runner, first, code, edges, found) if every_band else first), releases
 
+    # The drift's runs take the slots that the window and the loads leave while the lock point runs.
+    unit = min(code, vco.UNITS - 1)
     calls = [window_and_curves,
              lambda: lock_run(bench, runner, code, vtune),
              lambda: charge_run(bench, runner, vtune),
              lambda: loads(bench, runner, vtune)]
+    if every_band:
+        calls += [lambda: temperature_run(bench, runner, code, vtune, float(os.environ["SIGNOFF_TEMP"])),
+                  lambda: line_step(bench, runner, unit),
+                  lambda: line_run(bench, runner, unit, vtune)]
     if beside is not None:
         calls.append(lambda: beside(code, vtune))
-    (edges, bands), (delay, buffer_delay, tank, leak), charge, (values, others), *extra = runner.together(calls)
-    log(f"tracking window {edges[0]:.4f} to {edges[1]:.4f} V")
+    results = runner.together(calls)
+    (edges, bands, releases), (delay, buffer_delay, tank, leak), charge, (values, others) = results[:4]
+    drift = None
+    if every_band:
+        readings, step, (levels, line_freq) = results[4:7]
+        drift = drift_figures(readings, step, levels, line_freq)
+        drift["step"] = {"time": step["time"], "line": step["line"], "code": unit}
+        log(f"temperature: band {code} at {vtune:.4f} V, " + ", ".join(f"{f / 1e6:.3f} MHz at {t:g} C" for t, f in readings))
+        log(f"bank step {unit} to {unit + 1} and back: on {step['low']:.4f} V, off {step['high']:.4f} V, "
+            f"rise {step['rise'] * 1e6:.2f} us, fall {step['fall'] * 1e6:.2f} us")
+        log(f"line b{unit} held in band {code}: " + ", ".join(f"{v:.3f} V {f / 1e6:.3f} MHz" for v, f in zip(levels, line_freq)))
+    extra = results[7:] if every_band else results[4:]
+    log(f"tracking window {edges[0]:.4f} to {edges[1]:.4f} V, releases {releases[0]:.4f} and {releases[1]:.4f} V")
     if not holds_lock(freq, edges):
         raise measure.MeasureError(f"the searched band {code} does not hold 4.80 GHz within the tracking window")
     for c, curve_freq in sorted(bands.items()):
@@ -442,7 +579,8 @@ def fit(bench, runner, log, every_band=True, beside=None):
         f"up {charge['up_current'] * 1e6:.2f} uA, down {charge['down_current'] * 1e6:.2f} uA, "
         f"reference buffer {buffer_delay * 1e12:.1f} ps, blocks measured in {time.time() - started:.0f} s")
     return {"code": code, "vtune": vtune, "parameters": parameters, "bands": bands, "search": found,
-            "buffer_delay": buffer_delay, "tank_load": tank, "window": edges, "beside": extra[0] if extra else None}
+            "buffer_delay": buffer_delay, "tank_load": tank, "window": edges, "releases": releases,
+            "drift": drift, "beside": extra[0] if extra else None}
 
 
 def print_model(measured):
@@ -461,6 +599,18 @@ def print_model(measured):
     figure("filter_c2_pf", parameters["filter"]["c2"] * 1e12)
     figure("window_low_v", measured["window"][0])
     figure("window_high_v", measured["window"][1])
+    drift = measured.get("drift")
+    if drift is not None:
+        figure("window_low_release_v", measured["releases"][0])
+        figure("window_high_release_v", measured["releases"][1])
+        figure("tc_mhz_per_c", drift["tc"] / 1e6)
+        figure("line_on_v", drift["on"])
+        figure("line_off_v", drift["off"])
+        figure("line_rise_us", drift["rise"] * 1e6)
+        figure("line_fall_us", drift["fall"] * 1e6)
+        figure("line_slew_us", max(drift["rise"], drift["fall"]) * 1e6)
+        figure("unit_step_mhz", drift["unit"] / 1e6)
+        figure("line_share_mid", drift["share_mid"])
     rows = loop_figures(parameters, measured["bands"], measured["window"])
     for row in rows:
         print(f"# band {row['code']}, {row['label']} at {row['vtune']:.3f} V, point gain {row['kvco'] / 1e6:.1f} MHz/V", flush=True)

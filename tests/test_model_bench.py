@@ -363,7 +363,13 @@ def stand_in_fit(monkeypatch, tmp_path, code, curve):
               "up_current": 1.2e-4, "down_current": -1.2e-4, "reset_pulse": 5.6e-10}
     monkeypatch.setattr(model, "search", lambda bench, runner: (code, {code: (4.83e9, 0.95)}))
     monkeypatch.setattr(model, "curve", curve)
-    monkeypatch.setattr(model, "tracking_window", lambda bench, runner: (0.7, 1.2))
+    monkeypatch.setattr(model, "tracking_window", lambda bench, runner: ((0.7, 1.2), (0.74, 1.16)))
+    monkeypatch.setattr(model, "temperature_run", lambda bench, runner, code, vtune, temperature: [(27, 4.8e9), (67, 4.76e9)])
+    step = {"low": 0.72, "high": 1.8, "rise": 9e-6, "fall": 6e-6, "time": np.zeros(3), "line": np.zeros(3)}
+    monkeypatch.setattr(model, "line_step", lambda bench, runner, code: step)
+    monkeypatch.setattr(model, "line_run", lambda bench, runner, code, vtune:
+                        (model.line_levels(1.8), 4.8e9 + 60e6 * (np.array(model.line_levels(1.8)) - 0.6) / 1.2))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(model, "lock_run", lambda bench, runner, code, vtune: (7e-10, 1.4e-10, 3.2e-13, 1e-8))
     monkeypatch.setattr(model, "charge_run", lambda bench, runner, vtune: charge)
     monkeypatch.setattr(model, "loads", lambda bench, runner, vtune: ({"r": 1.2e4, "c1": 3.7e-11, "c2": 6e-13}, 1.35e-13))
@@ -389,6 +395,12 @@ def test_fit_runs_the_other_bands_only_when_asked(monkeypatch, tmp_path, every_b
     assert measured["code"] == 4
     assert measured["vtune"] == pytest.approx(0.9)
     assert measured["parameters"]["band"]["freq"] == pytest.approx(list(curve(None, None, 4)))
+    assert measured["releases"] == (0.74, 1.16)
+    if every_band:
+        assert measured["drift"]["tc"] == pytest.approx(-1e6)
+        assert measured["drift"]["unit"] == pytest.approx(54e6)
+    else:
+        assert measured["drift"] is None
 
 
 def test_fit_runs_beside_with_the_searched_band_and_its_lock_point(monkeypatch, tmp_path):
@@ -399,3 +411,81 @@ def test_fit_runs_beside_with_the_searched_band_and_its_lock_point(monkeypatch, 
     assert seen == [(5, pytest.approx(1.1))]
     assert measured["beside"] == "run"
     assert model.fit(bench, SearchRunner(), lambda text: None, False)["beside"] is None
+
+
+# the oscillator's drift and the bank lines
+
+def test_shifted_temperature_stays_inside_the_range():
+    assert model.shifted_temperature(27) == 67
+    assert model.shifted_temperature(-40) == 0
+    assert model.shifted_temperature(125) == 85
+    with pytest.raises(measure.MeasureError):
+        model.shifted_temperature(150)
+
+
+def test_temperature_coefficient_known_answer_in_both_orders():
+    # -1 MHz/C: 40 MHz lower 40 C hotter, read either way round
+    assert model.temperature_coefficient([(27, 4.80e9), (67, 4.76e9)]) == pytest.approx(-1e6)
+    assert model.temperature_coefficient([(125, 4.70e9), (85, 4.74e9)]) == pytest.approx(-1e6)
+    assert model.temperature_coefficient([(-40, 4.80e9), (0, 4.82e9)]) == pytest.approx(0.5e6)
+
+
+def test_temperature_coefficient_refuses_a_missing_or_garbled_reading():
+    for readings in ([(27, 4.8e9)], [(27, 4.8e9), (27, 4.7e9)], [(27, 4.8e9), (67, float("nan"))],
+                     [(27, 4.8e9), (67, 0.0)], [(27, 4.8e9), (67, 4.7e9), (0, 4.9e9)]):
+        with pytest.raises(measure.MeasureError):
+            model.temperature_coefficient(readings)
+
+
+def test_line_levels_run_from_the_floor_to_the_supply():
+    levels = model.line_levels(1.71)
+    assert levels[0] == pytest.approx(model.LINE_FLOOR)
+    assert levels[-1] == pytest.approx(1.71)
+    assert len(levels) == model.LINE_LEVELS
+
+
+def test_line_share_known_answer():
+    levels = np.linspace(0.6, 1.8, 9)
+    # the unit's whole share comes in above 1.2 V, so the middle of 0.7 to 1.8 V holds a quarter of it
+    freq = 4.8e9 + 60e6 * np.clip((levels - 1.2) / 0.6, 0, 1) ** 2
+    shares = model.line_share(levels, freq, 0.7, 1.8)
+    assert shares[0] == pytest.approx(0.0)
+    assert shares[-1] == pytest.approx(1.0)
+    assert float(np.interp(1.5, levels, shares)) == pytest.approx(0.25)
+
+
+def test_line_share_follows_the_direction_of_the_step():
+    levels = np.linspace(0.6, 1.8, 9)
+    freq = 4.8e9 + 60e6 * (levels - 0.6) / 1.2
+    shares = model.line_share(levels, freq, 0.6, 1.8)
+    assert shares[2] == pytest.approx(0.25)
+    # the same table read from off to on turns the shares round
+    assert model.line_share(levels, freq, 1.8, 0.6)[2] == pytest.approx(0.75)
+
+
+def test_line_share_refuses_garbled_input():
+    levels = np.linspace(0.6, 1.8, 9)
+    freq = 4.8e9 + 60e6 * (levels - 0.6) / 1.2
+    with pytest.raises(measure.MeasureError):
+        model.line_share(levels, freq, 0.5, 1.8)
+    with pytest.raises(measure.MeasureError):
+        model.line_share(levels, freq[:-1], 0.7, 1.8)
+    with pytest.raises(measure.MeasureError):
+        model.line_share(levels, np.full(9, 4.8e9), 0.7, 1.8)
+    with pytest.raises(measure.MeasureError):
+        model.line_share(levels[::-1], freq, 0.7, 1.8)
+    garbled = freq.copy()
+    garbled[4] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        model.line_share(levels, garbled, 0.7, 1.8)
+
+
+def test_drift_figures_from_the_three_runs():
+    levels = np.linspace(0.6, 1.8, 9)
+    freq = 4.8e9 + 60e6 * (levels - 0.6) / 1.2
+    step = {"low": 0.72, "high": 1.8, "rise": 9e-6, "fall": 6e-6}
+    found = model.drift_figures([(27, 4.8e9), (67, 4.76e9)], step, levels, freq)
+    assert found["tc"] == pytest.approx(-1e6)
+    assert found["unit"] == pytest.approx(54e6)
+    assert found["share_mid"] == pytest.approx(0.5)
+    assert (found["on"], found["off"], found["rise"], found["fall"]) == (0.72, 1.8, 9e-6, 6e-6)
