@@ -380,6 +380,87 @@ def filter_values(low_susceptance, low_omega, high_admittance, high_omega):
     return float(r), float(total - c2), float(c2)
 
 
+# the pump's output range and the preset, for the long runs
+
+def pump_and_preset(bench, runner, vtune):
+    """The pump's floor and ceiling (where the current of a held dn or up falls to half of its value at
+    vtune) and the preset's level and source resistance, from DC sweeps."""
+    body = f"""
+.param up_on=0
+Vdd vdd 0 {bench.vdd}
+Vout out 0 dc {vtune:.6f}
+Xpump up upb dn dnb en out ib_pump vdd 0 charge_pump
+Vup up 0 {{up_on * {bench.vdd}}}
+Vupb upb 0 {{(1 - up_on) * {bench.vdd}}}
+Vdn dn 0 {{(1 - up_on) * {bench.vdd}}}
+Vdnb dnb 0 {{up_on * {bench.vdd}}}
+Ven en 0 {bench.vdd}
+Vtap tap 0 dc {vtune:.6f}
+Xpreset tap preset vdd 0 tune_preset
+Vpreset preset 0 {bench.vdd}
+Cw_out out 0 10f
+{decks.bias_loads(("ib_pump",))}"""
+    # The sweeps leave signoff's HSPICE mode, in which every point starts from nothing and the pump's
+    # points each go to source stepping (the pump bench's note on its DC sweeps). ngspice reads the
+    # mode again only when it reads a file, hence the empty source.
+    own = "if $?ngbehavior\n  set compat = $ngbehavior\nend\nunset ngbehavior\nsource /dev/null\noption reltol=1e-5"
+    back = "option reltol=1e-3\nif $?compat\n  set ngbehavior = $compat\nend\nsource /dev/null"
+    control = f"""option gminsteps=0
+{own}
+dc vout 0.3 1.3 0.01
+wrdata pump_down.txt i(vout)
+dc vtap 0.7 1.2 0.05
+wrdata preset.txt i(vtap)
+{back}
+alterparam up_on=1
+reset
+{own}
+dc vout 0.5 {bench.vdd:g} 0.01
+wrdata pump_up.txt i(vout)
+{back}"""
+    runner.simulate("pump_preset", bench.deck(f"pump range and preset, {bench.corner}", body, control))
+    up, down, preset = (bench.waveforms(f"{name}.txt") for name in ("pump_up", "pump_down", "preset"))
+    floor = pump_limit(down["v-sweep"], down["i(vout)"], vtune, -1)
+    ceiling = pump_limit(up["v-sweep"], up["i(vout)"], vtune, 1)
+    level, resistance = preset_source(preset["v-sweep"], preset["i(vtap)"])
+    return {"floor": floor, "ceiling": ceiling, "preset_level": level, "preset_resistance": resistance}
+
+
+def pump_limit(volts, current, vtune, direction):
+    """The output voltage beyond vtune, towards direction (+1 up, -1 down), at which the pump's current
+    first falls to half of its value at vtune. Below the floor the floor's follower sources current
+    against a held dn, so the current is followed with its sign."""
+    volts, current = np.asarray(volts, dtype=float), np.asarray(current, dtype=float)
+    if volts.ndim != 1 or volts.shape != current.shape or len(volts) < 3 or np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("a pump sweep needs rising voltages with one current each")
+    if not (np.all(np.isfinite(current)) and volts[0] < vtune < volts[-1]):
+        raise measure.MeasureError("the pump sweep does not span the lock point or holds a value that is not finite")
+    at = float(np.interp(vtune, volts, current))
+    if at == 0:
+        raise measure.MeasureError("the pump delivers no current at the lock point")
+    share = current / at
+    order = np.nonzero(volts > vtune)[0] if direction > 0 else np.nonzero(volts < vtune)[0][::-1]
+    previous = (vtune, 1.0)
+    for index in order:
+        if share[index] < 0.5:
+            (v0, s0), (v1, s1) = previous, (volts[index], share[index])
+            return float(v0 + (0.5 - s0) * (v1 - v0) / (s1 - s0))
+        previous = (volts[index], share[index])
+    raise measure.MeasureError(f"the pump's current holds over the whole sweep {'up' if direction > 0 else 'down'}")
+
+
+def preset_source(volts, current):
+    """The preset's open-circuit level and source resistance, from the current into a source on vtune."""
+    volts, current = np.asarray(volts, dtype=float), np.asarray(current, dtype=float)
+    if volts.ndim != 1 or volts.shape != current.shape or len(volts) < 2 or not np.all(np.isfinite(current)):
+        raise measure.MeasureError("the preset's sweep needs two points or more with one current each")
+    slope, intercept = np.polyfit(volts, current, 1)
+    # the source's current is positive into its plus node, so a preset that pulls vtune back gives a falling line
+    if not slope < 0:
+        raise measure.MeasureError("the preset does not pull vtune towards its level")
+    return float(-intercept / slope), float(-1 / slope)
+
+
 # the oscillator's drift and the bank lines at the lock band
 
 def shifted_temperature(temperature):
@@ -541,21 +622,25 @@ def fit(bench, runner, log, every_band=True, beside=None):
     if every_band:
         calls += [lambda: temperature_run(bench, runner, code, vtune, float(os.environ["SIGNOFF_TEMP"])),
                   lambda: line_step(bench, runner, unit),
-                  lambda: line_run(bench, runner, unit, vtune)]
+                  lambda: line_run(bench, runner, unit, vtune),
+                  lambda: pump_and_preset(bench, runner, vtune)]
     if beside is not None:
         calls.append(lambda: beside(code, vtune))
     results = runner.together(calls)
     (edges, bands, releases), (delay, buffer_delay, tank, leak), charge, (values, others) = results[:4]
     drift = None
     if every_band:
-        readings, step, (levels, line_freq) = results[4:7]
+        readings, step, (levels, line_freq), ranges = results[4:8]
         drift = drift_figures(readings, step, levels, line_freq)
+        drift.update(ranges)
         drift["step"] = {"time": step["time"], "line": step["line"], "code": unit}
         log(f"temperature: band {code} at {vtune:.4f} V, " + ", ".join(f"{f / 1e6:.3f} MHz at {t:g} C" for t, f in readings))
         log(f"bank step {unit} to {unit + 1} and back: on {step['low']:.4f} V, off {step['high']:.4f} V, "
             f"rise {step['rise'] * 1e6:.2f} us, fall {step['fall'] * 1e6:.2f} us")
         log(f"line b{unit} held in band {code}: " + ", ".join(f"{v:.3f} V {f / 1e6:.3f} MHz" for v, f in zip(levels, line_freq)))
-    extra = results[7:] if every_band else results[4:]
+        log(f"pump from {ranges['floor']:.4f} to {ranges['ceiling']:.4f} V, preset {ranges['preset_level']:.4f} V "
+            f"through {ranges['preset_resistance'] / 1e3:.2f} kOhm")
+    extra = results[8:] if every_band else results[4:]
     log(f"tracking window {edges[0]:.4f} to {edges[1]:.4f} V, releases {releases[0]:.4f} and {releases[1]:.4f} V")
     if not holds_lock(freq, edges):
         raise measure.MeasureError(f"the searched band {code} does not hold 4.80 GHz within the tracking window")

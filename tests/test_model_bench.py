@@ -369,6 +369,8 @@ def stand_in_fit(monkeypatch, tmp_path, code, curve):
     monkeypatch.setattr(model, "line_step", lambda bench, runner, code: step)
     monkeypatch.setattr(model, "line_run", lambda bench, runner, code, vtune:
                         (model.line_levels(1.8), 4.8e9 + 60e6 * (np.array(model.line_levels(1.8)) - 0.6) / 1.2))
+    monkeypatch.setattr(model, "pump_and_preset", lambda bench, runner, vtune:
+                        {"floor": 0.46, "ceiling": 1.73, "preset_level": 0.955, "preset_resistance": 5e4})
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(model, "lock_run", lambda bench, runner, code, vtune: (7e-10, 1.4e-10, 3.2e-13, 1e-8))
     monkeypatch.setattr(model, "charge_run", lambda bench, runner, vtune: charge)
@@ -489,3 +491,39 @@ def test_drift_figures_from_the_three_runs():
     assert found["unit"] == pytest.approx(54e6)
     assert found["share_mid"] == pytest.approx(0.5)
     assert (found["on"], found["off"], found["rise"], found["fall"]) == (0.72, 1.8, 9e-6, 6e-6)
+
+
+# the pump's range and the preset
+
+def test_pump_limit_known_answer_in_both_directions():
+    volts = np.arange(0.3, 1.81, 0.01)
+    # dn held: -120 uA down to 0.5 V, then the floor's follower sources against it
+    down = np.where(volts >= 0.5, -120e-6, -120e-6 + (0.5 - volts) * 12e-3)
+    assert model.pump_limit(volts, down, 0.9, -1) == pytest.approx(0.495, abs=1e-4)
+    # up held: 120 uA falling linearly to none from 1.6 to 1.8 V
+    up = 120e-6 * np.clip((1.8 - volts) / 0.2, 0, 1)
+    assert model.pump_limit(volts, up, 0.9, 1) == pytest.approx(1.7, abs=1e-4)
+
+
+def test_pump_limit_refuses_a_current_that_holds_or_garbled_input():
+    volts = np.arange(0.3, 1.81, 0.01)
+    with pytest.raises(measure.MeasureError):
+        model.pump_limit(volts, np.full_like(volts, 120e-6), 0.9, 1)
+    with pytest.raises(measure.MeasureError):
+        model.pump_limit(volts, np.zeros_like(volts), 0.9, 1)
+    with pytest.raises(measure.MeasureError):
+        model.pump_limit(volts[::-1], np.full_like(volts, 120e-6), 0.9, 1)
+    with pytest.raises(measure.MeasureError):
+        model.pump_limit(volts, np.full_like(volts, 120e-6), 2.0, 1)
+
+
+def test_preset_source_known_answer():
+    volts = np.arange(0.7, 1.201, 0.05)
+    # 50 kOhm to 0.955 V, the current positive into the source's plus node below the level
+    level, resistance = model.preset_source(volts, (0.955 - volts) / 5e4)
+    assert level == pytest.approx(0.955)
+    assert resistance == pytest.approx(5e4)
+    with pytest.raises(measure.MeasureError):
+        model.preset_source(volts, (volts - 0.955) / 5e4)
+    with pytest.raises(measure.MeasureError):
+        model.preset_source(volts[:1], volts[:1])
