@@ -168,3 +168,127 @@ def peak_errors(steps, edges, errors, span):
             raise measure.MeasureError(f"no reference edge follows the step at {at * 1e6:.1f} us")
         peaks.append(float(np.abs(errors[inside]).max()))
     return peaks
+
+
+# the long-run deck's inputs from the fit
+
+def share_table(levels, shares, on, off):
+    """The unit's share against line voltage from the on level (share 0) to the off level (share 1)."""
+    levels, shares = np.asarray(levels, dtype=float), np.asarray(shares, dtype=float)
+    if levels.shape != shares.shape or len(levels) < 2 or np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("a share table needs rising levels with one share each")
+    if not levels[0] <= on < off <= levels[-1]:
+        raise measure.MeasureError(f"the on and off levels {on:.3f} and {off:.3f} V lie outside the levels run")
+    inside = (levels > on) & (levels < off)
+    return {"voltage": [float(on)] + [float(v) for v in levels[inside]] + [float(off)],
+            "share": [0.0] + [float(s) for s in shares[inside]] + [1.0]}
+
+
+def loop_parameters(measured, table, temperature, vdd, nominal):
+    """The long-run deck's parameters from the fit: every band of table (given at the corner's temperature)
+    moved to the deck's nominal temperature by the coefficient, the bank lines, the pump's range, the
+    preset, the monitor's four levels and the loop's own parameters."""
+    fitted, drift = measured["parameters"], measured["drift"]
+    coefficient = drift["tc"]
+    bands = {code: [float(f) for f in drifted(freq, coefficient, nominal, temperature)] for code, freq in sorted(table.items())}
+    (low, high), (low_release, high_release) = measured["window"], measured["releases"]
+    keys = ("reference", "ratio", "detector_gain", "detector_charge", "reset_pulse", "filter", "vtune_load",
+            "vtune_leak", "divider_delay")
+    return {
+        **{key: fitted[key] for key in keys},
+        "bands": {"vtune": list(fitted["band"]["vtune"]), "freq": bands},
+        "temperature_coefficient": coefficient,
+        "lines": {"low": drift["on"], "high": drift["off"], "rise": drift["rise"], "fall": drift["fall"],
+                  "share": share_table(drift["levels"], drift["shares"], drift["on"], drift["off"])},
+        "pump_range": [drift["floor"], drift["ceiling"]],
+        "preset": {"level": drift["preset_level"], "resistance": drift["preset_resistance"]},
+        "monitor": {"hi_rise": high, "hi_fall": high_release, "lo_fall": low, "lo_rise": low_release},
+        "supply": vdd,
+    }
+
+
+# cases
+
+READY = 10e-6
+FORCE_AT = 1e-6
+BAND_REGISTER = 1
+FORCE = 0x10
+DRIFT_LEAD = 120e-6
+DRIFT_SPAN = 1e-3
+COLD_STOP = 520e-6
+TRACK_WAIT = 60e-6
+# the logic's outputs are read from RESET_SETTLE on, well after its reset ends at 20 ns
+RESET_SETTLE = 100e-9
+
+
+def drift_case(code, vtune):
+    """From reset with the band forced to code and vtune at its lock point at -40 C, held there for
+    DRIFT_LEAD and then swept to 125 C and back over DRIFT_SPAN."""
+    if not 0 <= code < CODES:
+        raise measure.MeasureError(f"band {code} is not a code")
+    return {"stop": DRIFT_LEAD + DRIFT_SPAN, "ready_rise": READY, "writes": [(FORCE_AT, BAND_REGISTER, FORCE | code)],
+            "temperature": temperature_points(DRIFT_LEAD, DRIFT_SPAN), "vtune": float(vtune), "edges": True}
+
+
+def cold_case(temperature):
+    """From reset with the loop open and vtune at the supply (C1 and C2 return to vdd), ready rising after
+    READY, at the corner's temperature."""
+    return {"stop": COLD_STOP, "ready_rise": READY, "temperature": float(temperature)}
+
+
+# readings of the long-run deck's log
+
+def series(states, name, after=RESET_SETTLE):
+    """(times, values) of one column of the harness's states from after on, refused where it is unknown."""
+    times, values = [], []
+    for at, state in states:
+        if name not in state:
+            raise measure.MeasureError(f"the run's states lack {name}")
+        if at < after:
+            # the last state before after holds at after
+            times, values = ([after], [float(state[name])]) if state[name] is not None else ([], [])
+            continue
+        if state[name] is None:
+            raise measure.MeasureError(f"{name} is unknown at {at * 1e6:.3f} us")
+        times.append(at)
+        values.append(float(state[name]))
+    if not times:
+        raise measure.MeasureError(f"the run logged no state of {name} after {after * 1e9:g} ns")
+    return np.array(times), np.array(values)
+
+
+def held(time, values, end):
+    """A logged series extended to end, so that its last value holds to the end of the run."""
+    if end > time[-1]:
+        return np.append(time, end), np.append(values, values[-1])
+    return time, values
+
+
+def drift_readings(result, lead):
+    """Loss-of-lock flags, the steps that landed and each step's peak detector error from the drift run."""
+    end = result["end"]
+    columns = {name: held(*series(result["states"], name), end) for name in ("band", "locked", "lol", "cal_fail", "ref_lost")}
+    time = columns["band"][0]
+    for name in ("cal_fail", "ref_lost"):
+        if len(rises(*columns[name])) or columns[name][1][0] > 0.5:
+            raise measure.MeasureError(f"{name} was raised in the drift run")
+    locked_time, locked = columns["locked"]
+    if not float(locked[np.searchsorted(locked_time, lead, side="right") - 1]) > 0.5:
+        raise measure.MeasureError(f"the loop is not locked at {lead * 1e6:.0f} us, when the sweep starts")
+    flags = len(rises(*columns["lol"]))
+    steps = band_steps(time, columns["band"][1], lead)
+    _, lol = columns["lol"]
+    good = landed(steps, time, columns["locked"][1], lol, TRACK_WAIT) if steps else []
+    return {"lol": flags, "steps": steps, "landed": good, "first_lock": lock_time(locked_time, locked)}
+
+
+def cold_readings(result):
+    """Lock time from reset and the bands that the search tried, from the cold start."""
+    time, locked = held(*series(result["states"], "locked"), result["end"])
+    _, cal_fail = series(result["states"], "cal_fail")
+    if np.any(cal_fail > 0.5):
+        raise measure.MeasureError("the cold start ended in cal_fail")
+    at = lock_time(time, locked)
+    band_time, band = series(result["states"], "band")
+    trials = [int(band[0])] + [int(after) for moment, _, after in band_steps(band_time, band, 0.0) if moment < at]
+    return {"lock_time": at, "bands": trials}

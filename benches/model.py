@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -15,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
 import detector  # noqa: E402
 from decks import figure  # noqa: E402
+import long_runs  # noqa: E402
 import loop_model  # noqa: E402
 import measure  # noqa: E402
 import vco  # noqa: E402
@@ -752,14 +754,75 @@ def fit_and_print(bench, runner, log, every_band=True, beside=None):
     return measured
 
 
+# long runs with the logic
+
+def long_inputs(bench, measured, temperature, log, nominal):
+    """The long-run deck's parameters and the drift run's start band and lock point, logged."""
+    table, notes = long_runs.band_table(CURVE, measured["bands"], measured["search"])
+    parameters = long_runs.loop_parameters(measured, table, temperature, bench.vdd, nominal)
+    (bench.folder / "long_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    code, vtune, edge = long_runs.start_band(CURVE, table, TARGET, measured["window"], measured["drift"]["tc"], temperature)
+    log(f"long runs: the fit of {bench.corner} ({temperature:g} C), {measured['drift']['tc'] / 1e6:.4f} MHz/C, bands "
+        f"{', '.join(str(c) for c in sorted(measured['bands']))} measured; the other bands moved as follows")
+    for note in notes:
+        log(f"long runs: {note}")
+    log(f"drift run: band {code} forced, its lock point at {long_runs.LOWEST:g} C {vtune:.4f} V, "
+        f"{abs(edge - vtune) * 1e3:.0f} mV from the threshold at {edge:.4f} V that the drift heads for")
+    return parameters, code, vtune, notes
+
+
+def run_long(bench, runner, measured, log):
+    """The drift and cold-start runs beside the model's twins, their figures printed."""
+    import long_loop
+
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    parameters, code, vtune, notes = long_inputs(bench, measured, temperature, log, long_loop.NOMINAL_TEMPERATURE)
+
+    def slot(call):
+        with runner.slots:
+            return call()
+
+    began, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    drift, cold, (difference, speed) = runner.together([
+        lambda: slot(lambda: long_loop.run(parameters, long_runs.drift_case(code, vtune), bench.folder / "drift",
+                                           title=f"drift run, {bench.corner}")),
+        lambda: slot(lambda: long_loop.run(parameters, long_runs.cold_case(temperature), bench.folder / "cold_start",
+                                           title=f"cold start, {bench.corner}")),
+        lambda: slot(lambda: model_twins(bench, measured["parameters"], measured["vtune"], "twins"))])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"long runs and twins: {time.time() - began:.1f} s, CPU {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s; "
+        f"drift {drift['seconds']:.1f} s, cold start {cold['seconds']:.1f} s")
+
+    log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps")
+    figure("twin_ratio", difference[CYCLES - 1] / difference[0])
+    figure("speed_us_per_min", speed * 1e6)
+
+    found = long_runs.cold_readings(cold)
+    log(f"cold start: bands {', '.join(str(c) for c in found['bands'])}, locked {found['lock_time'] * 1e6:.2f} us after reset")
+    figure("lock_time_us", found["lock_time"] * 1e6)
+
+    readings = long_runs.drift_readings(drift, long_runs.DRIFT_LEAD)
+    times, errors = long_loop.edge_errors(drift["ref"], drift["fb"])
+    peaks = long_runs.peak_errors(readings["landed"], times, errors, long_runs.TRACK_WAIT)
+    log(f"drift run: locked at {readings['first_lock'] * 1e6:.2f} us, {len(readings['steps'])} band steps, "
+        f"{len(readings['landed'])} landed, {readings['lol']} loss-of-lock flags")
+    for (at, before, after), peak in zip(readings["landed"], peaks):
+        log(f"drift run: step {before} to {after} at {at * 1e6:.2f} us, peak detector error {peak * 1e12:.1f} ps")
+    visited = {code} | {after for _, _, after in readings["steps"]}
+    for note in notes:
+        if int(note.split(":")[0].split()[1]) in visited:
+            log(f"drift run: visits {note}")
+    figure("drift_lol", readings["lol"])
+    figure("drift_steps", len(readings["landed"]))
+    if peaks:
+        figure("drift_step_error_ps", max(peaks) * 1e12)
+
+
 def main():
     settings = options(argparse.ArgumentParser()).parse_args()
     bench, runner, log = open_bench(settings)
     measured = fit_and_print(bench, runner, log)
-    difference, speed = model_twins(bench, measured["parameters"], measured["vtune"], "twins")
-    log(f"model twins: {', '.join(f'{d * 1e12:.2f}' for d in difference)} ps")
-    figure("twin_ratio", difference[CYCLES - 1] / difference[0])
-    figure("speed_us_per_min", speed * 1e6)
+    run_long(bench, runner, measured, log)
     bench.log_times(log)
 
 

@@ -129,3 +129,107 @@ def test_peak_errors_after_each_step_in_either_sign():
     assert long_runs.peak_errors(steps, edges, errors, 60e-6) == pytest.approx([30e-12, 45e-12])
     with pytest.raises(measure.MeasureError):
         long_runs.peak_errors([(300e-6, 3, 4)], edges, errors, 60e-6)
+
+
+# the long-run deck's inputs
+
+def test_share_table_runs_from_the_on_level_to_the_off_level():
+    levels = np.linspace(0.6, 1.8, 9)
+    shares = (levels - 0.72) / (1.8 - 0.72)
+    table = long_runs.share_table(levels, shares, 0.72, 1.8)
+    assert table["voltage"][0] == 0.72 and table["voltage"][-1] == 1.8
+    assert table["share"][0] == 0.0 and table["share"][-1] == 1.0
+    assert table["voltage"][1:-1] == pytest.approx(list(levels[1:-1]))
+    with pytest.raises(measure.MeasureError):
+        long_runs.share_table(levels, shares, 1.8, 0.72)
+    with pytest.raises(measure.MeasureError):
+        long_runs.share_table(levels, shares[:-1], 0.72, 1.8)
+
+
+def fitted():
+    parameters = {"reference": 150e6, "ratio": 32, "detector_gain": 1.18e-4, "reset_pulse": 5.6e-10,
+                  "detector_charge": {"lag": [-1e-11, 0, 1e-11], "charge": [-1e-15, 0, 1e-15]},
+                  "filter": {"r": 1.27e4, "c1": 3.7e-11, "c2": 6e-13}, "vtune_load": 4.6e-13,
+                  "vtune_leak": [1.3e-8, 0.0], "divider_delay": 7.1e-10, "band": {"vtune": GRID, "freq": list(line(4.8e9))}}
+    drift = {"tc": -1e6, "on": 0.72, "off": 1.8, "rise": 9e-6, "fall": 6e-6, "levels": list(np.linspace(0.6, 1.8, 9)),
+             "shares": list((np.linspace(0.6, 1.8, 9) - 0.72) / 1.08), "floor": 0.46, "ceiling": 1.73,
+             "preset_level": 0.955, "preset_resistance": 5e4}
+    return {"parameters": parameters, "drift": drift, "window": (0.734, 1.207), "releases": (0.773, 1.170)}
+
+
+def test_loop_parameters_move_the_bands_to_the_nominal_temperature():
+    table = {code: line(4.8e9 + (code - 4) * 60e6) for code in range(16)}
+    found = long_runs.loop_parameters(fitted(), table, 125.0, 1.71, 27.0)
+    # -1 MHz/C measured at 125 C puts every band 98 MHz higher at 27 C
+    assert found["bands"]["freq"][4] == pytest.approx(list(line(4.898e9)))
+    assert found["monitor"] == {"hi_rise": 1.207, "hi_fall": 1.170, "lo_fall": 0.734, "lo_rise": 0.773}
+    assert found["pump_range"] == [0.46, 1.73]
+    assert found["preset"] == {"level": 0.955, "resistance": 5e4}
+    assert found["lines"]["low"] == 0.72 and found["lines"]["rise"] == 9e-6
+    assert found["supply"] == 1.71 and found["temperature_coefficient"] == -1e6
+    assert found["divider_delay"] == 7.1e-10
+
+
+def test_cases_force_the_band_and_sweep_the_temperature():
+    case = long_runs.drift_case(2, 1.11)
+    assert case["writes"] == [(long_runs.FORCE_AT, 1, 0x12)]
+    assert case["vtune"] == 1.11 and case["edges"]
+    assert case["stop"] == pytest.approx(long_runs.DRIFT_LEAD + long_runs.DRIFT_SPAN)
+    assert [c for _, c in case["temperature"]] == [-40.0, -40.0, 125.0, -40.0]
+    with pytest.raises(measure.MeasureError):
+        long_runs.drift_case(16, 1.0)
+    assert long_runs.cold_case(125.0) == {"stop": long_runs.COLD_STOP, "ready_rise": long_runs.READY, "temperature": 125.0}
+
+
+# readings of the long-run deck's log
+
+def state(band=8, locked=0, lol=0, cal_fail=0, ref_lost=0):
+    return {"band": band, "en": 1, "preset": 0, "locked": locked, "lol": lol, "cal_fail": cal_fail,
+            "ref_lost": ref_lost, "ready": 1, "vt_hi": 0, "vt_lo": 0, "rdata": 0}
+
+
+def drift_log(lol_at=None):
+    states = [(0.0, {key: None for key in state()}), (1e-6, state(band=2)), (70e-6, state(band=2, locked=1)),
+              (300e-6, state(band=3, locked=1)), (600e-6, state(band=4, locked=1))]
+    if lol_at is not None:
+        states.append((lol_at, state(band=4, locked=0, lol=1)))
+    return {"states": states, "end": 1.12e-3}
+
+
+def test_drift_readings_count_landed_steps_and_the_logic_flags():
+    found = long_runs.drift_readings(drift_log(), 120e-6)
+    assert found["lol"] == 0
+    assert [(before, after) for _, before, after in found["landed"]] == [(2, 3), (3, 4)]
+    assert found["first_lock"] == pytest.approx(70e-6)
+    found = long_runs.drift_readings(drift_log(lol_at=630e-6), 120e-6)
+    assert found["lol"] == 1
+    assert [(before, after) for _, before, after in found["landed"]] == [(2, 3)]
+
+
+def test_drift_readings_fail_when_not_locked_or_broken():
+    with pytest.raises(measure.MeasureError):
+        long_runs.drift_readings(drift_log(), 60e-6)
+    log = drift_log()
+    log["states"].append((700e-6, state(band=4, locked=1, ref_lost=1)))
+    with pytest.raises(measure.MeasureError):
+        long_runs.drift_readings(log, 120e-6)
+    log = drift_log()
+    log["states"].append((700e-6, {**state(band=4, locked=1), "lol": None}))
+    with pytest.raises(measure.MeasureError):
+        long_runs.drift_readings(log, 120e-6)
+    log = drift_log()
+    del log["states"][3][1]["lol"]
+    with pytest.raises(measure.MeasureError):
+        long_runs.drift_readings(log, 120e-6)
+
+
+def test_cold_readings_give_the_lock_time_and_the_trials():
+    states = [(0.0, {key: None for key in state()}), (20e-9, state()), (47e-6, state(band=4)), (84e-6, state(band=2)),
+              (121e-6, state(band=3)), (158e-6, state(band=3)), (231e-6, state(band=3, locked=1))]
+    found = long_runs.cold_readings({"states": states, "end": 520e-6})
+    assert found["lock_time"] == pytest.approx(231e-6)
+    assert found["bands"] == [8, 4, 2, 3]
+    with pytest.raises(measure.MeasureError):
+        long_runs.cold_readings({"states": states[:-1], "end": 520e-6})
+    with pytest.raises(measure.MeasureError):
+        long_runs.cold_readings({"states": states + [(300e-6, state(band=3, cal_fail=1))], "end": 520e-6})
