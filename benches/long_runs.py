@@ -15,7 +15,8 @@ CODES = 16
 def search_reading(readings, code):
     """(Hz, vtune) of a code at the preset, read or, for a code the search did not run, interpolated in code
     between the nearest read codes on either side (extrapolated from the two nearest on one side), with how
-    it was found."""
+    it was found. The interpolation is linear in 1 / f^2, since every code switches one more unit of
+    equal capacitance off."""
     if code in readings:
         return readings[code], "its search reading"
     read = sorted(readings)
@@ -34,7 +35,10 @@ def search_reading(readings, code):
         how = "extrapolated"
     (first, (f1, v1)), (second, (f2, v2)) = [(c, readings[c]) for c in pair]
     share = (code - first) / (second - first)
-    reading = (f1 + share * (f2 - f1), v1 + share * (v2 - v1))
+    inverse = f1 ** -2 + share * (f2 ** -2 - f1 ** -2)
+    if not inverse > 0:
+        raise measure.MeasureError(f"band {code} lies too far beyond the search readings to estimate")
+    reading = (inverse ** -0.5, v1 + share * (v2 - v1))
     return reading, f"a reading {how} from the search readings of bands {first} and {second}"
 
 

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -30,13 +31,17 @@ def test_a_band_with_a_reading_is_moved_onto_it():
 
 
 def test_a_band_without_a_reading_is_interpolated_between_readings():
+    # a tank whose capacitance falls by one unit a code, so 1 / f^2 falls by equal steps
+    def tank(code):
+        return 1 / math.sqrt(4.0e-20 - 0.12e-20 * code)
+
     curves = {4: line(4.82e9)}
-    readings = {4: (4.8325e9, 0.95), 8: (5.0725e9, 0.95)}
+    readings = {4: (tank(4), 0.95), 8: (tank(8), 0.95)}
     table, notes = long_runs.band_table(GRID, curves, readings)
-    # codes 4 and 8 are 240 MHz apart, so code 6 lies half way and code 12 as far beyond 8
-    assert np.interp(0.95, GRID, table[6]) == pytest.approx(4.9525e9)
-    assert np.interp(0.95, GRID, table[12]) == pytest.approx(5.3125e9)
-    assert np.interp(0.95, GRID, table[0]) == pytest.approx(4.5925e9)
+    for code in (0, 6, 12, 15):
+        assert np.interp(0.95, GRID, table[code]) == pytest.approx(tank(code), rel=1e-9)
+    # linear in frequency would put code 15 some 86 MHz low
+    assert tank(15) - (tank(4) + 11 / 4 * (tank(8) - tank(4))) > 80e6
     assert any("interpolated from the search readings of bands 4 and 8" in note for note in notes)
     assert any("band 12" in note and "extrapolated" in note for note in notes)
 
