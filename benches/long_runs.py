@@ -214,10 +214,19 @@ def loop_parameters(measured, table, temperature, vdd, nominal):
 # cases
 
 READY = 10e-6
-FORCE_AT = 1e-6
+# The logic takes a forced band only once ready rises, and closes the loop at once, while the lines
+# still slew from the reset band. The drift run therefore forces its band with the tracker off, raises
+# ready at once and turns the tracker on after TRACK_ON, once the loop has locked. With the tracker on
+# from the start, the high band of the slewing lines pulled vtune below vt_lo for the tracker's debounce
+# and it stepped band 2 down 2 us after the loop closed (tt, ready at 0.2, 2 and 10 us).
+DRIFT_READY = 0.2e-6
+CONTROL_REGISTER = 0
 BAND_REGISTER = 1
+ENABLE = 0x01
+TRACK = 0x04
 FORCE = 0x10
-DRIFT_LEAD = 120e-6
+TRACK_ON = 100e-6
+DRIFT_LEAD = 150e-6
 DRIFT_SPAN = 1e-3
 COLD_STOP = 520e-6
 TRACK_WAIT = 60e-6
@@ -226,11 +235,13 @@ RESET_SETTLE = 100e-9
 
 
 def drift_case(code, vtune):
-    """From reset with the band forced to code and vtune at its lock point at -40 C, held there for
+    """From reset with the band forced to code and the tracker off until TRACK_ON, held at -40 C for
     DRIFT_LEAD and then swept to 125 C and back over DRIFT_SPAN."""
     if not 0 <= code < CODES:
         raise measure.MeasureError(f"band {code} is not a code")
-    return {"stop": DRIFT_LEAD + DRIFT_SPAN, "ready_rise": READY, "writes": [(FORCE_AT, BAND_REGISTER, FORCE | code)],
+    writes = [(0.05e-6, CONTROL_REGISTER, ENABLE), (0.1e-6, BAND_REGISTER, FORCE | code),
+              (TRACK_ON, CONTROL_REGISTER, ENABLE | TRACK)]
+    return {"stop": DRIFT_LEAD + DRIFT_SPAN, "ready_rise": DRIFT_READY, "writes": writes,
             "temperature": temperature_points(DRIFT_LEAD, DRIFT_SPAN), "vtune": float(vtune), "edges": True}
 
 
