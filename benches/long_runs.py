@@ -1,4 +1,4 @@
-# Drift and cold-start runs of the model bench: their inputs from the fit and their readings
+# Inputs and readings of the model bench's drift and cold-start runs
 import math
 
 import numpy as np

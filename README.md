@@ -40,6 +40,27 @@ Figures come from the schematic, with estimated wire loads, at the corners tt (2
 
 The loop bench's figures at tt and ff_cold come from the clean-clone run of make test at 74b2435, and those at ss_hot from a signoff sim of the loop bench at ss_hot on 2026-12-24 with the twins' rerun, since that run's twins at ss_hot stopped on too small a time step (doc/notes/loop-twins-time-step.md); all on the schematic.
 
+### Drift and cold start
+
+The model bench runs two long runs on the long-run loop with the logic of rtl/ through d_cosim, fed with the corner's fit. The figures below come from a signoff sim of the model bench at each corner on 2026-12-25 (build/work/model_tt2, model_ss_hot2 and model_ff_cold2 of the drift work, schematic fit, model).
+
+| Figure | tt | ss_hot | ff_cold | Specification |
+|---|---|---|---|---|
+| Loss-of-lock flags while the temperature sweeps -40 to 125 C and back | 0 | 0 | 0 | none |
+| Bank steps that land in that sweep | 3 (2 to 3, 3 to 4, 4 to 3) | 5 (0 to 1, 1 to 2, 2 to 3, 3 to 2, 2 to 1) | 1 (4 to 5) | at least 1 |
+| Peak detector error after each step | 78.6, 83.2, 110.7 ps | 52.5, 54.6, 55.9, 111.7, 109.5 ps | 89.7 ps | printed only |
+| Band at the start of the sweep and its lock point at -40 C | 2, 1.093 V | 0, 1.024 V | 4, 1.026 V | |
+| Lock time from reset through the band search | 212.0 us | 212.0 us | 212.0 us | our own row, at most 500 us |
+| Bands tried by the search, then the band that closes the loop | 8, 4, 2, 3, then 4 | 8, 4, 2, 3, then 4 | 8, 4, 6, 5, then 4 | |
+| Oscillator's temperature coefficient at the lock point | -0.938 MHz/C | -1.064 MHz/C | -0.864 MHz/C | printed only |
+| Bank line on and off levels | 0.722, 1.800 V | 0.687, 1.710 V | 0.749, 1.890 V | printed only |
+| Full-swing time of a line going off and going on | 9.12, 6.07 us | 14.49, 7.89 us | 6.41, 4.42 us | printed only |
+| One unit's frequency step, and its share at the middle of the line's swing | 66.9 MHz, 0.544 | 61.9 MHz, 0.519 | 71.0 MHz, 0.538 | printed only |
+| vtune at which vt_lo and vt_hi release | 0.773, 1.170 V | 0.735, 1.111 V | 0.811, 1.228 V | printed only |
+| Pump's floor and ceiling, preset's level and resistance | 0.460, 1.734 V; 0.955 V, 50.0 kOhm | 0.469, 1.639 V; 0.906 V, 60.8 kOhm | 0.469, 1.828 V; 1.003 V, 41.0 kOhm | printed only |
+
+The lock time is the same at every corner because the loop acquires within the first lock window: the search's four trials take a fixed number of logic cycles (30 us of bank wait and 1024 reference cycles each), the loop closes at 157.4 us and lock is declared at the end of the fourth window of 2048 reference cycles. At ff_cold the band that starts the sweep has its lock point 241 mV below vt_hi, since the band below it locks above the window at -40 C, so the sweep lands one step only. The peak detector errors come from a run whose largest time step is 10 ns, which keeps the feedback edges within about 10 ps of a fine-step run while a line slews (doc/notes/long-loop-edges.md).
+
 The model bench reads the tune monitor's thresholds in its own run and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The monitor's low threshold was raised from 0.39 to 0.41 vdd (release 0.43 vdd) so that the pfd_pump bench's weakest detector seed still crosses over 5 % above the specification's 1.2 MHz (doc/notes/monitor-low-threshold.md). In the clean-clone run at 74b2435 the least bandwidth at nominal is 1.373 MHz at ss_hot and the worst seed's is 1.303 MHz at ss_hot sample 1, against 1.249 and 1.175 MHz with the threshold at 0.39 vdd.
 
 The pfd_pump bench judges the same loop gain at each of its seeds, with the seed's own detector gain near lock, its own thresholds, the point gains of every band that holds 4.80 GHz between them (read from one oscillator copy stepped on both sides of each level, since two copies carry their own mismatch), the divider delay from the lock band's deck and the filter and vtune loads from the model bench's AC run.
@@ -117,7 +138,7 @@ The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic i
 
 The fault `tests/faults/lol_cleared_each_window.patch` (the carried error cleared at every window) made the case of 4.80 GHz beyond code 15 fail with no lol, and only that case, in a run of the whole bench on a patched copy of the project (2026-12-25, one job, 8.7 minutes), which printed failures = 2.
 
-The crossings of the ranges that the corners miss are recorded in `doc/crossings.rst`, from older circuits, and are rerun before release. Every row that is not met, and every part of the specification that is not built yet (the jitter estimate, the logic's flow, the drift and hold runs, the drawn tank and the datasheet), stands in `signoff/pending` with its reason.
+The crossings of the ranges that the corners miss are recorded in `doc/crossings.rst`, from older circuits, and are rerun before release. Every row that is not met, and every part of the specification that is not built yet (the jitter estimate, the logic's flow, the hold run, the drawn tank and the datasheet), stands in `signoff/pending` with its reason.
 
 ## Tools
 
@@ -158,6 +179,8 @@ Minutes of each bench's run in the run at 74b2435, from its first file to its la
 
 The vco, model and loop benches each ran about a fifth longer than at 3fe0031. Part of that is the load of the longer pfd_pump seeds while they ran, and part may be the bank driver's added devices, which one vco deck timed alone at about 2% (doc/notes/bank-lines-supply-dip.md). The machine's own speed also moves these figures by a fifth from one run to the next.
 
+The model bench's drift and cold-start runs and the runs that feed them were added after that run. In signoff sims of the model bench on 2026-12-25 (one corner at a time, beside the logic bench's runs) the bench took 8.5, 8.6 and 8.1 minutes at tt, ss_hot and ff_cold. The fit's added runs finish inside its lock-point run and add no wall time, and about 2 CPU minutes a corner. The long runs start once the fit is done and add 4.6, 4.7 and 3.9 minutes of wall time and 6.5, 6.7 and 5.7 CPU minutes, set by the drift run (doc/notes/model-run-time.md). Under the load of the clean-clone run, where the fit took about 10 minutes, the bench should take about 15 to 17 minutes a corner, 5 to 7 more than the 10 minutes aimed at.
+
 The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
 
 | Part of make test | Allowance | Last fresh-clone run on a quiet machine (commit 74b2435) |
@@ -184,6 +207,10 @@ The filter is R = 12.7 kOhm (four res_high_po segments of the geometry that the 
 The feedback path is an AC-coupled self-biased buffer, three TSPC toggle stages and a Johnson counter of kit flip-flops, 0.53 to 0.94 ns from the tank crossing to the feedback edge.
 
 The model bench (`benches/model.py`) measures the blocks on transistors at the corner: the tune monitor's thresholds, the band search at the preset, the band curve of every band that can hold lock with the current the tank draws from vtune, the detector and pump charge against phase, the divider and reference-buffer delays, and the filter's R, C1 and C2 from an AC run. It reads bandwidth, the open-loop unity-gain crossover, and phase margin from the loop gain, with half a reference period of sampling delay and the divider delay, at the lock point and at both thresholds of each such band, and prints the closed loop's -3 dB frequency and peaking beside them. The behavioural loop of `benches/loop_model.py` is then run from those figures: a Verilog-A oscillator and filter, XSPICE flip-flops for the detector with their measured delays, and a pump that delivers the measured charge curve. The loop bench (`benches/loop.py`) makes the same fit in its own run, with the curve of the searched band alone since none of its figures reads another band, and goes on to the settling run (transistor detector, pump, filter, bias, preset and monitor, with the fitted behavioural oscillator and divider) and the ten-cycle runs with every block as transistors. The ten-cycle runs start in lock from a free-running pre-run with every filter node at its oscillating mean, and run twice on one netlist, with a 100 ps step of the reference and without, so that the correction is the difference of the two. Pre-runs and twins step at 2 ps (doc/notes/loop-run-time.md). The model runs the same twins from the same band and vtune, and loop.model_error_pct compares the two corrections. At tt the twins run once more with vtune 5 mV off the pre-run's value (loop.twin_offset_shift_pct). Decks are written and run through `benches/decks.py`, which both benches share.
+
+Beside its lock-point run the model bench also measures what its long runs need, on transistors at the corner and fed from the bias block. The lock band with vtune held at its lock point runs at the corner's temperature and 40 C away from it (67 C at tt, 85 C at ss_hot, 0 C at ff_cold), which gives the oscillator's temperature coefficient. The bank driver with the tank's tail off steps one unit up from the lock band and back, as the vco bench runs it, which gives the lines' on and off levels and their full-swing times at the 10 to 90 % rate. The lock band runs with its first on line held at nine voltages from 0.6 V to vdd, which gives the unit's share of its frequency step against line voltage. DC sweeps give the pump's floor and ceiling (where a held dn or up falls to half its current) and the preset's level and source resistance, and the window run gives the monitor's release levels as well.
+
+The long runs (`benches/long_runs.py` on the deck of `benches/long_loop.py`) take every band from its measured curve. A band without one is the nearest measured curve moved onto that band's search reading at the preset, or onto a reading interpolated in 1/f^2 between the search readings, and the bench's log names every such band that a run visits. The cold start runs from reset at the corner's temperature with the loop open and vtune at vdd, with ready rising 10 us after reset, through the logic's search to locked. The drift run forces the band whose lock point at -40 C lies nearest the threshold that heating pushes vtune towards (vt_hi, since the coefficient is negative at every corner), with the tracker off until the loop has locked (doc/notes/model-drift-forced-band.md). From 150 us the temperature rises to 125 C over 500 us and returns over 500 us, with the tracker on. drift_lol counts the logic's own lol flags, and drift_steps counts the band steps after which the loop stays locked without lol for the tracker's 60 us wait. Both long runs start beside the model's twins once the fit is done.
 
 ## Layout of the repository
 

@@ -10,4 +10,4 @@ The drift run now writes CTRL with track_en low before it forces the band, raise
 
 The cold start is not exposed in the same way, because the search waits 30 us for the lines before each trial. It can still close the loop on a band one unit from its last trial, since the nearest trial wins (at tt it closed on band 4 after trying band 3), and that one-unit slew then happens with the loop closed. At tt this locked at 212 us.
 
-A forced band that closes the loop with no wait for the lines is a property of the logic as built, which is not changed here.
+A forced band that closes the loop with no wait for the lines is a property of the logic as built, which is not changed here. The logic bench met the same behaviour in its own cases and forces the reset band 8 with an offset instead (note on the logic bench's forced band). The drift run can't do that, since its bands and their lock points come from the fit.
