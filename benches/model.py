@@ -510,12 +510,10 @@ def temperature_coefficient(readings):
 
 def line_step(bench, runner, code):
     """The bank driver stepping from code to code + 1 and back with the tank's tail off, as the vco bench
-    runs it: the on and off levels, the rise and fall of the moving line and its waveform."""
+    runs it: the on and off levels and the rise and fall of the moving line."""
     environment = {"header": str(bench.header), "netlist": str(bench.netlist)}
     text = runner.simulate(f"step{code:02d}", vco.step_deck(environment, bench.vdd, code))
     reading = vco.step_reading(bench.folder, text, code)
-    columns = measure.read_columns(bench.folder / f"step{code:02d}.txt", vco.UNITS + 1)
-    reading["time"], reading["line"] = columns[0], columns[1 + code]
     (bench.folder / f"step{code:02d}.txt").unlink()
     return reading
 
@@ -635,7 +633,6 @@ def fit(bench, runner, log, every_band=True, beside=None):
         readings, step, (levels, line_freq), ranges = results[4:8]
         drift = drift_figures(readings, step, levels, line_freq)
         drift.update(ranges)
-        drift["step"] = {"time": step["time"], "line": step["line"], "code": unit}
         log(f"temperature: band {code} at {vtune:.4f} V, " + ", ".join(f"{f / 1e6:.3f} MHz at {t:g} C" for t, f in readings))
         log(f"bank step {unit} to {unit + 1} and back: on {step['low']:.4f} V, off {step['high']:.4f} V, "
             f"rise {step['rise'] * 1e6:.2f} us, fall {step['fall'] * 1e6:.2f} us")

@@ -365,7 +365,7 @@ def stand_in_fit(monkeypatch, tmp_path, code, curve):
     monkeypatch.setattr(model, "curve", curve)
     monkeypatch.setattr(model, "tracking_window", lambda bench, runner: ((0.7, 1.2), (0.74, 1.16)))
     monkeypatch.setattr(model, "temperature_run", lambda bench, runner, code, vtune, temperature: [(27, 4.8e9), (67, 4.76e9)])
-    step = {"low": 0.72, "high": 1.8, "rise": 9e-6, "fall": 6e-6, "time": np.zeros(3), "line": np.zeros(3)}
+    step = {"low": 0.72, "high": 1.8, "rise": 9e-6, "fall": 6e-6}
     monkeypatch.setattr(model, "line_step", lambda bench, runner, code: step)
     monkeypatch.setattr(model, "line_run", lambda bench, runner, code, vtune:
                         (model.line_levels(1.8), 4.8e9 + 60e6 * (np.array(model.line_levels(1.8)) - 0.6) / 1.2))
