@@ -214,11 +214,9 @@ def loop_parameters(measured, table, temperature, vdd, nominal):
 # cases
 
 READY = 10e-6
-# The logic takes a forced band only once ready rises, and closes the loop at once, while the lines
-# still slew from the reset band. The drift run therefore forces its band with the tracker off, raises
-# ready at once and turns the tracker on after TRACK_ON, once the loop has locked. With the tracker on
-# from the start, the high band of the slewing lines pulled vtune below vt_lo for the tracker's debounce
-# and it stepped band 2 down 2 us after the loop closed (tt, ready at 0.2, 2 and 10 us).
+# The logic takes a forced band only when ready rises and closes the loop at once on lines that still
+# slew from the reset band, so the drift run keeps the tracker off until TRACK_ON, once the loop has
+# locked (doc/notes/model-drift-forced-band.md).
 DRIFT_READY = 0.2e-6
 CONTROL_REGISTER = 0
 BAND_REGISTER = 1
