@@ -42,7 +42,7 @@ The loop bench's figures at tt and ff_cold come from the clean-clone run of make
 
 ### Drift and cold start
 
-The model bench runs two long runs on the long-run loop with the logic of rtl/ through d_cosim, fed with the corner's fit. The figures below come from a signoff sim of the model bench at each corner on 2026-12-25 (build/work/model_tt2, model_ss_hot2 and model_ff_cold2 of the drift work, schematic fit, model).
+The model bench runs two long runs on the long-run loop with the logic of rtl/ through d_cosim, fed with the corner's fit. The figures below come from signoff sims of the model bench at each corner on 2026-12-25 on the branch's last commit (build/work/model_tt3, model_ss_hot3 and model_ff_cold3 of the drift work, schematic fit, model), which printed every figure as the runs before them.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
@@ -179,7 +179,7 @@ Minutes of each bench's run in the run at 74b2435, from its first file to its la
 
 The vco, model and loop benches each ran about a fifth longer than at 3fe0031. Part of that is the load of the longer pfd_pump seeds while they ran, and part may be the bank driver's added devices, which one vco deck timed alone at about 2% (doc/notes/bank-lines-supply-dip.md). The machine's own speed also moves these figures by a fifth from one run to the next.
 
-The model bench's drift and cold-start runs and the runs that feed them were added after that run. In signoff sims of the model bench on 2026-12-25 (one corner at a time, beside the logic bench's runs) the bench took 8.5, 8.6 and 8.1 minutes at tt, ss_hot and ff_cold. The fit's added runs finish inside its lock-point run and add no wall time, and about 2 CPU minutes a corner. The long runs start once the fit is done and add 4.6, 4.7 and 3.9 minutes of wall time and 6.5, 6.7 and 5.7 CPU minutes, set by the drift run (doc/notes/model-run-time.md). Under the load of the clean-clone run, where the fit took about 10 minutes, the bench should take about 15 to 17 minutes a corner, 5 to 7 more than the 10 minutes aimed at.
+The model bench's drift and cold-start runs and the runs that feed them were added after that run. In signoff sims of the model bench on 2026-12-25 (one corner at a time, beside the logic bench's runs) the bench took 7.4, 9.0 and 8.5 minutes at tt, ss_hot and ff_cold. The fit's added runs finish inside its lock-point run and add no wall time, and 1.6 to 2.1 CPU minutes a corner. The long runs start once the fit is done and add 3.9, 4.8 and 4.4 minutes of wall time and 5.7, 6.7 and 6.4 CPU minutes, set by the drift run (doc/notes/model-run-time.md). Under the load of the clean-clone run, where the fit took about 10 minutes, the bench should take about 15 to 17 minutes a corner, 5 to 7 more than the 10 minutes aimed at.
 
 The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
 

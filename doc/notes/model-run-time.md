@@ -47,15 +47,15 @@ The detector and pump run was also tried with a 10 ps step ceiling instead of 5 
 
 ## Long runs
 
-The drift and cold-start runs need every part of the fit (the detector's charge, the filter, the load and leak on vtune, the divider delay, the coefficient, the lines and the pump's range), so they start once the lock-point run is done, beside the model's twins. The runs that feed them (two temperatures of the lock band, the bank step, the line share, and the DC sweeps of the pump and preset) run in the slots that the window and the loads leave free during the lock-point run, and each ended before it. Timings from signoff sims of the model bench at one corner at a time on 2026-12-25, with the logic bench's runs beside them (build/work/model_tt2, model_ss_hot2 and model_ff_cold2, schematic fit, model):
+The drift and cold-start runs need every part of the fit (the detector's charge, the filter, the load and leak on vtune, the divider delay, the coefficient, the lines and the pump's range), so they start once the lock-point run is done, beside the model's twins. The runs that feed them (two temperatures of the lock band, the bank step, the line share, and the DC sweeps of the pump and preset) run in the slots that the window and the loads leave free during the lock-point run, and each ended before it. Timings from signoff sims of the model bench at one corner at a time on 2026-12-25, with the logic bench's runs beside them (build/work/model_tt3, model_ss_hot3 and model_ff_cold3, schematic fit, model):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Added fit runs, CPU seconds (temperature, step, share, pump and preset) | 45, 12, 59, 1.5 | 53, 14, 45, 1.5 | 57, 11, 45, 6 |
-| Fit, wall seconds | 233 | 233 | 254 |
-| Drift run, wall seconds (1.15 ms of model time) | 274 | 284 | 233 |
-| Cold start, wall seconds (520 us) | 128 | 129 | 116 |
-| Long runs and twins, CPU seconds | 387 | 402 | 342 |
-| Bench, wall seconds | 508 | 518 | 488 |
+| Added fit runs, CPU seconds (temperature, step, share, pump and preset) | 42, 9, 42, 1.2 | 41, 14, 54, 1.8 | 59, 11, 48, 4.9 |
+| Fit, wall seconds | 212 | 252 | 247 |
+| Drift run, wall seconds (1.15 ms of model time) | 232 | 287 | 263 |
+| Cold start, wall seconds (520 us) | 114 | 126 | 129 |
+| Long runs and twins, CPU seconds | 339 | 401 | 384 |
+| Bench, wall seconds | 446 | 541 | 511 |
 
 The drift run sets the added wall time. Its largest time step stays at the deck's 10 ns, since 0.3 ns would bring its edges within 2 ps of a fine-step run at about twice the time (doc/notes/long-loop-edges.md), and only the per-step peak errors, which are printed and not judged, would gain from it.
