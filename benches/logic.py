@@ -234,7 +234,7 @@ def reference_lost():
                    f"{sorted(record.over('preset', lost or stop, restart))} while lost, cleared at {microseconds(back)}, "
                    f"locked again at {microseconds(relock)}")
         return checks, reading
-    return {"stop": 210 * US, "ref_stop": stop, "ref_resume": resume, "offset": offset,
+    return {"stop": 250 * US, "ref_stop": stop, "ref_resume": resume, "offset": offset,
             "writes": [(1 * US, BAND, FORCE | 8), (restart, CTRL, RESTART)]}, check
 
 
@@ -303,7 +303,7 @@ def injected_slip():
 
 def restart_register():
     # forced band for the first lock, then a restart with the force cleared runs the search
-    restart = 90 * US
+    restart = 120 * US
     offset = TARGET - band_frequency(8, preset_vtune())
 
     def check(record):
@@ -320,7 +320,7 @@ def restart_register():
         reading = (f"restart written at {microseconds(write)}, locked dropped at {microseconds(drop)}, "
                    f"trials {'-'.join(map(str, trials))}, locked again at {microseconds(relock)}")
         return checks, reading
-    return {"stop": 310 * US, "offset": offset,
+    return {"stop": 380 * US, "offset": offset,
             "writes": [(1 * US, BAND, FORCE | 8), (restart - 2 * CYCLE, BAND, 0), (restart, CTRL, RESTART)]}, check
 
 
@@ -354,7 +354,7 @@ def ready_held_low():
 
 
 def ready_falls():
-    fall = 90 * US
+    fall = 120 * US
     offset = TARGET - band_frequency(8, preset_vtune())
 
     def check(record):
@@ -367,7 +367,7 @@ def ready_falls():
         reading = (f"ready fell at {microseconds(fall)}, locked dropped at {microseconds(dropped)}; 10 cycles later "
                    f"band {after['band']}, en {after['en']}, preset {after['preset']}, STATUS {after['rdata']:#04x}")
         return checks, reading
-    return {"stop": 96 * US, "ready_fall": fall, "offset": offset, "watch": STATUS,
+    return {"stop": 126 * US, "ready_fall": fall, "offset": offset, "watch": STATUS,
             "writes": [(1 * US, BAND, FORCE | 8)]}, check
 
 

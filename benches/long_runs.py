@@ -214,16 +214,14 @@ def loop_parameters(measured, table, temperature, vdd, nominal):
 # cases
 
 READY = 10e-6
-# The logic takes a forced band only when ready rises and closes the loop at once on lines that still
-# slew from the reset band, so the drift run keeps the tracker off until TRACK_ON, once the loop has
-# locked (doc/notes/model-drift-forced-band.md).
+# The band is forced before ready rises, and the logic gives the lines 30 us to arrive before the loop
+# closes on it (doc/notes/model-drift-forced-band.md).
 DRIFT_READY = 0.2e-6
 CONTROL_REGISTER = 0
 BAND_REGISTER = 1
 ENABLE = 0x01
 TRACK = 0x04
 FORCE = 0x10
-TRACK_ON = 100e-6
 DRIFT_LEAD = 150e-6
 DRIFT_SPAN = 1e-3
 COLD_STOP = 520e-6
@@ -233,12 +231,11 @@ RESET_SETTLE = 100e-9
 
 
 def drift_case(code, vtune):
-    """From reset with the band forced to code and the tracker off until TRACK_ON, held at -40 C for
+    """From reset with the band forced to code and the tracker on, held at -40 C for
     DRIFT_LEAD and then swept to 125 C and back over DRIFT_SPAN."""
     if not 0 <= code < CODES:
         raise measure.MeasureError(f"band {code} is not a code")
-    writes = [(0.05e-6, CONTROL_REGISTER, ENABLE), (0.1e-6, BAND_REGISTER, FORCE | code),
-              (TRACK_ON, CONTROL_REGISTER, ENABLE | TRACK)]
+    writes = [(0.05e-6, CONTROL_REGISTER, ENABLE | TRACK), (0.1e-6, BAND_REGISTER, FORCE | code)]
     return {"stop": DRIFT_LEAD + DRIFT_SPAN, "ready_rise": DRIFT_READY, "writes": writes,
             "temperature": temperature_points(DRIFT_LEAD, DRIFT_SPAN), "vtune": float(vtune), "edges": True}
 

@@ -49,7 +49,7 @@ Start-up and band search
 
 From reset the loop is open, with ``preset`` high, ``en`` low and the band at 8. The sequencer first waits for ``ready``. The power_up bench measures the time from the supply reaching 1.71 V to ``ready`` at 4.4 to 8.6 us over the corners and both of its ramps, the slowest at ss_hot after a 100 ns ramp (signoff sim of the power_up bench at tt, ss_hot and ff_cold, schematic, with the final bank driver; 10.8 us with the driver before the brown-out repair). The wait ends after 100 us, more than nine times the slowest, with ``cal_fail`` set, so a tank that never starts can't hang the sequencer.
 
-Once ``ready`` is high, the sequencer runs a binary search over ``band[3:0]``, from bit 3 down. Each trial sets the band, waits 30 us for the bank lines and counts feedback edges against 1024 reference cycles with the preset on. A count short of the reference keeps the trial's bit, since the frequency rises with the code. The search ends on the trial that came nearest, which is the code that the bits leave or the one above it, so a target at 10.8 units ends on 11 and not 10. Code 0 is the one code the bits never try, so it gets a fifth trial when every other trial was fast. The loop then closes, and the tracking rule below already acts during acquisition, so a band picked one step off is corrected before lock is declared. ``cal_fail`` is also set when the code is at 0 or 15 and the monitor is still out of its window 60 us after the last step, or when no trial comes within 1.5 steps of 4.80 GHz. In ``cal_fail`` the preset stays on and the pump off until a restart.
+Once ``ready`` is high, the sequencer runs a binary search over ``band[3:0]``, from bit 3 down. Each trial sets the band, waits 30 us for the bank lines and counts feedback edges against 1024 reference cycles with the preset on. A count short of the reference keeps the trial's bit, since the frequency rises with the code. The search ends on the trial that came nearest, which is the code that the bits leave or the one above it, so a target at 10.8 units ends on 11 and not 10. Code 0 is the one code the bits never try, so it gets a fifth trial when every other trial was fast. When the nearest trial is not the last one, its band gets another 30 us with the preset on, so that the pump never comes on while a line still slews. The loop then closes, and the tracking rule below already acts during acquisition, so a band picked one step off is corrected before lock is declared. ``cal_fail`` is also set when the code is at 0 or 15 and the monitor is still out of its window 60 us after the last step, or when no trial comes within 1.5 steps of 4.80 GHz. In ``cal_fail`` the preset stays on and the pump off until a restart.
 
 ``ready`` falling in any state sends the sequencer back to its reset state (preset on, pump off, band 8), from which it waits for ``ready`` again. The register checks below measure under four ``ctrl_clk`` cycles from the fall to the reset values. In ``cal_fail`` or with the reference lost, a fall returns the band to 8 but the state holds until a restart. It also sets ``ready_lost``, which is sticky in STATUS until written with 1, so that software sees a brown-out even when the loop has locked again since. ``ready`` passes through the same two-flop synchronizer as the monitor's outputs before the sequencer reads it.
 
@@ -105,7 +105,7 @@ Address Name        Reset  Fields
 5       STATE       0x00   sequencer state (read only, see below)
 ======= =========== ====== ====================================================================
 
-With ``enable`` low the sequencer stays in its reset state. Writing ``restart`` sends it back to its reset state from any state and clears ``cal_fail``, ``ref_lost`` and ``track_limit``, while ``lol`` and ``ready_lost`` stay until they are written with 1. With ``force`` set the search is skipped, and once ``ready`` is high the loop closes on ``code``. COUNT holds the error of a search window during the search and of a lock window once the loop is closed. For example, a feedback 0.2 % fast reads 2 after a search window and 4 after a lock window.
+With ``enable`` low the sequencer stays in its reset state. Writing ``restart`` sends it back to its reset state from any state and clears ``cal_fail``, ``ref_lost`` and ``track_limit``, while ``lol`` and ``ready_lost`` stay until they are written with 1. With ``force`` set the search is skipped, and once ``ready`` is high the band moves to ``code`` and the loop closes on it 30 us later, once the lines have arrived. COUNT holds the error of a search window during the search and of a lock window once the loop is closed. For example, a feedback 0.2 % fast reads 2 after a search window and 4 after a lock window.
 
 ===== ========== ========================================================
 STATE Name       Outputs
@@ -117,6 +117,7 @@ STATE Name       Outputs
 4     CLOSED     preset off, pump on, tracker and lock detector run
 5     FAIL       ``cal_fail``, preset on, pump off
 6     LOST       reference lost, preset on, pump off
+7     ARRIVE     final band, preset on, pump off, 30 us for the lines
 ===== ========== ========================================================
 
 Parameters

@@ -71,10 +71,10 @@ count_plus_0p2,     band 8 at the preset runs 0.2 % fast or 0.5 % slow, and COUN
 count_minus_0p5     -5 (case 3); the check takes either integer next to 1024 times the offset
 ready_held_low      ``ready`` never rises: ``cal_fail`` 100 us after reset, preset on and pump off throughout, STATUS
                     reads ``cal_fail``, and a restart clears it and waits again
-ready_falls         locked on band 8, ``ready`` falls at 90 us: within 10 ``ctrl_clk`` cycles the band is 8, the pump
+ready_falls         locked on band 8, ``ready`` falls at 120 us: within 10 ``ctrl_clk`` cycles the band is 8, the pump
                     off, the preset on, ``locked`` low and STATUS.ready_lost set
 =================== ===================================================================================================
 
-The cases that don't test the search force band 8 and move the bands by an offset, so that the lines stand still when the loop closes. A forced code far from 8 closes the loop while its lines still slew, and the tracker then steps the band before lock. Times and readings of the last run are in the README.
+The cases that don't test the search force band 8 and move the bands by an offset, which reaches lock soonest. A forced band waits 30 us for its lines before the loop closes, as a search result does (doc/notes/model-drift-forced-band.md). Times and readings of the last run are in the README.
 
 The fault ``tests/faults/lol_cleared_each_window.patch`` clears the lock detector's carried error at every window, so only a window two edges off on its own sets ``lol``; drift_beyond_range must then fail.

@@ -2,7 +2,8 @@
 // Start-up sequencer and band search. From its reset state (band 8, pump off, preset on) it waits
 // for ready and then runs a binary search, in which each trial waits BANK_WAIT cycles for the bank
 // lines and counts one search window with the preset on. The nearest trial's band is used, and the
-// loop closes unless even that one is more than CAL_TOLERANCE edges off. ready falling sends it back
+// loop closes unless even that one is more than CAL_TOLERANCE edges off. A band that the lines do not
+// hold yet (a forced one, or a nearest trial other than the last) gets BANK_WAIT before the loop closes. ready falling sends it back
 // to the reset state, while cal_fail and a lost reference hold the preset on and the pump off until
 // a restart.
 
@@ -43,6 +44,7 @@ module rumelo_sequencer #(
     localparam logic [2:0] CLOSED = 3'd4;
     localparam logic [2:0] FAIL = 3'd5;
     localparam logic [2:0] LOST = 3'd6;
+    localparam logic [2:0] ARRIVE = 3'd7;
 
     localparam logic [3:0] PRESET_BAND = 4'd8;
     localparam int TIMER_BITS = $clog2((READY_TIMEOUT > BANK_WAIT ? READY_TIMEOUT : BANK_WAIT) + 1);
@@ -87,7 +89,7 @@ module rumelo_sequencer #(
             WAIT_READY:
                 if (ready && force_band) begin
                     next_band = force_code;
-                    next_state = CLOSED;
+                    next_state = ARRIVE;
                 end else if (ready) begin
                     next_code = 4'd0;
                     next_probe = 4'b1000;
@@ -121,9 +123,18 @@ module rumelo_sequencer #(
                         next_state = SETTLE;
                     end else begin
                         next_band = next_best_band;
-                        next_state = next_best_size > 16'(CAL_TOLERANCE) ? FAIL : CLOSED;
+                        if (next_best_size > 16'(CAL_TOLERANCE))
+                            next_state = FAIL;
+                        else
+                            next_state = next_best_band == band ? CLOSED : ARRIVE;
                     end
                 end
+
+            // The pump must not come on while lines still slew from the last band, or vtune runs to
+            // a rail and the tracker steps away from the target.
+            ARRIVE:
+                if (timer == TIMER_BITS'(BANK_WAIT - 1))
+                    next_state = CLOSED;
 
             CLOSED:
                 if (limit && !ever_locked)
@@ -143,7 +154,7 @@ module rumelo_sequencer #(
 
         // A brown-out in cal_fail or with the reference lost resets the band but keeps the state
         // until a restart.
-        if (!ready && (state == SETTLE || state == COUNT || state == CLOSED)) begin
+        if (!ready && (state == SETTLE || state == COUNT || state == ARRIVE || state == CLOSED)) begin
             next_band = PRESET_BAND;
             next_state = IDLE;
         end else if (ready_fall)

@@ -56,10 +56,10 @@ def test_count_reads_its_edges_and_sign():
 
 def test_ready_fall_needs_the_reset_values():
     _, check = logic.ready_falls()
-    good = record((60 * US, {"locked": 1, "en": 1, "preset": 0}),
-                  (90.03 * US, {"locked": 0, "en": 0, "preset": 1, "band": 8, "rdata": logic.READY_LOST}))
-    late = record((60 * US, {"locked": 1, "en": 1, "preset": 0}),
-                  (91 * US, {"locked": 0, "en": 0, "preset": 1, "band": 8, "rdata": logic.READY_LOST}))
+    good = record((90 * US, {"locked": 1, "en": 1, "preset": 0}),
+                  (120.03 * US, {"locked": 0, "en": 0, "preset": 1, "band": 8, "rdata": logic.READY_LOST}))
+    late = record((90 * US, {"locked": 1, "en": 1, "preset": 0}),
+                  (121 * US, {"locked": 0, "en": 0, "preset": 1, "band": 8, "rdata": logic.READY_LOST}))
     assert all(passed for _, passed in check(good)[0])
     assert not all(passed for _, passed in check(late)[0])
 

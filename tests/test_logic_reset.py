@@ -1,3 +1,4 @@
+import functools
 import pathlib
 import shutil
 import sys
@@ -11,8 +12,12 @@ from logic_icarus import LogicError  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus Verilog is not installed")
+def needs_icarus(test):
+    """A missing Icarus fails the test, never skips it."""
+    def run(*args, **kwargs):
+        assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
+        return test(*args, **kwargs)
+    return functools.wraps(test)(run)
 
 
 # reading the count

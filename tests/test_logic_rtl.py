@@ -1,3 +1,4 @@
+import functools
 import pathlib
 import shutil
 import sys
@@ -25,15 +26,19 @@ EXPECTED = {
     "restart_clears", "restart_waits", "restart_times_out",
     "count_plus_2", "count_plus_5", "count_minus_5",
     "search_below", "search_above", "search_code_0", "search_short",
-    "lock", "lol_one_edge_a_window", "lol_sticky", "lol_clear", "lol_slip",
+    "force_waits", "lock", "lol_one_edge_a_window", "lol_sticky", "lol_clear", "lol_slip",
     "ready_fall", "ready_lost", "ready_lost_clear",
     "ref_lost_time", "ref_lost_forces", "ref_lost_held", "ref_lost_restart",
     "tracker_up", "tracker_wait", "tracker_next", "tracker_down_wait", "tracker_down", "tracker_off",
     "limit_before_lock", "limit_after_lock", "enable_low",
 }
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus Verilog is not installed")
+def needs_icarus(test):
+    """A missing Icarus fails the test, never skips it."""
+    def run(*args, **kwargs):
+        assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
+        return test(*args, **kwargs)
+    return functools.wraps(test)(run)
 
 
 # reading the checks

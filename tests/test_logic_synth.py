@@ -1,3 +1,4 @@
+import functools
 import pathlib
 import shutil
 import sys
@@ -15,7 +16,12 @@ GENERIC = (CASES / "logic_synth/generic.stat").read_text()
 MAPPED = (CASES / "logic_synth/mapped.stat").read_text()
 LOG = "2.1. Executing SLANG frontend.\nFound and reported 0 problems.\nEnd of script. Logfile hash: 0\n"
 
-needs_yosys = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
+def needs_yosys(test):
+    """A missing yosys fails the test, never skips it."""
+    def run(*args, **kwargs):
+        assert shutil.which("yosys"), "yosys is not installed"
+        return test(*args, **kwargs)
+    return functools.wraps(test)(run)
 
 
 def with_latches(text, before, latch, number):

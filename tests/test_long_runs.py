@@ -177,9 +177,9 @@ def test_loop_parameters_move_the_bands_to_the_nominal_temperature():
 
 def test_cases_force_the_band_and_sweep_the_temperature():
     case = long_runs.drift_case(2, 1.11)
-    # tracker off and band 2 forced before ready, tracker on once locked
-    assert case["writes"] == [(0.05e-6, 0, 0x01), (0.1e-6, 1, 0x12), (long_runs.TRACK_ON, 0, 0x05)]
-    assert case["ready_rise"] > 0.1e-6 and long_runs.TRACK_ON < long_runs.DRIFT_LEAD
+    # tracker on and band 2 forced before ready
+    assert case["writes"] == [(0.05e-6, 0, 0x05), (0.1e-6, 1, 0x12)]
+    assert case["ready_rise"] > 0.1e-6
     assert case["vtune"] == 1.11 and case["edges"]
     assert case["stop"] == pytest.approx(long_runs.DRIFT_LEAD + long_runs.DRIFT_SPAN)
     assert [c for _, c in case["temperature"]] == [-40.0, -40.0, 125.0, -40.0]

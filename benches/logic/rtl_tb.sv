@@ -202,8 +202,10 @@ module rtl_tb;
         fb_ratio = 1.0;
         write_reg(3'd1, 8'h17);
         ready = 1'b1;
+        wait_us(20.0);
+        check("force_waits", band == 4'd7 && !en && preset);
         `WAIT_FOR(locked === 1'b1, 200.0, taken)
-        check("lock", taken > 50.0 && taken < 80.0 && band == 4'd7 && en && !preset);
+        check("lock", taken > 60.0 && taken < 90.0 && band == 4'd7 && en && !preset);
         // 4.80 GHz held 2 MHz beyond the fine range: 0.85 edge a window
         fb_ratio = 1.000417;
         `WAIT_FOR(lol === 1'b1, 120.0, taken)
@@ -246,7 +248,8 @@ module rtl_tb;
         check("ref_lost_held", ref_lost && !en && preset && !locked && lol && value[4]);
         write_reg(3'd0, 8'h0d);
         write_reg(3'd2, 8'h02);
-        cycles(20);
+        // a forced band waits 30 us for its lines before the loop closes
+        wait_us(31.0);
         check("ref_lost_restart", !ref_lost && en && !preset && band == 4'd7);
 
         // tracker
@@ -276,8 +279,8 @@ module rtl_tb;
         write_reg(3'd1, 8'h1f);
         ready = 1'b1;
         vt_hi = 1'b1;
-        `WAIT_FOR(cal_fail === 1'b1, 70.0, taken)
-        check("limit_before_lock", taken > 55.0 && !en && preset);
+        `WAIT_FOR(cal_fail === 1'b1, 100.0, taken)
+        check("limit_before_lock", taken > 85.0 && !en && preset);
         power_up(1'b0);
         fb_ratio = 1.0;
         write_reg(3'd1, 8'h1f);

@@ -120,18 +120,18 @@ The power_up bench also runs brown-outs from the state it reaches after each ram
 
 At 1.2 V the on lines come back 0.13 to 0.32 V above their level, and ready sets again within the supply's return edge, so the tail restarts on a displaced bank while the sequencer starts again from reset. At ff_cold a dip to 1.5 V leaves the lines 46 mV off. Neither is repaired yet, and both stand in `signoff/pending` as brown_out_lines (doc/notes/power-up-brown-out.md). The table comes from the same signoff sims as the rows above.
 
-The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic in Icarus through d_cosim inside the long-run behavioural loop, one run a case, with nominal loop values typed in from the tt runs of 2026-12-24. It simulates no corner. Its last run (signoff sim of the logic bench on 2026-12-25, model, 4.7 minutes on two jobs) met all three rows: 12 cases, 0 failures, 0 output bits unknown after reset, and yosys inferred no latch.
+The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic in Icarus through d_cosim inside the long-run behavioural loop, one run a case, with nominal loop values typed in from the tt runs of 2026-12-24. It simulates no corner. Its last run (signoff sim of the logic bench on 2026-12-25, model, with the sequencer's 30 us wait before it closes the loop on a forced band) met all three rows: 12 cases, 0 failures, 0 output bits unknown after reset, and yosys inferred no latch.
 
 | Logic bench case | What was read |
 |---|---|
-| Cold start, ready 10 us after reset | trials 8, 4, 2, 3 and 4, loop closed at 157.4 us on band 4 with the preset on and the pump off until then, locked at 212.0 us |
-| Band forced one step high (code 9, design review case 4) | tracker stepped 9 to 8 before lock, locked at 64.7 us on band 8 |
+| Cold start, ready 10 us after reset | trials 8, 4, 2 and 3, then band 4 for 30 us with the preset on and the pump off, loop closed at 187.4 us on band 4, locked at 242.0 us |
+| Band forced one step high (code 9, design review case 4) | loop closed at 40.0 us, 30 us after ready, on band 9; tracker stepped 9 to 8 before lock, locked at 94.7 us on band 8 |
 | Code 15 still 100 MHz short | trials 8, 12, 14 and 15, cal_fail at 157.4 us, preset on, pump never on |
-| Reference stopped at 100 us for 20 us (case 5) | ref_lost at 101.04 us, pump off and preset on until the restart at 126 us, locked again at 180.7 us |
+| Reference stopped at 100 us for 20 us (case 5) | ref_lost at 101.04 us, pump off and preset on until the restart at 126 us, locked again at 210.7 us |
 | 4.80 GHz taken 2 MHz beyond code 15's range by warming (case 10) | target left the range at 337.8 us, lol at 362.2 us with locked dropping |
 | Warming takes vtune over vt_hi while locked (case 9) | one step (8 to 9) at 176.7 us, locked held, no lol |
-| Locked, the oscillator pulled 800 MHz low for 200 ns (case 3's injected slip) | COUNT -4 in that window, lol at 105.6 us with locked dropping |
-| Restart from CTRL with the force cleared | reset state at once, trials 8, 4, 6, 7 and 8, locked again at 292.0 us |
+| Locked, the oscillator pulled 800 MHz low for 200 ns (case 3's injected slip) | COUNT -4 in that window, lol at 108.3 us with locked dropping |
+| Restart from CTRL at 120 us with the force cleared | reset state at once, trials 8, 4, 6 and 7, then band 8, locked again at 352.0 us |
 | Band 8 at 0.2 % fast and 0.5 % slow (case 3) | COUNT 2 and -5 |
 | ready held low | cal_fail at 100.04 us, STATUS reads it, a restart clears it |
 | ready falling while locked | within 10 ctrl_clk cycles band 8, pump off, preset on, locked low, ready_lost set |

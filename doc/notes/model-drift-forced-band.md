@@ -1,13 +1,13 @@
-# Drift run: a forced band closes the loop on slewing lines
+# A forced band closed the loop on slewing lines
 
-The model bench's drift run starts from a band whose lock point at -40 C lies near the threshold that the drift will cross first, and gives that band to the logic through BAND.force. The logic takes a forced band only when ready rises, and then closes the loop in the same cycle. Until then the bank lines stand at the reset band 8, so for the next 6 us, while six lines slew on, the tank runs several hundred MHz above 4.80 GHz with the pump already enabled.
+The first version of the sequencer took a band written through BAND.force when ready rose and closed the loop in the same cycle. The bank lines still stood at the reset band 8 then, and took 6 to 9 us to reach the forced code. The tank ran several hundred MHz off with the pump already on, vtune went to the pump's floor within 50 ns, vt_lo held through the tracker's 2 us debounce, and the tracker stepped the band away from the target before the lines had arrived.
 
-In the first runs vtune fell to the pump's floor within 50 ns of the loop closing, vt_lo stayed asserted for the tracker's 2 us debounce, and the tracker stepped band 2 down to band 1, away from the target. It stepped back after its 60 us wait, and the loop locked at 133 us instead of about 70 us. This happened with ready at 10, 2 and 0.2 us after reset (long-run deck with the tt fit of the model bench, schematic fit, model). Aligning the divided phase with the reference at the start did not help, since the frequency error of the slewing lines, not the phase, drives vtune down.
+Both users of the force met it. The model bench's drift run forced band 2 at tt, was stepped to band 1 and locked at 133 us instead of about 70 us, with ready at 10, 2 and 0.2 us after reset. The logic bench, with code 4 forced at its nominal values, locked on band 3 near 1.11 V instead of band 4 near 0.89 V (long-run loop, model). The search's end had the same flaw on a smaller scale: it closes on the nearest trial, which can be one unit from the last trial (at tt it tried band 3 and closed on band 4), so that unit slewed with the loop closed.
+
+The benches first worked round it, the drift run by keeping the tracker off until 100 us and the logic bench by forcing only band 8. That hid a fault of the logic, since software that forces a band meets the same thing.
 
 ## Fix
 
-The drift run now writes CTRL with track_en low before it forces the band, raises ready 0.2 us after reset and sets track_en again at 100 us, once the loop has locked. With that the loop locked at 68.5 us on band 2, and no step was made before the sweep started at 150 us (same deck and fit).
+The sequencer now has an ARRIVE state. A forced band, and a search result other than the last trial's band, is set with the preset on and the pump off for the same 30 us that each trial waits, and the loop closes after it. The drift run forces its band with the tracker on from reset and no longer turns it off. The register checks gained force_waits (band set, pump still off and preset on 20 us after ready), which the old sequencer fails.
 
-The cold start is not exposed in the same way, because the search waits 30 us for the lines before each trial. It can still close the loop on a band one unit from its last trial, since the nearest trial wins (at tt it closed on band 4 after trying band 3), and that one-unit slew then happens with the loop closed. At tt this locked at 212 us.
-
-A forced band that closes the loop with no wait for the lines is a property of the logic as built, which is not changed here. The logic bench met the same behaviour in its own cases and forces the reset band 8 with an offset instead (note on the logic bench's forced band). The drift run can't do that, since its bands and their lock points come from the fit.
+With the fix the drift run locked at 84.9 us on its forced band with the tracker on, at tt and at ss_hot, and made the same steps as before (3 at tt, 5 at ss_hot, no loss-of-lock flag). The cold start locks at 242.0 us instead of 212.0 us at tt and ss_hot, since its search closes on band 4 after trying band 3. Every case of the logic bench passed, with the case times after a forced lock moved 30 us later (signoff sim of the model bench at tt and ss_hot and of the logic bench, 2026-12-25, schematic fit and model).
