@@ -42,7 +42,7 @@ The loop bench's figures at tt and ff_cold come from the clean-clone run of make
 
 ### Drift and cold start
 
-The model bench runs two long runs on the long-run loop with the logic of rtl/ through d_cosim, fed with the corner's fit. The figures below come from signoff sims of the model bench at each corner on 2026-12-25 on the branch's last commit (build/work/model_tt3, model_ss_hot3 and model_ff_cold3 of the drift work, schematic fit, model), which printed every figure as the runs before them.
+The model bench runs two long runs on the long-run loop with the logic of rtl/ through d_cosim, fed with the corner's fit. The figures below come from signoff sims of the model bench at each corner on 2026-12-25 with the sequencer's 30 us wait before it closes the loop on a band that the lines do not hold yet (schematic fit, model).
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The model bench runs two long runs on the long-run loop with the logic of rtl/ t
 | Bank steps that land in that sweep | 3 (2 to 3, 3 to 4, 4 to 3) | 5 (0 to 1, 1 to 2, 2 to 3, 3 to 2, 2 to 1) | 1 (4 to 5) | at least 1 |
 | Peak detector error after each step | 78.6, 83.2, 110.7 ps | 52.5, 54.6, 55.9, 111.7, 109.5 ps | 89.7 ps | printed only |
 | Band at the start of the sweep and its lock point at -40 C | 2, 1.093 V | 0, 1.024 V | 4, 1.026 V | |
-| Lock time from reset through the band search | 212.0 us | 212.0 us | 212.0 us | our own row, at most 500 us |
+| Lock time from reset through the band search | 242.0 us | 242.0 us | 242.0 us | our own row, at most 500 us |
 | Bands tried by the search, then the band that closes the loop | 8, 4, 2, 3, then 4 | 8, 4, 2, 3, then 4 | 8, 4, 6, 5, then 4 | |
 | Oscillator's temperature coefficient at the lock point | -0.938 MHz/C | -1.064 MHz/C | -0.864 MHz/C | printed only |
 | Bank line on and off levels | 0.722, 1.800 V | 0.687, 1.710 V | 0.749, 1.890 V | printed only |
@@ -59,7 +59,7 @@ The model bench runs two long runs on the long-run loop with the logic of rtl/ t
 | vtune at which vt_lo and vt_hi release | 0.773, 1.170 V | 0.735, 1.111 V | 0.811, 1.228 V | printed only |
 | Pump's floor and ceiling, preset's level and resistance | 0.460, 1.734 V; 0.955 V, 50.0 kOhm | 0.469, 1.639 V; 0.906 V, 60.8 kOhm | 0.469, 1.828 V; 1.003 V, 41.0 kOhm | printed only |
 
-The lock time is the same at every corner because the loop acquires within the first lock window: the search's four trials take a fixed number of logic cycles (30 us of bank wait and 1024 reference cycles each), the loop closes at 157.4 us and lock is declared at the end of the fourth window of 2048 reference cycles. At ff_cold the band that starts the sweep has its lock point 241 mV below vt_hi, since the band below it locks above the window at -40 C, so the sweep lands one step only. The peak detector errors come from a run whose largest time step is 10 ns, which keeps the feedback edges within about 10 ps of a fine-step run while a line slews (doc/notes/long-loop-edges.md).
+The lock time is the same at every corner because the loop acquires within the first lock window: the search's four trials take a fixed number of logic cycles (30 us of bank wait and 1024 reference cycles each), the nearest trial's band gets another 30 us for its lines, the loop closes at 187.4 us and lock is declared at the end of the fourth window of 2048 reference cycles. The drift run forces its band with the tracker on and locks at 84.9 us at every corner. At ff_cold the band that starts the sweep has its lock point 241 mV below vt_hi, since the band below it locks above the window at -40 C, so the sweep lands one step only. The peak detector errors come from a run whose largest time step is 10 ns, which keeps the feedback edges within about 10 ps of a fine-step run while a line slews (doc/notes/long-loop-edges.md).
 
 The model bench reads the tune monitor's thresholds in its own run and takes the oscillator's point gain from a spline of each band curve at both thresholds and at the lock point. The monitor's low threshold was raised from 0.39 to 0.41 vdd (release 0.43 vdd) so that the pfd_pump bench's weakest detector seed still crosses over 5 % above the specification's 1.2 MHz (doc/notes/monitor-low-threshold.md). In the clean-clone run at 74b2435 the least bandwidth at nominal is 1.373 MHz at ss_hot and the worst seed's is 1.303 MHz at ss_hot sample 1, against 1.249 and 1.175 MHz with the threshold at 0.39 vdd.
 
