@@ -42,7 +42,7 @@ The loop bench's figures at tt and ff_cold come from the clean-clone run of make
 
 ### Drift and cold start
 
-The model bench runs two long runs on the long-run loop with the logic of rtl/ through d_cosim, fed with the corner's fit. The figures below come from signoff sims of the model bench at each corner on 2026-12-25 with the sequencer's 30 us wait before it closes the loop on a band that the lines do not hold yet (schematic fit, model).
+The model bench runs two long runs on the long-run loop with the logic of rtl/ through d_cosim, fed with the corner's fit. The figures below come from the clean-clone run of make test at 25e334d on 2026-12-25 (schematic fit, model), with the sequencer's 30 us wait before it closes the loop on a band that the lines do not hold yet; signoff sims of the model bench at each corner on the same code printed the same figures.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ The power_up bench also runs brown-outs from the state it reaches after each ram
 
 At 1.2 V the on lines come back 0.13 to 0.32 V above their level, and ready sets again within the supply's return edge, so the tail restarts on a displaced bank while the sequencer starts again from reset. At ff_cold a dip to 1.5 V leaves the lines 46 mV off. Neither is repaired yet, and both stand in `signoff/pending` as brown_out_lines (doc/notes/power-up-brown-out.md). The table comes from the same signoff sims as the rows above.
 
-The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic in Icarus through d_cosim inside the long-run behavioural loop, one run a case, with nominal loop values typed in from the tt runs of 2026-12-24. It simulates no corner. Its last run (signoff sim of the logic bench on 2026-12-25, model, with the sequencer's 30 us wait before it closes the loop on a forced band) met all three rows: 12 cases, 0 failures, 0 output bits unknown after reset, and yosys inferred no latch.
+The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic in Icarus through d_cosim inside the long-run behavioural loop, one run a case, with nominal loop values typed in from the tt runs of 2026-12-24. It simulates no corner. In the clean-clone run of make test at 25e334d (model, 6.4 minutes on two jobs beside the other benches) it met all three rows: 12 cases, 0 failures, 0 output bits unknown after reset, and yosys inferred no latch.
 
 | Logic bench case | What was read |
 |---|---|
@@ -136,7 +136,7 @@ The logic bench (`benches/logic.py`, doc/long_loop.rst) runs the control logic i
 | ready held low | cal_fail at 100.04 us, STATUS reads it, a restart clears it |
 | ready falling while locked | within 10 ctrl_clk cycles band 8, pump off, preset on, locked low, ready_lost set |
 
-The fault `tests/faults/lol_cleared_each_window.patch` (the carried error cleared at every window) made the case of 4.80 GHz beyond code 15 fail with no lol, and only that case, in a run of the whole bench on a patched copy of the project (2026-12-25, one job, 8.7 minutes), which printed failures = 2.
+The fault `tests/faults/lol_cleared_each_window.patch` (the carried error cleared at every window) makes the case of 4.80 GHz beyond code 15 fail with no lol, and only that case, in a run of the whole bench on a patched copy of the project (2026-12-25, one job, 8.7 minutes, before the sequencer's wait for the lines); signoff's fault run in the clean-clone run at 25e334d caught it too.
 
 The crossings of the ranges that the corners miss are recorded in `doc/crossings.rst`, from older circuits, and are rerun before release. Every row that is not met, and every part of the specification that is not built yet (the jitter estimate, the logic's flow, the hold run, the drawn tank and the datasheet), stands in `signoff/pending` with its reason.
 
@@ -150,7 +150,7 @@ On a fresh machine these commands do everything, including the set-up:
 
 ```
 make lock        # the oscillator bench at every corner and the loop at tt, with doc/plots/tuning_curves.png and doc/plots/lock_transient.png
-make test        # the unit tests, then signoff run on every configuration in signoff/ (64 minutes on a fresh clone on a quiet machine, see Time in CI)
+make test        # the unit tests, then signoff run on every configuration in signoff/ (76 minutes on a fresh clone on a quiet machine, see Time in CI)
 make stress      # the loop's stress runs at the enable, the supply ramps and dips and the NQS tank, outside CI (benches/stress.toml)
 make crossings   # the benches at the four crossings of doc/crossings.rst, outside CI
 ```
@@ -159,38 +159,37 @@ The two plots in doc/plots were drawn by benches/plot_vco.py and benches/plot_lo
 
 ## Time in CI
 
-CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-24, commit 74b2435) ran on a quiet machine, with no other simulation beside it for its first 57 minutes; short ngspice runs of one deck shared the machine with the faults after that. It took 64 minutes: set-up and unit tests about half a minute, 56.0 minutes for signoff's specification rows and 7.2 for the three faults. It ended with SIGNOFF FAIL, because the loop bench's twins at ss_hot stopped on a time step of 2.5e-24 s at a reference edge (doc/notes/loop-twins-time-step.md). The twins now run once more with the reference 50 fs later when that happens, so the loop bench at ss_hot will take about 6 minutes longer than in that run, and make test should take about 66 to 72 minutes. The run before it, at commit 3fe0031 on the same quiet machine, took 55.9 minutes (47.4 and 8.0).
+CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-25, commit 25e334d) ran on a quiet machine, with no other simulation beside it. It took 75.6 minutes: set-up and unit tests about one minute (633 passed), 57.9 minutes for signoff's specification rows and 16.7 for the four faults, and it ended with SIGNOFF OPEN and exit 0. The run before it, at commit 74b2435 on 2026-12-24, took 64.0 minutes (56.0 and 7.2) and ended with SIGNOFF FAIL on the loop bench's twins at ss_hot, which now rerun with longer reference edges (doc/notes/loop-twins-time-step.md) and met every loop row at ss_hot in this run.
 
-`signoff run` simulates eight bench runs side by side, in the order of the specification's rows, and the vco, model and loop benches start three ngspice runs each. The vco bench's three corners and the first pfd_pump seeds start at once, the 30 pfd_pump and 30 pump seeds follow, and the model and loop benches start 31 minutes in, against 24 at 3fe0031. The pfd_pump seeds now read the loop's bandwidth at every band that holds lock, with the divider chain, and their 30 runs took 171 minutes of wall time summed against about 95. The machine is busy until about 45 minutes, and from there the loop bench's three corners are nearly all that runs, so the loop bench ends the specification's rows. Each fault runs its row with two runs at a time, and the filter fault's two rounds of the model bench set the faults' time.
+`signoff run` simulates eight bench runs side by side, in the order of the specification's rows, and the vco, model and loop benches start three ngspice runs each. The vco bench's three corners and the first pfd_pump seeds start at once, the 30 pfd_pump and 30 pump seeds follow, and the model, loop and logic benches start about 27 minutes in. From about 45 minutes the loop bench's three corners are nearly all that runs, so the loop bench ends the specification's rows. Each fault runs its row with two runs at a time. The filter fault reruns the model bench, long runs included, and took 16.6 minutes, which sets the faults' time; the logic fault's run of the logic bench took 4.5 minutes beside it.
 
-Minutes of each bench's run in the run at 74b2435, from its first file to its last:
+Minutes of each bench's run in the run at 25e334d, from its first file to its last:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 21.9 | 21.4 | 22.6 |
-| pfd_pump, longest of its 10 seeds | 8.6 | 7.1 | 4.8 |
-| pump, longest of its 11 runs | 0.6 | 0.6 | 1.1 |
-| supply, longest of its 11 runs | 0.6 | 0.5 | 0.6 |
+| vco | 16.7 | 16.0 | 17.2 |
+| pfd_pump, longest of its 10 seeds | 7.3 | 4.8 | 4.5 |
+| pump, longest of its 11 runs | 0.9 | 0.8 | 1.3 |
+| supply, longest of its 11 runs | 1.2 | 1.1 | 0.8 |
 | bias | 0.1 | 0.1 | 0.1 |
 | divider | 1.3 | 1.2 | 0.9 |
-| monitor, monitor_preset, monitor_tank | 0.4, 1.0, 5.0 | 0.5, 0.9, 4.7 | 0.6, 0.9, 3.0 |
-| model | 10.1 | 10.5 | 10.7 |
-| loop | 21.8 | 21.5, stopped in its twins | 24.7 |
+| monitor, monitor_preset, monitor_tank | 0.6, 1.5, 4.6 | 0.7, 1.0, 3.9 | 0.7, 1.0, 3.4 |
+| model, long runs included | 16.5 | 17.0 | 17.5 |
+| loop | 28.5 | 29.6 | 31.8 |
+| logic (no corner, two jobs) | 6.4 | | |
 
-The vco, model and loop benches each ran about a fifth longer than at 3fe0031. Part of that is the load of the longer pfd_pump seeds while they ran, and part may be the bank driver's added devices, which one vco deck timed alone at about 2% (doc/notes/bank-lines-supply-dip.md). The machine's own speed also moves these figures by a fifth from one run to the next.
-
-The model bench's drift and cold-start runs and the runs that feed them were added after that run. In signoff sims of the model bench on 2026-12-25 (one corner at a time, beside the logic bench's runs) the bench took 7.4, 9.0 and 8.5 minutes at tt, ss_hot and ff_cold. The fit's added runs finish inside its lock-point run and add no wall time, and 1.6 to 2.1 CPU minutes a corner. The long runs start once the fit is done and add 3.9, 4.8 and 4.4 minutes of wall time and 5.7, 6.7 and 6.4 CPU minutes, set by the drift run (doc/notes/model-run-time.md). Under the load of the clean-clone run, where the fit took about 10 minutes, the bench should take about 15 to 17 minutes a corner, 5 to 7 more than the 10 minutes aimed at.
+The model bench's drift and cold-start runs start once its fit is done and took 5.2, 5.9 and 4.8 minutes of wall time at tt, ss_hot and ff_cold in this run, set by the drift run (model_steps.log of each corner; doc/notes/model-run-time.md). The runs that feed them finish inside the fit's lock-point run. The model bench took 16.5 to 17.5 minutes a corner under CI's load against the 10 minutes aimed at, and stands in `signoff/pending` as model_bench_time. The vco bench ran about a quarter faster than at 74b2435 and the loop bench about a quarter slower, so the machine's own speed and the load beside each bench move these figures by that much from one run to the next.
 
 The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
 
-| Part of make test | Allowance | Last fresh-clone run on a quiet machine (commit 74b2435) |
+| Part of make test | Allowance | Last fresh-clone run on a quiet machine (commit 25e334d) |
 |---|---|---|
-| Parts built so far (unit tests, specification rows, faults) | 40 minutes | 64 minutes, with the ss_hot twins stopped early; about 66 to 72 expected with them |
-| Logic and its long runs | 5 minutes | logic bench 4.7 minutes on two jobs (8.9 CPU minutes), signoff sim on 2026-12-25 on a machine shared with other runs; the model bench's long runs are counted with it |
+| Parts built before the logic (unit tests, specification rows, faults) | 40 minutes | 64.0 minutes at 74b2435, the run before the logic |
+| Logic and its long runs | 5 minutes | about 11.6 minutes: 75.6 minutes in all against 64.0 at 74b2435, with the logic bench (6.4 minutes beside the other benches), the model bench's long runs (about 5 minutes a corner) and the two faults that rerun them |
 | Jitter estimate | 4 minutes | not built |
 | Drawn tank | 8 minutes | not built |
 | OpenROAD flow of the logic | 3 minutes | not built |
-| All | 60 minutes (CI's hard limit 120) | 64 minutes |
+| All | 60 minutes (CI's hard limit 120) | 75.6 minutes |
 
 The supply ramps and dips, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
