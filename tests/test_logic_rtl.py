@@ -1,6 +1,7 @@
 import functools
 import pathlib
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -76,8 +77,13 @@ def test_logic_passes_every_check(tmp_path):
 
 @needs_icarus
 def test_counter_that_halves_the_edges_fails(tmp_path):
-    sources = [path for path in RTL if path.name != "rumelo_fb_counter.sv"]
-    failures, cases = logic_rtl.run_checks(tmp_path, sources + [CASES / "fb_counter_halved.sv"])
+    # the deliberate test bug is a patch on a copy of the counter
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    shutil.copy(ROOT / "rtl/rumelo_fb_counter.sv", copy)
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(CASES / "fb_counter_halved.patch")], check=True)
+    sources = [path for path in RTL if path.name != "rumelo_fb_counter.sv"] + [copy / "rumelo_fb_counter.sv"]
+    failures, cases = logic_rtl.run_checks(tmp_path / "run", sources)
     assert not cases["count_plus_2"] and not cases["count_plus_5"] and not cases["lock"]
     assert failures > 3
 
