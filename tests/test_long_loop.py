@@ -67,8 +67,42 @@ def test_missing_or_garbled_harness_log_fails(tmp_path):
         long_loop.read_log(CASES / "garbled.log")
 
 
-def test_edges_are_read_in_seconds():
-    reference, feedback = long_loop.read_edges(CASES / "edges.vcd")
+# eprvcd's layout with known edges, written here rather than committed as a waveform
+EDGES_VCD = """$date December 25, 2026 $end
+$version ngspice 45 $end
+$timescale 1 fs $end
+$var wire 1 ! ref_d $end
+$var wire 1 " fb_d $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+$end
+#3333333
+1!
+#3338333
+1"
+#6666667
+0!
+#6671667
+0"
+#10000000
+1!
+#10005000
+1"
+#13333333
+0!
+"""
+
+
+def written_edges(folder, text=EDGES_VCD):
+    path = folder / "edges.vcd"
+    path.write_text(text)
+    return path
+
+
+def test_edges_are_read_in_seconds(tmp_path):
+    reference, feedback = long_loop.read_edges(written_edges(tmp_path))
     assert reference == pytest.approx([3.333333e-9, 10e-9], abs=1e-18)
     assert feedback == pytest.approx([3.338333e-9, 10.005e-9], abs=1e-18)
     _, errors = long_loop.edge_errors(reference, feedback)
@@ -79,7 +113,7 @@ def test_missing_or_garbled_edges_fail(tmp_path):
     with pytest.raises(long_loop.LongLoopError, match="not written"):
         long_loop.read_edges(tmp_path / "edges.vcd")
     with pytest.raises(long_loop.LongLoopError, match="garbled"):
-        long_loop.read_edges(CASES / "garbled.vcd")
+        long_loop.read_edges(written_edges(tmp_path, EDGES_VCD.replace("#10000000", "#1000x000")))
 
 
 # deck
