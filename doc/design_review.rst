@@ -194,7 +194,7 @@ The loop as designed from its measured gains was read again in three parts (its 
    * - 27
      - The tail started before the bank lines and vtune stood at their levels. From the operating point at ff_cold it started at 11 mA and the tank peaked at 3.28 V, and after a supply ramp the bank units saw 2.2 to 2.36 V for microseconds.
      - serious
-     - A set-dominant ready latch in the bank driver sets once every line commanded on is within about 0.25 V of the on level and vtune is below 0.8 vdd, and clears only when the supply is lost. The tail and its clamp's reference are held at vss until ready, and the reference then rises through an RC of about 75 ns.
+     - A set-dominant ready latch in the bank driver sets once vtune is below 0.8 vdd and, where the lines' sense works (typical transistors at 27 C, slow ones at 125 C, fast ones at both ends), every line commanded on is within about 0.25 V of the on level, and clears only when the supply is lost. With typical transistors at -40 C and slow ones at 27 C and below the sense reads every line as arrived, so ready does not wait for the lines there. The tail and its clamp's reference are held at vss until ready, and the reference then rises through an RC of about 75 ns.
      - power_up rows power_up_pair_oxide, power_up_tuning_oxide and power_up_bank_oxide over a 100 ns and a 2 us ramp at every corner, with the start over running current printed, which run in make stress outside CI for CI's time (pending, power_up_outside_ci)
    * - 28
      - Every capacitor between a tank control and vss turned supply noise into tuning, since the centre tap is on vdd. At 20 mV on vdd the pushing was -526 MHz/V against a gain of +299 MHz/V at tt.

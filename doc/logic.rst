@@ -17,8 +17,10 @@ en         in        high enables the charge pump; low leaves it off and high im
 preset     in        high connects vtune to the divider at 0.53 vdd                        1 (preset on)
 vt_hi      out       high while vtune is above 0.67 vdd (released below 0.65 vdd)          none
 vt_lo      out       high while vtune is below 0.41 vdd (released above 0.43 vdd)          none
-ready      out       high once the bank lines and vtune stand at their levels and the      none
-                     tail runs; low from power-up and after a loss of the supply
+ready      out       enables the tail; high only once vtune is below 0.8 vdd, at every     none
+                     corner, and waits for the bank lines as well only where their sense
+                     works (Rumelo, Design notes); low from power-up and after a loss of
+                     the supply
 fb         out       feedback clock, 150 MHz in lock, counted on its rising edges          none
 ref        in        150 MHz reference, rising edges compared with fb                      free-running
 ========== ========= ===================================================================== ================
@@ -63,7 +65,7 @@ Tracking and hold
 
 From the closing of the loop, the tracker reads ``vt_hi`` and ``vt_lo`` through a synchronizer and a debounce of 2 us. When vtune stays above the high threshold it steps the band up by one unit, and below the low one down by one, and then waits 60 us before its next decision. Its first decision after the loop closes comes without a wait, so a band picked one step off is corrected during acquisition. With ``track_en`` low it makes no step. The thresholds are fractions of vdd. ``vt_lo`` asserts below 0.41 vdd and releases above 0.43 vdd, and ``vt_hi`` asserts above 0.67 vdd and releases below 0.65 vdd, so the window runs from 0.734 to 1.207 V at tt and is narrowest at ss_hot, 0.697 to 1.146 V (monitor preset bench). One unit moves the lock point by about 0.25 V, at most 0.55 of the window (vco bench at ss_hot and ff_cold), so a step always lands inside it. At code 15 going up or code 0 going down it makes no step. If the monitor is still out 60 us after the last step (or after the loop closed), this ends in ``cal_fail`` before the first lock and sets ``track_limit`` after it.
 
-The hold rule is not built yet, so ``hold`` and ``held`` read 0 and writing ``hold`` has no effect. With ``hold`` set the tracker is to make no new step. A step already issued still slews its bank line for about 10 us, so STATUS has a ``held`` bit that is set once ``hold`` is set and the wait after the last step has ended. An ADC capture starts on ``held``, not on ``hold``.
+The hold rule is not built yet, so ``hold`` and ``held`` read 0 and writing ``hold`` has no effect. With ``hold`` set the tracker is to make no new step. A step already issued still takes time to land: its bank line slews for about 10 us where the lines' sense works (Rumelo, Design notes), and where the sense fails a line going on is taken by its hold and lands sooner, while a line going off still slews. STATUS therefore has a ``held`` bit that is set once ``hold`` is set and the wait after the last step has ended. An ADC capture starts on ``held``, not on ``hold``.
 
 Modules
 -------

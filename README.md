@@ -195,7 +195,7 @@ The supply ramps and dips, the NQS tank and the loop's stress runs run outside C
 
 ## Design notes
 
-The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready, once every line that holds a unit on stands within about 0.25 V of the on level and vtune has come below 0.8 vdd. A supply-loss detector in the bank driver (the bias current through segments of the bias resistor's geometry against a tap at 0.8 vdd) clears it when the supply falls below about 1.5 V, and a bank step never does. The tail then stops and restarts through its soft start once ready sets again. ready is a port of the oscillator level and of the top level, because the control logic waits on it after reset, with the preset on and the pump off (doc/logic.rst). A line that has arrived at its on level is held there in both directions, through a long switch across its sink while every commanded line has arrived, and the on level is a follower over a diode that sources as hard as it sinks, so a supply step moves the on lines by at most a few millivolts after 1 us (supply bench, doc/notes/bank-lines-supply-dip.md). The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.01 to 1.16 times its running current at every corner (power_up bench, make stress on 2026-12-24). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
+The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready. ready sets once vtune has come below 0.8 vdd and, where the lines' sense works (typical transistors at 27 C, slow ones at 125 C, fast ones at both ends), also once every line that holds a unit on stands within about 0.25 V of the on level. With typical transistors at -40 C and with slow ones at 27 C and below, the lines' sense reads every line as arrived from the start, so ready can rise while the on lines are still near vdd, and the holds stay closed, so a line going on reaches its level through its hold rather than at the sink's slew. The sequencer still waits 30 us for the lines before each band trial and before the loop closes on a forced band, timed by its own counter. A supply-loss detector in the bank driver (the bias current through segments of the bias resistor's geometry against a tap at 0.8 vdd) clears it when the supply falls below about 1.5 V, and a bank step never does. The tail then stops and restarts through its soft start once ready sets again. ready is a port of the oscillator level and of the top level, because the control logic waits on it after reset, with the preset on and the pump off (doc/logic.rst). A line that has arrived at its on level is held there in both directions, through a long switch across its sink while every commanded line has arrived, and the on level is a follower over a diode that sources as hard as it sinks, so a supply step moves the on lines by at most a few millivolts after 1 us (supply bench, doc/notes/bank-lines-supply-dip.md). The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.01 to 1.16 times its running current at every corner (power_up bench, make stress on 2026-12-24). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
 
 The fine tuning is split between an nfet_01v8 pair with its gates on the tank and a pfet_01v8 pair with its gates on vtune. Their C-V centres sit towards the two edges of the window, so the local gain over 0.7 to 1.2 V stays within a ratio of 0.64 to 0.78 of its greatest value in every band that can hold lock. The tank has no fixed capacitor. The thick-oxide one of the first build is gone, and the coil grew from 1 to 1.16 nH a half instead, which puts 4.80 GHz in bands 3 to 5 with room for the wiring that the drawn tank will add.
 

@@ -14,7 +14,7 @@ The bank driver holds a power-up latch whose output, ready, enables the tail. It
 
 | Condition | Sensed by | Met when |
 |---|---|---|
-| Lines commanded on are at the on level | 15 sense devices, each in series with its line's command, against a follower one Vgs below the on level | every such line is within about 0.25 V of the level |
+| Lines commanded on are at the on level | 15 sense devices, each in series with its line's command, against a follower one Vgs below the on level | every such line is within about 0.25 V of the level, where the sense works (typical transistors at 27 C, slow ones at 125 C, fast ones at both ends); with typical ones at -40 C and slow ones at 27 C and below the sense reads every line as arrived from the start, so only vtune is waited for |
 | vtune has come down from vdd | comparator against a tap at 0.8 vdd of an xhigh_po divider | vtune below 1.31 V (ss, 1.71 V, -40 C) to 1.47 V (ff_cold), from DC sweeps |
 | set | both conditions through a NAND gate | the latch sets and stays set until the supply is lost |
 
@@ -39,7 +39,7 @@ The figures below are from the schematic, one signoff sim of the bench at each c
 
 The start current is the largest tail current averaged over a cycle, and the running current is its mean over the last 40 ns. The running current here is lower than the vco bench's at the preset band because the on lines are still about 0.25 V above their level and vtune about 0.1 V above its preset when the tank starts. The bench took 7 to 9 minutes a corner on a shared machine (8.2 at tt, 8.5 at ss_hot, 6.9 at ff_cold), nearly all of it in the two 240 ns runs, which go in parallel.
 
-Ready comes 5 to 12 us after the ramp starts, set by the on lines' slew. The sequencer waits for ready itself, with a time-out of 100 us (doc/logic.rst and doc/notes/logic-reset-values.md).
+At the bench's three corners ready comes 5 to 12 us after the ramp starts, set by the on lines' slew. The sequencer waits for ready itself, with a time-out of 100 us (doc/logic.rst and doc/notes/logic-reset-values.md).
 
 ## Limits
 
