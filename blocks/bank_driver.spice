@@ -148,9 +148,8 @@ X_command14_nb command14_mid three7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.8
 * Once every line that is commanded on has arrived (lines_ok), a long switch bypasses each on line's
 * sink, so an arrived line is held at the on level in both directions with about 0.15 us against a
 * supply step. While any line still moves, the holds are open and the lines slew at the sinks' rate,
-* where the lines' sense works. With typical transistors at -40 C and slow ones at 27 C and below the
-* sense reads every line as arrived, so the holds stay closed and a line going on reaches its level
-* through its hold.
+* where the lines' sense works (lines still above the on level, below). Where it does not, the holds
+* stay closed and a line going on reaches its level through its hold.
 X_up_source0 up0 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X_up_switch0 b0 command0 up0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_down_switch0 b0 command0 down0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -244,10 +243,9 @@ X_hold14 down14 lines_ok low vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 nf=1 ad=0.
 
 * power-up ready
 * ready enables the tail. It sets once vtune has come down from vdd and, where the lines' sense works
-* (typical transistors at 27 C, slow ones at 125 C, fast ones at both ends), every line that holds a
-* unit on has come within about 0.25 V of the on level. Only a supply below about 1.5 V clears it,
-* so a bank step never stops the tank. The set path overrides the latch, so an operating point with the lines
-* and vtune at their levels finds ready high.
+* (below), every line that holds a unit on has come within about 0.25 V of the on level. Only a supply
+* below about 1.5 V clears it, so a bank step never stops the tank. The set path overrides the latch,
+* so an operating point with the lines and vtune at their levels finds ready high.
 
 * on level less one Vgs
 * A hundred times the width of a sense device, so a sense device whose line stands at the on level
@@ -257,9 +255,10 @@ X_follower vdd low sense_low vss sky130_fd_pr__nfet_01v8 L=1 W=42 nf=10 ad=5.8 a
 X_follower_sink sense_low ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * lines still above the on level
-* A line that is commanded on pulls lines_ok low until it is within about 0.25 V of the level.
-* With typical transistors at -40 C and slow ones at 27 C and below no line pulls lines_ok low, even one
-* still near vdd, so lines_ok is high from the start and ready waits for vtune alone.
+* A line that is commanded on pulls lines_ok low until it is within about 0.25 V of the level, with
+* typical transistors at 27 C, slow ones at 125 C and fast ones at both ends. With typical transistors
+* at -40 C and slow ones at 27 C and below no line pulls lines_ok low, even one still near vdd, so
+* lines_ok is high from the start and ready waits for vtune alone.
 * Lines commanded off need no sense, since their capacitors hold them at vdd from the start.
 X_lines_pullup lines_ok bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 X_sense_on0 lines_ok command0 sense0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -159,43 +159,43 @@ The two plots in doc/plots were drawn by benches/plot_vco.py and benches/plot_lo
 
 ## Time in CI
 
-CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-25, commit 25e334d) ran on a quiet machine, with no other simulation beside it. It took 75.6 minutes: set-up and unit tests about one minute (633 passed), 57.9 minutes for signoff's specification rows and 16.7 for the four faults, and it ended with SIGNOFF OPEN and exit 0. The run before it, at commit 74b2435 on 2026-12-24, took 64.0 minutes (56.0 and 7.2) and ended with SIGNOFF FAIL on the loop bench's twins at ss_hot, which now rerun with longer reference edges (doc/notes/loop-twins-time-step.md) and met every loop row at ss_hot in this run.
+CI's hard limit for one run of `.ci/run` is 120 minutes. The last run of `.ci/run` on a fresh clone of main (git clone, HOME an empty folder, 8 cores, 2026-12-25, commit 3bf8fd4) ran on a quiet machine, with no other simulation beside it. It took 84.8 minutes of wall time and 592 CPU minutes: set-up and unit tests about one minute (633 passed), 65.2 minutes for signoff's specification rows and 18.8 for the four faults, and it ended with SIGNOFF OPEN and exit 0. The run just before it on the same machine, at commit f48afca with the rows in their earlier order, took 87.4 minutes (596 CPU minutes; 68.9 for the rows and 17.6 for the faults). The run at commit 25e334d, with the same parts, took 75.6 minutes (57.9 and 16.7) on another machine, and the one at 74b2435, before the logic, 64.0 minutes (56.0 and 7.2), so between runs of the same parts the machine and the rows' order moved the total by 12 to 16 %.
 
-`signoff run` simulates eight bench runs side by side, in the order of the specification's rows, and the vco, model and loop benches start three ngspice runs each. The vco bench's three corners and the first pfd_pump seeds start at once, the 30 pfd_pump and 30 pump seeds follow, and the model, loop and logic benches start about 27 minutes in. From about 45 minutes the loop bench's three corners are nearly all that runs, so the loop bench ends the specification's rows. Each fault runs its row with two runs at a time. The filter fault reruns the model bench, long runs included, and took 16.6 minutes, which sets the faults' time; the logic fault's run of the logic bench took 4.5 minutes beside it.
+`signoff run` simulates eight bench runs side by side, in the order in which the locked rows first name their benches: the loop, the model, the logic, then the vco, pfd_pump and pump benches and the rest. The vco, model and loop benches start three ngspice runs each. The loop's and the model's three corners, the logic bench and the vco bench at tt start at once; the vco bench's other corners start as the logic and the first model corner end, and the 30 pfd_pump seeds from about 21 minutes. The loop bench ends at about 49 to 54 minutes, and the pump, supply, divider, bias and monitor benches fill the last 6 minutes. Each fault runs its row with two runs at a time. The filter fault reruns the model bench, long runs included, and took 18.8 minutes, which sets the faults' time; the logic fault's run of the logic bench took 3.6 minutes beside it.
 
-Minutes of each bench's run in the run at 25e334d, from its first file to its last:
+Minutes of each bench's run in the run at 3bf8fd4, from its first file to its last. A bench that starts beside the loop and the model runs slower than one that starts late, so these figures are not comparable one by one with those of a run in another order.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 16.7 | 16.0 | 17.2 |
-| pfd_pump, longest of its 10 seeds | 7.3 | 4.8 | 4.5 |
-| pump, longest of its 11 runs | 0.9 | 0.8 | 1.3 |
-| supply, longest of its 11 runs | 1.2 | 1.1 | 0.8 |
-| bias | 0.1 | 0.1 | 0.1 |
-| divider | 1.3 | 1.2 | 0.9 |
-| monitor, monitor_preset, monitor_tank | 0.6, 1.5, 4.6 | 0.7, 1.0, 3.9 | 0.7, 1.0, 3.4 |
-| model, long runs included | 16.5 | 17.0 | 17.5 |
-| loop | 28.5 | 29.6 | 31.8 |
-| logic (no corner, two jobs) | 6.4 | | |
+| vco | 34.0 | 35.2 | 31.2 |
+| pfd_pump, longest of its 10 seeds | 13.4 | 3.3 | 4.7 |
+| pump, longest of its 11 runs | 0.3 | 0.3 | 0.5 |
+| supply, longest of its 11 runs | 0.4 | 0.4 | 0.4 |
+| bias | under 0.1 | under 0.1 | under 0.1 |
+| divider | 0.6 | 0.5 | 0.4 |
+| monitor, monitor_preset, monitor_tank | 0.2, 0.7, 2.3 | 0.2, 0.6, 2.3 | 0.2, 0.6, 2.1 |
+| model, long runs included | 20.3 | 20.9 | 21.6 |
+| loop | 48.7 | 50.8 | 53.6 |
+| logic (no corner, two jobs) | 6.5 | | |
 
-The model bench's drift and cold-start runs start once its fit is done and took 5.2, 5.9 and 4.8 minutes of wall time at tt, ss_hot and ff_cold in this run, set by the drift run (model_steps.log of each corner; doc/notes/model-run-time.md). The runs that feed them finish inside the fit's lock-point run. The model bench took 16.5 to 17.5 minutes a corner under CI's load against the 10 minutes aimed at, and stands in `signoff/pending` as model_bench_time. The vco bench ran about a quarter faster than at 74b2435 and the loop bench about a quarter slower, so the machine's own speed and the load beside each bench move these figures by that much from one run to the next.
+The model bench's drift and cold-start runs start once its fit is done and took 5.2, 5.9 and 4.8 minutes of wall time at tt, ss_hot and ff_cold in the run at 25e334d, set by the drift run (model_steps.log of each corner; doc/notes/model-run-time.md). The runs that feed them finish inside the fit's lock-point run. The model bench took 16.5 to 17.5 minutes a corner under CI's load at 25e334d and 20.3 to 21.6 at 3bf8fd4, where it starts beside the loop bench, against the 10 minutes aimed at, and stands in `signoff/pending` as model_bench_time.
 
 The parts built so far are meant to fit in 40 minutes, leaving room for the parts still to come, each with its allowance: the logic and its long runs 5 minutes, the jitter estimate 4, the drawn tank 8 and the flow 3, 60 minutes in all. The overrun stands in `signoff/pending` as ci_time.
 
-| Part of make test | Allowance | Last fresh-clone run on a quiet machine (commit 25e334d) |
+| Part of make test | Allowance | Fresh-clone runs on a quiet machine |
 |---|---|---|
 | Parts built before the logic (unit tests, specification rows, faults) | 40 minutes | 64.0 minutes at 74b2435, the run before the logic |
-| Logic and its long runs | 5 minutes | about 11.6 minutes: 75.6 minutes in all against 64.0 at 74b2435, with the logic bench (6.4 minutes beside the other benches), the model bench's long runs (about 5 minutes a corner) and the two faults that rerun them |
+| Logic and its long runs | 5 minutes | about 11.6 minutes at 25e334d: 75.6 minutes in all against 64.0 at 74b2435, with the logic bench (6.4 minutes beside the other benches), the model bench's long runs (about 5 minutes a corner) and the two faults that rerun them |
 | Jitter estimate | 4 minutes | not built |
 | Drawn tank | 8 minutes | not built |
 | OpenROAD flow of the logic | 3 minutes | not built |
-| All | 60 minutes (CI's hard limit 120) | 75.6 minutes |
+| All | 60 minutes (CI's hard limit 120) | 84.8 minutes at 3bf8fd4 (592 CPU minutes), 75.6 minutes at 25e334d on another machine |
 
 The supply ramps and dips, the NQS tank and the loop's stress runs run outside CI as `make stress`.
 
 ## Design notes
 
-The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready. ready sets once vtune has come below 0.8 vdd and, where the lines' sense works (typical transistors at 27 C, slow ones at 125 C, fast ones at both ends), also once every line that holds a unit on stands within about 0.25 V of the on level. With typical transistors at -40 C and with slow ones at 27 C and below, the lines' sense reads every line as arrived from the start, so ready can rise while the on lines are still near vdd, and the holds stay closed, so a line going on reaches its level through its hold rather than at the sink's slew. The sequencer still waits 30 us for the lines before each band trial and before the loop closes on a forced band, timed by its own counter. A supply-loss detector in the bank driver (the bias current through segments of the bias resistor's geometry against a tap at 0.8 vdd) clears it when the supply falls below about 1.5 V, and a bank step never does. The tail then stops and restarts through its soft start once ready sets again. ready is a port of the oscillator level and of the top level, because the control logic waits on it after reset, with the preset on and the pump off (doc/logic.rst). A line that has arrived at its on level is held there in both directions, through a long switch across its sink while every commanded line has arrived, and the on level is a follower over a diode that sources as hard as it sinks, so a supply step moves the on lines by at most a few millivolts after 1 us (supply bench, doc/notes/bank-lines-supply-dip.md). The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.01 to 1.16 times its running current at every corner (power_up bench, make stress on 2026-12-24). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
+The tank's tail is an amplitude loop. A peak detector on both tank sides compares the swing with a replica at zero swing, and the set point is a 20 uA bias current through four segments of the bias resistor's own geometry, which holds within a few percent over the corners because the bias current follows 1/R of the same resistor. An error amplifier drives the tail gate, so the tail runs at whatever current holds the swing: about 1.84 mA at tt, 2.41 mA at ss_hot and 1.46 mA at ff_cold. The tail stays off until a power-up latch in the bank driver raises ready. ready sets once vtune has come below 0.8 vdd and, where the lines' sense works (typical transistors at 27 C, slow ones at 125 C, fast ones at both ends), also once every line that holds a unit on stands within about 0.25 V of the on level. With typical transistors at -40 C and with slow ones at 27 C and below, the lines' sense reads every line as arrived from the start, so ready can rise while the on lines are still near vdd, and the holds stay closed, so a line going on reaches its level through its hold rather than at the sink's slew. The sequencer still waits 30 us for the lines before each band trial and again before the loop closes on any band other than the last one tried, a forced band included, timed by its own counter. A supply-loss detector in the bank driver (the bias current through segments of the bias resistor's geometry against a tap at 0.8 vdd) clears it when the supply falls below about 1.5 V, and a bank step never does. The tail then stops and restarts through its soft start once ready sets again. ready is a port of the oscillator level and of the top level, because the control logic waits on it after reset, with the preset on and the pump off (doc/logic.rst). A line that has arrived at its on level is held there in both directions, through a long switch across its sink while every commanded line has arrived, and the on level is a follower over a diode that sources as hard as it sinks, so a supply step moves the on lines by at most a few millivolts after 1 us (supply bench, doc/notes/bank-lines-supply-dip.md). The clamp's reference then rises through an RC of about 75 ns, so from a supply ramp the tail starts at 1.01 to 1.16 times its running current at every corner (power_up bench, make stress on 2026-12-24). A band code k switches the units on lines b0 to b(k-1) off (line at vdd), so the frequency rises with the code and code 0 is the lowest band. A unit that is on has its line near 0.7 V rather than at vss, for the oxide rating, and that on level is decoupled with 3.6 pF because it tunes the tank as vtune does. The coil's centre tap is on vdd, so that hold, the lines' capacitors and the filter's C1 and C2 all return to vdd. Supply noise above the loop's bandwidth then moves the tank and its controls together, and a 10 MHz ripple on vdd pushes the frequency by 0.08 to 0.14 of the tuning gain (vco bench). The coil is a differential pi model of 1.16 nH a half with oxide and substrate branches, and its series resistance follows aluminium's temperature coefficient, so its Q at 4.8 GHz is 10 at 27 C, 12.9 at -40 C and 7.5 at 125 C.
 
 The fine tuning is split between an nfet_01v8 pair with its gates on the tank and a pfet_01v8 pair with its gates on vtune. Their C-V centres sit towards the two edges of the window, so the local gain over 0.7 to 1.2 V stays within a ratio of 0.64 to 0.78 of its greatest value in every band that can hold lock. The tank has no fixed capacitor. The thick-oxide one of the first build is gone, and the coil grew from 1 to 1.16 nH a half instead, which puts 4.80 GHz in bands 3 to 5 with room for the wiring that the drawn tank will add.
 

@@ -6,7 +6,7 @@ Each bank line has 1.8 pF to vdd, and a line that switches a unit on was pulled 
 
 We hold an arrived line in both directions and let the on level source as hard as it sinks.
 
-- Each line gets one long nfet (L = 1.5 um) that bypasses its sink while lines_ok is high, that is, once every line that is commanded on has come within about 0.25 V of the on level where the lines' sense works (Rumelo, Design notes), and from the start with typical transistors at -40 C and slow ones at 27 C and below. The line is then tied to the on level through its pull-down switch and the bypass, with a time constant of about 0.1 us. While any line still moves, lines_ok is low and every line slews at the sink's rate as before. lines_ok rises while the moving line still stands about 0.4 V above the level at tt, because the 2 uA pull-up beats a sense device whose gate is less than about 0.9 V above sense_low, so the hold takes that line over its last 0.4 V in about 0.6 us (a step from code 8 to 7 in the supply bench's circuit, tt). A later arrival signal for the holds would keep the whole fall at the sink's rate and is not done yet.
+- Each line gets one long nfet (L = 1.5 um) that bypasses its sink while lines_ok is high, that is, once every line that is commanded on has come within about 0.25 V of the on level where the lines' sense works (Rumelo, Design notes), and from the start with typical transistors at -40 C and slow ones at 27 C and below. The line is then tied to the on level through its pull-down switch and the bypass, with a time constant of about 0.1 us. Where the sense works, lines_ok is low while any line still moves, and every line slews at the sink's rate as before. lines_ok rises while the moving line still stands about 0.4 V above the level at tt, because the 2 uA pull-up beats a sense device whose gate is less than about 0.9 V above sense_low, so the hold takes that line over its last 0.4 V in about 0.6 us (a step from code 8 to 7 in the supply bench's circuit, tt). A later arrival signal for the holds would keep the whole fall at the sink's rate and is not done yet.
 - The on level is a follower from vdd on bias_low over the old diode at 20 uA, and bias_low comes from a 5 uA replica of the level stack. The level's voltage and the sinks' current are as before.
 - A supply-loss detector in the bank driver compares the bias current through five segments of the bias resistor's geometry, hung from vdd, with the divider tap at 0.8 vdd. When it reads low it opens the latch's foot and pulls ready_b up, so ready clears and can't set again until the supply is back. The tail then stops and restarts through its soft start. A hysteresis current of about 0.4 uA adds 45 to 95 mV at the nominal corners.
 
